@@ -1,0 +1,179 @@
+Design review
+=============
+
+This table holds the faults found in the front-end plan before design work
+started, with the change made to the plan for each. The figures are the
+review's own, from hand calculation and single-device ngspice runs, and no
+test of the project covers any row yet. Later work that changes the
+architecture gets the same review and adds its findings here.
+
+Equation numbers refer to Zhang and Chan, "A low-power switched-capacitor
+capacitive transducer with high resolution", Section III. Step numbers refer
+to the build order of the front-end plan, in which step 1 is the input pair
+layout and its layout check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A single sense node steered between the two inputs sends half of
+       every packet into the input common mode, which nothing holds. The
+       10 pF node carries it across and cancels most of the next packet.
+       A charge model gives 0.23 of equation (7), so V_o1 is about -23 mV
+       instead of -100 mV at dC = +50 fF.
+     - High
+     - The proof mass is excited and both fixed plates swap between the
+       summing nodes every phase. Each edge then carries only differential
+       signal charge and both inputs see the same load. Two compensation
+       capacitors C_c remove most of the fixed common-mode packet.
+     - A charge-model unit test expecting 0.23 for the rejected connection
+       and 1.00 for the chosen one (step 4). The gain row and an offset
+       case with 10 pF and 11 pF of wiring (step 5). None of these exists
+       yet.
+   * - 2
+     - A passive SC CMFB (gain +1) acting on the first stage of a two-stage
+       op-amp with two inversions makes the common-mode loop positive. A
+       10 mV rise of the output common mode pushes the outputs further up
+       until they latch at a rail. The differential loop bench cannot show
+       this.
+     - High
+     - The SC CMFB acts on the second stage and the first stage has its own
+       common-mode control. Every common-mode loop has one net inversion.
+     - The common-mode phase margin in the loop bench with the real CMFB
+       capacitors (step 3). The start-up bench (step 5). Neither exists
+       yet.
+   * - 3
+     - The clock table put the sense node on the + input in phase 1 while
+       the excitation rose. V_o1 is then +100 mV at dC = +50 fF, the printed
+       -dV_o1/d(dC) reads -2.0 mV/fF, and the gain row fails at every
+       corner.
+     - Medium
+     - The phase table names each summing node by the output that its C_f
+       returns to, and it states the expected sign of V_o1.
+     - A transfer-bench or netlist test at dC = +50 fF that expects V_o1
+       near -100 mV. It does not exist yet and is added with the
+       front-end schematic in step 5.
+   * - 4
+     - Use case 3 only tries C_f = C_FB = 1 pF. A patch that puts C_f in
+       place of C_FB in equation (7) then returns the same 0.475 %,
+       0.958 % and 160 mV, and its fault entry can never fail.
+     - High
+     - The use case 3 test also runs C_f = 2 pF with C_FB = 1 pF (0.922 %,
+       2.849 % and 160 mV, where the patch gives 80 mV) and C_f = 1 pF with
+       C_FB = 2 pF (0.240 %, 0.360 % and 80 mV).
+     - The use case 3 test and its fault entry, added with the equation
+       module in step 4. Neither exists yet.
+   * - 5
+     - A transfer bench that starts from the ``.ic`` of equation (7) and
+       averages the first 4 periods keeps about a quarter of the initial
+       error. A true gain of 1.52 mV/fF reads 1.64 and one of 2.52 mV/fF
+       reads 2.40, which stretches the 20 % window to about 26 %.
+     - Medium
+     - Every transient bench lets at least 10 periods pass before it
+       averages and prints the drift between its last two period averages.
+       It voids its measure when that drift exceeds 0.05 % of full scale.
+     - The transfer bench and a test of the deck's settling rule, both
+       added in step 5. Neither exists yet.
+   * - 6
+     - The CI budget does not close. Sixty offset samples of 24 periods make
+       up 79 % of the bench work, and the offset and gain faults run them
+       again. At 0.2 to 1.3 s per simulated period and 4.7 s of model
+       loading per run, CI would take about 71 minutes on 2 cores.
+     - High
+     - The Monte Carlo runs at tt and 125 C only, with the 30 samples that
+       the requirement asks for, and the other corners are sampled outside
+       CI. The offset bench averages 2 periods after settling, and each
+       bench is one ngspice run with ``minutes`` set. The rate per period
+       is measured at the first extraction and the time split is written
+       from it.
+     - The CI budget note (``doc/ci_budget.md``) built from the measured
+       rate, and the CI run time on a 2-core machine. Neither exists yet.
+       Both come with the whole front-end layout in step 7.
+   * - 7
+     - With V_AGND at 0.9 V every switch is nearly off at ss_cold (1 MOhm
+       for a minimum gate). A minimum input chopper then puts a pole near
+       4 MHz, inside the 4.5 MHz crossover, and the phase-margin row fails.
+       The NMOS pair also needs 0.81 V of V_GS, which leaves 0.07 to 0.15 V
+       for the tail.
+     - High
+     - V_AGND moves to 1.05 V and V_R to 1.55 V. Switches inside the loop
+       are pfets sized to put their pole at least 8 times above the
+       crossover at ss_cold, and their resistance enters the predicted
+       phase margin. The sizing step computes the voltage stack of every
+       branch at every corner.
+     - The sizing tests at ss_cold (step 2) and the loop bench with real
+       switches at ss_cold (step 3). Neither exists yet.
+   * - 8
+     - The first noise budget counted the kT/C of a steered node once per
+       edge. The frozen charge leaves one integrator and lands in the
+       other, so it counts twice. The op-amp term also used the wrong
+       feedback factor. The budget came out 1.6 to 1.8 times too low.
+     - Medium
+     - The noise model counts each swapped plate in both integrators,
+       evaluates every term at the corner temperature, and takes the op-amp
+       term from the state that the plates leave. The budget for the chosen
+       connection is now about 56 aF (62 aF at 125 C).
+     - The 2048-period transient-noise study, including a run with an ideal
+       op-amp for the kT/C term alone. It does not exist yet and is added
+       in step 8.
+   * - 9
+     - With the gm-setting device of the constant-gm core at gm/ID = 8, the
+       current needed for its gm rises 1.88 times at ff and 125 C, which
+       takes a 45 uA design to about 85 uA. The crossing at ss, 125 C and
+       low resistors is worse still, up to 1.7 times at gm/ID of 10 and
+       more.
+     - Low
+     - The gm-setting device runs at gm/ID of 12 or more and the budget is
+       40 uA at tt. The sizing step predicts the current at every corner and
+       crossing and refuses a design above 72 uA.
+     - The supply row at ff_hot (step 5) and the crossing run (step 8).
+       Neither exists yet.
+   * - 10
+     - At power-up with every node at 0 V the summing nodes have no DC
+       path. The reset C_FB halves pull them toward the low outputs, and
+       they settle near 0.11 V with the input pair off and the loop latched.
+       Benches that start from a DC point hide this, because ngspice holds
+       such nodes near vdd/2.
+     - High
+     - A ``rst`` pin holds the summing nodes, sensor plates and outputs at
+       V_AGND for at least 4 periods after power-up. The next release
+       generates ``rst`` on chip.
+     - A start-up bench from 0 V at every corner and crossing, as a binding
+       row of the project. It does not exist yet. The bench is added in
+       step 5 and its crossing runs in step 8.
+   * - 11
+     - If a chopper state is a transmission gate whose complement is made
+       locally, opening one clock net leaves that state conducting through
+       its other half. The offset stays inside 5 mV and the fault entry
+       catches nothing.
+     - Medium
+     - The patch opens one state's clock ahead of its local inverter, so
+       the state never conducts. With pfet-only switches in the loop this is
+       the natural cut. The schematic must show the offset moving well past
+       5 mV before the entry is added.
+     - The two chopper fault entries (``lvs`` and ``spec:offset``), added
+       with the front-end layout in step 7. Neither exists yet.
+   * - 12
+     - ``.noise`` on the whole extracted front end runs at a DC point where
+       gmin holds the CMFB node, the summing nodes and the plates near
+       vdd/2, so the op-amp is analysed at a rail. A transient ``.ic`` on an
+       inner net that the extraction renamed is dropped with only a warning.
+     - Medium
+     - The op-amp noise comes from ``.noise`` on the op-amp cell with the
+       CMFB stand-in, and the capacitors come from the extracted front end.
+       Every front-end bench voids its measure when the output common mode
+       at its start is more than 50 mV from V_AGND.
+     - The noise bench, and a test that feeds a bench a deck with a
+       misnamed ``.ic`` and expects a void measure. Both are added in
+       step 5 and neither exists yet.
+
+No requirement was eased to close these findings. The Monte Carlo was
+narrowed from the two typical corners that the plan had added to tt at
+125 C, which CI can afford and which still gives the one 30-run Monte Carlo
+that the requirement asks for. The other corners are sampled before release.

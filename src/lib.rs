@@ -1,0 +1,5 @@
+pub mod check;
+pub mod circuit;
+pub mod layout;
+pub mod pdk;
+pub mod spec;
