@@ -5,7 +5,6 @@ pub const GRID: i64 = 5;
 
 pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
 pub const PFET: &str = "sky130_fd_pr__pfet_01v8";
-pub const KIT: &str = "sky130A";
 
 // LAYERS
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -105,33 +104,22 @@ const fn rule(name: &'static str, nm: i64) -> Rule {
     Rule { name, nm }
 }
 
-pub const DIFF_WIDTH_GATE: Rule = rule("difftap.2", 420);
-pub const DIFFTAP_SPACE: Rule = rule("difftap.3", 270);
-
 pub const POLY_WIDTH: Rule = rule("poly.1a", 150);
 pub const POLY_SPACE: Rule = rule("poly.2", 210);
-pub const POLY_DIFF_SPACE: Rule = rule("poly.4", 75);
 pub const DIFF_PAST_GATE: Rule = rule("poly.7", 250);
 pub const POLY_ENDCAP: Rule = rule("poly.8", 130);
 
 pub const LICON_SIZE: Rule = rule("licon.1", 170);
 pub const LICON_SPACE: Rule = rule("licon.2", 170);
-pub const DIFF_LICON_NPC_SPACE: Rule = rule("licon.4", 90);
-pub const DIFF_ENCLOSE_LICON: Rule = rule("licon.5a", 40);
 pub const DIFF_ENCLOSE_LICON_ONE_WAY: Rule = rule("licon.5c", 60);
 pub const TAP_ENCLOSE_LICON_ONE_WAY: Rule = rule("licon.7", 120);
-pub const POLY_ENCLOSE_LICON: Rule = rule("licon.8", 50);
 pub const POLY_ENCLOSE_LICON_ONE_WAY: Rule = rule("licon.8a", 80);
 pub const LICON_GATE_SPACE: Rule = rule("licon.11", 55);
-pub const POLY_LICON_DIFF_SPACE: Rule = rule("licon.14", 190);
 pub const NPC_ENCLOSE_POLY_LICON: Rule = rule("licon.15", 100);
 
-pub const NPC_WIDTH: Rule = rule("npc.1", 270);
-pub const IMPLANT_WIDTH: Rule = rule("nsd.1", 380);
 pub const IMPLANT_ENCLOSE_DIFF: Rule = rule("nsd.5a", 125);
 
 pub const LI_WIDTH: Rule = rule("li.1", 170);
-pub const LI_SPACE: Rule = rule("li.3", 170);
 /// Smallest square li pad that meets li.6 (0.0561 um2)
 pub const LI_PAD: Rule = rule("li.6", 240);
 pub const LI_ENCLOSE_LICON_ONE_WAY: Rule = rule("li.5", 80);
@@ -139,20 +127,18 @@ pub const LI_ENCLOSE_LICON_ONE_WAY: Rule = rule("li.5", 80);
 pub const MCON_SIZE: Rule = rule("ct.1", 170);
 pub const MCON_SPACE: Rule = rule("ct.2", 190);
 pub const MET1_WIDTH: Rule = rule("m1.1", 140);
-pub const MET1_SPACE: Rule = rule("m1.2", 140);
-pub const MET1_ENCLOSE_MCON: Rule = rule("m1.4", 30);
 pub const MET1_ENCLOSE_MCON_ONE_WAY: Rule = rule("m1.5", 60);
 
 pub const VIA_SIZE: Rule = rule("via.1a", 150);
-pub const VIA_SPACE: Rule = rule("via.2", 170);
 pub const MET1_ENCLOSE_VIA: Rule = rule("via.4a", 55);
 pub const MET1_ENCLOSE_VIA_ONE_WAY: Rule = rule("via.5a", 85);
 pub const MET2_WIDTH: Rule = rule("m2.1", 140);
 pub const MET2_SPACE: Rule = rule("m2.2", 140);
-pub const MET2_ENCLOSE_VIA: Rule = rule("m2.4", 55);
 pub const MET2_ENCLOSE_VIA_ONE_WAY: Rule = rule("m2.5", 85);
 
-pub const DIFF_TAP_DISTANCE: Rule = rule("LU.2", 15_000);
+// LU.2 asks for 15 um from n-diffusion to a p-tap. Magic grows the tap contacts by 14.915 um in
+// all, so that is the reach the generators keep.
+pub const DIFF_TAP_DISTANCE: Rule = rule("LU.2", 14_915);
 
 /// Rounds up to the manufacturing grid
 pub fn snap_up(nm: i64) -> i64 {

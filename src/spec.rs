@@ -1,5 +1,6 @@
 // Spec files: read with serde, checked for units and ranges.
 
+use crate::layout::input_pair;
 use crate::pdk;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
@@ -27,8 +28,6 @@ pub struct InputPairSpec {
     pub fingers: usize,
 }
 
-// Three metal 2 buses cross every row of the pair, so a finger must be at least this wide
-pub const MIN_FINGER_WIDTH_NM: i64 = 1250;
 pub const MAX_FINGER_WIDTH_NM: i64 = 20_000;
 pub const MAX_LENGTH_NM: i64 = 10_000;
 pub const MAX_FINGERS: usize = 64;
@@ -59,12 +58,13 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
     let pair = &file.input_pair;
     let width = to_grid(path, "input_pair.finger_width_um", pair.finger_width_um)?;
     let length = to_grid(path, "input_pair.length_um", pair.length_um)?;
-    if !(MIN_FINGER_WIDTH_NM..=MAX_FINGER_WIDTH_NM).contains(&width) {
+    let min_width = input_pair::min_finger_width();
+    if !(min_width..=MAX_FINGER_WIDTH_NM).contains(&width) {
         bail!(
             "{}: input_pair.finger_width_um = {} is outside {} to {} um",
             path.display(),
             pair.finger_width_um,
-            MIN_FINGER_WIDTH_NM as f64 / 1000.0,
+            min_width as f64 / 1000.0,
             MAX_FINGER_WIDTH_NM as f64 / 1000.0
         );
     }
@@ -124,8 +124,8 @@ mod tests {
 
     #[test]
     fn limits_hold_at_their_edges() {
-        assert!(spec("1.25", "0.15", "4").is_ok());
-        assert!(spec("1.245", "0.5", "8").is_err());
+        assert!(spec("1.24", "0.15", "4").is_ok());
+        assert!(spec("1.235", "0.5", "8").is_err());
         assert!(spec("2", "0.145", "8").is_err());
         assert!(spec("20", "10", "64").is_ok());
         assert!(spec("20.005", "0.5", "8").is_err());

@@ -226,6 +226,25 @@ fn generated_pair_passes() {
     }
 }
 
+// Hand sums for the 8-finger cell: the array spans x = 2.91 to 11.1 um (ring 0.41, clearance 0.5,
+// three trunks and their spaces 1.8, less one space 0.3, zone 0.5, then ten fingers at a 0.79 um pitch
+// and one 0.29 um region) and y = 2.14 to 7.15 um (ring 0.41, clearance 0.5, channel 1.23, two 2 um
+// rows and a 1.01 um channel), so both centroids must sit at its middle.
+#[test]
+fn generated_centroids_sit_at_the_array_middle() {
+    let cell = input_pair::layout(&InputPairSpec {
+        finger_width_nm: 2000,
+        length_nm: 500,
+        fingers: 8,
+    })
+    .unwrap();
+    let report = Scratch::new("middle").check(&cell).unwrap();
+    assert!(
+        report.contains("A at (7.005, 4.645) um, B at (7.005, 4.645) um"),
+        "{report}"
+    );
+}
+
 #[test]
 fn synthetic_pair_passes() {
     let report = check_pair("synthetic", Pair::default()).unwrap();

@@ -23,6 +23,11 @@ const TRUNK_SPACE: i64 = 300;
 const ZONE_CLEARANCE: i64 = 500; // trunks to the array
 const BUS_HEIGHT: i64 = 320; // via enclosure of 85 nm on both sides of a 150 nm via
 
+/// Narrowest finger that fits the three metal 2 buses across a row
+pub fn min_finger_width() -> i64 {
+    pdk::snap_up(3 * BUS_HEIGHT + 2 * pdk::MET2_SPACE.nm)
+}
+
 /// One gate finger: its role and the unit of two fingers that shares its drain
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Finger {
@@ -135,15 +140,30 @@ pub fn layout(spec: &InputPairSpec) -> Result<Cell> {
     let gate_trunk_x0 = rows[0].x1() + ZONE_CLEARANCE;
     let right = gate_trunk_x0 + TRUNK_WIDTH + RING_CLEARANCE + ring;
 
-    // The guard ring is the only tap, so the middle of the array must lie within LU.2 of it.
-    let (centre_x, centre_y) = ((array_x0 + rows[0].x1()) / 2, (lower_y0 + rows[0].y1()) / 2);
-    let reach = (centre_x - ring)
-        .min(right - ring - centre_x)
-        .min(centre_y - ring)
-        .min(top - ring - centre_y);
+    // The guard ring is the only tap, so every diffusion point must lie within LU.2 of a row or a
+    // column of ring contacts, from which Magic measures. The worst point in x sits midway between
+    // the contact columns, and in y at the row edge nearest the middle of the ring.
+    let contacts = ring / 2 + pdk::LICON_SIZE.nm / 2;
+    let worst = |near: i64, far: i64, spans: &[(i64, i64)]| {
+        spans
+            .iter()
+            .map(|&(low, high)| {
+                let point = ((near + far) / 2).clamp(low, high);
+                (point - near).min(far - point)
+            })
+            .max()
+            .unwrap_or(0)
+    };
+    let reach_x = worst(contacts, right - contacts, &[(array_x0, rows[0].x1())]);
+    let reach_y = worst(
+        contacts,
+        top - contacts,
+        &[(rows[1].y0, rows[1].y1()), (rows[0].y0, rows[0].y1())],
+    );
+    let reach = reach_x.min(reach_y);
     if reach >= pdk::DIFF_TAP_DISTANCE.nm {
         bail!(
-            "input_pair: the middle of the array is {} um from the guard ring, beyond the {} um of {}; use fewer or narrower fingers",
+            "input_pair: the array reaches {} um from the guard ring contacts, beyond the {} um of {}; use fewer or narrower fingers",
             microns(reach),
             microns(pdk::DIFF_TAP_DISTANCE.nm),
             pdk::DIFF_TAP_DISTANCE.name
@@ -417,14 +437,32 @@ mod tests {
         }
     }
 
+    // Hand sums from the floorplan: the row edges nearest the middle lie W + 1.85 um from the top
+    // and bottom rows of ring contacts, and the contact columns are a row length plus 4.04 um apart.
     #[test]
-    fn arrays_out_of_tap_reach_are_refused() {
-        let error = layout(&InputPairSpec {
-            finger_width_nm: 20_000,
-            length_nm: 10_000,
-            fingers: 4,
-        })
-        .unwrap_err();
-        assert!(error.to_string().contains("LU.2"), "{error}");
+    fn tap_reach_limit_sits_at_magic_reach() {
+        let pair = |finger_width_nm, length_nm, fingers| {
+            layout(&InputPairSpec {
+                finger_width_nm,
+                length_nm,
+                fingers,
+            })
+        };
+        pair(13_060, 1000, 64).unwrap();
+        let error = pair(13_065, 1000, 64).unwrap_err();
+        assert!(
+            error
+                .to_string()
+                .contains("reaches 14.915 um from the guard ring contacts, beyond the 14.915 um of LU.2"),
+            "{error}"
+        );
+        pair(20_000, 3955, 4).unwrap();
+        let error = pair(20_000, 3960, 4).unwrap_err();
+        assert!(
+            error
+                .to_string()
+                .contains("reaches 14.915 um from the guard ring contacts"),
+            "{error}"
+        );
     }
 }
