@@ -1,6 +1,6 @@
 use anyhow::{Context, Result};
 use brusize::{check, layout, spec};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -14,26 +14,22 @@ struct Cli {
     command: Command,
 }
 
+#[derive(Args)]
+struct CellArgs {
+    #[arg(long, default_value = "specs/frontend.toml")]
+    spec: PathBuf,
+    #[arg(long, default_value = "input_pair")]
+    cell: String,
+    #[arg(long)]
+    out: PathBuf,
+}
+
 #[derive(Subcommand)]
 enum Command {
     /// Write the schematic netlist of a cell
-    Netlist {
-        #[arg(long, default_value = "specs/frontend.toml")]
-        spec: PathBuf,
-        #[arg(long, default_value = "input_pair")]
-        cell: String,
-        #[arg(long)]
-        out: PathBuf,
-    },
+    Netlist(CellArgs),
     /// Write the GDS of a cell
-    Layout {
-        #[arg(long, default_value = "specs/frontend.toml")]
-        spec: PathBuf,
-        #[arg(long, default_value = "input_pair")]
-        cell: String,
-        #[arg(long)]
-        out: PathBuf,
-    },
+    Layout(CellArgs),
     /// Check the common-centroid pair, its dummies and its guard ring in a GDS
     CheckLayout { gds: PathBuf, cell: String },
 }
@@ -58,13 +54,13 @@ fn known_cell(cell: &str) -> Result<()> {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Netlist { spec, cell, out } => {
+        Command::Netlist(CellArgs { spec, cell, out }) => {
             known_cell(&cell)?;
             let spec = spec::load(&spec)?;
             let text = layout::input_pair::schematic(&spec.input_pair).to_spice("brusize netlist");
             write_atomic(&out, &text)
         }
-        Command::Layout { spec, cell, out } => {
+        Command::Layout(CellArgs { spec, cell, out }) => {
             known_cell(&cell)?;
             let spec = spec::load(&spec)?;
             layout::input_pair::layout(&spec.input_pair)?.write_gds(&out)
