@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# DRC and LVS of the input pair over the generator's size range, outside CI.
+# Usage: scripts/sweep_input_pair.sh [WORKDIR]; prints one verdict line per size.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${1:-$(mktemp -d)}
+make -C "$root" --no-print-directory target/debug/brusize >/dev/null
+brusize=$root/target/debug/brusize
+
+# finger width (um), length (um), fingers per device
+sizes=(
+    "2.0 0.5 8"
+    "1.24 0.15 4"
+    "1.24 0.5 64"
+    "3.3 1.0 12"
+    "13.06 1.0 64"
+    "20 3.955 4"
+)
+
+status=0
+for size in "${sizes[@]}"; do
+    read -r width length fingers <<<"$size"
+    run=$work/w${width}_l${length}_f${fingers}
+    rm -rf "$run"
+    mkdir -p "$run/specs" "$run/signoff" "$run/netlists"
+    printf '[input_pair]\nfinger_width_um = %s\nlength_um = %s\nfingers = %s\n' "$width" "$length" "$fingers" >"$run/specs/frontend.toml"
+    cp "$root/signoff/frontend.toml" "$root/signoff/frontend.limits.toml" "$run/signoff/"
+    (
+        cd "$run"
+        "$brusize" layout --out build/gds/input_pair.gds
+        "$brusize" netlist --out netlists/input_pair.spice
+        signoff run signoff/frontend.toml --only drc,lvs >signoff.txt 2>&1 || true
+        "$brusize" check-layout build/gds/input_pair.gds input_pair >check.txt 2>&1 || true
+    )
+    verdict=$(tail -n 1 "$run/signoff.txt")
+    check=$(head -n 1 "$run/check.txt")
+    echo "W = $width um, L = $length um, $fingers fingers: $verdict | $check"
+    case "$verdict" in
+        "SIGNOFF PARTIAL"*) ;;
+        *) status=1 ;;
+    esac
+    grep -q "common-centroid pair passes" "$run/check.txt" || status=1
+done
+exit "$status"

@@ -26,6 +26,8 @@ The binary has one subcommand per step:
 | `brusize layout --cell input_pair --out FILE` | writes the GDS |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 
+`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range. It runs outside CI, and `doc/input_pair.md` records its last run.
+
 `make netlists` copies the netlists just built over the committed ones in `netlists/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build.
 
 ## Tools

@@ -1,0 +1,46 @@
+# Input pair
+
+The input pair is the NMOS differential pair of the op-amp's first stage. Both devices are split into two-finger units that share a drain, and the units are placed ABBA in the upper row and BAAB in the lower row, so the two gate centroids coincide in x and y. Every row ends in a dummy finger whose gate is strapped in li to the guard ring, and the whole array sits inside a closed p+ tap ring tied to `vss`.
+
+| port | net |
+| --- | --- |
+| `gate_a`, `gate_b` | gates of A and B |
+| `drain_a`, `drain_b` | drains of A and B |
+| `tail` | sources of A and B, and both sides of every dummy |
+| `vss` | guard ring, dummy gates and body |
+
+## Floorplan
+
+- Each source and drain region is 0.29 um wide, which keeps the contacts 55 nm from the gates (licon.11). Every region has a licon and mcon column and a 0.26 um metal 1 strap.
+- Three metal 2 buses (`tail`, `drain_a`, `drain_b`) cross each row, and each strap lands a via on its own bus. A finger must therefore be at least 1.24 um wide.
+- The A gates of the upper row are joined by a poly bar above the row and those of the lower row by a bar below it. Both bars run right to a metal 2 trunk. The B gates of both rows share one bar in the channel between the rows.
+- Metal 1 trunks on the left join the buses of the two rows and carry the `tail`, `drain_a` and `drain_b` labels.
+- The ring is the only tap. Magic measures LU.2 from the ring's contacts and grows them by 14.915 um, so the generator refuses any array that leaves diffusion farther than that from a contact row or column.
+
+## Sizes
+
+The sizes in `specs/frontend.toml` (8 fingers of 2 um by 0.5 um per device) are placeholders until the sizing step sets them. `scripts/sweep_input_pair.sh` builds the cell at the corners of the generator's range and runs DRC and LVS through `signoff run --only drc,lvs`, then the layout check. Its run of 2026-12-20 passed at every size:
+
+| W (um) | L (um) | fingers per device | DRC, LVS and layout check |
+| --- | --- | --- | --- |
+| 2.0 | 0.5 | 8 | pass |
+| 1.24 | 0.15 | 4 | pass |
+| 1.24 | 0.5 | 64 | pass |
+| 3.3 | 1.0 | 12 | pass |
+| 13.06 | 1.0 | 64 | pass |
+| 20 | 3.955 | 4 | pass |
+
+The last two rows sit at the LU.2 limit in y and in x. One size step beyond each (13.065 um and 3.96 um) is refused by the generator, which a unit test holds.
+
+## Parasitics
+
+`signoff extract signoff/frontend.toml input_pair` on the placeholder sizes gives the wiring capacitances below. The routing is not mirrored, so `gate_a`, which runs to the right-hand trunk, carries about 2.2 fF more to `vss` than `gate_b`. At the op-amp inputs this is small against the 12 pF that each summing node carries, and we keep it as it is until the op-amp layout fixes the routing.
+
+| between | A side (fF) | B side (fF) |
+| --- | --- | --- |
+| gate and `vss` | 3.46 | 1.26 |
+| gate and `tail` | 1.20 | 1.04 |
+| drain and own gate | 0.83 | 0.90 |
+| drain and other gate | 0.25 | 0.26 |
+| drain and `tail` | 3.45 | 2.60 |
+| drain and `vss` | 0.22 | 0.51 |
