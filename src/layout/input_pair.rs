@@ -152,7 +152,7 @@ pub fn layout(spec: &InputPairSpec) -> Result<Cell> {
                 (point - near).min(far - point)
             })
             .max()
-            .unwrap_or(0)
+            .unwrap_or(i64::MAX)
     };
     let reach_x = worst(contacts, right - contacts, &[(array_x0, rows[0].x1())]);
     let reach_y = worst(
@@ -448,21 +448,14 @@ mod tests {
                 fingers,
             })
         };
-        pair(13_060, 1000, 64).unwrap();
-        let error = pair(13_065, 1000, 64).unwrap_err();
-        assert!(
-            error
-                .to_string()
-                .contains("reaches 14.915 um from the guard ring contacts, beyond the 14.915 um of LU.2"),
-            "{error}"
-        );
-        pair(20_000, 3955, 4).unwrap();
-        let error = pair(20_000, 3960, 4).unwrap_err();
-        assert!(
-            error
-                .to_string()
-                .contains("reaches 14.915 um from the guard ring contacts"),
-            "{error}"
-        );
+        let expected = "reaches 14.915 um from the guard ring contacts, beyond the 14.915 um of LU.2";
+        for (inside, beyond) in [
+            ((13_060, 1000, 64), (13_065, 1000, 64)),
+            ((20_000, 3955, 4), (20_000, 3960, 4)),
+        ] {
+            pair(inside.0, inside.1, inside.2).unwrap();
+            let error = pair(beyond.0, beyond.1, beyond.2).unwrap_err().to_string();
+            assert!(error.contains(expected), "{error}");
+        }
     }
 }

@@ -15,7 +15,7 @@ The input pair is the NMOS differential pair of the op-amp's first stage. Both d
 - Three metal 2 buses (`tail`, `drain_a`, `drain_b`) cross each row, and each strap lands a via on its own bus. A finger must therefore be at least 1.24 um wide.
 - The A gates of the upper row are joined by a poly bar above the row and those of the lower row by a bar below it. Both bars run right to a metal 2 trunk. The B gates of both rows share one bar in the channel between the rows.
 - Metal 1 trunks on the left join the buses of the two rows and carry the `tail`, `drain_a` and `drain_b` labels.
-- The ring is the only tap. Magic measures LU.2 from the ring's contacts and grows them by 14.915 um, so the generator refuses any array that leaves diffusion farther than that from a contact row or column.
+- The ring is the only tap. Magic measures LU.2 from the ring's contacts, which the kit's Magic tech file (`sky130A.tech`, layer `ptap_reach`) grows by 17 steps of 0.84 um and one of 0.635 um, 14.915 um in all. The generator refuses any array that leaves diffusion farther than that from a contact row or column.
 
 ## Sizes
 
@@ -34,7 +34,7 @@ The last two rows sit at the LU.2 limit in y and in x. One size step beyond each
 
 ## Parasitics
 
-`signoff extract signoff/frontend.toml input_pair` on the placeholder sizes gives the wiring capacitances below. The routing is not mirrored, so `gate_a`, which runs to the right-hand trunk, carries about 2.2 fF more to `vss` than `gate_b`. At the op-amp inputs this is small against the 12 pF that each summing node carries, and we keep it as it is until the op-amp layout fixes the routing.
+`signoff extract signoff/frontend.toml input_pair` on the placeholder sizes, run on 2026-12-20 at the revision that added this note, gives the wiring capacitances below. The routing is not mirrored, so `gate_a`, which runs to the right-hand trunk, carries about 2.2 fF more to `vss` than `gate_b`. At the op-amp inputs this is small against the 12 pF that each summing node carries, and we keep it as it is until the op-amp layout fixes the routing.
 
 | between | A side (fF) | B side (fF) |
 | --- | --- | --- |
