@@ -1,5 +1,6 @@
 pub mod check;
 pub mod circuit;
+pub mod gmid;
 pub mod layout;
 pub mod pdk;
 pub mod spec;
