@@ -1,0 +1,481 @@
+use anyhow::Result;
+use brusize::gmid::data::WrData;
+use brusize::gmid::deck::{self, Deck};
+use brusize::gmid::run::{run_decks, run_slice, run_tables};
+use brusize::gmid::{Grid, Mos, PassiveCorner, Passives, Point, Process, TABLE_WIDTH_UM, Table, Tables};
+use std::path::{Path, PathBuf};
+
+fn slice_dir() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gmid_slice")
+}
+
+fn slice() -> Table {
+    Table::load(&slice_dir(), Process::Tt, 27, &Grid::slice()).unwrap()
+}
+
+fn kit() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
+    Path::new(&root).join("sky130A")
+}
+
+/// A folder of its own for every test, removed when the test ends
+struct Scratch(PathBuf);
+
+impl Scratch {
+    fn new(test: &str) -> Scratch {
+        let dir = std::env::temp_dir().join(format!("gmid-test-{}-{test}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        Scratch(dir)
+    }
+
+    /// Copy of the slice's tt_27 tables, with one file rewritten
+    fn edited(test: &str, file: &str, edit: impl Fn(&str) -> String) -> Scratch {
+        let scratch = Scratch::new(test);
+        let folder = scratch.0.join("tt_27");
+        std::fs::create_dir_all(&folder).unwrap();
+        for name in [deck::DC_FILE, deck::NOISE_FILE] {
+            let text = std::fs::read_to_string(slice_dir().join("tt_27").join(name)).unwrap();
+            let text = if name == file { edit(&text) } else { text };
+            std::fs::write(folder.join(name), text).unwrap();
+        }
+        scratch
+    }
+
+    fn load(&self) -> Result<Table> {
+        Table::load(&self.0, Process::Tt, 27, &Grid::slice())
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.0);
+    }
+}
+
+fn failure<T>(result: Result<T>) -> String {
+    match result {
+        Ok(_) => panic!("succeeded but should fail"),
+        Err(error) => format!("{error:#}"),
+    }
+}
+
+fn close(a: f64, b: f64, relative: f64) -> bool {
+    (a - b).abs() <= relative * a.abs().max(b.abs()) + 1e-30
+}
+
+// GRID POINTS
+/// Raw row of the slice's DC file at one bias
+fn stored_row(vgs: f64, vds: f64, vsb: f64) -> (WrData, usize) {
+    let data = WrData::read(&slice_dir().join("tt_27").join(deck::DC_FILE)).unwrap();
+    let (g, d, b) = (
+        data.column("g").unwrap(),
+        data.column("d").unwrap(),
+        data.column("b").unwrap(),
+    );
+    let row = (0..data.rows())
+        .find(|&row| {
+            (data.get(row, g) - vgs).abs() < 1e-6
+                && (data.get(row, d) - vds).abs() < 1e-6
+                && (data.get(row, b) + vsb).abs() < 1e-6
+        })
+        .unwrap();
+    (data, row)
+}
+
+#[test]
+fn a_grid_point_returns_the_stored_row() {
+    let table = slice();
+    for mos in [Mos::N, Mos::P] {
+        let point = table.at_bias(mos, 0.5, 0.7, 0.9, 0.3).unwrap();
+        let (data, row) = stored_row(0.7, 0.9, 0.3);
+        let raw = |parameter: &str| data.get(row, data.column(&deck::dc_vector(mos, 0.5, parameter)).unwrap());
+        let width = TABLE_WIDTH_UM;
+        let expected = [
+            (point.id, raw("id") / width),
+            (point.gm, raw("gm") / width),
+            (point.gds, raw("gds") / width),
+            (point.gmb, raw("gmbs") / width),
+            (
+                point.cgg,
+                (raw("cgg") + raw("cgso") + raw("cgdo") + raw("cgbo")) / width,
+            ),
+            (point.cgd, (raw("cgdo") - raw("cgd")) / width),
+            (point.vth, raw("vth")),
+            (point.vdsat, raw("vdsat")),
+        ];
+        for (index, (found, stored)) in expected.iter().enumerate() {
+            assert!(
+                close(*found, *stored, 1e-12),
+                "{mos:?} quantity {index}: {found} != {stored}"
+            );
+        }
+
+        let noise = WrData::read(&slice_dir().join("tt_27").join(deck::NOISE_FILE)).unwrap();
+        let column = |name: &str| noise.column(name).unwrap();
+        let row_at = |frequency: f64| {
+            (0..noise.rows())
+                .find(|&row| {
+                    (noise.get(row, column("frequency")) - frequency).abs() < 1e-6
+                        && (noise.get(row, column("bias_vgs")) - 0.7).abs() < 1e-6
+                        && (noise.get(row, column("bias_vds")) - 0.9).abs() < 1e-6
+                        && (noise.get(row, column("bias_vsb")) - 0.3).abs() < 1e-6
+                })
+                .unwrap()
+        };
+        let thermal = noise.get(row_at(1001.0), column(&deck::noise_vector(mos, 0.5, "id")));
+        let flicker = noise.get(row_at(1.0), column(&deck::noise_vector(mos, 0.5, "1overf")));
+        assert!(close(point.sth, thermal * thermal / width, 1e-12));
+        assert!(close(point.sfl, flicker * flicker / width, 1e-12));
+        assert!(close(point.flicker(1.0), point.sfl, 1e-12));
+        assert!(point.flicker_exponent > 0.5 && point.flicker_exponent < 1.5);
+    }
+}
+
+/// Linear quantities are the arithmetic mean of their neighbours, the log-interpolated ones the
+/// geometric mean
+fn assert_midway(middle: &Point, low: &Point, high: &Point, dc: bool, noise: bool) {
+    let arithmetic = |a: f64, b: f64| 0.5 * (a + b);
+    let geometric = |a: f64, b: f64| (a * b).sqrt();
+    let mut pairs = Vec::new();
+    if dc {
+        pairs.extend([
+            ("id", middle.id, geometric(low.id, high.id)),
+            ("gm", middle.gm, geometric(low.gm, high.gm)),
+            ("gds", middle.gds, geometric(low.gds, high.gds)),
+            ("gmb", middle.gmb, geometric(low.gmb, high.gmb)),
+            ("cgg", middle.cgg, geometric(low.cgg, high.cgg)),
+            ("cgd", middle.cgd, arithmetic(low.cgd, high.cgd)),
+            ("vth", middle.vth, arithmetic(low.vth, high.vth)),
+            ("vdsat", middle.vdsat, arithmetic(low.vdsat, high.vdsat)),
+        ]);
+    }
+    if noise {
+        pairs.push(("sth", middle.sth, geometric(low.sth, high.sth)));
+        pairs.push(("sfl", middle.sfl, geometric(low.sfl, high.sfl)));
+        pairs.push((
+            "flicker_exponent",
+            middle.flicker_exponent,
+            arithmetic(low.flicker_exponent, high.flicker_exponent),
+        ));
+    }
+    for (name, found, expected) in pairs {
+        assert!(close(found, expected, 1e-9), "{name}: {found} != {expected}");
+    }
+}
+
+#[test]
+fn midway_points_are_the_mean_of_their_neighbours() {
+    let table = slice();
+    // Middle and neighbours as (V_GS, V_DS, V_SB), and whether the DC and the noise grids see a midway point
+    let cases = [
+        ([0.7125, 0.9, 0.3], [0.7, 0.9, 0.3], [0.725, 0.9, 0.3], true, false),
+        ([0.725, 0.9, 0.3], [0.7, 0.9, 0.3], [0.75, 0.9, 0.3], false, true),
+        ([0.7, 0.675, 0.3], [0.7, 0.45, 0.3], [0.7, 0.9, 0.3], true, false),
+        ([0.7, 0.6, 0.3], [0.7, 0.3, 0.3], [0.7, 0.9, 0.3], false, true),
+        ([0.7, 0.9, 0.15], [0.7, 0.9, 0.0], [0.7, 0.9, 0.3], true, true),
+    ];
+    for mos in [Mos::N, Mos::P] {
+        let at = |[vgs, vds, vsb]: [f64; 3]| table.at_bias(mos, 0.5, vgs, vds, vsb).unwrap();
+        for (middle, low, high, dc, noise) in cases {
+            assert_midway(&at(middle), &at(low), &at(high), dc, noise);
+        }
+    }
+}
+
+#[test]
+fn noise_holds_outside_its_drain_range() {
+    let table = slice();
+    let saturated = table.at_bias(Mos::N, 0.5, 0.8, 1.5, 0.0).unwrap();
+    let edge = table.at_bias(Mos::N, 0.5, 0.8, 0.9, 0.0).unwrap();
+    assert_eq!(saturated.sth, edge.sth);
+    assert_eq!(saturated.sfl, edge.sfl);
+    assert!(saturated.gm != edge.gm);
+}
+
+#[test]
+fn gm_id_round_trips_to_the_bias() {
+    let table = slice();
+    for mos in [Mos::N, Mos::P] {
+        for (vgs, vsb) in [(0.7, 0.3), (0.85, 0.0), (1.2, 0.15), (0.7125, 0.3)] {
+            let point = table.at_bias(mos, 0.5, vgs, 0.9, vsb).unwrap();
+            let found = table.at_gm_id(mos, 0.5, point.gm_id(), 0.9, vsb).unwrap();
+            assert!((found.vgs - vgs).abs() < 0.002, "{mos:?}: {} V for {vgs} V", found.vgs);
+            assert!(close(found.gm_id(), point.gm_id(), 1e-6));
+            let by_current = table.at_current(mos, 0.5, point.id, 0.9, vsb).unwrap();
+            assert!(
+                (by_current.vgs - vgs).abs() < 0.002,
+                "{mos:?}: {} V for {vgs} V",
+                by_current.vgs
+            );
+        }
+    }
+}
+
+#[test]
+fn a_diode_has_equal_gate_and_drain_voltages() {
+    let table = slice();
+    let point = table.diode(Mos::N, 0.5, 10e-6, 0.0).unwrap();
+    assert!(close(point.id, 10e-6, 1e-6));
+    assert_eq!(point.vgs, point.vds);
+    assert!(point.vgs > point.vth);
+    assert!(table.diode(Mos::N, 0.5, 1.0, 0.0).is_err());
+}
+
+// LIMITS
+#[test]
+fn biases_just_outside_the_grid_fail() {
+    let table = slice();
+    let error = failure(table.at_bias(Mos::N, 0.5, 0.7, 0.9, 0.31));
+    assert_eq!(
+        error,
+        "tt_27 nfet L = 0.5 um: V_SB = 0.31 V is outside the table (0 to 0.3 V)"
+    );
+    let error = failure(table.at_bias(Mos::P, 0.5, 0.7, 1.801, 0.0));
+    assert_eq!(
+        error,
+        "tt_27 pfet L = 0.5 um: V_SD = 1.801 V is outside the table (0 to 1.8 V)"
+    );
+    assert!(failure(table.at_bias(Mos::N, 0.5, 0.7, -0.001, 0.0)).contains("V_DS = -0.001 V"));
+    assert!(failure(table.at_bias(Mos::N, 0.5, 0.7, 0.9, -0.001)).contains("V_SB = -0.001 V"));
+    assert!(failure(table.at_bias(Mos::N, 0.5, 1.96, 0.9, 0.0)).contains("V_GS = 1.96 V"));
+    assert!(failure(table.at_gm_id(Mos::N, 0.5, 10.0, 0.9, 0.301)).contains("V_SB = 0.301 V"));
+    assert!(failure(table.at_bias(Mos::N, 0.49, 0.7, 0.9, 0.0)).contains("tt_27 nfet: L = 0.49 um is outside"));
+    assert!(failure(table.at_bias(Mos::P, 0.51, 0.7, 0.9, 0.0)).contains("L = 0.51 um"));
+
+    for (vds, vsb) in [(1.799, 0.299), (0.0, 0.0), (1.8, 0.3)] {
+        table.at_bias(Mos::N, 0.5, 0.7, vds, vsb).unwrap();
+        table.at_bias(Mos::P, 0.5, 1.95, vds, vsb).unwrap();
+    }
+}
+
+#[test]
+fn gm_id_above_the_peak_fails() {
+    let table = slice();
+    for mos in [Mos::N, Mos::P] {
+        let peak = Grid::slice()
+            .vgs()
+            .into_iter()
+            .map(|vgs| table.at_bias(mos, 0.5, vgs, 0.9, 0.15).unwrap().gm_id())
+            .filter(|value| value.is_finite())
+            .fold(0.0, f64::max);
+        assert!(peak > 20.0 && peak < 40.0, "{mos:?} peak {peak}");
+        let error = failure(table.at_gm_id(mos, 0.5, peak * 1.001, 0.9, 0.15));
+        assert!(error.contains("is above the peak of"), "{error}");
+        let point = table.at_gm_id(mos, 0.5, peak * 0.999, 0.9, 0.15).unwrap();
+        assert!(close(point.gm_id(), peak * 0.999, 1e-6));
+    }
+}
+
+// DAMAGED FILES
+#[test]
+fn a_missing_file_is_named() {
+    let scratch = Scratch::new("missing");
+    let error = failure(scratch.load());
+    assert!(
+        error.contains(&format!("{}", scratch.0.join("tt_27/dc.txt").display())),
+        "{error}"
+    );
+
+    let error = failure(Tables::load(&slice_dir()));
+    assert!(error.contains("gmid_slice/tt_m40/dc.txt"), "{error}");
+    let error = failure(Passives::load(&scratch.0));
+    assert!(error.contains("passives_typ/res.txt"), "{error}");
+}
+
+#[test]
+fn a_garbled_number_is_named_with_its_line() {
+    let scratch = Scratch::edited("garbled", deck::DC_FILE, |text| {
+        let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+        lines[99] = lines[99].replacen("e-", "x-", 1);
+        lines.join("\n")
+    });
+    let error = failure(scratch.load());
+    assert!(error.contains("tt_27/dc.txt:100: "), "{error}");
+    assert!(error.contains("is not a finite number"), "{error}");
+}
+
+#[test]
+fn a_truncated_file_is_named() {
+    let scratch = Scratch::edited("cut", deck::DC_FILE, |text| text[..text.len() / 2].to_string());
+    let error = failure(scratch.load());
+    assert!(error.contains("tt_27/dc.txt"), "{error}");
+
+    let scratch = Scratch::edited("short", deck::NOISE_FILE, |text| {
+        let lines: Vec<&str> = text.lines().collect();
+        lines[..lines.len() - 2].join("\n")
+    });
+    let error = failure(scratch.load());
+    assert!(error.contains("tt_27/noise.txt: incomplete table"), "{error}");
+}
+
+#[test]
+fn a_missing_column_is_named() {
+    let column = deck::dc_vector(Mos::P, 0.5, "gds");
+    let scratch = Scratch::edited("column", deck::DC_FILE, |text| {
+        let header: Vec<&str> = text.lines().next().unwrap().split_whitespace().collect();
+        let drop = header.iter().position(|name| *name == column).unwrap();
+        text.lines()
+            .map(|line| {
+                let fields: Vec<&str> = line.split_whitespace().collect();
+                [&fields[..drop], &fields[drop + 1..]].concat().join(" ")
+            })
+            .collect::<Vec<_>>()
+            .join("\n")
+    });
+    let error = failure(scratch.load());
+    assert!(error.contains(&format!("tt_27/dc.txt: no column {column}")), "{error}");
+
+    let scratch = Scratch::edited("short_row", deck::NOISE_FILE, |text| {
+        let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+        let fields: Vec<&str> = lines[5].split_whitespace().collect();
+        lines[5] = fields[..fields.len() - 1].join(" ");
+        lines.join("\n")
+    });
+    let error = failure(scratch.load());
+    assert!(
+        error.contains("tt_27/noise.txt:6: 7 values where the header names 8"),
+        "{error}"
+    );
+}
+
+// PASSIVES
+#[test]
+fn passives_reproduce_the_simulated_structures() {
+    let passives = Passives::load(&slice_dir()).unwrap();
+    let res = WrData::read(&slice_dir().join("passives_typ").join(deck::RES_FILE)).unwrap();
+    let temperature = res.column("temperature").unwrap();
+    let row = (0..res.rows()).find(|&row| res.get(row, temperature) == 27.0).unwrap();
+    for width in [0.35, 1.41] {
+        for length in [10.0, 40.0] {
+            let stored = res.get(row, res.column(&deck::res_vector(width, length)).unwrap());
+            let found = passives.res_high_po(PassiveCorner::Typ, 27, width, length).unwrap();
+            assert!(close(found, stored, 1e-9), "{found} != {stored}");
+        }
+    }
+    let typ = passives.res_high_po(PassiveCorner::Typ, 27, 0.69, 20.0).unwrap();
+    assert!(passives.res_high_po(PassiveCorner::Low, 27, 0.69, 20.0).unwrap() < typ);
+    assert!(passives.res_high_po(PassiveCorner::High, 27, 0.69, 20.0).unwrap() > typ);
+    assert!(passives.res_high_po(PassiveCorner::Typ, 125, 0.69, 20.0).unwrap() > typ);
+    assert!(failure(passives.res_high_po(PassiveCorner::Typ, 27, 0.5, 20.0)).contains("W = 0.5 um"));
+    assert!(failure(passives.res_high_po(PassiveCorner::Typ, 85, 0.69, 20.0)).contains("85 C"));
+
+    let mim = WrData::read(&slice_dir().join("passives_typ").join(deck::MIM_FILE)).unwrap();
+    let stored = mim.get(0, mim.column(&deck::mim_vector(20.0)).unwrap());
+    let found = passives.mim(PassiveCorner::Typ, 20.0, 20.0).unwrap();
+    assert!(close(found, stored, 1e-9), "{found} != {stored}");
+    let per_area = passives.mim(PassiveCorner::Typ, 100.0, 100.0).unwrap() / 1e4;
+    assert!(per_area > 1.5e-15 && per_area < 2.5e-15, "{per_area}");
+    assert!(passives.mim(PassiveCorner::Low, 20.0, 20.0).unwrap() < found);
+    assert!(passives.mim(PassiveCorner::High, 20.0, 20.0).unwrap() > found);
+}
+
+// AGAINST NGSPICE
+/// Drain current and gm of one device of the table's width, simulated at a bias
+fn simulate(test: &str, mos: Mos, point: &Point) -> (f64, f64) {
+    let scratch = Scratch::new(test);
+    let model = deck::model(mos);
+    let sign = match mos {
+        Mos::N => 1.0,
+        Mos::P => -1.0,
+    };
+    let text = format!(
+        "* single {name}\n.lib {library} tt\n.temp 27\n\
+         vg g 0 {vg}\nvd d 0 {vd}\nvb b 0 {vb}\n\
+         x1 d g 0 b {model} W={width} L=0.5 nf=1\n\
+         .control\nop\nlet drain = abs(i(vd))\nlet gm = @m.x1.m{model}[gm]\n\
+         set wr_vecnames\nwrdata op.txt drain gm\n.endc\n.end\n",
+        name = mos.name(),
+        library = kit().join(deck::LIBRARY).display(),
+        vg = sign * point.vgs,
+        vd = sign * point.vds,
+        vb = -sign * point.vsb,
+        width = TABLE_WIDTH_UM,
+    );
+    let deck = Deck {
+        name: "op".to_string(),
+        text,
+        outputs: vec!["op.txt"],
+    };
+    run_decks(&[deck], &scratch.0, 1).unwrap();
+    let data = WrData::read(&scratch.0.join("op/op.txt")).unwrap();
+    let value = |name: &str| data.get(0, data.column(name).unwrap()) / TABLE_WIDTH_UM;
+    (value("drain"), value("gm"))
+}
+
+#[test]
+fn a_looked_up_point_matches_ngspice() {
+    let table = slice();
+    for mos in [Mos::N, Mos::P] {
+        let point = table.at_gm_id(mos, 0.5, 15.0, 0.9, 0.15).unwrap();
+        let (id, gm) = simulate(&format!("op_{}", mos.name()), mos, &point);
+        let id_error = point.id / id - 1.0;
+        let gm_error = point.gm / gm - 1.0;
+        println!(
+            "{mos:?}: V_GS = {:.4} V, I_D = {:.4e} A/um (simulated {id:.4e}, {:+.2} %), gm {:+.2} %",
+            point.vgs,
+            point.id,
+            100.0 * id_error,
+            100.0 * gm_error
+        );
+        assert!(id_error.abs() < 0.05 && gm_error.abs() < 0.05);
+    }
+}
+
+#[test]
+fn a_rejected_deck_is_reported() {
+    let scratch = Scratch::new("nokit");
+    let bad = deck::transistor_deck(Path::new("nokit"), Process::Tt, 27, &Grid::slice());
+    let error = failure(run_decks(&[bad], &scratch.0, 1));
+    assert!(error.contains("deck tt_27: ngspice exited with"), "{error}");
+    assert!(error.contains("ngspice.log"), "{error}");
+    assert!(error.contains("nokit/libs.tech/combined/sky130.lib.spice"), "{error}");
+}
+
+#[test]
+fn a_kit_without_models_stops_the_run() {
+    let scratch = Scratch::new("nokit_tables");
+    let error = failure(run_tables(Path::new("nokit"), &scratch.0, 1));
+    assert!(error.starts_with("nokit: no SKY130 model library"), "{error}");
+}
+
+// GENERATORS
+#[test]
+#[ignore = "rewrites tests/cases/gmid_slice"]
+fn regenerate_slice() {
+    let summary = run_slice(&kit(), &slice_dir(), 4).unwrap();
+    println!("{summary}");
+}
+
+#[test]
+#[ignore = "runs the full tables, about a minute on eight cores"]
+fn full_tables() {
+    let out = std::env::temp_dir().join("gmid-full");
+    let summary = run_tables(&kit(), &out, 8).unwrap();
+    println!("{summary}");
+    let tables = Tables::load(&out).unwrap();
+    for (process, temp_c) in [(Process::Tt, 27), (Process::Ss, -40)] {
+        let point = tables
+            .get(process, temp_c)
+            .unwrap()
+            .at_gm_id(Mos::N, 0.5, 20.0, 0.9, 0.25)
+            .unwrap();
+        println!(
+            "{process:?} {temp_c} C nfet L = 0.5 um, gm/ID = 20, V_DS = 0.9 V, V_SB = 0.25 V: \
+             V_GS = {:.4} V, I_D = {:.4e} A/um, fT = {:.4e} Hz, gm/gds = {:.1}",
+            point.vgs,
+            point.id,
+            point.ft(),
+            point.gm_gds()
+        );
+    }
+    let switch = tables
+        .get(Process::Ss, -40)
+        .unwrap()
+        .at_bias(Mos::P, 0.15, 1.05, 0.0, 0.57)
+        .unwrap();
+    println!(
+        "Ss -40 C pfet L = 0.15 um, V_SG = 1.05 V, V_SD = 0, V_BS = 0.57 V: gds = {:.4e} S/um",
+        switch.gds
+    );
+}
