@@ -1,4 +1,4 @@
-# Brusize: build the views of every cell, then sign them off.
+# Brusize: make the gm/ID tables, size the circuit, build the views of every cell, then sign them off.
 
 CARGO ?= cargo
 BRUSIZE := target/debug/brusize
@@ -6,13 +6,19 @@ SPEC := specs/frontend.toml
 CONFIG := signoff/frontend.toml
 CELLS := input_pair
 
+TABLES := build/gmid/summary.txt
+SIZING := build/sizing.json
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all views signoff test check-layout netlists clean
+.PHONY: all tables size views signoff test check-layout netlists clean
 
 all: views signoff
+
+tables: $(TABLES)
+
+size: $(SIZING)
 
 views: $(GDS) $(NETLISTS)
 
@@ -20,11 +26,18 @@ $(BRUSIZE): $(SOURCES)
 	$(CARGO) build --locked
 	@touch $@
 
-build/gds/%.gds: $(BRUSIZE) $(SPEC)
-	$(BRUSIZE) layout --spec $(SPEC) --cell $* --out $@
+# The sweeps take about a minute, so they rerun only when the decks or the kit choice change
+$(TABLES): $(wildcard src/gmid/*.rs) $(SPEC) | $(BRUSIZE)
+	$(BRUSIZE) tables --spec $(SPEC) --out build/gmid
 
-build/netlists/%.spice: $(BRUSIZE) $(SPEC)
-	$(BRUSIZE) netlist --spec $(SPEC) --cell $* --out $@
+$(SIZING): $(BRUSIZE) $(SPEC) $(TABLES)
+	$(BRUSIZE) size $(SPEC) --tables build/gmid --out build
+
+build/gds/%.gds: $(BRUSIZE) $(SIZING)
+	$(BRUSIZE) layout --sizing $(SIZING) --cell $* --out $@
+
+build/netlists/%.spice: $(BRUSIZE) $(SIZING)
+	$(BRUSIZE) netlist --sizing $(SIZING) --cell $* --out $@
 
 # Refresh the committed schematics from the ones just built
 netlists: $(NETLISTS)

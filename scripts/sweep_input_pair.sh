@@ -22,8 +22,8 @@ for size in "${sizes[@]}"; do
     read -r width length fingers <<<"$size"
     run=$work/w${width}_l${length}_f${fingers}
     rm -rf "$run"
-    mkdir -p "$run/specs" "$run/signoff" "$run/netlists"
-    printf '[input_pair]\nfinger_width_um = %s\nlength_um = %s\nfingers = %s\n' "$width" "$length" "$fingers" >"$run/specs/frontend.toml"
+    mkdir -p "$run/build" "$run/signoff" "$run/netlists"
+    printf '{"input_pair": {"finger_width_um": %s, "length_um": %s, "fingers": %s}}\n' "$width" "$length" "$fingers" >"$run/build/sizing.json"
     cp "$root/signoff/frontend.toml" "$root/signoff/frontend.limits.toml" "$run/signoff/"
     (
         cd "$run"

@@ -3,4 +3,5 @@ pub mod circuit;
 pub mod gmid;
 pub mod layout;
 pub mod pdk;
+pub mod sizing;
 pub mod spec;

@@ -335,8 +335,8 @@ mod tests {
         let text = tt_27().text;
         assert!(text.starts_with("* brusize gm/ID tables tt_27\n.lib /kit/libs.tech/combined/sky130.lib.spice tt\n"));
         assert!(text.contains("\n.temp 27\n"));
-        assert_eq!(text.matches("\ndc vgs 0 1.95 0.025 vds 0 1.95 0.05\n").count(), 4);
-        assert!(text.contains("\nalter vsb dc = 0.9\n"));
+        assert_eq!(text.matches("\ndc vgs 0 1.95 0.025 vds 0 1.95 0.05\n").count(), 5);
+        assert!(text.contains("\nalter vsb dc = 1.2\n"));
         let save = text.lines().find(|line| line.starts_with("save ")).unwrap();
         assert!(save.starts_with("save v(g) v(d) v(b) @m.xn150.msky130_fd_pr__nfet_01v8[id] "));
         assert!(save.contains(" @m.xp4000.msky130_fd_pr__pfet_01v8[cgbo]"));

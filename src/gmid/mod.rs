@@ -131,7 +131,7 @@ impl Grid {
             vgs_stop: 1.95,
             vds_step: 0.05,
             vds_stop: 1.95,
-            vsb: vec![0.0, 0.3, 0.6, 0.9],
+            vsb: vec![0.0, 0.3, 0.6, 0.9, 1.2],
             noise_vgs_step: 0.05,
             noise_vds: vec![0.3, 0.9],
         }

@@ -1,0 +1,125 @@
+// The gm/ID, lengths and ratios of every role, with the reason for each.
+
+use super::device::Choice;
+use crate::gmid::Mos;
+
+pub const INPUT_PAIR: Choice = Choice {
+    mos: Mos::N,
+    gm_id: 20.0,
+    length_um: 0.5,
+    reason: "weak inversion gives the most gm, and so the least thermal noise, per unit current; \
+             0.5 um keeps the gate capacitance on the summing nodes small, and the input chopper \
+             removes the offset and 1/f noise that a longer device would reduce",
+};
+
+pub const TAIL: Choice = Choice {
+    mos: Mos::N,
+    gm_id: 18.0,
+    length_um: 2.0,
+    reason: "mirrors the gm-setting device of the bias core at its own density; at ss and -40 C \
+             the tail has about 0.27 V, which its V_DSAT must fit with margin",
+};
+
+pub const SOURCE: Choice = Choice {
+    mos: Mos::P,
+    gm_id: 8.0,
+    length_um: 1.0,
+    reason: "low gm/ID keeps the folding sources' noise to about half the pair's and their V_DSAT \
+             below the 0.25 V that the pfet cascodes leave at ss and -40 C",
+};
+
+pub const PMOS_CASCODE: Choice = Choice {
+    mos: Mos::P,
+    gm_id: 15.0,
+    length_um: 0.5,
+    reason: "high gm/ID for a small V_DSAT and a low V_SG, because at 1.62 V and 125 C the pfet cascode \
+             bias must fit the folding sources' drop, its own V_SG and its feed's V_DSAT under the supply",
+};
+
+pub const NMOS_CASCODE: Choice = Choice {
+    mos: Mos::N,
+    gm_id: 15.0,
+    length_um: 1.0,
+    reason: "high gm/ID for a small V_DSAT, so that the sinks' gate voltage leaves room for both devices",
+};
+
+pub const SINK: Choice = Choice {
+    mos: Mos::N,
+    gm_id: 10.0,
+    length_um: 2.0,
+    reason: "split sinks whose halves take their gates from the two first-stage outputs: a diode to the \
+             common mode and a current source to the difference, which sets the first stage's own \
+             common mode at the V_GS that the second-stage drivers need",
+};
+
+pub const DRIVER: Choice = Choice {
+    mos: Mos::N,
+    gm_id: 10.0,
+    length_um: 2.0,
+    reason: "same density and length as the sinks, so its current follows theirs by the width ratio at every corner",
+};
+
+pub const LOAD: Choice = Choice {
+    mos: Mos::P,
+    gm_id: 8.0,
+    length_um: 1.0,
+    reason: "same density and length as the folding sources, so the SC CMFB's reference is the bias line of those sources",
+};
+
+pub const BIAS_N: Choice = Choice {
+    mos: Mos::N,
+    gm_id: 18.0,
+    length_um: 2.0,
+    reason: "gm-setting device of the constant-gm core; at gm/ID of 12 or more the current at ff and 125 C \
+             rises far less than in strong inversion",
+};
+
+pub const BIAS_P: Choice = Choice {
+    mos: Mos::P,
+    gm_id: 8.0,
+    length_um: 1.0,
+    reason: "pfet mirror of the core, the reference of the folding sources and the output loads",
+};
+
+/// Cascode current over input-pair current on each side
+pub const FOLD_RATIO: f64 = 0.5;
+pub const FOLD_RATIO_REASON: &str = "half the pair's current in the cascodes keeps the sinks' noise to a quarter of the pair's \
+     and still drives the Miller capacitor faster than the summing nodes move";
+
+/// Width of the gm-setting device's partner over its own
+pub const CORE_RATIO: f64 = 4.0;
+
+/// Current of the bias core in each branch at the design corner
+pub const BIAS_CURRENT_A: f64 = 1.0e-6;
+pub const BIAS_CURRENT_REASON: &str =
+    "1 uA per branch is large against the leakage at 125 C and small against the 40 uA budget";
+
+/// The nulling resistor puts the Miller zero in the left half-plane this many times above the
+/// highest crossover at the design corner, where it adds some 18 degrees
+pub const ZERO_RATIO: f64 = 3.0;
+
+/// Part of the spec's unity-gain frequency that the op-amp must reach with the plates connected;
+/// the rest is lost to the second pole under that load
+pub const UGBW_SHARE: f64 = 0.8;
+
+/// Drop across a demodulating chopper from the cascode current; it comes off the current
+/// sources' saturation margin
+pub const CHOPPER_DROP_V: f64 = 0.010;
+
+/// Share of the input noise power left for the input chopper's resistance
+pub const CHOPPER_NOISE_SHARE: f64 = 0.1;
+
+/// The SC CMFB: sense capacitors from each output to the control node, and the switched ones that refresh them
+pub const CMFB_SENSE_F: f64 = 150e-15;
+pub const CMFB_SWITCHED_F: f64 = 50e-15;
+pub const CMFB_REASON: &str = "the sense capacitors are about twice the loads' gate capacitance, so the control node follows \
+     most of the output common mode; a switched capacitor of a third refreshes them within a few periods";
+
+/// res_high_po widths used for the bias resistor, the cascode biases and the nulling resistor
+pub const BIAS_RESISTOR_WIDTH_UM: f64 = 0.69;
+pub const CASCODE_RESISTOR_WIDTH_UM: f64 = 0.35;
+pub const NULLING_RESISTOR_WIDTH_UM: f64 = 1.41;
+
+/// Estimated wiring and bottom-plate capacitance on each op-amp output and summing node
+pub const OUTPUT_WIRING_F: f64 = 50e-15;
+pub const SUMMING_WIRING_F: f64 = 50e-15;

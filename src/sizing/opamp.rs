@@ -1,0 +1,204 @@
+// The op-amp: a folded-cascode first stage with split demodulating choppers and split sinks,
+// and a Miller-compensated common-source second stage whose loads the SC CMFB sets.
+
+use super::choices::{self, DRIVER, FOLD_RATIO, INPUT_PAIR, LOAD, NMOS_CASCODE, PMOS_CASCODE, SINK, SOURCE, TAIL};
+use super::device::{Device, Resistor};
+use crate::gmid::{BOLTZMANN, Table};
+use crate::spec::InputPairSpec;
+use anyhow::{Context, Result, bail};
+
+/// Widest input-pair finger; wider fingers make the pair's rows long against the guard ring's reach
+pub const PAIR_MAX_FINGER_UM: f64 = 4.0;
+pub const PAIR_MIN_FINGER_UM: f64 = 1.24;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Opamp {
+    pub pair: Device, // M1a, M1b
+    pub pair_layout: InputPairSpec,
+    pub tail: Device,         // M0
+    pub source: Device,       // M3a, M3b
+    pub pmos_cascode: Device, // M4a, M4b
+    pub nmos_cascode: Device, // M5a, M5b
+    pub sink_half: Device,    // M8a1, M8a2, M8b1, M8b2
+    pub driver: Device,       // M6a, M6b
+    pub load: Device,         // M7a, M7b
+    pub miller_f: f64,        // C_c of the Miller compensation, each side
+    pub nulling: Resistor,    // R_z, each side
+    pub cmfb_sense_f: f64,
+    pub cmfb_switched_f: f64,
+}
+
+/// Thermal noise per unit current of the first stage's devices at the design corner, A^2/Hz per A
+#[derive(Clone, Copy, Debug)]
+pub struct NoisePerCurrent {
+    pub pair: f64,
+    pub source: f64,
+    pub sink: f64,
+}
+
+/// Input-pair current per side that meets the op-amp's share of the noise target
+pub fn pair_current(noise: &NoisePerCurrent, target_v2_per_hz: f64) -> f64 {
+    let g = INPUT_PAIR.gm_id;
+    let per_side = noise.pair + noise.source * (1.0 + FOLD_RATIO) + noise.sink * FOLD_RATIO;
+    2.0 * per_side / (g * g * target_v2_per_hz)
+}
+
+/// Thermal noise of the input chopper's two series switches, V^2/Hz differential
+pub fn chopper_noise(temp_c: f64, ohms: f64) -> f64 {
+    2.0 * 4.0 * BOLTZMANN * (temp_c + 273.15) * ohms
+}
+
+/// Splits a total pair width into an even number of fingers per device for the common-centroid array
+pub fn pair_layout(width_um: f64, length_um: f64) -> Result<InputPairSpec> {
+    for fingers in (4..=crate::spec::MAX_FINGERS).step_by(4) {
+        let finger = super::device::snap_um(width_um / fingers as f64);
+        if finger <= PAIR_MAX_FINGER_UM {
+            return InputPairSpec::from_um("sizing", finger.max(PAIR_MIN_FINGER_UM), length_um, fingers);
+        }
+    }
+    bail!("the input pair needs {width_um:.1} um, more than the array draws")
+}
+
+/// First-stage devices, sized at the design corner for the pair current
+pub struct FirstStage {
+    pub pair: Device,
+    pub pair_layout: InputPairSpec,
+    pub tail: Device,
+    pub source: Device,
+    pub pmos_cascode: Device,
+    pub nmos_cascode: Device,
+    pub sink_half: Device,
+}
+
+pub fn first_stage(table: &Table, pair_current: f64) -> Result<FirstStage> {
+    let ic = FOLD_RATIO * pair_current;
+    let i3 = pair_current + ic;
+
+    let sized_pair = Device::sized("M1", "input pair", INPUT_PAIR, table, pair_current, 1.0, 0.4)?;
+    let layout = pair_layout(sized_pair.width_um(), INPUT_PAIR.length_um)?;
+    let pair = Device {
+        finger_width_um: layout.finger_width_nm as f64 / 1000.0,
+        fingers: layout.fingers,
+        length_um: layout.length_nm as f64 / 1000.0,
+        ..sized_pair
+    };
+    let tail = Device::sized("M0", "tail", TAIL, table, 2.0 * pair_current, 0.35, 0.0)?;
+    let source = Device::sized("M3", "folding source", SOURCE, table, i3, 0.35, 0.0)?;
+    let pmos_cascode = Device::sized("M4", "pfet cascode", PMOS_CASCODE, table, ic, 0.4, 0.25)?;
+    let nmos_cascode = Device::sized("M5", "nfet cascode", NMOS_CASCODE, table, ic, 0.4, 0.25)?;
+    let sink_half = Device::sized("M8", "split sink half", SINK, table, ic / 2.0, 0.25, 0.0)?;
+    Ok(FirstStage {
+        pair,
+        pair_layout: layout,
+        tail,
+        source,
+        pmos_cascode,
+        nmos_cascode,
+        sink_half,
+    })
+}
+
+/// Second-stage devices for a driver current; the drivers copy the sinks' density, the loads the sources'
+pub fn second_stage(first: &FirstStage, driver_current: f64) -> Result<(Device, Device)> {
+    let driver = Device::with_width(
+        "M6",
+        "second-stage driver",
+        DRIVER,
+        driver_current,
+        first.sink_half.width_um() * driver_current / first.sink_half.current_a,
+    )?;
+    let load = Device::with_width(
+        "M7",
+        "second-stage load",
+        LOAD,
+        driver_current,
+        first.source.width_um() * driver_current / first.source.current_a,
+    )?;
+    Ok((driver, load))
+}
+
+impl Opamp {
+    pub fn assemble(first: FirstStage, driver: Device, load: Device, miller_f: f64, nulling: Resistor) -> Opamp {
+        Opamp {
+            pair: first.pair,
+            pair_layout: first.pair_layout,
+            tail: first.tail,
+            source: first.source,
+            pmos_cascode: first.pmos_cascode,
+            nmos_cascode: first.nmos_cascode,
+            sink_half: first.sink_half,
+            driver,
+            load,
+            miller_f,
+            nulling,
+            cmfb_sense_f: choices::CMFB_SENSE_F,
+            cmfb_switched_f: choices::CMFB_SWITCHED_F,
+        }
+    }
+
+    pub fn devices(&self) -> Vec<&Device> {
+        vec![
+            &self.pair,
+            &self.tail,
+            &self.source,
+            &self.pmos_cascode,
+            &self.nmos_cascode,
+            &self.sink_half,
+            &self.driver,
+            &self.load,
+        ]
+    }
+}
+
+/// Noise per unit current of the three first-stage roles at the design corner
+pub fn noise_per_current(table: &Table) -> Result<NoisePerCurrent> {
+    let per = |choice: super::device::Choice, vds: f64, vsb: f64| -> Result<f64> {
+        let point = table
+            .at_gm_id(choice.mos, choice.length_um, choice.gm_id, vds, vsb)
+            .context("noise per unit current")?;
+        Ok(point.sth / point.id)
+    };
+    Ok(NoisePerCurrent {
+        pair: per(INPUT_PAIR, 1.0, 0.4)?,
+        source: per(SOURCE, 0.35, 0.0)?,
+        sink: per(SINK, 0.3, 0.0)?,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pair_current_follows_the_noise_formula() {
+        // With only the pair noisy at 1e-19 A^2/Hz per A, 1e-16 V^2/Hz at gm/ID 20 needs
+        // I = 2 * 1e-19 / (400 * 1e-16) = 5 uA
+        let noise = NoisePerCurrent {
+            pair: 1e-19,
+            source: 0.0,
+            sink: 0.0,
+        };
+        assert!((pair_current(&noise, 1e-16) - 5e-6).abs() < 1e-12);
+        let noisier = NoisePerCurrent { source: 1e-19, ..noise };
+        assert!(pair_current(&noisier, 1e-16) > 2.0 * pair_current(&noise, 1e-16));
+    }
+
+    #[test]
+    fn chopper_noise_of_two_5k_switches() {
+        // 2 * 4kT * 5 kOhm at 300 K = 1.657e-16 V^2/Hz, 12.9 nV/rtHz
+        let v2 = chopper_noise(26.85, 5e3);
+        assert!((v2 - 1.657e-16).abs() < 0.001e-16, "{v2}");
+    }
+
+    #[test]
+    fn pair_splits_into_fingers_in_range() {
+        let pair = pair_layout(16.0, 0.5).unwrap();
+        assert_eq!(pair.fingers, 4);
+        assert_eq!(pair.finger_width_nm, 4000);
+        let wide = pair_layout(16.1, 0.5).unwrap();
+        assert_eq!(wide.fingers, 8);
+        let narrow = pair_layout(1.0, 0.5).unwrap();
+        assert_eq!(narrow.finger_width_nm, 1240);
+        assert!(pair_layout(300.0, 0.5).is_err());
+    }
+}

@@ -1,0 +1,261 @@
+// The DC operating point of the op-amp and its bias at one corner, from the tables.
+
+use super::bias::{BiasPoint, top};
+use super::corners::Corner;
+use super::device::Biased;
+use super::switches::{Levels, Switch};
+use super::{Design, checks};
+use crate::gmid::{Passives, Table};
+use anyhow::{Context, Result, bail};
+
+/// Substitutions of the coupled node voltages; each halves the change of the one before
+const SUBSTITUTIONS: usize = 60;
+
+#[derive(Clone, Debug)]
+pub struct Operating {
+    pub corner: Corner,
+    pub bias: BiasPoint,
+    pub pair_current: f64, // each side
+    pub cascode_current: f64,
+    pub source_current: f64,
+    pub driver_current: f64,
+    pub v_tail: f64,
+    pub v_fold: f64,
+    pub v_pcascode_source: f64,
+    pub v_first_output: f64,
+    pub v_ncascode_source: f64,
+    pub v_sink_drain: f64,
+    pub v_cmfb: f64,
+    pub cm_error: f64, // output common mode minus V_AGND that the SC CMFB settles at
+    pub levels: Levels,
+    pub r_input_chopper: f64,
+    pub r_upper_chopper: f64,
+    pub r_lower_chopper: f64,
+    pub pair: Biased,
+    pub tail: Biased,
+    pub source: Biased,
+    pub pmos_cascode: Biased,
+    pub nmos_cascode: Biased,
+    pub sink_half: Biased,
+    pub driver: Biased,
+    pub load: Biased,
+    /// Every device that must stay saturated, with its V_DS and V_DSAT
+    pub stack: Vec<(String, f64, f64)>,
+    pub supply: Supply,
+}
+
+#[derive(Clone, Copy, Debug, Default)]
+pub struct Supply {
+    pub first_stage: f64,
+    pub second_stage: f64,
+    pub bias: f64,
+    pub clocks: f64,
+}
+
+impl Supply {
+    pub fn total(&self) -> f64 {
+        self.first_stage + self.second_stage + self.bias + self.clocks
+    }
+}
+
+fn find<'a>(switches: &'a [Switch], name: &str) -> Result<&'a Switch> {
+    switches
+        .iter()
+        .find(|s| s.role.name == name)
+        .with_context(|| format!("no switch {name} in the design"))
+}
+
+/// Output swing of each side at full scale, from equation (7)
+pub fn output_swing(design: &Design) -> f64 {
+    let spec = &design.spec;
+    (spec.references.v_r - spec.references.v_agnd) * spec.sensor.full_scale_ff * 1e-15
+        / (spec.integrator.c_fb_pf * 1e-12)
+}
+
+pub fn solve(design: &Design, table: &Table, passives: &Passives, corner: &Corner) -> Result<Operating> {
+    let bias = design.bias.solve(table, passives, corner)?;
+    let opamp = &design.opamp;
+    let vdd = corner.vdd;
+    let v_agnd = design.spec.references.v_agnd;
+    let swing = output_swing(design);
+    let name = corner.name;
+    let upper = find(&design.switches, "upper demodulating chopper")?;
+    let lower = find(&design.switches, "lower demodulating chopper")?;
+    let input = find(&design.switches, "input chopper")?;
+
+    // COUPLED NODES
+    let mut v_tail = 0.3;
+    let mut v_fold = vdd - 0.3;
+    let mut v_s4 = v_fold;
+    let mut v_o1 = 0.7;
+    let mut v_s5 = 0.3;
+    let mut v_s8 = 0.3;
+    let mut levels = Levels {
+        vdd,
+        agnd: v_agnd,
+        reference: design.spec.references.v_r,
+        output_low: v_agnd - swing,
+        fold: v_fold,
+        sink_drain: v_s8,
+        bias_p: bias.v_bp,
+    };
+    let clamp = |v: f64| top(v.max(0.0));
+    let mut last = [0.0; 6];
+    for step in 0..SUBSTITUTIONS {
+        let tail = opamp.tail.at(table, bias.v_bn, clamp(v_tail), 0.0)?;
+        let i1 = tail.id() / 2.0;
+        let pair = opamp
+            .pair
+            .carrying(table, i1, clamp(v_fold - v_tail), v_tail.clamp(0.0, 0.9))?;
+        let source = opamp.source.at(table, top(vdd - bias.v_bp), clamp(vdd - v_fold), 0.0)?;
+        let ic = source.id() - i1;
+        if ic <= 0.0 {
+            bail!(
+                "{name}: the folding sources carry {:.3} uA, no more than the pair's {:.3} uA",
+                source.id() * 1e6,
+                i1 * 1e6
+            );
+        }
+        levels.fold = v_fold;
+        levels.sink_drain = v_s8;
+        let r_up = upper.resistance(table, vdd, &levels)?;
+        let r_lo = lower.resistance(table, vdd, &levels)?;
+        let pcascode = opamp
+            .pmos_cascode
+            .carrying(table, ic, clamp(v_s4 - v_o1), (vdd - v_s4).clamp(0.0, 0.9))?;
+        let sink = opamp.sink_half.carrying(table, ic / 2.0, clamp(v_s8), 0.0)?;
+        let ncascode = opamp
+            .nmos_cascode
+            .carrying(table, ic, clamp(v_o1 - v_s5), v_s5.clamp(0.0, 0.9))?;
+
+        let next = [
+            v_agnd - pair.point.vgs,
+            bias.v_cp + pcascode.point.vgs + ic * r_up,
+            bias.v_cp + pcascode.point.vgs,
+            sink.point.vgs,
+            bias.v_cn - ncascode.point.vgs,
+            bias.v_cn - ncascode.point.vgs - ic * r_lo,
+        ];
+        let current = [v_tail, v_fold, v_s4, v_o1, v_s5, v_s8];
+        let mixed: Vec<f64> = current.iter().zip(next).map(|(a, b)| 0.5 * (a + b)).collect();
+        [v_tail, v_fold, v_s4, v_o1, v_s5, v_s8] = [mixed[0], mixed[1], mixed[2], mixed[3], mixed[4], mixed[5]];
+        let change = mixed.iter().zip(last).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max);
+        last = [mixed[0], mixed[1], mixed[2], mixed[3], mixed[4], mixed[5]];
+        if step + 1 == SUBSTITUTIONS && change > 1e-6 {
+            bail!(
+                "{name}: the op-amp's node voltages do not settle ({:.2e} V still moving)",
+                change
+            );
+        }
+    }
+
+    // FINAL BIAS OF EVERY DEVICE
+    levels.fold = v_fold;
+    levels.sink_drain = v_s8;
+    let tail = opamp.tail.at(table, bias.v_bn, clamp(v_tail), 0.0)?;
+    let i1 = tail.id() / 2.0;
+    let pair = opamp
+        .pair
+        .carrying(table, i1, clamp(v_fold - v_tail), v_tail.clamp(0.0, 0.9))?;
+    let source = opamp.source.at(table, top(vdd - bias.v_bp), clamp(vdd - v_fold), 0.0)?;
+    let ic = source.id() - i1;
+    let pmos_cascode = opamp
+        .pmos_cascode
+        .carrying(table, ic, clamp(v_s4 - v_o1), (vdd - v_s4).clamp(0.0, 0.9))?;
+    let nmos_cascode = opamp
+        .nmos_cascode
+        .carrying(table, ic, clamp(v_o1 - v_s5), v_s5.clamp(0.0, 0.9))?;
+    let sink_half = opamp.sink_half.carrying(table, ic / 2.0, clamp(v_s8), 0.0)?;
+    let driver = opamp.driver.at(table, v_o1, clamp(v_agnd), 0.0)?;
+    let load = opamp.load.carrying(table, driver.id(), clamp(vdd - v_agnd), 0.0)?;
+    let v_cmfb = vdd - load.point.vgs;
+
+    let stack = vec![
+        ("M0 (tail)".to_string(), v_tail, tail.point.vdsat),
+        ("M1 (input pair)".to_string(), v_fold - v_tail, pair.point.vdsat),
+        ("M3 (folding source)".to_string(), vdd - v_fold, source.point.vdsat),
+        ("M4 (pfet cascode)".to_string(), v_s4 - v_o1, pmos_cascode.point.vdsat),
+        ("M5 (nfet cascode)".to_string(), v_o1 - v_s5, nmos_cascode.point.vdsat),
+        ("M8 (split sink)".to_string(), v_s8, sink_half.point.vdsat),
+        (
+            "M6 (second-stage driver)".to_string(),
+            v_agnd - swing,
+            driver.point.vdsat,
+        ),
+        (
+            "M7 (second-stage load)".to_string(),
+            vdd - v_agnd - swing,
+            load.point.vdsat,
+        ),
+    ]
+    .into_iter()
+    .chain(
+        bias.devices
+            .iter()
+            .map(|(device, biased, vds)| (format!("{device} (bias)"), *vds, biased.point.vdsat)),
+    )
+    .collect();
+
+    let supply = Supply {
+        first_stage: 2.0 * source.id(),
+        second_stage: 2.0 * load.id(),
+        bias: 2.0 * bias.current_a + bias.cascode_n_a + bias.cascode_p_a + bias.startup_a,
+        clocks: design.clock_current(table, vdd)?,
+    };
+
+    Ok(Operating {
+        corner: *corner,
+        r_input_chopper: input.resistance(table, vdd, &levels)?,
+        r_upper_chopper: upper.resistance(table, vdd, &levels)?,
+        r_lower_chopper: lower.resistance(table, vdd, &levels)?,
+        cm_error: v_cmfb - bias.v_bp,
+        bias,
+        pair_current: i1,
+        cascode_current: ic,
+        source_current: source.id(),
+        driver_current: driver.id(),
+        v_tail,
+        v_fold,
+        v_pcascode_source: v_s4,
+        v_first_output: v_o1,
+        v_ncascode_source: v_s5,
+        v_sink_drain: v_s8,
+        v_cmfb,
+        levels,
+        pair,
+        tail,
+        source,
+        pmos_cascode,
+        nmos_cascode,
+        sink_half,
+        driver,
+        load,
+        stack,
+        supply,
+    })
+}
+
+impl Operating {
+    /// The stack, current and common-mode limits at this corner, one outcome each
+    pub fn check(&self, design_corner: bool) -> Vec<Result<()>> {
+        let mut outcomes: Vec<Result<()>> = self
+            .stack
+            .iter()
+            .map(|(device, vds, vdsat)| checks::saturation(self.corner.name, device, *vds, *vdsat))
+            .collect();
+        outcomes.push(checks::supply_current(
+            self.corner.name,
+            self.supply.total() * 1e6,
+            design_corner,
+        ));
+        outcomes.push(checks::common_mode(self.corner.name, self.cm_error));
+        outcomes
+    }
+
+    /// Input-referred thermal noise density of the op-amp, V^2/Hz differential
+    pub fn input_noise(&self) -> f64 {
+        let side = self.pair.sth() + self.source.sth() + 2.0 * self.sink_half.sth();
+        let gm = self.pair.gm();
+        2.0 * side / (gm * gm) + super::opamp::chopper_noise(self.corner.temp_c as f64, self.r_input_chopper)
+    }
+}

@@ -1,0 +1,298 @@
+// The sized design and the predictions, written as JSON for the netlist step and for use case 4.
+
+use super::corners::Kind;
+use super::device::{Device, Resistor};
+use super::switches::Switch;
+use super::{Capacitor, CornerResult, Sized};
+use crate::gmid::Mos;
+use crate::spec::InputPairSpec;
+use anyhow::{Context, Result, bail};
+use serde_json::{Value, json};
+use std::path::Path;
+
+fn mos(kind: Mos) -> &'static str {
+    match kind {
+        Mos::N => "nfet_01v8",
+        Mos::P => "pfet_01v8",
+    }
+}
+
+fn device(d: &Device) -> Value {
+    json!({
+        "name": d.name,
+        "role": d.role,
+        "model": mos(d.mos),
+        "length_um": round(d.length_um, 3),
+        "finger_width_um": round(d.finger_width_um, 3),
+        "fingers": d.fingers,
+        "gm_id": round(d.gm_id, 3),
+        "current_ua": round(d.current_a * 1e6, 4),
+        "reason": d.reason,
+    })
+}
+
+fn resistor(r: &Resistor) -> Value {
+    json!({
+        "name": r.name,
+        "role": r.role,
+        "model": "res_high_po",
+        "width_um": round(r.width_um, 3),
+        "length_um": round(r.length_um, 3),
+        "kohm": round(r.ohms / 1e3, 3),
+        "reason": r.reason,
+    })
+}
+
+fn capacitor(c: &Capacitor) -> Value {
+    json!({
+        "name": c.name,
+        "role": c.role,
+        "model": "cap_mim_m3_1",
+        "side_um": round(c.side_um, 3),
+        "ff": round(c.farads * 1e15, 2),
+    })
+}
+
+fn switch(s: &Switch) -> Value {
+    json!({
+        "role": s.role.name,
+        "count": s.role.count,
+        "model": mos(s.mos),
+        "width_um": round(s.width_um, 3),
+        "length_um": round(s.length_um, 3),
+        "reason": s.role.reason,
+    })
+}
+
+/// Rounds to a number of decimals, so that the files do not change with the last bits of a float
+fn round(value: f64, decimals: i32) -> f64 {
+    let scale = 10f64.powi(decimals);
+    (value * scale).round() / scale
+}
+
+pub fn sizing_json(sized: &Sized) -> Value {
+    let d = &sized.design;
+    let o = &d.opamp;
+    let b = &d.bias;
+    let pair = o.pair_layout;
+    let opamp: Vec<Value> = o.devices().into_iter().map(device).collect();
+    let bias: Vec<Value> = b.devices().into_iter().map(device).collect();
+    let capacitors: Vec<Value> = [
+        &d.capacitors.c_f,
+        &d.capacitors.c_fb_half,
+        &d.capacitors.c_c,
+        &d.capacitors.miller,
+        &d.capacitors.cmfb_sense,
+        &d.capacitors.cmfb_switched,
+    ]
+    .into_iter()
+    .map(capacitor)
+    .collect();
+    let switches: Vec<Value> = d.switches.iter().map(switch).collect();
+    json!({
+        "generator": "brusize size",
+        "input_pair": {
+            "finger_width_um": pair.finger_width_nm as f64 / 1000.0,
+            "length_um": pair.length_nm as f64 / 1000.0,
+            "fingers": pair.fingers,
+        },
+        "opamp": opamp,
+        "bias": bias,
+        "startup_stack": b.startup.stack,
+        "resistors": [resistor(&b.resistor), resistor(&o.nulling)],
+        "capacitors": capacitors,
+        "switches": switches,
+    })
+}
+
+fn kind(kind: Kind) -> &'static str {
+    match kind {
+        Kind::Design => "design",
+        Kind::Locked => "specification",
+        Kind::Crossing => "crossing",
+    }
+}
+
+fn corner(result: &CornerResult) -> Value {
+    let op = &result.operating;
+    let c = &op.corner;
+    let states: Vec<Value> = result
+        .margins
+        .iter()
+        .map(|(state, margin, crossover)| {
+            json!({
+                "state": state.name(),
+                "phase_margin_deg": round(*margin, 2),
+                "crossover_mhz": round(crossover / 1e6, 4),
+            })
+        })
+        .collect();
+    let least_margin = op
+        .stack
+        .iter()
+        .map(|(_, vds, vdsat)| vds - vdsat)
+        .fold(f64::INFINITY, f64::min);
+    json!({
+        "name": c.name,
+        "kind": kind(result.kind),
+        "process": c.process.name(),
+        "temp_c": c.temp_c,
+        "vdd": c.vdd,
+        "passives": c.passives.label(),
+        "supply_current_ua": round(op.supply.total() * 1e6, 3),
+        "supply_ua": {
+            "first_stage": round(op.supply.first_stage * 1e6, 3),
+            "second_stage": round(op.supply.second_stage * 1e6, 3),
+            "bias": round(op.supply.bias * 1e6, 3),
+            "clocks": round(op.supply.clocks * 1e6, 3),
+        },
+        "ugbw_mhz": round(result.ugbw_hz / 1e6, 3),
+        "dc_gain_db": round(20.0 * result.dc_gain.log10(), 2),
+        "phase_margin_deg": round(result.phase_margin_deg, 2),
+        "phase_margin_state": result.worst_state.name(),
+        "states": states,
+        "input_noise_nv_per_rthz": round(result.input_noise.sqrt() * 1e9, 3),
+        "output_cm_error_mv": round(op.cm_error * 1e3, 2),
+        "bias_current_ua": round(op.bias.current_a * 1e6, 4),
+        "nodes_v": {
+            "tail": round(op.v_tail, 4),
+            "fold": round(op.v_fold, 4),
+            "first_output": round(op.v_first_output, 4),
+            "sink_drain": round(op.v_sink_drain, 4),
+            "bias_n": round(op.bias.v_bn, 4),
+            "bias_p": round(op.bias.v_bp, 4),
+            "cascode_n": round(op.bias.v_cn, 4),
+            "cascode_p": round(op.bias.v_cp, 4),
+        },
+        "least_saturation_margin_mv": round(least_margin * 1e3, 1),
+    })
+}
+
+pub fn predictions_json(sized: &Sized) -> Value {
+    let worst_pm = sized
+        .corners
+        .iter()
+        .filter(|r| r.kind != Kind::Crossing)
+        .min_by(|a, b| a.phase_margin_deg.total_cmp(&b.phase_margin_deg));
+    let worst_current = sized
+        .corners
+        .iter()
+        .max_by(|a, b| a.operating.supply.total().total_cmp(&b.operating.supply.total()));
+    let corners: Vec<Value> = sized.corners.iter().map(corner).collect();
+    json!({
+        "generator": "brusize size",
+        "units": "currents in uA, frequencies in MHz, noise in nV/rtHz (differential, thermal, input-referred)",
+        "ugbw": "unity-gain frequency of the open-loop differential gain with the output under the plates-connected load",
+        "phase_margin": "worst of the three feedback states of the integrator, with the switch resistances in the loop",
+        "corners": corners,
+        "worst_phase_margin": worst_pm.map(|r| json!({"corner": r.operating.corner.name, "deg": round(r.phase_margin_deg, 2)})),
+        "worst_supply_current": worst_current.map(|r| json!({"corner": r.operating.corner.name, "ua": round(r.operating.supply.total() * 1e6, 3)})),
+    })
+}
+
+/// Writes through a temporary file, so that a failed step leaves nothing half-written
+pub fn write_json(path: &Path, value: &Value) -> Result<()> {
+    let text = serde_json::to_string_pretty(value)? + "\n";
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+    }
+    let partial = path.with_extension("partial");
+    std::fs::write(&partial, text).with_context(|| format!("writing {}", partial.display()))?;
+    std::fs::rename(&partial, path).with_context(|| format!("moving to {}", path.display()))?;
+    Ok(())
+}
+
+/// The input pair's sizes from a sizing file
+pub fn read_input_pair(path: &Path) -> Result<InputPairSpec> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading sizing file {}", path.display()))?;
+    let value: Value = serde_json::from_str(&text).with_context(|| format!("{}: not valid JSON", path.display()))?;
+    let source = path.display().to_string();
+    let pair = value
+        .get("input_pair")
+        .with_context(|| format!("{source}: no input_pair"))?;
+    let number = |key: &str| -> Result<f64> {
+        pair.get(key)
+            .and_then(Value::as_f64)
+            .with_context(|| format!("{source}: input_pair.{key} is missing or not a number"))
+    };
+    let fingers = number("fingers")?;
+    if fingers.fract() != 0.0 || fingers < 0.0 {
+        bail!("{source}: input_pair.fingers = {fingers} is not a count");
+    }
+    InputPairSpec::from_um(
+        &source,
+        number("finger_width_um")?,
+        number("length_um")?,
+        fingers as usize,
+    )
+}
+
+/// A one-line summary of each corner for the terminal
+pub fn summary(sized: &Sized) -> String {
+    let mut lines = vec![format!(
+        "{:<16} {:>9} {:>9} {:>8} {:>8} {:>10} {:>8}",
+        "corner", "I (uA)", "UGBW MHz", "A0 dB", "PM deg", "noise nV", "CM mV"
+    )];
+    for r in &sized.corners {
+        lines.push(format!(
+            "{:<16} {:>9.2} {:>9.2} {:>8.1} {:>8.1} {:>10.1} {:>8.1}",
+            r.operating.corner.name,
+            r.operating.supply.total() * 1e6,
+            r.ugbw_hz / 1e6,
+            20.0 * r.dc_gain.log10(),
+            r.phase_margin_deg,
+            r.input_noise.sqrt() * 1e9,
+            r.operating.cm_error * 1e3
+        ));
+    }
+    lines.join("\n")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str, text: &str) -> std::path::PathBuf {
+        let path = std::env::temp_dir().join(format!("brusize-report-{}-{name}.json", std::process::id()));
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn input_pair_reads_back() {
+        let path = scratch(
+            "good",
+            r#"{"input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 8}}"#,
+        );
+        let pair = read_input_pair(&path).unwrap();
+        assert_eq!((pair.finger_width_nm, pair.length_nm, pair.fingers), (2000, 500, 8));
+    }
+
+    #[test]
+    fn missing_or_garbled_sizing_fails() {
+        assert!(read_input_pair(Path::new("tests/cases/no_such_sizing.json")).is_err());
+        let garbled = scratch(
+            "garbled",
+            r#"{"input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 8"#,
+        );
+        assert!(format!("{:#}", read_input_pair(&garbled).unwrap_err()).contains("not valid JSON"));
+        let missing = scratch("missing", r#"{"input_pair": {"finger_width_um": 2.0, "fingers": 8}}"#);
+        assert!(format!("{:#}", read_input_pair(&missing).unwrap_err()).contains("input_pair.length_um"));
+        let fraction = scratch(
+            "fraction",
+            r#"{"input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 8.5}}"#,
+        );
+        assert!(read_input_pair(&fraction).is_err());
+        let odd = scratch(
+            "odd",
+            r#"{"input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 6}}"#,
+        );
+        assert!(read_input_pair(&odd).is_err());
+    }
+
+    #[test]
+    fn rounding_keeps_the_decimals_asked_for() {
+        assert_eq!(round(1.23456, 2), 1.23);
+        assert_eq!(round(-1.235, 1), -1.2);
+    }
+}
