@@ -422,6 +422,58 @@ fn a_looked_up_point_matches_ngspice() {
     }
 }
 
+/// Thermal drain-current noise of one device of the table's width at a bias, from ngspice's own
+/// noise analysis of the drain current, A^2/Hz per um
+fn simulate_noise(test: &str, mos: Mos, point: &Point) -> f64 {
+    let scratch = Scratch::new(test);
+    let model = deck::model(mos);
+    let sign = match mos {
+        Mos::N => 1.0,
+        Mos::P => -1.0,
+    };
+    let text = format!(
+        "* thermal noise of a single {name}\n.lib {library} tt\n.temp 27\n\
+         vg g 0 {vg} ac 1\nvd d 0 {vd}\nvb b 0 {vb}\nvs s 0 0\n\
+         x1 d g sense b {model} W={width} L=0.5 nf=1\nvsense sense s 0\nhout out 0 vsense 1\n\
+         .control\nnoise v(out) vg lin 1 1e6 1e6 1\nsetplot noise1\n\
+         set wr_vecnames\nwrdata noise.txt onoise.m.x1.m{model}.id\n.endc\n.end\n",
+        name = mos.name(),
+        library = kit().join(deck::LIBRARY).display(),
+        vg = sign * point.vgs,
+        vd = sign * point.vds,
+        vb = -sign * point.vsb,
+        width = TABLE_WIDTH_UM,
+    );
+    let deck = Deck {
+        name: "noise".to_string(),
+        text,
+        outputs: vec!["noise.txt"],
+    };
+    run_decks(&[deck], &scratch.0, 1).unwrap();
+    let data = WrData::read(&scratch.0.join("noise/noise.txt")).unwrap();
+    let column = data.column(&format!("onoise.m.x1.m{model}.id")).unwrap();
+    data.get(0, column).powi(2) / TABLE_WIDTH_UM
+}
+
+// The noise tables were taken with a sweep of many devices summed into one output; this takes one
+// device alone at a bias between the noise grid's points
+#[test]
+fn looked_up_thermal_noise_matches_ngspice() {
+    let table = slice();
+    for mos in [Mos::N, Mos::P] {
+        let point = table.at_gm_id(mos, 0.5, 15.0, 0.6, 0.15).unwrap();
+        let simulated = simulate_noise(&format!("noise_{}", mos.name()), mos, &point);
+        let error = point.sth / simulated - 1.0;
+        println!(
+            "{mos:?}: thermal noise {:.4e} A^2/Hz per um (simulated {simulated:.4e}, {:+.2} %), gamma {:.2}",
+            point.sth,
+            100.0 * error,
+            point.gamma()
+        );
+        assert!(error.abs() < 0.1);
+    }
+}
+
 #[test]
 fn a_rejected_deck_is_reported() {
     let scratch = Scratch::new("nokit");

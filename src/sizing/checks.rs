@@ -91,20 +91,22 @@ pub fn settling(corner: &str, switch: &str, tau_s: f64, phase_s: f64) -> Result<
     Ok(())
 }
 
-/// The lowest of the named values, with its name; the first of equals wins
-pub fn least<'a>(values: impl IntoIterator<Item = (&'a str, f64)>) -> Option<(&'a str, f64)> {
-    values.into_iter().fold(None, |best, (name, value)| match best {
-        Some((_, low)) if low <= value => best,
-        _ => Some((name, value)),
+/// The item with the lowest key; the first of equals wins, and a NaN key never wins
+pub fn least<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64) -> Option<T> {
+    items.into_iter().fold(None, |best, item| {
+        if key(&item).is_nan() {
+            return best;
+        }
+        match best {
+            Some(held) if key(&held) <= key(&item) => Some(held),
+            _ => Some(item),
+        }
     })
 }
 
-/// The highest of the named values, with its name; the first of equals wins
-pub fn greatest<'a>(values: impl IntoIterator<Item = (&'a str, f64)>) -> Option<(&'a str, f64)> {
-    values.into_iter().fold(None, |best, (name, value)| match best {
-        Some((_, high)) if high >= value => best,
-        _ => Some((name, value)),
-    })
+/// The item with the highest key; the first of equals wins, and a NaN key never wins
+pub fn greatest<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64) -> Option<T> {
+    least(items, |item| -key(item))
 }
 
 #[cfg(test)]
@@ -159,12 +161,17 @@ mod tests {
 
     #[test]
     fn least_and_greatest_pick_in_either_order() {
+        let value = |item: &(&str, f64)| item.1;
         let forward = [("a", 1.0), ("b", 2.0)];
         let backward = [("b", 2.0), ("a", 1.0)];
-        assert_eq!(least(forward), Some(("a", 1.0)));
-        assert_eq!(least(backward), Some(("a", 1.0)));
-        assert_eq!(greatest(forward), Some(("b", 2.0)));
-        assert_eq!(greatest(backward), Some(("b", 2.0)));
-        assert_eq!(least([]), None);
+        assert_eq!(least(forward, value), Some(("a", 1.0)));
+        assert_eq!(least(backward, value), Some(("a", 1.0)));
+        assert_eq!(greatest(forward, value), Some(("b", 2.0)));
+        assert_eq!(greatest(backward, value), Some(("b", 2.0)));
+        assert_eq!(least([("a", 1.0), ("b", 1.0)], value), Some(("a", 1.0)));
+        assert_eq!(least([("a", f64::NAN), ("b", 3.0)], value), Some(("b", 3.0)));
+        assert_eq!(least([("b", 3.0), ("a", f64::NAN)], value), Some(("b", 3.0)));
+        assert_eq!(greatest([("a", 2.0), ("b", 2.0)], value), Some(("a", 2.0)));
+        assert_eq!(least(Vec::<(&str, f64)>::new(), value), None);
     }
 }

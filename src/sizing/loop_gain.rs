@@ -232,10 +232,12 @@ pub fn crossings(gain: impl Fn(f64) -> Complex) -> Vec<Crossing> {
 
 /// Phase margin and crossover of the loop in one state; the smallest margin of any crossing
 pub fn phase_margin(h: &HalfCircuit, state: State) -> Option<(f64, f64)> {
-    crossings(|f| response(h, state, f).0)
-        .iter()
-        .map(|c| (180.0 + c.phase_deg, c.freq))
-        .min_by(|a, b| a.0.total_cmp(&b.0))
+    least_margin(&crossings(|f| response(h, state, f).0))
+}
+
+/// Margin and frequency of the crossing with the least phase margin
+pub fn least_margin(found: &[Crossing]) -> Option<(f64, f64)> {
+    super::checks::least(found.iter().map(|c| (180.0 + c.phase_deg, c.freq)), |m| m.0)
 }
 
 /// Unity-gain frequency of the open-loop gain with the output under the state's load
@@ -306,6 +308,21 @@ mod tests {
         h.nulling = 1.0 / h.gm6;
         let (with, _) = phase_margin(&h, State::Open).unwrap();
         assert!(with > without + 5.0, "{without} -> {with}");
+    }
+
+    #[test]
+    fn least_margin_of_two_crossings_in_either_order() {
+        let low = Crossing {
+            freq: 1e6,
+            phase_deg: -100.0,
+        };
+        let high = Crossing {
+            freq: 5e6,
+            phase_deg: -150.0,
+        };
+        assert_eq!(least_margin(&[low, high]), Some((30.0, 5e6)));
+        assert_eq!(least_margin(&[high, low]), Some((30.0, 5e6)));
+        assert_eq!(least_margin(&[]), None);
     }
 
     #[test]

@@ -215,11 +215,8 @@ impl Design {
             })?;
             margins.push((state, margin, crossover));
         }
-        let (worst_state, phase_margin_deg, _) = margins
-            .iter()
-            .copied()
-            .min_by(|a, b| a.1.total_cmp(&b.1))
-            .expect("three states");
+        let (worst_state, phase_margin_deg, _) = checks::least(margins.iter().copied(), |m| m.1)
+            .with_context(|| format!("{}: no state has a phase margin", corner.name))?;
         let ugbw_hz = loop_gain::unity_gain(&circuit, State::PlatesFeedback)
             .with_context(|| format!("{}: the open-loop gain never falls through unity", corner.name))?;
         Ok(CornerResult {
@@ -334,18 +331,18 @@ fn kind_name(switch: &Switch) -> &'static str {
     }
 }
 
-/// Crossover of the states that a switch inside the loop conducts in
+/// Highest crossover of the states that a switch inside the loop conducts in
 fn crossover(result: &CornerResult, states: Loop) -> f64 {
-    result
-        .margins
-        .iter()
-        .filter(|(state, _, _)| match states {
-            Loop::Every => true,
-            Loop::Plates => *state != State::Open,
-            Loop::Feedback => *state == State::PlatesFeedback,
-        })
-        .map(|(_, _, f)| *f)
-        .fold(0.0, f64::max)
+    highest_crossover(&result.margins, states)
+}
+
+fn highest_crossover(margins: &[(State, f64, f64)], states: Loop) -> f64 {
+    let conducting = margins.iter().filter(|(state, _, _)| match states {
+        Loop::Every => true,
+        Loop::Plates => *state != State::Open,
+        Loop::Feedback => *state == State::PlatesFeedback,
+    });
+    checks::greatest(conducting, |m| m.2).map_or(0.0, |m| m.2)
 }
 
 /// Sizes the whole op-amp and its switches, then evaluates and checks every corner
@@ -589,7 +586,7 @@ fn search_driver(design: &Design, tables: &Tables) -> Result<Design> {
         let ugbw_target = choices::UGBW_SHARE * design.spec.opamp.ugbw_mhz * 1e6;
         if result.phase_margin_deg >= target && result.ugbw_hz >= ugbw_target {
             // The zero goes a fixed factor above the highest crossover at the design corner
-            let crossover = result.margins.iter().map(|m| m.2).fold(0.0, f64::max);
+            let crossover = highest_crossover(&result.margins, Loop::Every);
             let zero_ohms = 1.0 / (2.0 * PI * candidate.capacitors.miller.farads * choices::ZERO_RATIO * crossover);
             best = Some(driver_design(
                 &design.spec,
@@ -693,4 +690,26 @@ fn size_switches(design: &Design, tables: &Tables, chopper_ohms: f64, results: &
         });
     }
     Ok(sized)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn crossover_is_the_highest_of_the_conducting_states_in_either_order() {
+        let forward = [
+            (State::PlatesFeedback, 70.0, 0.6e6),
+            (State::Plates, 80.0, 0.4e6),
+            (State::Open, 60.0, 3.0e6),
+        ];
+        let mut backward = forward;
+        backward.reverse();
+        for margins in [forward, backward] {
+            assert_eq!(highest_crossover(&margins, Loop::Every), 3.0e6);
+            assert_eq!(highest_crossover(&margins, Loop::Plates), 0.6e6);
+            assert_eq!(highest_crossover(&margins, Loop::Feedback), 0.6e6);
+        }
+        assert_eq!(highest_crossover(&[], Loop::Every), 0.0);
+    }
 }

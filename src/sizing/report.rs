@@ -1,5 +1,6 @@
 // The sized design and the predictions, written as JSON for the netlist step and for use case 4.
 
+use super::checks;
 use super::corners::Kind;
 use super::device::{Device, Resistor};
 use super::switches::Switch;
@@ -127,11 +128,10 @@ fn corner(result: &CornerResult) -> Value {
             })
         })
         .collect();
-    let least_margin = op
-        .stack
-        .iter()
-        .map(|(_, vds, vdsat)| vds - vdsat)
-        .fold(f64::INFINITY, f64::min);
+    let least = checks::least(op.stack.iter(), |(_, vds, vdsat)| vds - vdsat);
+    let (least_device, least_margin) = least.map_or(("none".to_string(), f64::NAN), |(device, vds, vdsat)| {
+        (device.clone(), vds - vdsat)
+    });
     json!({
         "name": c.name,
         "kind": kind(result.kind),
@@ -165,19 +165,15 @@ fn corner(result: &CornerResult) -> Value {
             "cascode_p": round(op.bias.v_cp, 4),
         },
         "least_saturation_margin_mv": round(least_margin * 1e3, 1),
+        "least_saturation_device": least_device,
     })
 }
 
 pub fn predictions_json(sized: &Sized) -> Value {
-    let worst_pm = sized
-        .corners
-        .iter()
-        .filter(|r| r.kind != Kind::Crossing)
-        .min_by(|a, b| a.phase_margin_deg.total_cmp(&b.phase_margin_deg));
-    let worst_current = sized
-        .corners
-        .iter()
-        .max_by(|a, b| a.operating.supply.total().total_cmp(&b.operating.supply.total()));
+    let worst_pm = checks::least(sized.corners.iter().filter(|r| r.kind != Kind::Crossing), |r| {
+        r.phase_margin_deg
+    });
+    let worst_current = checks::greatest(sized.corners.iter(), |r| r.operating.supply.total());
     let corners: Vec<Value> = sized.corners.iter().map(corner).collect();
     json!({
         "generator": "brusize size",

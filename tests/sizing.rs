@@ -1,0 +1,161 @@
+use brusize::gmid::Tables;
+use brusize::sizing::corners::Kind;
+use brusize::sizing::{self, Sized, checks};
+use brusize::spec;
+use std::path::Path;
+use std::sync::OnceLock;
+
+// These tests size from the full tables of build/gmid, which `make tables` writes (the Makefile
+// runs it before `cargo test`). Without them every test here fails.
+fn tables() -> &'static Tables {
+    static TABLES: OnceLock<Tables> = OnceLock::new();
+    TABLES.get_or_init(|| {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/gmid");
+        Tables::load(&dir).unwrap_or_else(|e| panic!("no gm/ID tables in {} ({e:#}); run make tables", dir.display()))
+    })
+}
+
+fn spec_text() -> String {
+    std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("specs/frontend.toml")).unwrap()
+}
+
+fn size(text: &str) -> anyhow::Result<Sized> {
+    let spec = spec::parse(Path::new("frontend.toml"), text, None)?;
+    sizing::size(&spec, tables())
+}
+
+fn plan() -> &'static Sized {
+    static SIZED: OnceLock<Sized> = OnceLock::new();
+    SIZED.get_or_init(|| size(&spec_text()).unwrap())
+}
+
+fn design_corner() -> &'static sizing::CornerResult {
+    plan().corners.iter().find(|r| r.kind == Kind::Design).unwrap()
+}
+
+#[test]
+fn the_plan_is_accepted_at_every_corner_and_crossing() {
+    let sized = plan();
+    assert!(sized.refusals.is_empty(), "{}", sized.refusals.join("\n"));
+    assert_eq!(sized.corners.len(), 13);
+    for result in &sized.corners {
+        for (device, vds, vdsat) in &result.operating.stack {
+            assert!(
+                vds - vdsat >= checks::SATURATION_MARGIN_V,
+                "{}: {device}",
+                result.operating.corner.name
+            );
+        }
+    }
+}
+
+// Finding 7 of the design review: at V_AGND = 0.9 V every switch in the loop is nearly off at
+// ss and -40 C, and the pair leaves the tail too little room
+#[test]
+fn the_rejected_voltage_plan_is_refused_at_ss_cold() {
+    let text = spec_text().replace("v_agnd = 1.05", "v_agnd = 0.9");
+    assert!(text.contains("v_agnd = 0.9"));
+    let refused = match size(&text) {
+        Ok(sized) => sized.refusals.join("\n"),
+        Err(error) => format!("{error:#}"),
+    };
+    assert!(refused.contains("ss_cold"), "{refused}");
+}
+
+// Finding 9: the current at every corner and crossing stays under the limit, and the budget holds at tt
+#[test]
+fn supply_current_holds_at_every_corner_and_crossing() {
+    let sized = plan();
+    let worst = checks::greatest(sized.corners.iter(), |r| r.operating.supply.total()).unwrap();
+    println!(
+        "worst supply current {:.2} uA at {}",
+        worst.operating.supply.total() * 1e6,
+        worst.operating.corner.name
+    );
+    assert!(worst.operating.supply.total() * 1e6 <= checks::CURRENT_LIMIT_UA);
+    assert!(design_corner().operating.supply.total() * 1e6 <= checks::CURRENT_BUDGET_UA);
+    assert!(
+        sized
+            .corners
+            .iter()
+            .any(|r| r.kind == Kind::Crossing && r.operating.corner.name == "ss_hot_low_rc")
+    );
+    assert!(sized.design.bias.core_n.gm_id >= 12.0);
+}
+
+// HAND CALCULATIONS AT THE DESIGN CORNER
+#[test]
+fn unity_gain_frequency_agrees_with_gm_over_the_miller_capacitor() {
+    let result = design_corner();
+    let design = &plan().design;
+    let hand = design.opamp.pair.gm_id * design.opamp.pair.current_a
+        / (2.0 * std::f64::consts::PI * design.capacitors.miller.farads);
+    let ratio = result.ugbw_hz / hand;
+    println!(
+        "UGBW {:.3} MHz, gm1 / 2 pi C_c {:.3} MHz",
+        result.ugbw_hz / 1e6,
+        hand / 1e6
+    );
+    // The second pole under the plates' load takes some of it
+    assert!((0.75..=1.1).contains(&ratio), "{ratio}");
+}
+
+#[test]
+fn supply_current_agrees_with_the_branch_currents() {
+    let design = &plan().design;
+    let o = &design.opamp;
+    let b = &design.bias;
+    // Each side: the folding source (pair plus cascode current) and the second stage; the core's two
+    // branches and the two cascode-bias branches
+    let hand = 2.0 * o.source.current_a + 2.0 * o.driver.current_a + 4.0 * b.current_a;
+    let predicted = design_corner().operating.supply.total();
+    println!("supply {:.2} uA, branch sum {:.2} uA", predicted * 1e6, hand * 1e6);
+    assert!((predicted / hand - 1.0).abs() < 0.15);
+}
+
+#[test]
+fn input_noise_agrees_with_the_pair_and_the_load_devices() {
+    let result = design_corner();
+    let op = &result.operating;
+    // 4kT gamma / gm for each side's pair, source and sinks referred by the pair's gm, twice for the
+    // two sides, and 4kT R for the two chopper switches
+    let kt4 = 4.0 * 1.380649e-23 * 300.15;
+    let referred = |biased: &sizing::device::Biased| kt4 * biased.point.gamma() * biased.gm() / op.pair.gm().powi(2);
+    let hand = 2.0 * (referred(&op.pair) + referred(&op.source) + 2.0 * referred(&op.sink_half))
+        + 2.0 * kt4 * op.r_input_chopper;
+    println!(
+        "noise {:.2} nV/rtHz, by hand {:.2} nV/rtHz",
+        result.input_noise.sqrt() * 1e9,
+        hand.sqrt() * 1e9
+    );
+    assert!((result.input_noise / hand - 1.0).abs() < 0.05);
+    let target = plan().design.spec.opamp.noise_nv * 1e-9;
+    assert!((result.input_noise.sqrt() / target - 1.0).abs() < 0.1);
+}
+
+#[test]
+fn dc_gain_agrees_with_the_stage_gains() {
+    let result = design_corner();
+    let op = &result.operating;
+    // First stage: the pair's gm into the cascoded output, whose resistance is each cascode's
+    // intrinsic gain times the resistance below it; second stage gm6 over gds6 + gds7
+    let r_up = (op.pmos_cascode.gm() / op.pmos_cascode.gds()) / (op.pair.gds() + op.source.gds());
+    let r_down = (op.nmos_cascode.gm() / op.nmos_cascode.gds()) / (2.0 * op.sink_half.gds());
+    let first = op.pair.gm() * r_up * r_down / (r_up + r_down);
+    let second = op.driver.gm() / (op.driver.gds() + op.load.gds());
+    let hand_db = 20.0 * (first * second).log10();
+    let model_db = 20.0 * result.dc_gain.log10();
+    println!("DC gain {model_db:.1} dB, by hand {hand_db:.1} dB");
+    // The hand form leaves out the cascodes' body effect, which the model counts
+    assert!((model_db - hand_db).abs() < 3.0);
+}
+
+#[test]
+fn the_input_pair_is_drawn_at_its_sized_width() {
+    let design = &plan().design;
+    let pair = design.opamp.pair_layout;
+    let drawn = pair.finger_width_nm as f64 / 1000.0 * pair.fingers as f64;
+    assert!((drawn - design.opamp.pair.width_um()).abs() < 1e-6);
+    let needed = design.opamp.pair.current_a / design_corner().operating.pair.point.id;
+    assert!(drawn >= 0.95 * needed, "{drawn} um drawn, {needed} um needed");
+}
