@@ -1,11 +1,13 @@
 Design review
 =============
 
-This table holds the faults found in the front-end plan before design work
-started, with the change made to the plan for each. The figures are the
-review's own, from hand calculation and single-device ngspice runs, and no
-test of the project covers any row yet. Later work that changes the
-architecture gets the same review and adds its findings here.
+This table holds the faults found in the front-end plan, with the change made
+to the plan for each. Rows 1 to 12 were found before design work started and
+rows 13 to 15 by a second reading after the input pair was drawn. The figures
+are the reviews' own, from hand calculation and single-device ngspice runs,
+except where a row names a run of ours. Rows 7 and 9 are covered in part by
+the sizing step, and the other rows by no test yet. Later work that changes
+the architecture gets the same review and adds its findings here.
 
 Equation numbers refer to Zhang and Chan, "A low-power switched-capacitor
 capacitive transducer with high resolution", Section III. Step numbers refer
@@ -107,8 +109,16 @@ layout and its layout check.
        crossover at ss_cold, and their resistance enters the predicted
        phase margin. The sizing step computes the voltage stack of every
        branch at every corner.
-     - The sizing tests at ss_cold (step 2) and the loop bench with real
-       switches at ss_cold (step 3). Neither exists yet.
+     - ``brusize size``, which ``make`` runs, refuses a design whose stack
+       leaves any device less than 50 mV above V_DSAT at any corner or
+       crossing, or whose switches inside the loop put their pole below 8
+       times the crossover at any corner of the specification. ``tests/sizing.rs``
+       (``the_rejected_voltage_plan_is_refused_at_ss_cold``) sizes the plan at
+       V_AGND = 0.9 V and expects a refusal at ss_cold. The limits are held by
+       ``stack_just_short_fails`` and
+       ``switch_pole_just_below_eight_times_fails`` in ``src/sizing/checks.rs``.
+       The loop bench with real switches at ss_cold (step 3) does not exist
+       yet.
    * - 8
      - The first noise budget counted the kT/C of a steered node once per
        edge. The frozen charge leaves one integrator and lands in the
@@ -132,8 +142,16 @@ layout and its layout check.
      - The gm-setting device runs at gm/ID of 12 or more and the budget is
        40 uA at tt. The sizing step predicts the current at every corner and
        crossing and refuses a design above 72 uA.
-     - The supply row at ff_hot (step 5) and the crossing run (step 8).
-       Neither exists yet.
+     - ``brusize size`` predicts the current at every corner and crossing and
+       refuses a design above 72 uA, or above 40 uA at tt and 27 C.
+       ``tests/sizing.rs``
+       (``supply_current_holds_at_every_corner_and_crossing``) holds the
+       sized plan to both and to the gm-setting device's gm/ID of 12 or more,
+       and ``current_just_past_the_limit_fails`` in ``src/sizing/checks.rs``
+       holds the limits. The bias core now runs at gm/ID 18. Its predicted
+       current rises 1.51 times from tt and 27 C to ff and 125 C, and the
+       whole op-amp from 34.4 uA to 52.0 uA (``doc/sizing.md``). The supply
+       row at ff_hot (step 5) and the crossing run (step 8) do not exist yet.
    * - 10
      - At power-up with every node at 0 V the summing nodes have no DC
        path. The reset C_FB halves pull them toward the low outputs, and
@@ -172,6 +190,54 @@ layout and its layout check.
      - The noise bench, and a test that feeds a bench a deck with a
        misnamed ``.ic`` and expects a void measure. Both are added in
        step 5 and neither exists yet.
+
+   * - 13
+     - A single demodulating chopper at one pair of cascode sources leaves
+       the current sources beyond the other cascodes behind it. Their
+       mismatch then has the same sign at both sampling edges, and the plate
+       steering multiplies it by about 40. At gm/ID = 20, 0.1 % of mismatch
+       is 0.05 mV at the input and 2 mV at the output, 6 mV at 3 sigma
+       against the 5 mV row. 1 % gives 60 mV. Only the front-end Monte Carlo
+       would show it.
+     - High
+     - The demodulating chopper is split. One half sits at the pfet cascode
+       sources and one at the nfet cascode sources, so every first-stage
+       current source lies ahead of a chopper. What remains behind both (the
+       cascodes and the second stage) is budgeted at 40 times its
+       input-referred offset.
+     - The sizing step sizes both halves (``doc/sizing.md``). The offset row
+       with its Monte Carlo, and a schematic run with one current source
+       1 % off, once with both halves and once with one, come with the front
+       end in step 5. Neither exists yet (``signoff/pending``).
+   * - 14
+     - ``rst`` was held for 4 periods counted from the start of the supply
+       ramp. A 1 ms ramp then releases it at a vdd of about 0.11 V, before
+       the bias and op-amp work, and the rest of the ramp can latch the
+       loop. A start-up bench with a ramp shorter than 62.5 us would pass.
+     - High
+     - ``rst`` is held until at least 4 clocked periods after vdd, V_AGND,
+       V_R and the bias are valid. The start-up row ramps the supply over
+       1 ms under that rule, and the next release's power-on reset follows
+       it.
+     - The start-up row of ``signoff/frontend.toml`` states the rule. Its
+       bench comes with the front end in step 5 and its crossing runs in
+       step 8. Neither exists yet (``signoff/pending``).
+   * - 15
+     - V_R and V_AGND come from outside and do not follow vdd, but reach p+
+       diffusions in n-wells at vdd. If they rise first the junctions
+       conduct, the references feed the supply rail and inject into the
+       substrate. ``scripts/reference_before_vdd.sh`` (run on 2026-12-20)
+       puts V_R at 1.55 V on one 5/0.15 um pfet switch with vdd at 0 V: it
+       passes 7.4 mA into the well at 27 C and 8.8 mA at 125 C. 1 uA flows
+       at 0.67 V and 0.44 V, and at 0.3 V it is 31 pA and 49 nA.
+     - Medium
+     - The datasheet states that V_R and V_AGND stay below vdd + 0.3 V at
+       all times, ramps included. The start-up bench ramps the references no
+       earlier than vdd and prints the current into ``v_r`` and ``v_agnd``
+       during the ramp.
+     - The start-up row of ``signoff/frontend.toml`` states the sequence.
+       The bench's reference-pin currents and the datasheet do not exist
+       yet (``signoff/pending``).
 
 No requirement was eased to close these findings. The Monte Carlo was
 narrowed from the two typical corners that the plan had added to tt at

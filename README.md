@@ -1,8 +1,8 @@
 # Brusize
 
-Brusize sizes, draws and proves a switched-capacitor capacitance-to-voltage front end on SKY130 for a two-chip MEMS accelerometer (2 x 100 fF sensor, 10 pF of wiring per node, fs = 64 kHz). The circuit is the pseudo-differential front end of Zhang and Chan, "A low-power switched-capacitor capacitive transducer with high resolution" (Section III), on the 1.8 V devices `nfet_01v8` and `pfet_01v8`. Brusize is one Rust crate with one binary, `brusize`, which writes the schematic netlists, the GDS and the benches of every cell from a spec file. Sign-off is made by `signoff`.
+Brusize sizes, draws and proves a switched-capacitor capacitance-to-voltage front end on SKY130 for a two-chip MEMS accelerometer (2 x 100 fF sensor, 10 pF of wiring per node, fs = 64 kHz). The circuit is the pseudo-differential front end of Zhang and Chan, "A low-power switched-capacitor capacitive transducer with high resolution" (Section III), on the 1.8 V devices `nfet_01v8` and `pfet_01v8`. Brusize is one Rust crate with one binary, `brusize`, which makes gm/ID tables from ngspice, sizes the circuit from them and writes the schematic netlists, the GDS and the benches of every cell. Sign-off is made by `signoff`.
 
-This release draws the first cell, `input_pair`: the NMOS input pair of the op-amp's first stage, as a common-centroid array (ABBA in one row, BAAB in the next, in units of two fingers that share a drain) with one dummy finger at each row end, inside a closed p+ guard ring tied to `vss`. The sizes come from `specs/frontend.toml` and are placeholders until the sizing step exists.
+This release sizes the op-amp of the front end, its constant-gm bias and every switch from `specs/frontend.toml`, and draws the first cell, `input_pair`, at the sized width, length and fingers. The input pair is the NMOS pair of the op-amp's first stage, drawn as a common-centroid array (ABBA in one row, BAAB in the next, in units of two fingers that share a drain) with one dummy finger at each row end, inside a closed p+ guard ring tied to `vss`. `doc/sizing.md` describes the op-amp and gives the predicted figures at every corner.
 
 | port | function |
 | --- | --- |
@@ -13,8 +13,8 @@ This release draws the first cell, `input_pair`: the NMOS input pair of the op-a
 
 ## Commands
 
-    make          # build the crate, write netlists and GDS into build/, run signoff
-    make test     # cargo test, the layout check, signoff run, then print signoff/pending
+    make          # tables, sizing, netlists and GDS into build/, then signoff
+    make test     # the same views, cargo test, the layout check, signoff run, then print signoff/pending
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/frontend.toml` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row, cell and fault of the specification that is not yet built or not yet met. `make test` prints that list.
 
@@ -22,11 +22,15 @@ The binary has one subcommand per step:
 
 | command | does |
 | --- | --- |
-| `brusize netlist --cell input_pair --out FILE` | writes the schematic netlist |
-| `brusize layout --cell input_pair --out FILE` | writes the GDS |
+| `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/` |
+| `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json`; it refuses a design that breaks a limit, naming the corner and device |
+| `brusize netlist --cell input_pair --out FILE` | writes the schematic netlist from `build/sizing.json` |
+| `brusize layout --cell input_pair --out FILE` | writes the GDS from `build/sizing.json` |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 
-`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range. It runs outside CI, and `doc/input_pair.md` records its last run.
+Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. TABLES_TIME A slice of one length at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made.
+
+`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, and `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd. Both run outside CI. `doc/input_pair.md` and `doc/design_review.rst` record their last runs.
 
 `make netlists` copies the netlists just built over the committed ones in `netlists/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build.
 
@@ -36,7 +40,7 @@ The binary has one subcommand per step:
 | --- | --- |
 | `signoff` | the project's sign-off: DRC (Magic and KLayout), LVS (netgen), extraction, benches, rebuilt views and planted faults |
 | Magic, netgen, KLayout, ngspice | called by `signoff` |
-| Rust (cargo) | builds `brusize`; crates `gds21`, `serde`, `toml`, `clap`, `anyhow`, all served by the registry as named |
+| Rust (cargo) | builds `brusize`; crates `gds21`, `serde`, `serde_json`, `toml`, `clap`, `anyhow`, all served by the registry as named |
 | SKY130 PDK | `$PDK_ROOT/sky130A` |
 
 `.ci/run` installs the Debian packages it needs when they are missing, runs `make test` with an empty `HOME`, and fails when `signoff run` fails.
