@@ -28,6 +28,51 @@ pub struct Opamp {
     pub cmfb_switched_f: f64,
 }
 
+/// One stage of a common-mode loop and whether it inverts the common mode
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Step {
+    pub through: &'static str,
+    pub inverts: bool,
+}
+
+/// A common-mode loop of the op-amp, traced from the node it controls back to itself
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct CommonModeLoop {
+    pub name: &'static str,
+    pub steps: &'static [Step],
+}
+
+impl CommonModeLoop {
+    pub fn inversions(&self) -> usize {
+        self.steps.iter().filter(|step| step.inverts).count()
+    }
+}
+
+/// Both common-mode loops. A loop with an even number of inversions is positive feedback, which is
+/// why the passive SC CMFB (gain +1) acts on the second stage and not on the first.
+pub const COMMON_MODE_LOOPS: [CommonModeLoop; 2] = [
+    CommonModeLoop {
+        name: "first stage: split sinks",
+        steps: &[Step {
+            through: "first-stage outputs to the sinks' gates, whose current pulls the outputs down",
+            inverts: true,
+        }],
+    },
+    CommonModeLoop {
+        name: "second stage: SC CMFB",
+        steps: &[
+            Step {
+                through: "outputs to the control node through the sense capacitors, a gain of +1",
+                inverts: false,
+            },
+            Step {
+                through: "control node to the pfet loads' gates, whose current pushes the outputs up",
+                inverts: true,
+            },
+        ],
+    },
+];
+
 /// Thermal noise per unit current of the first stage's devices at the design corner, A^2/Hz per A
 #[derive(Clone, Copy, Debug)]
 pub struct NoisePerCurrent {
@@ -188,6 +233,32 @@ mod tests {
         // 2 * 4kT * 5 kOhm at 300 K = 1.657e-16 V^2/Hz, 12.9 nV/rtHz
         let v2 = chopper_noise(26.85, 5e3);
         assert!((v2 - 1.657e-16).abs() < 0.001e-16, "{v2}");
+    }
+
+    #[test]
+    fn every_common_mode_loop_has_one_inversion() {
+        for cm_loop in COMMON_MODE_LOOPS {
+            assert_eq!(cm_loop.inversions(), 1, "{}", cm_loop.name);
+        }
+        // The plan's rejected case: the passive CMFB on the first stage of two inverting stages
+        let rejected = CommonModeLoop {
+            name: "SC CMFB on the first stage",
+            steps: &[
+                Step {
+                    through: "sense capacitors",
+                    inverts: false,
+                },
+                Step {
+                    through: "first stage",
+                    inverts: true,
+                },
+                Step {
+                    through: "second stage",
+                    inverts: true,
+                },
+            ],
+        };
+        assert_eq!(rejected.inversions(), 2);
     }
 
     #[test]

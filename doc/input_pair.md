@@ -19,7 +19,7 @@ The input pair is the NMOS differential pair of the op-amp's first stage. Both d
 
 ## Sizes
 
-The sizes in `specs/frontend.toml` (8 fingers of 2 um by 0.5 um per device) are placeholders until the sizing step sets them. `scripts/sweep_input_pair.sh` builds the cell at the corners of the generator's range and runs DRC and LVS through `signoff run --only drc,lvs`, then the layout check. Its run of 2026-12-20 passed at every size:
+`brusize size` sets the sizes from the op-amp's noise target (`doc/sizing.md`): 4 fingers of 1.9 um by 0.5 um per device, at 5.5 uA and gm/ID 20 at tt and 27 C. The generator draws any size in its range, and `scripts/sweep_input_pair.sh` builds the cell at the corners of the generator's range and runs DRC and LVS through `signoff run --only drc,lvs`, then the layout check. Its run of 2026-12-20 passed at every size:
 
 | W (um) | L (um) | fingers per device | DRC, LVS and layout check |
 | --- | --- | --- | --- |
@@ -34,13 +34,15 @@ The last two rows sit at the LU.2 limit in y and in x. One size step beyond each
 
 ## Parasitics
 
-`signoff extract signoff/frontend.toml input_pair` on the placeholder sizes, run on 2026-12-20 at the revision that added this note, gives the wiring capacitances below. The routing is not mirrored, so `gate_a`, which runs to the right-hand trunk, carries about 2.2 fF more to `vss` than `gate_b`. At the op-amp inputs this is small against the 12 pF that each summing node carries, and we keep it as it is until the op-amp layout fixes the routing.
+`signoff extract signoff/frontend.toml input_pair` on the sized pair, run on 2026-12-20 at the revision that added the sizing step, gives the wiring capacitances below. The routing is not mirrored, so `gate_a`, which runs to the right-hand trunk, carries about 1.2 fF more to `vss` than `gate_b`. At the op-amp inputs this is small against the 12 pF that each summing node carries, and we keep it as it is until the op-amp layout fixes the routing.
 
 | between | A side (fF) | B side (fF) |
 | --- | --- | --- |
-| gate and `vss` | 3.46 | 1.26 |
-| gate and `tail` | 1.20 | 1.04 |
-| drain and own gate | 0.83 | 0.90 |
-| drain and other gate | 0.25 | 0.26 |
-| drain and `tail` | 3.45 | 2.60 |
-| drain and `vss` | 0.22 | 0.51 |
+| gate and `vss` | 1.95 | 0.75 |
+| gate and `tail` | 0.62 | 0.47 |
+| drain and own gate | 0.39 | 0.44 |
+| drain and other gate | 0.11 | 0.06 |
+| drain and `tail` | 1.93 | 1.46 |
+| drain and `vss` | 0.27 | 0.34 |
+| `gate_a` and `gate_b` | 0.43 | |
+| `drain_a` and `drain_b` | 0.71 | |

@@ -59,7 +59,7 @@ The current at tt and 27 C splits into 16.7 uA in the first stage, 13.6 uA in th
 
 ## What the model leaves out
 
-- Junction capacitance is estimated at 0.9 fF per um of width, because the tables are taken without diffusion areas.
+- Junction capacitance is estimated at 0.9 fF per um of width, because the tables are taken without diffusion areas. The extract of the sized pair (`doc/input_pair.md`) gives each inner source or drain region 0.145 um2 of area and 1.15 um of perimeter per um of width. The estimate has not been compared with the kit's junction model yet.
 - Both chopper states are taken as equal, because each state's switches are the same size at the same node.
 - The SC CMFB is taken as ideal: its capacitors load the outputs, and its refresh holds the control node at the bias line plus the output error.
 - The clock drivers are taken to draw twice the charge of the switch gates each period.
