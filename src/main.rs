@@ -1,7 +1,7 @@
-use anyhow::{Context, Result};
-use brusize::{check, gmid, layout, sizing, spec};
+use anyhow::Result;
+use brusize::{check, gmid, layout, sizing, spec, write_atomic};
 use clap::{Args, Parser, Subcommand};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 #[derive(Parser)]
 #[command(
@@ -50,17 +50,6 @@ enum Command {
     Layout(CellArgs),
     /// Check the common-centroid pair, its dummies and its guard ring in a GDS
     CheckLayout { gds: PathBuf, cell: String },
-}
-
-/// Writes through a temporary file, so that a failed step leaves nothing half-written
-fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-    }
-    let partial = path.with_extension("partial");
-    std::fs::write(&partial, text).with_context(|| format!("writing {}", partial.display()))?;
-    std::fs::rename(&partial, path).with_context(|| format!("moving to {}", path.display()))?;
-    Ok(())
 }
 
 fn known_cell(cell: &str) -> Result<()> {

@@ -2,8 +2,8 @@
 
 use super::choices::{self, BIAS_N, BIAS_P, CORE_RATIO};
 use super::corners::Corner;
-use super::device::{Biased, Choice, Device, Resistor, snap_um};
-use crate::gmid::{Mos, PassiveCorner, Passives, Table, Tables};
+use super::device::{Biased, Choice, Device, Resistor};
+use crate::gmid::{Mos, Passives, Table, Tables};
 use anyhow::{Context, Result, bail};
 
 /// Highest voltage in the tables; a bias at the top of the ff supply is read there
@@ -99,25 +99,6 @@ pub fn top(v: f64) -> f64 {
     v.min(TABLE_TOP_V)
 }
 
-/// Length of a res_high_po of the given width that has `ohms` at a corner and temperature
-pub fn resistor_length(
-    passives: &Passives,
-    width_um: f64,
-    ohms: f64,
-    corner: PassiveCorner,
-    temp_c: i32,
-) -> Result<f64> {
-    let (short, long) = (10.0, 20.0);
-    let r_short = passives.res_high_po(corner, temp_c, width_um, short)?;
-    let r_long = passives.res_high_po(corner, temp_c, width_um, long)?;
-    let per_um = (r_long - r_short) / (long - short);
-    let length = short + (ohms - r_short) / per_um;
-    if !(length.is_finite() && length > 0.0) {
-        bail!("no res_high_po of width {width_um} um has {ohms:.0} ohms");
-    }
-    Ok(snap_um(length))
-}
-
 /// Solves f(x) = 0 for x in [low, high] by bisection, with f(low) and f(high) of opposite sign
 pub fn bisect(mut low: f64, mut high: f64, steps: usize, f: impl Fn(f64) -> Result<f64>) -> Result<f64> {
     let mut f_low = f(low)?;
@@ -172,17 +153,14 @@ impl Bias {
             Ok(v_bn - wide.point.vgs - drop)
         })
         .context("sizing the bias resistor")?;
-        let ohms = drop / current;
-        let width = choices::BIAS_RESISTOR_WIDTH_UM;
-        let length = resistor_length(passives, width, ohms, design.passives, design.temp_c)?;
-        let resistor = Resistor {
-            name: "RB",
-            role: "bias core resistor",
-            width_um: width,
-            length_um: length,
-            ohms: passives.res_high_po(design.passives, design.temp_c, width, length)?,
-            reason: "res_high_po sets the core's gm, so the op-amp's gm tracks 1/R over the corners",
-        };
+        let resistor = Resistor::sized(
+            passives,
+            design,
+            ("RB", "bias core resistor"),
+            choices::BIAS_RESISTOR_WIDTH_UM,
+            drop / current,
+            "res_high_po sets the core's gm, so the op-amp's gm tracks 1/R over the corners",
+        )?;
 
         // Wide-swing cascode biases, fed from the core at its own current
         let (nmos_cascode, pmos_cascode) = cascodes;
@@ -345,16 +323,14 @@ impl CascodeBias {
             current,
             "the cascode's own density, so its gate-source voltage tracks the cascode's",
         )?;
-        let width = choices::CASCODE_RESISTOR_WIDTH_UM;
-        let length = resistor_length(passives, width, drop / current, design.passives, design.temp_c)?;
-        let resistor = Resistor {
-            name: names[1],
-            role: role_resistor,
-            width_um: width,
-            length_um: length,
-            ohms: passives.res_high_po(design.passives, design.temp_c, width, length)?,
-            reason: "sets the drain voltage of the current sources below the cascodes",
-        };
+        let resistor = Resistor::sized(
+            passives,
+            design,
+            (names[1], role_resistor),
+            choices::CASCODE_RESISTOR_WIDTH_UM,
+            drop / current,
+            "sets the drain voltage of the current sources below the cascodes",
+        )?;
         Ok(CascodeBias { feed, diode, resistor })
     }
 

@@ -1,8 +1,9 @@
 // A sized transistor and a sized resistor, with the reason for each choice.
 
-use crate::gmid::{Mos, Point, Table};
+use super::corners::Corner;
+use crate::gmid::{Mos, PassiveCorner, Passives, Point, Table};
 use crate::pdk;
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
 /// The gm/ID and length chosen for one role of the circuit, at the design corner
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -196,6 +197,48 @@ pub struct Resistor {
     pub length_um: f64,
     pub ohms: f64, // at the design corner
     pub reason: &'static str,
+}
+
+impl Resistor {
+    /// A resistor of a kit width whose length gives `ohms` at the design corner
+    pub fn sized(
+        passives: &Passives,
+        design: &Corner,
+        names: (&'static str, &'static str),
+        width_um: f64,
+        ohms: f64,
+        reason: &'static str,
+    ) -> Result<Resistor> {
+        let length_um = resistor_length(passives, width_um, ohms, design.passives, design.temp_c)
+            .with_context(|| format!("sizing {} ({})", names.0, names.1))?;
+        Ok(Resistor {
+            name: names.0,
+            role: names.1,
+            width_um,
+            length_um,
+            ohms: passives.res_high_po(design.passives, design.temp_c, width_um, length_um)?,
+            reason,
+        })
+    }
+}
+
+/// Length of a res_high_po of the given width that has `ohms` at a corner and temperature
+pub fn resistor_length(
+    passives: &Passives,
+    width_um: f64,
+    ohms: f64,
+    corner: PassiveCorner,
+    temp_c: i32,
+) -> Result<f64> {
+    let (short, long) = (10.0, 20.0);
+    let r_short = passives.res_high_po(corner, temp_c, width_um, short)?;
+    let r_long = passives.res_high_po(corner, temp_c, width_um, long)?;
+    let per_um = (r_long - r_short) / (long - short);
+    let length = short + (ohms - r_short) / per_um;
+    if !(length.is_finite() && length > 0.0) {
+        bail!("no res_high_po of width {width_um} um has {ohms:.0} ohms");
+    }
+    Ok(snap_um(length))
 }
 
 #[cfg(test)]

@@ -409,7 +409,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Sized> {
     // FIRST PASS: minimum switches, a trial second stage
     let trial = driver_design(
         spec,
-        first_clone(&first),
+        first.clone(),
         bias.clone(),
         capacitors.clone(),
         placeholder_switches(),
@@ -443,18 +443,6 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Sized> {
         corners: results,
         refusals,
     })
-}
-
-fn first_clone(first: &opamp::FirstStage) -> opamp::FirstStage {
-    opamp::FirstStage {
-        pair: first.pair.clone(),
-        pair_layout: first.pair_layout,
-        tail: first.tail.clone(),
-        source: first.source.clone(),
-        pmos_cascode: first.pmos_cascode.clone(),
-        nmos_cascode: first.nmos_cascode.clone(),
-        sink_half: first.sink_half.clone(),
-    }
 }
 
 /// V_SD kept on the folding sources above V_DSAT and the margin at the design corner, for the
@@ -528,17 +516,14 @@ fn driver_design(
     let gm6 = driver
         .carrying(table, driver_current, spec.references.v_agnd, 0.0)?
         .gm();
-    let ohms = 1.0 / gm6 + zero_ohms;
-    let width = choices::NULLING_RESISTOR_WIDTH_UM;
-    let length = bias::resistor_length(passives, width, ohms, DESIGN.passives, DESIGN.temp_c)?;
-    let nulling = Resistor {
-        name: "RZ",
-        role: "Miller nulling resistor",
-        width_um: width,
-        length_um: length,
-        ohms: passives.res_high_po(DESIGN.passives, DESIGN.temp_c, width, length)?,
-        reason: "moves the Miller zero into the left half-plane, a few times above the crossover",
-    };
+    let nulling = Resistor::sized(
+        passives,
+        &DESIGN,
+        ("RZ", "Miller nulling resistor"),
+        choices::NULLING_RESISTOR_WIDTH_UM,
+        1.0 / gm6 + zero_ohms,
+        "moves the Miller zero into the left half-plane, a few times above the crossover",
+    )?;
     let miller_f = capacitors.miller.farads;
     Ok(Design {
         spec: spec.clone(),
@@ -554,15 +539,7 @@ fn driver_design(
 /// second pole leaves the unity-gain frequency under the plates' load near its target; the
 /// nulling resistor's zero then adds its lead on top
 fn search_driver(design: &Design, tables: &Tables) -> Result<Design> {
-    let first = opamp::FirstStage {
-        pair: design.opamp.pair.clone(),
-        pair_layout: design.opamp.pair_layout,
-        tail: design.opamp.tail.clone(),
-        source: design.opamp.source.clone(),
-        pmos_cascode: design.opamp.pmos_cascode.clone(),
-        nmos_cascode: design.opamp.nmos_cascode.clone(),
-        sink_half: design.opamp.sink_half.clone(),
-    };
+    let first = design.opamp.first_stage();
     let target = design.spec.opamp.phase_margin_deg;
     let mut best = None;
     for step in 1..=DRIVER_STEPS {
@@ -570,7 +547,7 @@ fn search_driver(design: &Design, tables: &Tables) -> Result<Design> {
         // Currents that need a driver below the minimum width are skipped
         let Ok(candidate) = driver_design(
             &design.spec,
-            first_clone(&first),
+            first.clone(),
             design.bias.clone(),
             design.capacitors.clone(),
             design.switches.clone(),
@@ -590,7 +567,7 @@ fn search_driver(design: &Design, tables: &Tables) -> Result<Design> {
             let zero_ohms = 1.0 / (2.0 * PI * candidate.capacitors.miller.farads * choices::ZERO_RATIO * crossover);
             best = Some(driver_design(
                 &design.spec,
-                first_clone(&first),
+                first.clone(),
                 design.bias.clone(),
                 design.capacitors.clone(),
                 design.switches.clone(),

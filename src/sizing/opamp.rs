@@ -105,6 +105,7 @@ pub fn pair_layout(width_um: f64, length_um: f64) -> Result<InputPairSpec> {
 }
 
 /// First-stage devices, sized at the design corner for the pair current
+#[derive(Clone, Debug, PartialEq)]
 pub struct FirstStage {
     pub pair: Device,
     pub pair_layout: InputPairSpec,
@@ -178,6 +179,18 @@ impl Opamp {
             nulling,
             cmfb_sense_f: choices::CMFB_SENSE_F,
             cmfb_switched_f: choices::CMFB_SWITCHED_F,
+        }
+    }
+
+    pub fn first_stage(&self) -> FirstStage {
+        FirstStage {
+            pair: self.pair.clone(),
+            pair_layout: self.pair_layout,
+            tail: self.tail.clone(),
+            source: self.source.clone(),
+            pmos_cascode: self.pmos_cascode.clone(),
+            nmos_cascode: self.nmos_cascode.clone(),
+            sink_half: self.sink_half.clone(),
         }
     }
 

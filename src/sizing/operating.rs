@@ -84,63 +84,43 @@ pub fn solve(design: &Design, table: &Table, passives: &Passives, corner: &Corne
     let input = find(&design.switches, "input chopper")?;
 
     // COUPLED NODES
-    let mut v_tail = 0.3;
-    let mut v_fold = vdd - 0.3;
-    let mut v_s4 = v_fold;
-    let mut v_o1 = 0.7;
-    let mut v_s5 = 0.3;
-    let mut v_s8 = 0.3;
     let mut levels = Levels {
         vdd,
         agnd: v_agnd,
         reference: design.spec.references.v_r,
         output_low: v_agnd - swing,
-        fold: v_fold,
-        sink_drain: v_s8,
+        fold: 0.0,
+        sink_drain: 0.0,
         bias_p: bias.v_bp,
     };
-    let clamp = |v: f64| top(v.max(0.0));
-    let mut last = [0.0; 6];
+    let mut nodes = Nodes {
+        tail: 0.3,
+        fold: vdd - 0.3,
+        pcascode_source: vdd - 0.3,
+        first_output: 0.7,
+        ncascode_source: 0.3,
+        sink_drain: 0.3,
+    };
+    let mut last = nodes.values();
     for step in 0..SUBSTITUTIONS {
-        let tail = opamp.tail.at(table, bias.v_bn, clamp(v_tail), 0.0)?;
-        let i1 = tail.id() / 2.0;
-        let pair = opamp
-            .pair
-            .carrying(table, i1, clamp(v_fold - v_tail), v_tail.clamp(0.0, 0.9))?;
-        let source = opamp.source.at(table, top(vdd - bias.v_bp), clamp(vdd - v_fold), 0.0)?;
-        let ic = source.id() - i1;
-        if ic <= 0.0 {
-            bail!(
-                "{name}: the folding sources carry {:.3} uA, no more than the pair's {:.3} uA",
-                source.id() * 1e6,
-                i1 * 1e6
-            );
-        }
-        levels.fold = v_fold;
-        levels.sink_drain = v_s8;
+        levels.fold = nodes.fold;
+        levels.sink_drain = nodes.sink_drain;
+        let first = first_stage(design, table, &bias, corner, &nodes)?;
+        let ic = first.cascode_current;
         let r_up = upper.resistance(table, vdd, &levels)?;
         let r_lo = lower.resistance(table, vdd, &levels)?;
-        let pcascode = opamp
-            .pmos_cascode
-            .carrying(table, ic, clamp(v_s4 - v_o1), (vdd - v_s4).clamp(0.0, 0.9))?;
-        let sink = opamp.sink_half.carrying(table, ic / 2.0, clamp(v_s8), 0.0)?;
-        let ncascode = opamp
-            .nmos_cascode
-            .carrying(table, ic, clamp(v_o1 - v_s5), v_s5.clamp(0.0, 0.9))?;
-
         let next = [
-            v_agnd - pair.point.vgs,
-            bias.v_cp + pcascode.point.vgs + ic * r_up,
-            bias.v_cp + pcascode.point.vgs,
-            sink.point.vgs,
-            bias.v_cn - ncascode.point.vgs,
-            bias.v_cn - ncascode.point.vgs - ic * r_lo,
+            v_agnd - first.pair.point.vgs,
+            bias.v_cp + first.pmos_cascode.point.vgs + ic * r_up,
+            bias.v_cp + first.pmos_cascode.point.vgs,
+            first.sink_half.point.vgs,
+            bias.v_cn - first.nmos_cascode.point.vgs,
+            bias.v_cn - first.nmos_cascode.point.vgs - ic * r_lo,
         ];
-        let current = [v_tail, v_fold, v_s4, v_o1, v_s5, v_s8];
-        let mixed: Vec<f64> = current.iter().zip(next).map(|(a, b)| 0.5 * (a + b)).collect();
-        [v_tail, v_fold, v_s4, v_o1, v_s5, v_s8] = [mixed[0], mixed[1], mixed[2], mixed[3], mixed[4], mixed[5]];
+        let mixed: Vec<f64> = nodes.values().iter().zip(next).map(|(a, b)| 0.5 * (a + b)).collect();
+        nodes = Nodes::from(&mixed);
         let change = mixed.iter().zip(last).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max);
-        last = [mixed[0], mixed[1], mixed[2], mixed[3], mixed[4], mixed[5]];
+        last = nodes.values();
         if step + 1 == SUBSTITUTIONS && change > 1e-6 {
             bail!(
                 "{name}: the op-amp's node voltages do not settle ({:.2e} V still moving)",
@@ -150,22 +130,26 @@ pub fn solve(design: &Design, table: &Table, passives: &Passives, corner: &Corne
     }
 
     // FINAL BIAS OF EVERY DEVICE
-    levels.fold = v_fold;
-    levels.sink_drain = v_s8;
-    let tail = opamp.tail.at(table, bias.v_bn, clamp(v_tail), 0.0)?;
-    let i1 = tail.id() / 2.0;
-    let pair = opamp
-        .pair
-        .carrying(table, i1, clamp(v_fold - v_tail), v_tail.clamp(0.0, 0.9))?;
-    let source = opamp.source.at(table, top(vdd - bias.v_bp), clamp(vdd - v_fold), 0.0)?;
-    let ic = source.id() - i1;
-    let pmos_cascode = opamp
-        .pmos_cascode
-        .carrying(table, ic, clamp(v_s4 - v_o1), (vdd - v_s4).clamp(0.0, 0.9))?;
-    let nmos_cascode = opamp
-        .nmos_cascode
-        .carrying(table, ic, clamp(v_o1 - v_s5), v_s5.clamp(0.0, 0.9))?;
-    let sink_half = opamp.sink_half.carrying(table, ic / 2.0, clamp(v_s8), 0.0)?;
+    levels.fold = nodes.fold;
+    levels.sink_drain = nodes.sink_drain;
+    let FirstStage {
+        tail,
+        pair,
+        source,
+        pmos_cascode,
+        nmos_cascode,
+        sink_half,
+        pair_current: i1,
+        cascode_current: ic,
+    } = first_stage(design, table, &bias, corner, &nodes)?;
+    let Nodes {
+        tail: v_tail,
+        fold: v_fold,
+        pcascode_source: v_s4,
+        first_output: v_o1,
+        ncascode_source: v_s5,
+        sink_drain: v_s8,
+    } = nodes;
     let driver = opamp.driver.at(table, v_o1, clamp(v_agnd), 0.0)?;
     let load = opamp.load.carrying(table, driver.id(), clamp(vdd - v_agnd), 0.0)?;
     let v_cmfb = vdd - load.point.vgs;
@@ -232,6 +216,105 @@ pub fn solve(design: &Design, table: &Table, passives: &Passives, corner: &Corne
         load,
         stack,
         supply,
+    })
+}
+
+/// The node voltages that the first stage's devices set for each other
+#[derive(Clone, Copy, Debug)]
+struct Nodes {
+    tail: f64,
+    fold: f64,
+    pcascode_source: f64,
+    first_output: f64,
+    ncascode_source: f64,
+    sink_drain: f64,
+}
+
+impl Nodes {
+    fn values(&self) -> [f64; 6] {
+        [
+            self.tail,
+            self.fold,
+            self.pcascode_source,
+            self.first_output,
+            self.ncascode_source,
+            self.sink_drain,
+        ]
+    }
+
+    fn from(values: &[f64]) -> Nodes {
+        Nodes {
+            tail: values[0],
+            fold: values[1],
+            pcascode_source: values[2],
+            first_output: values[3],
+            ncascode_source: values[4],
+            sink_drain: values[5],
+        }
+    }
+}
+
+struct FirstStage {
+    tail: Biased,
+    pair: Biased,
+    source: Biased,
+    pmos_cascode: Biased,
+    nmos_cascode: Biased,
+    sink_half: Biased,
+    pair_current: f64,
+    cascode_current: f64,
+}
+
+/// V_DS or V_SB read from the tables: never below 0 V or above their top
+fn clamp(v: f64) -> f64 {
+    top(v.max(0.0))
+}
+
+fn body(v: f64) -> f64 {
+    v.clamp(0.0, 0.9)
+}
+
+/// The first stage's devices at a guess of its node voltages
+fn first_stage(design: &Design, table: &Table, bias: &BiasPoint, corner: &Corner, n: &Nodes) -> Result<FirstStage> {
+    let opamp = &design.opamp;
+    let vdd = corner.vdd;
+    let tail = opamp.tail.at(table, bias.v_bn, clamp(n.tail), 0.0)?;
+    let pair_current = tail.id() / 2.0;
+    let pair = opamp
+        .pair
+        .carrying(table, pair_current, clamp(n.fold - n.tail), body(n.tail))?;
+    let source = opamp.source.at(table, top(vdd - bias.v_bp), clamp(vdd - n.fold), 0.0)?;
+    let ic = source.id() - pair_current;
+    if ic <= 0.0 {
+        bail!(
+            "{}: the folding sources carry {:.3} uA, no more than the pair's {:.3} uA",
+            corner.name,
+            source.id() * 1e6,
+            pair_current * 1e6
+        );
+    }
+    let pmos_cascode = opamp.pmos_cascode.carrying(
+        table,
+        ic,
+        clamp(n.pcascode_source - n.first_output),
+        body(vdd - n.pcascode_source),
+    )?;
+    let nmos_cascode = opamp.nmos_cascode.carrying(
+        table,
+        ic,
+        clamp(n.first_output - n.ncascode_source),
+        body(n.ncascode_source),
+    )?;
+    let sink_half = opamp.sink_half.carrying(table, ic / 2.0, clamp(n.sink_drain), 0.0)?;
+    Ok(FirstStage {
+        tail,
+        pair,
+        source,
+        pmos_cascode,
+        nmos_cascode,
+        sink_half,
+        pair_current,
+        cascode_current: ic,
     })
 }
 

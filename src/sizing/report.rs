@@ -186,16 +186,9 @@ pub fn predictions_json(sized: &Sized) -> Value {
     })
 }
 
-/// Writes through a temporary file, so that a failed step leaves nothing half-written
+/// Writes JSON through a temporary file, so that a failed step leaves nothing half-written
 pub fn write_json(path: &Path, value: &Value) -> Result<()> {
-    let text = serde_json::to_string_pretty(value)? + "\n";
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-    }
-    let partial = path.with_extension("partial");
-    std::fs::write(&partial, text).with_context(|| format!("writing {}", partial.display()))?;
-    std::fs::rename(&partial, path).with_context(|| format!("moving to {}", path.display()))?;
-    Ok(())
+    crate::write_atomic(path, &(serde_json::to_string_pretty(value)? + "\n"))
 }
 
 /// The input pair's sizes from a sizing file
