@@ -89,7 +89,7 @@ const RANGES: [(&str, f64, f64); 13] = [
     ("references.v_r", 0.3, 1.8),
     ("integrator.c_f_pf", 0.1, 20.0),
     ("integrator.c_fb_pf", 0.1, 20.0),
-    ("integrator.c_c_ff", 0.0, 1000.0),
+    ("integrator.c_c_ff", 10.0, 1000.0), // the least MIM square, 2 um a side, holds about 9 fF
     ("opamp.ugbw_mhz", 0.1, 100.0),
     ("opamp.noise_nv", 1.0, 1000.0),
 ];

@@ -162,7 +162,7 @@ impl Bias {
             "res_high_po sets the core's gm, so the op-amp's gm tracks 1/R over the corners",
         )?;
 
-        // Wide-swing cascode biases, fed from the core at its own current
+        // Cascode biases, fed from the core at its own current
         let (nmos_cascode, pmos_cascode) = cascodes;
         let cascode_n = CascodeBias::size(
             passives,

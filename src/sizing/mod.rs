@@ -399,14 +399,14 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Sized> {
             passives,
             "CC",
             "common-mode compensation C_c",
-            spec.integrator.c_c_ff.max(1.0) * 1e-15,
+            spec.integrator.c_c_ff * 1e-15,
         )?,
         miller: capacitor(passives, "CM", "Miller capacitor", miller_target)?,
         cmfb_sense: capacitor(passives, "CCMS", "CMFB sense capacitor", choices::CMFB_SENSE_F)?,
         cmfb_switched: capacitor(passives, "CCMR", "CMFB refresh capacitor", choices::CMFB_SWITCHED_F)?,
     };
 
-    // FIRST PASS: minimum switches, a trial second stage
+    // FIRST PASS: placeholder switches and a trial second stage
     let trial = driver_design(
         spec,
         first.clone(),
@@ -541,11 +541,9 @@ fn driver_design(
 fn search_driver(design: &Design, tables: &Tables) -> Result<Design> {
     let first = design.opamp.first_stage();
     let target = design.spec.opamp.phase_margin_deg;
-    let mut best = None;
-    for step in 1..=DRIVER_STEPS {
-        let current = step as f64 * DRIVER_STEP_A;
-        // Currents that need a driver below the minimum width are skipped
-        let Ok(candidate) = driver_design(
+    let ugbw_target = choices::UGBW_SHARE * design.spec.opamp.ugbw_mhz * 1e6;
+    let build = |current: f64, zero_ohms: f64| {
+        driver_design(
             &design.spec,
             first.clone(),
             design.bias.clone(),
@@ -553,37 +551,39 @@ fn search_driver(design: &Design, tables: &Tables) -> Result<Design> {
             design.switches.clone(),
             tables,
             current,
-            0.0,
-        ) else {
-            continue;
+            zero_ohms,
+        )
+    };
+    // A current whose driver would be narrower than the minimum, or whose design has no operating
+    // point, is passed over; the last such reason is reported if no current serves
+    let mut passed_over = None;
+    for step in 1..=DRIVER_STEPS {
+        let current = step as f64 * DRIVER_STEP_A;
+        let result = build(current, 0.0).and_then(|candidate| candidate.evaluate(tables, Kind::Design, &DESIGN));
+        let result = match result {
+            Ok(result) => result,
+            Err(error) => {
+                passed_over = Some(error);
+                continue;
+            }
         };
-        let Ok(result) = candidate.evaluate(tables, Kind::Design, &DESIGN) else {
-            continue;
-        };
-        let ugbw_target = choices::UGBW_SHARE * design.spec.opamp.ugbw_mhz * 1e6;
         if result.phase_margin_deg >= target && result.ugbw_hz >= ugbw_target {
             // The zero goes a fixed factor above the highest crossover at the design corner
             let crossover = highest_crossover(&result.margins, Loop::Every);
-            let zero_ohms = 1.0 / (2.0 * PI * candidate.capacitors.miller.farads * choices::ZERO_RATIO * crossover);
-            best = Some(driver_design(
-                &design.spec,
-                first.clone(),
-                design.bias.clone(),
-                design.capacitors.clone(),
-                design.switches.clone(),
-                tables,
-                current,
-                zero_ohms,
-            )?);
-            break;
+            let miller = design.capacitors.miller.farads;
+            let zero_ohms = 1.0 / (2.0 * PI * miller * choices::ZERO_RATIO * crossover);
+            return build(current, zero_ohms);
         }
     }
-    best.with_context(|| {
-        format!(
-            "no second-stage current up to {:.0} uA gives the {target} deg phase margin at tt_27",
-            DRIVER_STEPS as f64 * DRIVER_STEP_A * 1e6
-        )
-    })
+    let last = passed_over.map_or(String::new(), |error| {
+        format!("; the last current passed over: {error:#}")
+    });
+    bail!(
+        "no second-stage current up to {:.0} uA gives the {target} deg phase margin and {:.2} MHz at {}{last}",
+        DRIVER_STEPS as f64 * DRIVER_STEP_A * 1e6,
+        ugbw_target / 1e6,
+        DESIGN.name
+    )
 }
 
 /// Resistance kept below each switch's limit, for the crossover that moves as the switches change
