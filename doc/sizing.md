@@ -63,5 +63,6 @@ The current at tt and 27 C splits into 16.7 uA in the first stage, 13.6 uA in th
 - Both chopper states are taken as equal, because each state's switches are the same size at the same node.
 - The SC CMFB is taken as ideal: its capacitors load the outputs, and its refresh holds the control node at the bias line plus the output error.
 - The clock drivers are taken to draw twice the charge of the switch gates each period.
+- The split sinks are taken as matched. A mismatch between the halves of a sink turns part of their gm into a conductance across the first-stage outputs, which lowers the first stage's differential gain. The DC gain above is for matched halves. The loop bench's Monte Carlo will show the spread.
 
 These predictions are compared with ngspice on the op-amp's schematic when the loop bench exists. Until then the tests check them against hand calculations at tt and 27 C (`tests/sizing.rs`), and check the loop model against an ngspice AC run of the same small-signal circuit (`tests/loop_model.rs`).
