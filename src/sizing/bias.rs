@@ -228,7 +228,7 @@ impl Bias {
             if drop > MAX_CORE_DROP_V || vds < 0.0 {
                 return Ok(-1.0);
             }
-            let wide = self.core_n_wide.carrying(table, current, vds, drop.min(0.9))?;
+            let wide = self.core_n_wide.carrying(table, current, vds, drop)?;
             Ok(v_bn - wide.point.vgs - drop)
         };
         let range = (self.current_a / CORE_CURRENT_SPAN, self.current_a * CORE_CURRENT_SPAN);
@@ -252,7 +252,7 @@ impl Bias {
         let wide_vds = vdd - diode_p.point.vgs - drop;
         let wide = self
             .core_n_wide
-            .carrying(table, current, top(wide_vds.max(0.0)), drop.min(0.9))?;
+            .carrying(table, current, top(wide_vds.max(0.0)), drop)?;
         let mirror_p_vds = vdd - v_bn;
         let mirror_p = self.core_p.at(table, diode_p.point.vgs, top(mirror_p_vds), 0.0)?;
 
@@ -343,7 +343,7 @@ impl CascodeBias {
             self.resistor.length_um,
         )?;
         let drop = current * ohms;
-        let gate = self.diode.diode(table, current, drop.min(1.2))?.point.vgs + drop;
+        let gate = self.diode.diode(table, current, drop)?.point.vgs + drop;
         if gate > corner.vdd {
             bail!(
                 "{}: {} needs {gate:.3} V, above the {} V supply",

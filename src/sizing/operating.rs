@@ -270,8 +270,9 @@ fn clamp(v: f64) -> f64 {
     top(v.max(0.0))
 }
 
+/// A body bias beyond the tables is left for the lookup to refuse
 fn body(v: f64) -> f64 {
-    v.clamp(0.0, 0.9)
+    v.max(0.0)
 }
 
 /// The first stage's devices at a guess of its node voltages

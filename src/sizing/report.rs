@@ -1,10 +1,10 @@
 // The sized design and the predictions, written as JSON for the netlist step and for use case 4.
 
-use super::checks;
 use super::corners::Kind;
 use super::device::{Device, Resistor};
 use super::switches::Switch;
 use super::{Capacitor, CornerResult, Sized};
+use super::{checks, choices};
 use crate::gmid::Mos;
 use crate::spec::InputPairSpec;
 use anyhow::{Context, Result, bail};
@@ -100,6 +100,12 @@ pub fn sizing_json(sized: &Sized) -> Value {
         "opamp": opamp,
         "bias": bias,
         "startup_stack": b.startup.stack,
+        "ratios": [
+            {"name": "fold", "value": choices::FOLD_RATIO, "reason": choices::FOLD_RATIO_REASON},
+            {"name": "bias current", "value_ua": round(choices::BIAS_CURRENT_A * 1e6, 3), "reason": choices::BIAS_CURRENT_REASON},
+            {"name": "cmfb capacitors", "sense_ff": round(choices::CMFB_SENSE_F * 1e15, 1),
+             "switched_ff": round(choices::CMFB_SWITCHED_F * 1e15, 1), "reason": choices::CMFB_REASON},
+        ],
         "resistors": [resistor(&b.resistor), resistor(&o.nulling)],
         "capacitors": capacitors,
         "switches": switches,

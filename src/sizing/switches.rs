@@ -1,10 +1,8 @@
 // Every switch of the front end, sized from its on-resistance at its own node voltage.
 
 use super::checks;
-use super::corners::Corner;
-use super::device::snap_um;
 use crate::gmid::{Mos, Table};
-use anyhow::{Context, Result, bail};
+use anyhow::{Result, bail};
 
 pub const SWITCH_LENGTH_UM: f64 = 0.15;
 
@@ -235,28 +233,6 @@ pub fn better_kind(table: &Table, vdd: f64, node_v: f64) -> Result<(Mos, f64)> {
 }
 
 impl Switch {
-    /// The smallest switch whose on-resistance at the sizing corner is at most `max_ohms`
-    pub fn sized(role: Role, table: &Table, corner: &Corner, levels: &Levels, max_ohms: f64) -> Result<Switch> {
-        let node_v = levels.of(role.node);
-        let (mos, per_um) =
-            better_kind(table, corner.vdd, node_v).with_context(|| format!("{}: sizing {}", corner.name, role.name))?;
-        if per_um <= 0.0 {
-            anyhow::bail!(
-                "{}: {} at {:.3} V conducts in neither kind of switch",
-                corner.name,
-                role.name,
-                node_v
-            );
-        }
-        let width = (1.0 / (per_um * max_ohms)).max(super::device::MIN_WIDTH_UM);
-        Ok(Switch {
-            role,
-            mos,
-            width_um: snap_um(width),
-            length_um: SWITCH_LENGTH_UM,
-        })
-    }
-
     pub fn resistance(&self, table: &Table, vdd: f64, levels: &Levels) -> Result<f64> {
         let per_um = conductance_per_um(table, self.mos, vdd, levels.of(self.role.node))?;
         Ok(1.0 / (per_um * self.width_um))

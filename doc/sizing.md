@@ -19,7 +19,7 @@ The choices of gm/ID and length, each with its reason, are in `src/sizing/choice
 3. The cascode biases are sized so that the sinks' drain sits low in its window and the folding sources keep V_DSAT, the margin and 0.1 V at tt. The pfet side cannot go higher, because at 1.62 V and 125 C the pfet cascode bias must still fit under the supply.
 4. The Miller capacitor is gm1 over 2 pi times the unity-gain target.
 5. The second-stage current is the least that gives the phase-margin target in every feedback state at tt with the Miller zero at infinity. It must also keep the unity-gain frequency under the plates' load at 80 % of the target or more. The nulling resistor then puts the zero in the left half-plane at three times the highest crossover.
-6. Each switch takes the kind that conducts better at its node at ss, -40 C and 1.62 V. Its width then meets, at every corner of the specification, its own limit at its own node voltage and body bias, with a factor of 0.8 in hand. Switches inside the loop keep their pole 8 times above the crossover of the states they conduct in, and switches outside it settle their load to 0.1 % in 40 % of a phase. The demodulating choppers also keep their IR drop below 10 mV. At the crossings only the stack and the current are held, because the switch rules are set at ss, -40 C and 1.62 V.
+6. Each switch takes the kind that conducts better at its node at ss, -40 C and 1.62 V. Its width then meets, at every corner of the specification, its own limit at its own node voltage and body bias, with a factor of 0.8 in hand. Switches inside the loop keep their pole 8 times above the crossover of the states they conduct in, and switches outside it settle their load to 0.1 % in 40 % of a phase. The demodulating choppers also keep their IR drop below 10 mV. At the crossings the stack, the current, the output common mode and the start-up are held, but not the switch rules, which are set at ss, -40 C and 1.62 V.
 7. Steps 5 and 6 repeat until the switches stop changing, because the crossovers depend on the switches.
 
 ## Refusals
