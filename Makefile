@@ -5,14 +5,17 @@ BRUSIZE := target/debug/brusize
 SPEC := specs/frontend.toml
 CONFIG := signoff/frontend.toml
 CELLS := input_pair
+SCHEMATICS := input_pair opamp bias
+BENCHES := loop
 
 TABLES := build/gmid/summary.txt
 SIZING := build/sizing.json
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
+BENCH_DECKS := $(BENCHES:%=build/benches/%.sp)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all tables size views signoff test check-layout netlists clean
+.PHONY: all tables size views signoff test check-layout netlists benches predict clean
 
 all: views signoff
 
@@ -20,7 +23,7 @@ tables: $(TABLES)
 
 size: $(SIZING)
 
-views: $(GDS) $(NETLISTS)
+views: $(GDS) $(NETLISTS) $(BENCH_DECKS)
 
 $(BRUSIZE): $(SOURCES)
 	$(CARGO) build --locked
@@ -39,9 +42,19 @@ build/gds/%.gds: $(BRUSIZE) $(SIZING)
 build/netlists/%.spice: $(BRUSIZE) $(SIZING)
 	$(BRUSIZE) netlist --sizing $(SIZING) --cell $* --out $@
 
-# Refresh the committed schematics from the ones just built
+build/benches/%.sp: $(BRUSIZE) $(SIZING) $(SPEC)
+	$(BRUSIZE) benches --spec $(SPEC) --sizing $(SIZING) --out build/benches
+
+# Refresh the committed schematics and benches from the ones just built
 netlists: $(NETLISTS)
 	cp $(NETLISTS) netlists/
+
+benches: $(BENCH_DECKS)
+	cp $(BENCH_DECKS) benches/
+
+# Use case 4: the sizing's predictions against the loop bench of the last signoff run
+predict: $(BRUSIZE)
+	$(BRUSIZE) predict
 
 check-layout: $(GDS)
 	$(BRUSIZE) check-layout build/gds/input_pair.gds input_pair
@@ -53,6 +66,7 @@ test: views
 	$(CARGO) test --locked
 	$(BRUSIZE) check-layout build/gds/input_pair.gds input_pair
 	signoff run $(CONFIG)
+	$(BRUSIZE) predict
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

@@ -1,8 +1,10 @@
+pub mod bench;
 pub mod check;
 pub mod circuit;
 pub mod gmid;
 pub mod layout;
 pub mod pdk;
+pub mod predict;
 pub mod sizing;
 pub mod spec;
 

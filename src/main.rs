@@ -1,5 +1,5 @@
 use anyhow::Result;
-use brusize::{check, gmid, layout, sizing, spec, write_atomic};
+use brusize::{bench, check, circuit, gmid, layout, sizing, spec, write_atomic};
 use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
@@ -48,13 +48,31 @@ enum Command {
     Netlist(CellArgs),
     /// Write the GDS of a cell
     Layout(CellArgs),
+    /// Write the benches that signoff runs
+    Benches {
+        #[arg(long, default_value = "specs/frontend.toml")]
+        spec: PathBuf,
+        #[arg(long, default_value = "build/sizing.json")]
+        sizing: PathBuf,
+        #[arg(long, default_value = "build/benches")]
+        out: PathBuf,
+    },
     /// Check the common-centroid pair, its dummies and its guard ring in a GDS
     CheckLayout { gds: PathBuf, cell: String },
+    /// Compare the predicted op-amp figures with ngspice at the six locked corners
+    Predict {
+        #[arg(long, default_value = "build/predictions.json")]
+        predictions: PathBuf,
+        #[arg(long, default_value = "build/signoff/frontend/spec/loop")]
+        runs: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
 }
 
-fn known_cell(cell: &str) -> Result<()> {
+fn drawn_cell(cell: &str) -> Result<()> {
     if cell != "input_pair" {
-        anyhow::bail!("unknown cell {cell}; this release draws input_pair");
+        anyhow::bail!("no layout of {cell}; this release draws input_pair");
     }
     Ok(())
 }
@@ -80,20 +98,33 @@ fn run(cli: Cli) -> Result<()> {
             sizing::report::write_json(&out.join("predictions.json"), &sizing::report::predictions_json(&sized))
         }
         Command::Netlist(CellArgs { sizing, cell, out }) => {
-            known_cell(&cell)?;
-            let pair = sizing::report::read_input_pair(&sizing)?;
-            let text = layout::input_pair::schematic(&pair).to_spice("brusize netlist");
-            write_atomic(&out, &text)
+            let schematic = match cell.as_str() {
+                "input_pair" => layout::input_pair::schematic(&sizing::report::read_input_pair(&sizing)?),
+                "opamp" => circuit::opamp::schematic(&sizing::file::SizingFile::read(&sizing)?)?,
+                "bias" => circuit::bias::schematic(&sizing::file::SizingFile::read(&sizing)?)?,
+                other => anyhow::bail!("unknown cell {other}; the cells are input_pair, opamp and bias"),
+            };
+            write_atomic(&out, &schematic.to_spice("brusize netlist"))
         }
         Command::Layout(CellArgs { sizing, cell, out }) => {
-            known_cell(&cell)?;
+            drawn_cell(&cell)?;
             let pair = sizing::report::read_input_pair(&sizing)?;
             layout::input_pair::layout(&pair)?.write_gds(&out)
+        }
+        Command::Benches { spec, sizing, out } => {
+            let spec = spec::load(&spec)?;
+            let sizing = sizing::file::SizingFile::read(&sizing)?;
+            write_atomic(&out.join("loop.sp"), &bench::loop_bench::deck(&sizing, &spec)?)
         }
         Command::CheckLayout { gds, cell } => {
             let report = check::check_layout(&gds, &cell)?;
             println!("{report}");
             Ok(())
+        }
+        Command::Predict { predictions, runs, pending } => {
+            let report = brusize::predict::compare(&predictions, &runs, &pending)?;
+            println!("{report}");
+            report.check()
         }
     }
 }

@@ -88,10 +88,10 @@ pub fn schematic(spec: &InputPairSpec) -> Subcircuit {
     Subcircuit {
         name: "input_pair".to_string(),
         ports: PORTS.iter().map(|p| p.to_string()).collect(),
-        devices: vec![
-            device("XA", "drain_a", "gate_a", spec.fingers),
-            device("XB", "drain_b", "gate_b", spec.fingers),
-            device("XDUMMY", "tail", "vss", dummies),
+        elements: vec![
+            device("XA", "drain_a", "gate_a", spec.fingers).into(),
+            device("XB", "drain_b", "gate_b", spec.fingers).into(),
+            device("XDUMMY", "tail", "vss", dummies).into(),
         ],
     }
 }

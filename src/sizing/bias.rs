@@ -140,7 +140,8 @@ impl Bias {
             },
             current,
             core_n.width_um() * CORE_RATIO,
-        )?;
+        )?
+        .on_fingers_of(&core_n);
         let core_p = Device::sized("MB3", "bias core, pfet mirror", BIAS_P, table, current, 0.7, 0.0)?;
         let core_n_for_startup = core_n.clone();
 

@@ -114,6 +114,21 @@ impl Device {
         )
     }
 
+    /// The same total width drawn in fingers of another device's width. The kit's models shift the
+    /// threshold with finger width (a 0.51 um pfet finger carries twice the current per um of a
+    /// 5 um one), so devices that copy each other's current share one finger width.
+    /// The current follows the width at the density the device was sized at.
+    pub fn on_fingers_of(&self, unit: &Device) -> Device {
+        let fingers = (self.width_um() / unit.finger_width_um).round().max(1.0) as usize;
+        let width = unit.finger_width_um * fingers as f64;
+        Device {
+            finger_width_um: unit.finger_width_um,
+            fingers,
+            current_a: self.current_a * width / self.width_um(),
+            ..self.clone()
+        }
+    }
+
     /// The device's bias point, scaled from per um to the whole device
     pub fn at(&self, table: &Table, vgs: f64, vds: f64, vsb: f64) -> Result<Biased> {
         let point = table

@@ -5,6 +5,7 @@ pub mod checks;
 pub mod choices;
 pub mod corners;
 pub mod device;
+pub mod file;
 pub mod loop_gain;
 pub mod opamp;
 pub mod operating;
@@ -369,6 +370,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Sized> {
         targets,
     )?;
     bias.startup = bias::Startup::size(&bias, tables)?;
+    let first = first.on_bias_fingers(&bias);
 
     // CAPACITORS
     let pair_gm = table

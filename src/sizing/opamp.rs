@@ -144,23 +144,49 @@ pub fn first_stage(table: &Table, pair_current: f64) -> Result<FirstStage> {
     })
 }
 
-/// Second-stage devices for a driver current; the drivers copy the sinks' density, the loads the sources'
+/// Second-stage devices for a driver current. The loads are drawn in the sources' fingers; the
+/// drivers carry the loads' current at the sinks' density, in fingers near the sinks' width, so
+/// that the SC CMFB finds the loads at its reference.
 pub fn second_stage(first: &FirstStage, driver_current: f64) -> Result<(Device, Device)> {
-    let driver = Device::with_width(
-        "M6",
-        "second-stage driver",
-        DRIVER,
-        driver_current,
-        first.sink_half.width_um() * driver_current / first.sink_half.current_a,
-    )?;
     let load = Device::with_width(
         "M7",
         "second-stage load",
         LOAD,
         driver_current,
         first.source.width_um() * driver_current / first.source.current_a,
-    )?;
+    )?
+    .on_fingers_of(&first.source);
+    let sink = &first.sink_half;
+    let driver_width = sink.width_um() * load.current_a / sink.current_a;
+    let fingers = (driver_width / sink.finger_width_um).round().max(1.0) as usize;
+    let driver = Device {
+        finger_width_um: super::device::snap_um(driver_width / fingers as f64),
+        fingers,
+        ..Device::with_width("M6", "second-stage driver", DRIVER, load.current_a, driver_width)?
+    };
     Ok((driver, load))
+}
+
+impl FirstStage {
+    /// The devices fed from the bias lines, drawn in the fingers of the bias devices they copy
+    /// The whole finger counts of the tail and the sources move the currents a little, and the
+    /// cascodes and sinks carry what the sources leave over from the pair.
+    pub fn on_bias_fingers(self, bias: &super::bias::Bias) -> FirstStage {
+        let tail = self.tail.on_fingers_of(&bias.core_n);
+        let source = self.source.on_fingers_of(&bias.core_p);
+        let pair_current = tail.current_a / 2.0;
+        let cascode_current = source.current_a - pair_current;
+        let carrying = |device: Device, current_a: f64| Device { current_a, ..device };
+        FirstStage {
+            pair: carrying(self.pair, pair_current),
+            nmos_cascode: carrying(self.nmos_cascode.on_fingers_of(&bias.cascode_n.diode), cascode_current),
+            pmos_cascode: carrying(self.pmos_cascode.on_fingers_of(&bias.cascode_p.diode), cascode_current),
+            sink_half: carrying(self.sink_half, cascode_current / 2.0),
+            tail,
+            source,
+            ..self
+        }
+    }
 }
 
 impl Opamp {

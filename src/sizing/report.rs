@@ -106,7 +106,12 @@ pub fn sizing_json(sized: &Sized) -> Value {
             {"name": "cmfb capacitors", "sense_ff": round(choices::CMFB_SENSE_F * 1e15, 1),
              "switched_ff": round(choices::CMFB_SWITCHED_F * 1e15, 1), "reason": choices::CMFB_REASON},
         ],
-        "resistors": [resistor(&b.resistor), resistor(&o.nulling)],
+        "resistors": [
+            resistor(&b.resistor),
+            resistor(&b.cascode_n.resistor),
+            resistor(&b.cascode_p.resistor),
+            resistor(&o.nulling),
+        ],
         "capacitors": capacitors,
         "switches": switches,
     })

@@ -1,0 +1,153 @@
+// The sizing file read back by the netlist and bench steps.
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::path::Path;
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct DeviceEntry {
+    pub name: String,
+    pub role: String,
+    pub model: String,
+    pub length_um: f64,
+    pub finger_width_um: f64,
+    pub fingers: usize,
+    pub current_ua: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct ResistorEntry {
+    pub name: String,
+    pub width_um: f64,
+    pub length_um: f64,
+    pub kohm: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct CapacitorEntry {
+    pub name: String,
+    pub side_um: f64,
+    pub ff: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct SwitchEntry {
+    pub role: String,
+    pub count: usize,
+    pub model: String,
+    pub width_um: f64,
+    pub length_um: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct SizingFile {
+    pub generator: String,
+    pub opamp: Vec<DeviceEntry>,
+    pub bias: Vec<DeviceEntry>,
+    pub startup_stack: usize,
+    pub resistors: Vec<ResistorEntry>,
+    pub capacitors: Vec<CapacitorEntry>,
+    pub switches: Vec<SwitchEntry>,
+}
+
+fn find<'a, T>(items: &'a [T], key: impl Fn(&T) -> &str, wanted: &str, what: &str) -> Result<&'a T> {
+    let mut found = items.iter().filter(|item| key(item) == wanted);
+    let first = found.next().with_context(|| format!("the sizing file has no {what} {wanted}"))?;
+    if found.next().is_some() {
+        bail!("the sizing file has two {what}s named {wanted}");
+    }
+    Ok(first)
+}
+
+impl SizingFile {
+    pub fn read(path: &Path) -> Result<SizingFile> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading sizing file {}", path.display()))?;
+        let file: SizingFile =
+            serde_json::from_str(&text).with_context(|| format!("{}: not a sizing file", path.display()))?;
+        file.check().with_context(|| format!("{}", path.display()))?;
+        Ok(file)
+    }
+
+    fn check(&self) -> Result<()> {
+        for d in self.opamp.iter().chain(&self.bias) {
+            if !(d.length_um > 0.0 && d.finger_width_um > 0.0 && d.fingers > 0) {
+                bail!("device {} has no size", d.name);
+            }
+        }
+        for s in &self.switches {
+            if !(s.width_um > 0.0 && s.length_um > 0.0 && s.count > 0) {
+                bail!("switch '{}' has no size", s.role);
+            }
+        }
+        if let Some(c) = self.capacitors.iter().find(|c| c.side_um <= 0.0) {
+            bail!("capacitor {} has no size", c.name);
+        }
+        if let Some(r) = self.resistors.iter().find(|r| r.length_um <= 0.0) {
+            bail!("resistor {} has no length", r.name);
+        }
+        if self.startup_stack == 0 {
+            bail!("the start-up stack is empty");
+        }
+        Ok(())
+    }
+
+    pub fn opamp_device(&self, name: &str) -> Result<&DeviceEntry> {
+        find(&self.opamp, |d| &d.name, name, "op-amp device")
+    }
+
+    pub fn bias_device(&self, name: &str) -> Result<&DeviceEntry> {
+        find(&self.bias, |d| &d.name, name, "bias device")
+    }
+
+    pub fn resistor(&self, name: &str) -> Result<&ResistorEntry> {
+        find(&self.resistors, |r| &r.name, name, "resistor")
+    }
+
+    pub fn capacitor(&self, name: &str) -> Result<&CapacitorEntry> {
+        find(&self.capacitors, |c| &c.name, name, "capacitor")
+    }
+
+    pub fn switch(&self, role: &str) -> Result<&SwitchEntry> {
+        find(&self.switches, |s| &s.role, role, "switch")
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = r#"{
+        "generator": "brusize size",
+        "opamp": [{"name": "M1", "role": "input pair", "model": "nfet_01v8", "length_um": 0.5,
+                   "finger_width_um": 1.9, "fingers": 4, "current_ua": 5.5}],
+        "bias": [],
+        "startup_stack": 3,
+        "resistors": [{"name": "RB", "width_um": 0.69, "length_um": 100.0, "kohm": 50.0}],
+        "capacitors": [{"name": "CF", "side_um": 22.0, "ff": 1000.0}],
+        "switches": [{"role": "input chopper", "count": 4, "model": "pfet_01v8", "width_um": 8.0, "length_um": 0.15}]
+    }"#;
+
+    fn scratch(name: &str, text: &str) -> std::path::PathBuf {
+        let path = std::env::temp_dir().join(format!("brusize-file-{}-{name}.json", std::process::id()));
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn entries_are_found_by_name() {
+        let file = SizingFile::read(&scratch("good", GOOD)).unwrap();
+        assert_eq!(file.opamp_device("M1").unwrap().fingers, 4);
+        assert_eq!(file.switch("input chopper").unwrap().width_um, 8.0);
+        assert!(format!("{:#}", file.opamp_device("M9").unwrap_err()).contains("no op-amp device M9"));
+    }
+
+    #[test]
+    fn missing_garbled_or_empty_sizing_fails() {
+        assert!(SizingFile::read(Path::new("tests/cases/no_such_sizing.json")).is_err());
+        assert!(SizingFile::read(&scratch("garbled", &GOOD[..GOOD.len() - 5])).is_err());
+        let no_fingers = GOOD.replace("\"fingers\": 4", "\"fingers\": 0");
+        assert!(SizingFile::read(&scratch("no_fingers", &no_fingers)).is_err());
+        let no_stack = GOOD.replace("\"startup_stack\": 3", "\"startup_stack\": 0");
+        assert!(SizingFile::read(&scratch("no_stack", &no_stack)).is_err());
+    }
+}

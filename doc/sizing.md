@@ -16,11 +16,12 @@ The choices of gm/ID and length, each with its reason, are in `src/sizing/choice
 
 1. The pair current comes from the noise target. The thermal noise per unit current of the pair, the folding sources and the sinks is read from the tables, and the pair runs at gm/ID 20. A tenth of the noise power is left to the input chopper's resistance.
 2. The first-stage devices are sized from their gm/ID and the current at tt and 27 C. The pair is split into an even number of fingers no wider than 4 um, and that is the array that `brusize layout` draws.
-3. The cascode biases are sized so that the sinks' drain sits low in its window and the folding sources keep V_DSAT, the margin and 0.1 V at tt. The pfet side cannot go higher, because at 1.62 V and 125 C the pfet cascode bias must still fit under the supply.
-4. The Miller capacitor is gm1 over 2 pi times the unity-gain target.
-5. The second-stage current is the least that gives the phase-margin target in every feedback state at tt with the Miller zero at infinity. It must also keep the unity-gain frequency under the plates' load at 80 % of the target or more. The nulling resistor then puts the zero in the left half-plane at three times the highest crossover.
-6. Each switch takes the kind that conducts better at its node at ss, -40 C and 1.62 V. Its width then meets, at every corner of the specification, its own limit at its own node voltage and body bias, with a factor of 0.8 in hand. Switches inside the loop keep their pole 8 times above the crossover of the states they conduct in, and switches outside it settle their load to 0.1 % in 40 % of a phase. The demodulating choppers also keep their IR drop below 10 mV. At the crossings the stack, the current, the output common mode and the start-up are held, but not the switch rules, which are set at ss, -40 C and 1.62 V.
-7. Steps 5 and 6 repeat until the switches stop changing, because the crossovers depend on the switches.
+3. Every device that copies a bias device's current is drawn in that device's finger width, with a whole number of fingers: the tail in the fingers of MB1, the folding sources and second-stage loads in those of MB3, the cascodes in those of their bias diodes. The kit's models move the threshold with finger width. A 0.51 um pfet finger carries about twice the current per um of a 5 um finger at the same V_SG, so a mirror drawn in other widths would be off by that much. The whole finger counts move the currents by a few per cent, and the cascodes and sinks then carry what the sources leave over from the pair. The second-stage drivers carry the loads' current at the sinks' density, in fingers within 10 % of the sinks' width.
+4. The cascode biases are sized so that the sinks' drain sits low in its window and the folding sources keep V_DSAT, the margin and 0.1 V at tt. The pfet side cannot go higher, because at 1.62 V and 125 C the pfet cascode bias must still fit under the supply.
+5. The Miller capacitor is gm1 over 2 pi times the unity-gain target.
+6. The second-stage current is the least that gives the phase-margin target in every feedback state at tt with the Miller zero at infinity. It must also keep the unity-gain frequency under the plates' load at 80 % of the target or more. The nulling resistor then puts the zero in the left half-plane at three times the highest crossover.
+7. Each switch takes the kind that conducts better at its node at ss, -40 C and 1.62 V. Its width then meets, at every corner of the specification, its own limit at its own node voltage and body bias, with a factor of 0.8 in hand. Switches inside the loop keep their pole 8 times above the crossover of the states they conduct in, and switches outside it settle their load to 0.1 % in 40 % of a phase. The demodulating choppers also keep their IR drop below 10 mV. At the crossings the stack, the current, the output common mode and the start-up are held, but not the switch rules, which are set at ss, -40 C and 1.62 V.
+8. Steps 6 and 7 repeat until the switches stop changing, because the crossovers depend on the switches.
 
 ## Refusals
 
@@ -37,32 +38,33 @@ The choices of gm/ID and length, each with its reason, are in `src/sizing/choice
 
 ## Predicted figures
 
-`brusize size specs/frontend.toml`, run on 2026-12-20 at the revision that added this note, gives the figures below. The unity-gain frequency is that of the open-loop differential gain with the plates connected. The phase margin is that of the worst of the three feedback states, with the switch resistances in the loop. The noise is the thermal density referred to the differential input.
+`brusize size specs/frontend.toml`, run on 2026-12-20 at the revision that drew the op-amp schematic (step 3), gives the figures below. The unity-gain frequency is that of the open-loop differential gain with the plates connected. The phase margin is that of the worst of the three feedback states, with the switch resistances in the loop. The noise is the thermal density referred to the differential input.
 
 | corner | current (uA) | UGBW (MHz) | DC gain (dB) | phase margin (deg) | noise (nV/rtHz) | output CM error (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, 27 C | 34.4 | 4.35 | 117.0 | 88.9 | 30.3 | -11.9 |
-| tt_cold | 28.6 | 4.22 | 118.0 | 91.3 | 28.9 | -11.3 |
-| tt_hot | 42.6 | 4.24 | 112.6 | 87.9 | 35.5 | -13.9 |
-| ss_cold | 23.8 | 3.24 | 116.1 | 92.2 | 33.0 | -11.0 |
-| ss_hot | 36.1 | 3.40 | 110.3 | 88.6 | 38.4 | -14.1 |
-| ff_cold | 35.2 | 5.59 | 118.7 | 90.0 | 24.8 | -11.7 |
-| ff_hot | 52.0 | 5.41 | 112.7 | 86.9 | 32.2 | -13.8 |
-| ss, -40 C, 1.98 V | 25.4 | 3.54 | 121.1 | 95.6 | 36.1 | -12.1 |
-| ff, 125 C, 1.62 V | 49.8 | 5.22 | 105.2 | 86.6 | 32.7 | -13.7 |
-| ss, -40 C, low passives | 32.9 | 5.06 | 112.9 | 92.2 | 29.4 | -10.9 |
-| ss, 125 C, low passives | 49.2 | 5.07 | 104.2 | 86.4 | 33.2 | -11.2 |
-| ff, -40 C, high passives | 25.5 | 3.69 | 120.4 | 91.1 | 28.5 | -10.6 |
-| ff, 125 C, high passives | 37.5 | 3.66 | 115.4 | 89.0 | 37.2 | -12.3 |
+| tt, 27 C | 36.4 | 4.39 | 116.2 | 89.2 | 30.6 | -11.0 |
+| tt_cold | 30.3 | 4.26 | 117.4 | 91.7 | 29.2 | -10.3 |
+| tt_hot | 45.1 | 4.28 | 111.8 | 88.2 | 35.9 | -12.8 |
+| ss_cold | 25.2 | 3.28 | 115.4 | 92.5 | 33.4 | -10.1 |
+| ss_hot | 38.2 | 3.43 | 109.3 | 88.9 | 38.8 | -13.2 |
+| ff_cold | 37.2 | 5.65 | 118.0 | 90.3 | 25.1 | -10.7 |
+| ff_hot | 55.0 | 5.45 | 111.8 | 87.2 | 32.5 | -12.7 |
+| ss, -40 C, 1.98 V | 26.9 | 3.57 | 120.4 | 95.9 | 36.5 | -11.0 |
+| ff, 125 C, 1.62 V | 52.7 | 5.26 | 104.2 | 86.9 | 33.0 | -12.9 |
+| ss, -40 C, low passives | 34.7 | 5.12 | 112.1 | 92.7 | 29.7 | -9.9 |
+| ss, 125 C, low passives | 52.1 | 5.11 | 103.0 | 86.8 | 33.5 | -10.4 |
+| ff, -40 C, high passives | 27.0 | 3.74 | 119.8 | 91.5 | 28.9 | -9.7 |
+| ff, 125 C, high passives | 39.7 | 3.70 | 114.7 | 89.4 | 37.7 | -11.3 |
 
-The current at tt and 27 C splits into 16.7 uA in the first stage, 13.6 uA in the second, 4.0 uA in the bias and 0.1 uA in the clock drivers. The least saturation margin is 58 mV above V_DSAT, on the folding sources at ss, -40 C with low passives. The phase margins exceed 85 degrees because the second stage is sized for the target with the zero at infinity and the zero then adds its lead.
+The current at tt and 27 C splits into 17.3 uA in the first stage, 15.1 uA in the second, 4.0 uA in the bias and 0.1 uA in the clock drivers. The least saturation margin is 57 mV above V_DSAT, on the folding sources at ss, -40 C with low passives. `doc/opamp.md` compares these figures with ngspice on the schematic. The phase margins exceed 85 degrees because the second stage is sized for the target with the zero at infinity and the zero then adds its lead.
 
 ## What the model leaves out
 
+- The tables are taken with 5 um fingers, and the narrow-width shift of the threshold is not modelled. Mirrors hold their ratios, because each family shares one finger width, but absolute voltages of narrow devices differ: ngspice puts V_BP about 100 mV higher than the tables at tt and 27 C, because MB3 is a 0.51 um finger.
 - Junction capacitance is estimated at 0.9 fF per um of width, because the tables are taken without diffusion areas. The extract of the sized pair (`doc/input_pair.md`) gives each inner source or drain region 0.145 um2 of area and 1.15 um of perimeter per um of width. The estimate has not been compared with the kit's junction model yet.
 - Both chopper states are taken as equal, because each state's switches are the same size at the same node.
 - The SC CMFB is taken as ideal: its capacitors load the outputs, and its refresh holds the control node at the bias line plus the output error.
 - The clock drivers are taken to draw twice the charge of the switch gates each period.
 - The split sinks are taken as matched. A mismatch between the halves of a sink turns part of their gm into a conductance across the first-stage outputs, which lowers the first stage's differential gain. The DC gain above is for matched halves. The loop bench's Monte Carlo will show the spread.
 
-These predictions are compared with ngspice on the op-amp's schematic when the loop bench exists. Until then the tests check them against hand calculations at tt and 27 C (`tests/sizing.rs`), and check the loop model against an ngspice AC run of the same small-signal circuit (`tests/loop_model.rs`).
+`brusize predict` compares the current, unity-gain frequency and input noise with the loop bench on the op-amp's schematic at the six corners of the specification (`doc/opamp.md`). The tests also check them against hand calculations at tt and 27 C (`tests/sizing.rs`), and check the loop model against an ngspice AC run of the same small-signal circuit (`tests/loop_model.rs`).
