@@ -5,8 +5,9 @@ This table holds the faults found in the front-end plan, with the change made
 to the plan for each. Rows 1 to 12 were found before design work started and
 rows 13 to 15 by a second reading after the input pair was drawn. The figures
 are the reviews' own, from hand calculation and single-device ngspice runs,
-except where a row names a run of ours. Rows 7 and 9 are covered in part by
-the sizing step, and the other rows by no test yet. Later work that changes
+except where a row names a run of ours. Rows 2, 7, 9 and 12 are covered
+in part by the sizing step and the op-amp's loop bench, and the other rows by
+no test yet. Later work that changes
 the architecture gets the same review and adds its findings here.
 
 Equation numbers refer to Zhang and Chan, "A low-power switched-capacitor
@@ -47,9 +48,14 @@ layout and its layout check.
      - High
      - The SC CMFB acts on the second stage and the first stage has its own
        common-mode control. Every common-mode loop has one net inversion.
-     - The common-mode phase margin in the loop bench with the real CMFB
-       capacitors (step 3). The start-up bench (step 5). Neither exists
-       yet.
+     - The ``cm_phase_margin`` row (at least 45 degrees) of the loop bench
+       with the real CMFB capacitors, met on the schematic at all six
+       corners with 130.8 degrees or more (``doc/opamp.md``). The planted
+       fault ``cmfb_on_first_stage`` moves the CMFB onto the folding sources
+       and must make that row fail, which it does at every corner. The test
+       ``cmfb_drives_only_the_second_stage_loads`` in ``tests/netlists.rs``
+       holds the connection in the netlist. The start-up bench (step 5)
+       does not exist yet.
    * - 3
      - The clock table put the sense node on the + input in phase 1 while
        the excitation rose. V_o1 is then +100 mV at dC = +50 fF, the printed
@@ -117,8 +123,12 @@ layout and its layout check.
        V_AGND = 0.9 V and expects a refusal at ss_cold. The limits are held by
        ``stack_just_short_fails`` and
        ``switch_pole_just_below_eight_times_fails`` in ``src/sizing/checks.rs``.
-       The loop bench with real switches at ss_cold (step 3) does not exist
-       yet.
+       The loop bench (``benches/loop.sp``) carries the input chopper, the
+       plate switches and the C_FB switches at their sized widths, and the
+       ``phase_margin`` row is met on the schematic at ss_cold with
+       93.7 degrees and at every other corner with 87.7 degrees or more
+       (``doc/opamp.md``). The row is judged after extraction only once the
+       op-amp is laid out (step 6).
    * - 8
      - The first noise budget counted the kT/C of a steered node once per
        edge. The frozen charge leaves one integrator and lands in the
@@ -187,9 +197,12 @@ layout and its layout check.
        CMFB stand-in, and the capacitors come from the extracted front end.
        Every front-end bench voids its measure when the output common mode
        at its start is more than 50 mV from V_AGND.
-     - The noise bench, and a test that feeds a bench a deck with a
-       misnamed ``.ic`` and expects a void measure. Both are added in
-       step 5 and neither exists yet.
+     - The loop bench runs ``.noise`` on the op-amp cell with the CMFB
+       replaced by its DC equivalent, at a DC point whose output common mode
+       it prints (within 18 mV of V_AGND at every corner). The noise bench,
+       the void measure, and a test that feeds a bench a deck with a
+       misnamed ``.ic`` and expects a void measure are added in step 5 and
+       do not exist yet.
 
    * - 13
      - A single demodulating chopper at one pair of cascode sources leaves

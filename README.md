@@ -4,6 +4,8 @@ Brusize sizes, draws and proves a switched-capacitor capacitance-to-voltage fron
 
 This release sizes the op-amp of the front end, its constant-gm bias and every switch from `specs/frontend.toml`, and draws the first cell, `input_pair`, at the sized width, length and fingers. The input pair is the NMOS pair of the op-amp's first stage, drawn as a common-centroid array (ABBA in one row, BAAB in the next, in units of two fingers that share a drain) with one dummy finger at each row end, inside a closed p+ guard ring tied to `vss`. `doc/sizing.md` describes the op-amp and gives the predicted figures at every corner.
 
+The op-amp (`opamp`) and its bias (`bias`) exist as schematics, written from the sizing into `netlists/`, and are not laid out yet. The loop bench `benches/loop.sp` measures the op-amp's differential and common-mode phase margins, DC gain, unity-gain frequency and input noise under the integrator load at every corner of the specification, and `signoff run` holds its rows to the schematic until the layout exists. `doc/opamp.md` describes both cells and gives the results.
+
 | port | function |
 | --- | --- |
 | `gate_a`, `gate_b` | gates of devices A and B |
@@ -24,7 +26,9 @@ The binary has one subcommand per step:
 | --- | --- |
 | `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/` |
 | `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json`; it refuses a design that breaks a limit, naming the corner and device |
-| `brusize netlist --cell input_pair --out FILE` | writes the schematic netlist from `build/sizing.json` |
+| `brusize netlist --cell input_pair\|opamp\|bias --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
+| `brusize benches --out DIR` | writes the benches (`loop.sp`) from `build/sizing.json` |
+| `brusize predict` | compares the predicted current, unity-gain frequency and input noise with the loop bench of the last `signoff run` at the six corners, and fails unless every figure more than 25 % off stands in `signoff/pending` with both figures |
 | `brusize layout --cell input_pair --out FILE` | writes the GDS from `build/sizing.json` |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 
@@ -32,7 +36,7 @@ Each transistor table is one ngspice deck with one device per channel length (0.
 
 `scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, and `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd. Both run outside CI. `doc/input_pair.md` and `doc/design_review.rst` record their last runs.
 
-`make netlists` copies the netlists just built over the committed ones in `netlists/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build.
+`make netlists` and `make benches` copy the netlists and benches just built over the committed ones in `netlists/` and `benches/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build. `make test` runs `brusize predict` after `signoff run`.
 
 ## Tools
 
@@ -62,3 +66,4 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | `no_guard_ring.patch` | `brusize check-layout` (guard ring) |
 | `no_dummies.patch` | `brusize check-layout` (dummies) |
 | `m1_spacing.patch` | DRC, rule m1.2 |
+| `cmfb_on_first_stage.patch` | `spec:cm_phase_margin` (the SC CMFB on the folding sources makes the common-mode loop positive) |
