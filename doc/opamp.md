@@ -88,7 +88,7 @@ The prediction is the thermal density. We split the bench's noise by device with
 | ff_cold | 45.9 | 25.1 | 25.5 | 119.9 | 35.0 |
 | ff_hot | 51.7 | 32.5 | 32.8 | 124.5 | 36.4 |
 
-All figures are in nV/rtHz. The flicker corner of the 0.5 um input pair lies near 1 MHz, far above the 64 kHz chopping frequency. The chopper therefore does not clear the pair's flicker noise. It moves it, and the noise around 64 kHz and its odd harmonics folds back into the signal band. For 1/f noise and a square-wave chopper the folded density is 0.92 times the density at 64 kHz, about 110 nV/rtHz at every corner, three to four times the thermal part. The noise model of step 4 must carry this term, and the input pair's length and area must be revisited against the `noise` row before layout.
+All figures are in nV/rtHz. The flicker corner of the 0.5 um input pair lies near 1 MHz, far above the 64 kHz chopping frequency. The chopper therefore does not clear the pair's flicker noise. It moves it, and the noise around 64 kHz and its odd harmonics folds back into the signal band. For 1/f noise and a square-wave chopper the folded density is 0.92 times the density at 64 kHz, 111 to 118 nV/rtHz over the six corners, three to four times the thermal part. The noise model of step 4 must carry this term, and the input pair's length and area must be revisited against the `noise` row before layout.
 
 ## Common-mode loop sign
 
