@@ -34,7 +34,7 @@ The binary has one subcommand per step:
 
 Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the decks of this revision, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. In `.ci/run` on a clean clone held to 2 cores with `taskset -c 0,1`, the same step took 126.3 s and the whole run 6 min 45 s. A slice of one length at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made.
 
-`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, and `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd. Both run outside CI. `doc/input_pair.md` and `doc/design_review.rst` record their last runs.
+`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, and `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst` and `doc/opamp.md` record their last runs.
 
 `make netlists` and `make benches` copy the netlists and benches just built over the committed ones in `netlists/` and `benches/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build. `make test` runs `brusize predict` after `signoff run`.
 

@@ -23,7 +23,18 @@ The op-amp is the fully differential, chopper-stabilised two-stage amplifier siz
 
 ## Bias
 
-The bias cell is a constant-gm core. MB1 sets the gm against RB (`res_high_po`, 54.9 kOhm), MB2 is four fingers of MB1, and the pfet mirror MB3A/MB3B makes `bias_p`. Each cascode gate comes from a diode at its cascode's density on a `res_high_po` resistor, fed by a copy of the core current. The start-up branch is a stack of 17 long pfets on `bias_n` that pulls `startup` high while the core is off. MSD then holds it low once the core runs, and MSK pulls `bias_p` down while `startup` is high. The sizing refuses a stack that leaks more than 0.1 uA once released. The start-up itself is simulated only in the start-up bench of step 5.
+The bias cell is a constant-gm core. MB1 sets the gm against RB (`res_high_po`, 54.9 kOhm), MB2 is four fingers of MB1, and the pfet mirror MB3A/MB3B makes `bias_p`. Each cascode gate comes from a diode at its cascode's density on a `res_high_po` resistor, fed by a copy of the core current. The start-up branch is a stack of 17 long pfets on `bias_n` that pulls `startup` high while the core is off. MSD then holds it low once the core runs, and MSK pulls `bias_p` down while `startup` is high. The sizing refuses a stack that leaks more than 0.1 uA once released.
+
+`scripts/bias_startup.sh` ramps vdd of the bias cell alone from 0 V in 1 ms at the six corners of the specification and reads the cell 2 ms after the ramp. It runs outside CI. Its run of 2026-12-20 on the committed netlist gives the figures below. The core starts at every corner, and the stack leaks at most 66 nA once released. The front end's own start-up row waits for the start-up bench of step 5.
+
+| corner | `bias_n` passes 0.3 V (ms) | `bias_n` (V) | `bias_p` (V) | `startup` (mV) | supply (uA) | stack leak (nA) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_cold | 0.33 | 0.670 | 0.588 | 0.09 | 3.41 | 5.6 |
+| tt_hot | 0.32 | 0.594 | 0.771 | 0.44 | 5.05 | 29.4 |
+| ss_cold | 0.36 | 0.680 | 0.403 | 0.004 | 2.86 | 0.2 |
+| ss_hot | 0.36 | 0.601 | 0.585 | 0.17 | 4.28 | 9.4 |
+| ff_cold | 0.31 | 0.662 | 0.769 | 0.41 | 4.22 | 30.1 |
+| ff_hot | 0.30 | 0.590 | 0.947 | 0.82 | 6.16 | 65.6 |
 
 ## Loop bench
 
