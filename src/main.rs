@@ -35,6 +35,9 @@ enum Command {
         /// ngspice processes at once (default: one per core)
         #[arg(long)]
         jobs: Option<usize>,
+        /// Only the reduced grid at tt and 27 C and the passives, the committed test slice
+        #[arg(long)]
+        slice: bool,
     },
     /// Size the op-amp, its bias and the switches, and write the sizing and the predictions
     Size {
@@ -79,9 +82,13 @@ fn drawn_cell(cell: &str) -> Result<()> {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Tables { spec, out, jobs } => {
+        Command::Tables { spec, out, jobs, slice } => {
             let spec = spec::load(&spec)?;
             let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+            if slice {
+                print!("{}", gmid::run::run_slice(&spec.kit_dir, &out, jobs)?);
+                return Ok(());
+            }
             let summary = gmid::run::run_tables(&spec.kit_dir, &out, jobs)?;
             print!("{summary}");
             write_atomic(&out.join("summary.txt"), &summary.to_string())

@@ -1,7 +1,7 @@
 use anyhow::Result;
 use brusize::gmid::data::WrData;
 use brusize::gmid::deck::{self, Deck};
-use brusize::gmid::run::{run_decks, run_slice, run_tables};
+use brusize::gmid::run::{run_decks, run_tables};
 use brusize::gmid::{Grid, Mos, PassiveCorner, Passives, Point, Process, TABLE_WIDTH_UM, Table, Tables};
 use std::path::{Path, PathBuf};
 
@@ -489,45 +489,4 @@ fn a_kit_without_models_stops_the_run() {
     let scratch = Scratch::new("nokit_tables");
     let error = failure(run_tables(Path::new("nokit"), &scratch.0, 1));
     assert!(error.starts_with("nokit: no SKY130 model library"), "{error}");
-}
-
-// GENERATORS
-#[test]
-#[ignore = "rewrites tests/cases/gmid_slice"]
-fn regenerate_slice() {
-    let summary = run_slice(&kit(), &slice_dir(), 4).unwrap();
-    println!("{summary}");
-}
-
-#[test]
-#[ignore = "runs the full tables, about a minute on eight cores"]
-fn full_tables() {
-    let out = std::env::temp_dir().join("gmid-full");
-    let summary = run_tables(&kit(), &out, 8).unwrap();
-    println!("{summary}");
-    let tables = Tables::load(&out).unwrap();
-    for (process, temp_c) in [(Process::Tt, 27), (Process::Ss, -40)] {
-        let point = tables
-            .get(process, temp_c)
-            .unwrap()
-            .at_gm_id(Mos::N, 0.5, 20.0, 0.9, 0.25)
-            .unwrap();
-        println!(
-            "{process:?} {temp_c} C nfet L = 0.5 um, gm/ID = 20, V_DS = 0.9 V, V_SB = 0.25 V: \
-             V_GS = {:.4} V, I_D = {:.4e} A/um, fT = {:.4e} Hz, gm/gds = {:.1}",
-            point.vgs,
-            point.id,
-            point.ft(),
-            point.gm_gds()
-        );
-    }
-    let switch = tables
-        .get(Process::Ss, -40)
-        .unwrap()
-        .at_bias(Mos::P, 0.15, 1.05, 0.0, 0.57)
-        .unwrap();
-    println!(
-        "Ss -40 C pfet L = 0.15 um, V_SG = 1.05 V, V_SD = 0, V_BS = 0.57 V: gds = {:.4e} S/um",
-        switch.gds
-    );
 }

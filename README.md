@@ -24,7 +24,7 @@ The binary has one subcommand per step:
 
 | command | does |
 | --- | --- |
-| `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/` |
+| `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/`; with `--slice`, only the reduced grid at tt and 27 C and the passives, the test slice of `tests/cases/gmid_slice/` |
 | `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json`; it refuses a design that breaks a limit, naming the corner and device |
 | `brusize netlist --cell input_pair\|opamp\|bias --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
 | `brusize benches --out DIR` | writes the benches (`loop.sp`) from `build/sizing.json` |
