@@ -3,7 +3,8 @@ Design review
 
 This table holds the faults found in the front-end plan, with the change made
 to the plan for each. Rows 1 to 12 were found before design work started and
-rows 13 to 15 by a second reading after the input pair was drawn. The figures
+rows 13 to 15 by a second reading after the input pair was drawn. Row 16
+was found by the op-amp's loop bench in step 3. The figures
 are the reviews' own, from hand calculation and single-device ngspice runs,
 except where a row names a run of ours. Rows 2, 7, 9 and 12 are covered
 in part by the sizing step and the op-amp's loop bench, and the other rows by
@@ -251,6 +252,20 @@ layout and its layout check.
      - The start-up row of ``signoff/frontend.toml`` states the sequence.
        The bench's reference-pin currents and the datasheet do not exist
        yet (``signoff/pending``).
+   * - 16
+     - The noise budget takes the chopped op-amp noise at low frequency as
+       below 1 aF, as if the chopper cleared the input pair's 1/f noise.
+       The loop bench's ``.noise`` on the op-amp schematic puts the 1/f
+       corner of the 0.5 um pair near 1 MHz (``doc/opamp.md``). At the
+       64 kHz chopping frequency the 1/f density is 120 to 128 nV/rtHz
+       against 25 to 39 nV/rtHz of thermal noise, and chopping folds about
+       0.92 times that density back into the signal band.
+     - Medium
+     - The noise model carries the folded 1/f term, taken from the op-amp's
+       ``.noise`` at the chopping frequency, and the input pair's length and
+       area are sized against the noise row with that term included.
+     - Found by a noise study of the loop bench in step 3. The noise model
+       (step 4) and the noise bench (step 5) do not exist yet.
 
 No requirement was eased to close these findings. The Monte Carlo was
 narrowed from the two typical corners that the plan had added to tt at

@@ -9,7 +9,9 @@ pub const INPUT_PAIR: Choice = Choice {
     length_um: 0.5,
     reason: "weak inversion gives the most gm, and so the least thermal noise, per unit current; \
              0.5 um keeps the gate capacitance on the summing nodes small, and the input chopper \
-             removes the offset and 1/f noise that a longer device would reduce",
+             removes the offset; the pair's 1/f corner lies near 1 MHz, above the 64 kHz chopping \
+             frequency, so its 1/f noise is folded, not removed, and is still to be judged against \
+             the noise row",
 };
 
 pub const TAIL: Choice = Choice {
