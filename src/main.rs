@@ -105,17 +105,18 @@ fn run(cli: Cli) -> Result<()> {
             sizing::report::write_json(&out.join("predictions.json"), &sizing::report::predictions_json(&sized))
         }
         Command::Netlist(CellArgs { sizing, cell, out }) => {
+            let sizing = sizing::file::SizingFile::read(&sizing)?;
             let schematic = match cell.as_str() {
-                "input_pair" => layout::input_pair::schematic(&sizing::report::read_input_pair(&sizing)?),
-                "opamp" => circuit::opamp::schematic(&sizing::file::SizingFile::read(&sizing)?)?,
-                "bias" => circuit::bias::schematic(&sizing::file::SizingFile::read(&sizing)?)?,
+                "input_pair" => layout::input_pair::schematic(&sizing.input_pair()?),
+                "opamp" => circuit::opamp::schematic(&sizing)?,
+                "bias" => circuit::bias::schematic(&sizing)?,
                 other => anyhow::bail!("unknown cell {other}; the cells are input_pair, opamp and bias"),
             };
             write_atomic(&out, &schematic.to_spice("brusize netlist"))
         }
         Command::Layout(CellArgs { sizing, cell, out }) => {
             drawn_cell(&cell)?;
-            let pair = sizing::report::read_input_pair(&sizing)?;
+            let pair = sizing::file::SizingFile::read(&sizing)?.input_pair()?;
             layout::input_pair::layout(&pair)?.write_gds(&out)
         }
         Command::Benches { spec, sizing, out } => {

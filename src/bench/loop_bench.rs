@@ -18,8 +18,9 @@ const DC_PATH_OHMS: &str = "1G";
 const INPUT_DC_OHMS: &str = "100meg";
 /// Lowest frequency of the sweep; the open-loop pole sits near 10 Hz, so the gain here is the DC gain
 const SWEEP: &str = "dec 20 0.01 1g";
-/// Where the input noise density is read: above the flicker corner of the chopped op-amp's own
-/// devices, below the second stage's rise near the crossover
+/// Where the input noise density is read, below the second stage's rise near the crossover. The
+/// input pair's flicker corner also lies near here, so the figure holds flicker and thermal noise
+/// in about equal parts
 pub const NOISE_HZ: f64 = 1.0e6;
 const NOISE_FROM_HZ: f64 = 1.0e3;
 const NOISE_TO_HZ: f64 = 1.0e7;

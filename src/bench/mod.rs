@@ -8,7 +8,7 @@ use anyhow::Result;
 
 /// A pfet or nfet switch line of a bench, body at its rail
 pub(crate) fn switch_line(name: &str, entry: &SwitchEntry, [drain, gate, source]: [&str; 3]) -> Result<String> {
-    let (model, body) = crate::circuit::opamp::model(&entry.model)?;
+    let (model, body) = crate::circuit::sheet::model(&entry.model)?;
     Ok(format!(
         "{name} {drain} {gate} {source} {body} {model} W={} L={}",
         microns(on_grid_nm(entry.width_um)),

@@ -1,7 +1,7 @@
 // The bias schematic: constant-gm core with res_high_po, the two cascode biases and the start-up.
 
 use super::Subcircuit;
-use super::opamp::Sheet;
+use super::sheet::Sheet;
 use crate::sizing::file::SizingFile;
 use anyhow::Result;
 

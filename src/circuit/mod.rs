@@ -2,6 +2,7 @@
 
 pub mod bias;
 pub mod opamp;
+pub mod sheet;
 
 use crate::pdk;
 use std::fmt::Write;
@@ -77,6 +78,24 @@ pub fn res_high_po_model(width_nm: i64) -> Option<&'static str> {
 }
 
 impl Element {
+    /// The nets on the element's terminals, its body left out
+    fn terminals(&self) -> Vec<&str> {
+        match self {
+            Element::Section(_) => vec![],
+            Element::Mos(d) => vec![&d.drain, &d.gate, &d.source],
+            Element::Resistor(r) => vec![&r.ends[0], &r.ends[1]],
+            Element::Capacitor(c) => vec![&c.top, &c.bottom],
+        }
+    }
+
+    fn body(&self) -> Option<&str> {
+        match self {
+            Element::Mos(d) => Some(&d.body),
+            Element::Resistor(r) => Some(&r.body),
+            Element::Section(_) | Element::Capacitor(_) => None,
+        }
+    }
+
     fn to_spice(&self, out: &mut String) {
         match self {
             Element::Section(title) => {
@@ -147,19 +166,11 @@ impl Subcircuit {
         out
     }
 
-    /// The nets that only one element pin touches and that are not ports: a wire left open
+    /// The nets that only one terminal touches and that are not ports: a wire left open
     pub fn dangling_nets(&self) -> Vec<String> {
         let mut count: std::collections::BTreeMap<&str, usize> = std::collections::BTreeMap::new();
-        for element in &self.elements {
-            let pins: Vec<&str> = match element {
-                Element::Section(_) => vec![],
-                Element::Mos(d) => vec![&d.drain, &d.gate, &d.source],
-                Element::Resistor(r) => vec![&r.ends[0], &r.ends[1]],
-                Element::Capacitor(c) => vec![&c.top, &c.bottom],
-            };
-            for pin in pins {
-                *count.entry(pin).or_default() += 1;
-            }
+        for net in self.elements.iter().flat_map(Element::terminals) {
+            *count.entry(net).or_default() += 1;
         }
         count
             .into_iter()
@@ -168,13 +179,16 @@ impl Subcircuit {
             .collect()
     }
 
-    /// The ports that no element touches
+    /// The ports that no terminal or body touches
     pub fn unused_ports(&self) -> Vec<String> {
-        let text = self.to_spice("");
-        let body: Vec<&str> = text.lines().filter(|l| !l.starts_with('*') && !l.starts_with('.')).collect();
         self.ports
             .iter()
-            .filter(|port| !body.iter().any(|line| line.split_whitespace().skip(1).any(|w| w == port.as_str())))
+            .filter(|port| {
+                !self
+                    .elements
+                    .iter()
+                    .any(|e| e.terminals().into_iter().chain(e.body()).any(|net| net == port.as_str()))
+            })
             .cloned()
             .collect()
     }
@@ -225,5 +239,14 @@ mod tests {
         };
         assert_eq!(cell.dangling_nets(), vec!["open".to_string()]);
         assert_eq!(cell.unused_ports(), vec!["spare".to_string()]);
+
+        // a port that only a body takes is in use
+        let mut well = mos("XC", "vss");
+        well.body = "spare".to_string();
+        let cell = Subcircuit {
+            elements: [cell.elements, vec![well.into()]].concat(),
+            ..cell
+        };
+        assert!(cell.unused_ports().is_empty(), "{:?}", cell.unused_ports());
     }
 }

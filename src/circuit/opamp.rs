@@ -1,10 +1,10 @@
 // The op-amp schematic: input chopper, folded-cascode first stage with split demodulating choppers
 // and split sinks, Miller-compensated second stage, and the SC CMFB on the second stage's loads.
 
-use super::{Capacitor, Device, Element, Resistor, Subcircuit, on_grid_nm, res_high_po_model};
-use crate::pdk;
-use crate::sizing::file::{DeviceEntry, SizingFile, SwitchEntry};
-use anyhow::{Result, bail};
+use super::Subcircuit;
+use super::sheet::Sheet;
+use crate::sizing::file::{SizingFile, SwitchEntry};
+use anyhow::Result;
 
 /// `cmfb` is the SC network's output and `load_gate` the gates of the second-stage loads. The
 /// front end joins them; the loop bench breaks the common-mode loop between them.
@@ -12,115 +12,6 @@ pub const PORTS: [&str; 17] = [
     "inp", "inn", "outp", "outn", "cmfb", "load_gate", "v_agnd", "bias_n", "bias_p", "cascode_n", "cascode_p",
     "phi1", "phi2", "phi1d", "phi2d", "vdd", "vss",
 ];
-
-const LOGIC_LENGTH_UM: f64 = 0.15;
-const LOGIC_N_UM: f64 = 0.42; // least width; the gates drive tens of fF within a few ns of the 50 ns non-overlap
-const LOGIC_P_UM: f64 = 0.84; // twice the nfet, for like edges
-const NOR_P_UM: f64 = 1.26; // two pfets in series in each NOR
-
-pub(crate) fn model(entry_model: &str) -> Result<(&'static str, &'static str)> {
-    match entry_model {
-        "nfet_01v8" => Ok((pdk::NFET, "vss")),
-        "pfet_01v8" => Ok((pdk::PFET, "vdd")),
-        other => bail!("no device model {other} in this kit"),
-    }
-}
-
-/// Elements of one cell, added in the order of the netlist
-#[derive(Default)]
-pub(crate) struct Sheet {
-    pub elements: Vec<Element>,
-}
-
-impl Sheet {
-    pub fn section(&mut self, title: &str) {
-        self.elements.push(Element::Section(title.to_string()));
-    }
-
-    pub fn mos(&mut self, name: &str, entry: &DeviceEntry, [drain, gate, source]: [&str; 3]) -> Result<()> {
-        let (model, body) = model(&entry.model)?;
-        self.push_mos(name, model, [drain, gate, source, body], entry.finger_width_um, entry.length_um, entry.fingers);
-        Ok(())
-    }
-
-    pub fn switch(&mut self, name: &str, entry: &SwitchEntry, [drain, gate, source]: [&str; 3]) -> Result<()> {
-        let (model, body) = model(&entry.model)?;
-        self.push_mos(name, model, [drain, gate, source, body], entry.width_um, entry.length_um, 1);
-        Ok(())
-    }
-
-    pub fn logic(&mut self, name: &str, model: &str, pins: [&str; 4], width_um: f64) {
-        self.push_mos(name, model, pins, width_um, LOGIC_LENGTH_UM, 1);
-    }
-
-    fn push_mos(&mut self, name: &str, model: &str, pins: [&str; 4], width_um: f64, length_um: f64, m: usize) {
-        self.elements.push(Element::Mos(Device {
-            name: name.to_string(),
-            model: model.to_string(),
-            drain: pins[0].to_string(),
-            gate: pins[1].to_string(),
-            source: pins[2].to_string(),
-            body: pins[3].to_string(),
-            width_nm: on_grid_nm(width_um),
-            length_nm: on_grid_nm(length_um),
-            multiplier: m,
-        }));
-    }
-
-    pub fn resistor(&mut self, name: &str, width_um: f64, length_um: f64, ends: [&str; 2]) -> Result<()> {
-        let width_nm = on_grid_nm(width_um);
-        if res_high_po_model(width_nm).is_none() {
-            bail!("{name}: res_high_po has no model {width_um} um wide");
-        }
-        self.elements.push(Element::Resistor(Resistor {
-            name: name.to_string(),
-            ends: ends.map(str::to_string),
-            body: "vss".to_string(),
-            width_nm,
-            length_nm: on_grid_nm(length_um),
-        }));
-        Ok(())
-    }
-
-    pub fn capacitor(&mut self, name: &str, side_um: f64, top: &str, bottom: &str) {
-        self.elements.push(Element::Capacitor(Capacitor {
-            name: name.to_string(),
-            top: top.to_string(),
-            bottom: bottom.to_string(),
-            side_nm: on_grid_nm(side_um),
-        }));
-    }
-
-    pub fn inverter(&mut self, name: &str, input: &str, output: &str) {
-        self.logic(&format!("{name}N"), pdk::NFET, [output, input, "vss", "vss"], LOGIC_N_UM);
-        self.logic(&format!("{name}P"), pdk::PFET, [output, input, "vdd", "vdd"], LOGIC_P_UM);
-    }
-
-    pub fn nor(&mut self, name: &str, inputs: [&str; 2], output: &str) {
-        let middle = format!("{}_mid", name.to_lowercase());
-        self.logic(&format!("{name}NA"), pdk::NFET, [output, inputs[0], "vss", "vss"], LOGIC_N_UM);
-        self.logic(&format!("{name}NB"), pdk::NFET, [output, inputs[1], "vss", "vss"], LOGIC_N_UM);
-        self.logic(&format!("{name}PA"), pdk::PFET, [&middle, inputs[0], "vdd", "vdd"], NOR_P_UM);
-        self.logic(&format!("{name}PB"), pdk::PFET, [output, inputs[1], &middle, "vdd"], NOR_P_UM);
-    }
-
-    pub fn into_cell(self, name: &str, ports: &[&str]) -> Result<Subcircuit> {
-        let cell = Subcircuit {
-            name: name.to_string(),
-            ports: ports.iter().map(|p| p.to_string()).collect(),
-            elements: self.elements,
-        };
-        let open = cell.dangling_nets();
-        if !open.is_empty() {
-            bail!("{name}: nets with one connection: {}", open.join(", "));
-        }
-        let unused = cell.unused_ports();
-        if !unused.is_empty() {
-            bail!("{name}: ports that nothing uses: {}", unused.join(", "));
-        }
-        Ok(cell)
-    }
-}
 
 /// A chopper of four switches: `a` and `b` go straight through in state 1 and crossed in state 2
 fn chopper(sheet: &mut Sheet, name: &str, entry: &SwitchEntry, from: [&str; 2], to: [&str; 2], gates: [&str; 2]) -> Result<()> {

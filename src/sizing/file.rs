@@ -1,5 +1,6 @@
-// The sizing file read back by the netlist and bench steps.
+// The sizing file read back by the netlist, layout and bench steps.
 
+use crate::spec::InputPairSpec;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 use std::path::Path;
@@ -39,9 +40,18 @@ pub struct SwitchEntry {
     pub length_um: f64,
 }
 
+/// The pair's array, as `brusize layout` draws it
+#[derive(Clone, Debug, Deserialize)]
+pub struct PairEntry {
+    pub finger_width_um: f64,
+    pub length_um: f64,
+    pub fingers: usize,
+}
+
 #[derive(Clone, Debug, Deserialize)]
 pub struct SizingFile {
     pub generator: String,
+    pub input_pair: PairEntry,
     pub opamp: Vec<DeviceEntry>,
     pub bias: Vec<DeviceEntry>,
     pub startup_stack: usize,
@@ -69,6 +79,7 @@ impl SizingFile {
     }
 
     fn check(&self) -> Result<()> {
+        self.input_pair()?;
         for d in self.opamp.iter().chain(&self.bias) {
             if !(d.length_um > 0.0 && d.finger_width_um > 0.0 && d.fingers > 0) {
                 bail!("device {} has no size", d.name);
@@ -89,6 +100,12 @@ impl SizingFile {
             bail!("the start-up stack is empty");
         }
         Ok(())
+    }
+
+    /// The pair's array, refused unless the generator can draw it
+    pub fn input_pair(&self) -> Result<InputPairSpec> {
+        let pair = &self.input_pair;
+        InputPairSpec::from_um("the sizing file", pair.finger_width_um, pair.length_um, pair.fingers)
     }
 
     pub fn opamp_device(&self, name: &str) -> Result<&DeviceEntry> {
@@ -118,6 +135,7 @@ mod tests {
 
     const GOOD: &str = r#"{
         "generator": "brusize size",
+        "input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 8},
         "opamp": [{"name": "M1", "role": "input pair", "model": "nfet_01v8", "length_um": 0.5,
                    "finger_width_um": 1.9, "fingers": 4, "current_ua": 5.5}],
         "bias": [],
@@ -149,5 +167,26 @@ mod tests {
         assert!(SizingFile::read(&scratch("no_fingers", &no_fingers)).is_err());
         let no_stack = GOOD.replace("\"startup_stack\": 3", "\"startup_stack\": 0");
         assert!(SizingFile::read(&scratch("no_stack", &no_stack)).is_err());
+    }
+
+    #[test]
+    fn input_pair_reads_back() {
+        let pair = SizingFile::read(&scratch("pair", GOOD)).unwrap().input_pair().unwrap();
+        assert_eq!((pair.finger_width_nm, pair.length_nm, pair.fingers), (2000, 500, 8));
+    }
+
+    #[test]
+    fn an_input_pair_the_generator_cannot_draw_fails() {
+        for (name, change, says) in [
+            ("no_length", ("\"length_um\": 0.5, ", ""), "missing field `length_um`"),
+            ("fraction", ("\"fingers\": 8}", "\"fingers\": 8.5}"), "not a sizing file"),
+            ("odd", ("\"fingers\": 8}", "\"fingers\": 6}"), "multiple of 4"),
+            ("narrow", ("\"finger_width_um\": 2.0", "\"finger_width_um\": 0.2"), "input_pair.finger_width_um"),
+        ] {
+            let text = GOOD.replacen(change.0, change.1, 1);
+            assert_ne!(text, GOOD, "{name}");
+            let error = format!("{:#}", SizingFile::read(&scratch(name, &text)).unwrap_err());
+            assert!(error.contains(says), "{name}: {error}");
+        }
     }
 }

@@ -6,8 +6,7 @@ use super::switches::Switch;
 use super::{Capacitor, CornerResult, Sized};
 use super::{checks, choices};
 use crate::gmid::Mos;
-use crate::spec::InputPairSpec;
-use anyhow::{Context, Result, bail};
+use anyhow::Result;
 use serde_json::{Value, json};
 use std::path::Path;
 
@@ -202,31 +201,6 @@ pub fn write_json(path: &Path, value: &Value) -> Result<()> {
     crate::write_atomic(path, &(serde_json::to_string_pretty(value)? + "\n"))
 }
 
-/// The input pair's sizes from a sizing file
-pub fn read_input_pair(path: &Path) -> Result<InputPairSpec> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading sizing file {}", path.display()))?;
-    let value: Value = serde_json::from_str(&text).with_context(|| format!("{}: not valid JSON", path.display()))?;
-    let source = path.display().to_string();
-    let pair = value
-        .get("input_pair")
-        .with_context(|| format!("{source}: no input_pair"))?;
-    let number = |key: &str| -> Result<f64> {
-        pair.get(key)
-            .and_then(Value::as_f64)
-            .with_context(|| format!("{source}: input_pair.{key} is missing or not a number"))
-    };
-    let fingers = number("fingers")?;
-    if fingers.fract() != 0.0 || fingers < 0.0 {
-        bail!("{source}: input_pair.fingers = {fingers} is not a count");
-    }
-    InputPairSpec::from_um(
-        &source,
-        number("finger_width_um")?,
-        number("length_um")?,
-        fingers as usize,
-    )
-}
-
 /// A one-line summary of each corner for the terminal
 pub fn summary(sized: &Sized) -> String {
     let mut lines = vec![format!(
@@ -251,44 +225,6 @@ pub fn summary(sized: &Sized) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn scratch(name: &str, text: &str) -> std::path::PathBuf {
-        let path = std::env::temp_dir().join(format!("brusize-report-{}-{name}.json", std::process::id()));
-        std::fs::write(&path, text).unwrap();
-        path
-    }
-
-    #[test]
-    fn input_pair_reads_back() {
-        let path = scratch(
-            "good",
-            r#"{"input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 8}}"#,
-        );
-        let pair = read_input_pair(&path).unwrap();
-        assert_eq!((pair.finger_width_nm, pair.length_nm, pair.fingers), (2000, 500, 8));
-    }
-
-    #[test]
-    fn missing_or_garbled_sizing_fails() {
-        assert!(read_input_pair(Path::new("tests/cases/no_such_sizing.json")).is_err());
-        let garbled = scratch(
-            "garbled",
-            r#"{"input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 8"#,
-        );
-        assert!(format!("{:#}", read_input_pair(&garbled).unwrap_err()).contains("not valid JSON"));
-        let missing = scratch("missing", r#"{"input_pair": {"finger_width_um": 2.0, "fingers": 8}}"#);
-        assert!(format!("{:#}", read_input_pair(&missing).unwrap_err()).contains("input_pair.length_um"));
-        let fraction = scratch(
-            "fraction",
-            r#"{"input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 8.5}}"#,
-        );
-        assert!(read_input_pair(&fraction).is_err());
-        let odd = scratch(
-            "odd",
-            r#"{"input_pair": {"finger_width_um": 2.0, "length_um": 0.5, "fingers": 6}}"#,
-        );
-        assert!(read_input_pair(&odd).is_err());
-    }
 
     #[test]
     fn rounding_keeps_the_decimals_asked_for() {
