@@ -15,7 +15,7 @@ NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
 BENCH_DECKS := $(BENCHES:%=build/benches/%.sp)
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: all tables size views signoff test check-layout netlists benches predict clean
+.PHONY: all tables size views signoff test check-layout netlists benches predict noise clean
 
 all: views signoff
 
@@ -56,6 +56,10 @@ benches: $(BENCH_DECKS)
 predict: $(BRUSIZE)
 	$(BRUSIZE) predict
 
+# The noise model at the six corners from the loop bench of the last signoff run
+noise: $(BRUSIZE)
+	$(BRUSIZE) noise
+
 check-layout: $(GDS)
 	$(BRUSIZE) check-layout build/gds/input_pair.gds input_pair
 
@@ -67,6 +71,7 @@ test: views
 	$(BRUSIZE) check-layout build/gds/input_pair.gds input_pair
 	signoff run $(CONFIG)
 	$(BRUSIZE) predict
+	$(BRUSIZE) noise
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

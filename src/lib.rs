@@ -1,8 +1,12 @@
 pub mod bench;
 pub mod check;
+pub mod charge;
 pub mod circuit;
+pub mod complex;
+pub mod equations;
 pub mod gmid;
 pub mod layout;
+pub mod noise;
 pub mod pdk;
 pub mod predict;
 pub mod sizing;

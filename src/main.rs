@@ -1,5 +1,5 @@
 use anyhow::Result;
-use brusize::{bench, check, circuit, gmid, layout, sizing, spec, write_atomic};
+use brusize::{bench, check, circuit, gmid, layout, noise, sizing, spec, write_atomic};
 use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 
@@ -62,6 +62,15 @@ enum Command {
     },
     /// Check the common-centroid pair, its dummies and its guard ring in a GDS
     CheckLayout { gds: PathBuf, cell: String },
+    /// Evaluate the z-domain noise model at the six locked corners from the loop bench's .noise figures
+    Noise {
+        #[arg(long, default_value = "specs/frontend.toml")]
+        spec: PathBuf,
+        #[arg(long, default_value = "build/signoff/frontend/spec/loop")]
+        runs: PathBuf,
+        #[arg(long, default_value = "build/noise.json")]
+        out: PathBuf,
+    },
     /// Compare the predicted op-amp figures with ngspice at the six locked corners
     Predict {
         #[arg(long, default_value = "build/predictions.json")]
@@ -128,6 +137,14 @@ fn run(cli: Cli) -> Result<()> {
             let report = check::check_layout(&gds, &cell)?;
             println!("{report}");
             Ok(())
+        }
+        Command::Noise { spec, runs, out } => {
+            let spec = spec::load(&spec)?;
+            let budgets = noise::corners::evaluate(&spec, &runs)?;
+            let full_scale = spec.sensor.full_scale_ff * 1e-15;
+            print!("{}", noise::corners::table(&budgets, full_scale));
+            let json = noise::corners::to_json(&budgets, full_scale);
+            write_atomic(&out, &format!("{}\n", serde_json::to_string_pretty(&json)?))
         }
         Command::Predict { predictions, runs, pending } => {
             let report = brusize::predict::compare(&predictions, &runs, &pending)?;

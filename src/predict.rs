@@ -1,5 +1,6 @@
 // The op-amp figures of the sizing step set against the ngspice loop bench at the locked corners.
 
+use crate::bench::run_log::read_figures;
 use anyhow::{Context, Result, bail};
 use serde_json::Value;
 use std::collections::BTreeMap;
@@ -160,34 +161,8 @@ fn read_predictions(path: &Path) -> Result<BTreeMap<String, [f64; 3]>> {
 }
 
 fn read_log(path: &Path) -> Result<[f64; 3]> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading run log {}", path.display()))?;
-    let source = path.display();
-
-    let mut found: [Option<(usize, f64)>; 3] = [None; 3];
-    for (index, line) in text.lines().enumerate() {
-        let number = index + 1;
-        let (name, value) = match line.split_once('=') {
-            Some((name, value)) => (name.trim(), Some(value.trim())),
-            None => (line.split_whitespace().next().unwrap_or(""), None),
-        };
-        let Some(slot) = FIGURES.iter().position(|f| f.name == name) else {
-            continue;
-        };
-        let value = value
-            .and_then(|v| v.parse::<f64>().ok())
-            .with_context(|| format!("{source}:{number}: garbled {name} line '{}'", line.trim()))?;
-        let value = positive(value).with_context(|| format!("{source}:{number}: {name}"))?;
-        if let Some((first, _)) = found[slot] {
-            bail!("{source}:{number}: {name} appears twice, first on line {first}");
-        }
-        found[slot] = Some((number, value));
-    }
-
-    let mut values = [0.0; 3];
-    for ((value, slot), figure) in values.iter_mut().zip(found).zip(FIGURES) {
-        *value = slot.with_context(|| format!("{source}: no {} line", figure.name))?.1;
-    }
-    Ok(values)
+    let figures = read_figures(path, &FIGURES.map(|figure| figure.name))?;
+    Ok([figures[0], figures[1], figures[2]])
 }
 
 fn read_pending(path: &Path) -> Result<(BTreeMap<String, Row>, bool)> {

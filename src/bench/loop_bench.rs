@@ -25,6 +25,22 @@ pub const NOISE_HZ: f64 = 1.0e6;
 const NOISE_FROM_HZ: f64 = 1.0e3;
 const NOISE_TO_HZ: f64 = 1.0e7;
 const NOISE_POINTS: usize = 10; // per decade, so that NOISE_HZ is a point of the sweep
+/// Odd harmonics of fs read for the noise model, up to 15 fs (960 kHz), where the density has met its floor
+pub const NOISE_HARMONICS: usize = 8;
+
+/// The figure name of the input noise density at the harmonic m fs
+pub fn harmonic_figure(m: usize) -> String {
+    format!("input_noise_h{m}_nv")
+}
+
+fn harmonic_echoes() -> String {
+    (0..NOISE_HARMONICS)
+        .map(|k| {
+            let figure = harmonic_figure(2 * k + 1);
+            format!("let {figure} = inoise_spectrum[{k}] * 1e9\necho \"{figure} = $&{figure}\"\n")
+        })
+        .collect()
+}
 
 #[derive(Clone, Copy)]
 struct State {
@@ -145,10 +161,12 @@ if real(t[0]) < 0
   let lag_start = 180
 end
 let margin = 0
+let crossover_khz = 0
 let last = length(t_mag) - 1
 if t_mag[0] > 1
   if t_mag[$&last] < 1
     meas ac crossover when t_mag=1 fall=1
+    let crossover_khz = crossover / 1e3
     meas ac phase_there find t_phase at=$&crossover
     let margin = 180 - lag_start - (t_phase[0] - phase_there)
     let margin = margin - 360 * floor((margin + 180) / 360)
@@ -218,6 +236,7 @@ fn state_block(out: &mut String, state: &State) -> Result<()> {
     writeln!(out, "echo \"dc_gain_{name}_db = $&a0\"")?;
     out.push_str(&keep_least("a0_worst", "a0"));
     if state.plates {
+        writeln!(out, "echo \"crossover_{name}_khz = $&crossover_khz\"")?;
         out.push_str(UNITY);
         writeln!(out, "echo \"ugbw_{name}_mhz = $&unity_mhz\"")?;
         out.push_str(&keep_least("ugbw_least", "unity_mhz"));
@@ -313,8 +332,16 @@ let input_noise_nv = inoise_spectrum[{index}] * 1e9
 let input_noise_floor_nv = vecmin(inoise_spectrum) * 1e9
 echo "input_noise_nv = $&input_noise_nv"
 echo "input_noise_floor_nv = $&input_noise_floor_nv"
-alter @vnoise[acmag] = 0
-"#
+
+* INPUT NOISE AT THE ODD HARMONICS OF FS, FROM WHERE THE CHOPPER FOLDS IT DOWN; the spectrum is the third plot
+noise v(xp,xn) vnoise lin {harmonics} {fs:e} {last:e}
+setplot noise3
+{echoes}alter @vnoise[acmag] = 0
+"#,
+        harmonics = NOISE_HARMONICS,
+        fs = spec.clock.fs_khz * 1e3,
+        last = spec.clock.fs_khz * 1e3 * (2 * NOISE_HARMONICS - 1) as f64,
+        echoes = harmonic_echoes()
     ));
     writeln!(out, "set pm_worst = 1000\nset cm_worst = 1000\nset a0_worst = 1000\nset ugbw_least = 1000")?;
     for state in &STATES {

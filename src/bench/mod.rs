@@ -1,6 +1,7 @@
 // The ngspice benches that signoff runs, written from the sizing file and the spec file.
 
 pub mod loop_bench;
+pub mod run_log;
 
 use crate::circuit::{microns, on_grid_nm};
 use crate::sizing::file::{SizingFile, SwitchEntry};

@@ -1,70 +1,8 @@
 // The op-amp's differential loop under the integrator load, as a small-signal half circuit.
 
 use std::f64::consts::PI;
-use std::ops::{Add, Div, Mul, Neg, Sub};
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Complex {
-    pub re: f64,
-    pub im: f64,
-}
-
-impl Complex {
-    pub const fn new(re: f64, im: f64) -> Complex {
-        Complex { re, im }
-    }
-    pub fn abs(self) -> f64 {
-        self.re.hypot(self.im)
-    }
-    pub fn arg(self) -> f64 {
-        self.im.atan2(self.re)
-    }
-    fn inverse(self) -> Complex {
-        let d = self.re * self.re + self.im * self.im;
-        Complex::new(self.re / d, -self.im / d)
-    }
-}
-
-impl Add for Complex {
-    type Output = Complex;
-    fn add(self, o: Complex) -> Complex {
-        Complex::new(self.re + o.re, self.im + o.im)
-    }
-}
-impl Sub for Complex {
-    type Output = Complex;
-    fn sub(self, o: Complex) -> Complex {
-        Complex::new(self.re - o.re, self.im - o.im)
-    }
-}
-impl Mul for Complex {
-    type Output = Complex;
-    fn mul(self, o: Complex) -> Complex {
-        Complex::new(self.re * o.re - self.im * o.im, self.re * o.im + self.im * o.re)
-    }
-}
-impl Div for Complex {
-    type Output = Complex;
-    fn div(self, o: Complex) -> Complex {
-        self * o.inverse()
-    }
-}
-impl Neg for Complex {
-    type Output = Complex;
-    fn neg(self) -> Complex {
-        Complex::new(-self.re, -self.im)
-    }
-}
-impl Mul<Complex> for f64 {
-    type Output = Complex;
-    fn mul(self, o: Complex) -> Complex {
-        Complex::new(self * o.re, self * o.im)
-    }
-}
-
-fn real(x: f64) -> Complex {
-    Complex::new(x, 0.0)
-}
+pub use crate::complex::Complex;
+use crate::complex::real;
 
 /// Admittance of a capacitor in series with a resistor
 fn series_rc(s: Complex, c: f64, r: f64) -> Complex {
