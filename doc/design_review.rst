@@ -7,8 +7,9 @@ rows 13 to 15 by a second reading after the input pair was drawn. Row 16
 was found by the op-amp's loop bench in step 3. The figures
 are the reviews' own, from hand calculation and single-device ngspice runs,
 except where a row names a run of ours. Rows 2, 7, 9 and 12 are covered
-in part by the sizing step and the op-amp's loop bench, and the other rows by
-no test yet. Later work that changes
+in part by the sizing step and the op-amp's loop bench, rows 1, 3, 4, 8 and
+16 in part by the equation module, the charge model and the noise model of
+step 4, and the other rows by no test yet. Later work that changes
 the architecture gets the same review and adds its findings here.
 
 Equation numbers refer to Zhang and Chan, "A low-power switched-capacitor
@@ -36,10 +37,16 @@ layout and its layout check.
        summing nodes every phase. Each edge then carries only differential
        signal charge and both inputs see the same load. Two compensation
        capacitors C_c remove most of the fixed common-mode packet.
-     - A charge-model unit test expecting 0.23 for the rejected connection
-       and 1.00 for the chosen one (step 4). The gain row and an offset
-       case with 10 pF and 11 pF of wiring (step 5). None of these exists
-       yet.
+     - The charge model of one period (``src/charge.rs``, ``doc/equations.md``).
+       ``chosen_connection_gives_equation_7`` expects 2.000 mV/fF and
+       ``rejected_connection_loses_most_of_the_packet`` holds the rejected
+       connection between 0.19 and 0.25 of it. The model gives 0.209,
+       between the review's closed form (0.23, without the reset C_FB
+       halves) and its transient (0.197).
+       ``wiring_mismatch_needs_the_compensation`` runs 10 pF and 11 pF of
+       wiring and gives 0.0000 mV with C_c and -8.44 mV without, against
+       3 uV and -8.4 mV in the review's transient. The gain row and the
+       wiring case on the front-end schematic wait for step 5.
    * - 2
      - A passive SC CMFB (gain +1) acting on the first stage of a two-stage
        op-amp with two inversions makes the common-mode loop positive. A
@@ -65,9 +72,11 @@ layout and its layout check.
      - Medium
      - The phase table names each summing node by the output that its C_f
        returns to, and it states the expected sign of V_o1.
-     - A transfer-bench or netlist test at dC = +50 fF that expects V_o1
-       near -100 mV. It does not exist yet and is added with the
-       front-end schematic in step 5.
+     - The charge model steps the phase table of the plan and expects
+       V_o1 = -100 mV at dC = +50 fF and +100 mV at -50 fF
+       (``chosen_connection_gives_equation_7`` in ``src/charge.rs``), so a
+       phase table with the old sign fails there. The transfer bench on the
+       front-end schematic, which must expect the same, is added in step 5.
    * - 4
      - Use case 3 only tries C_f = C_FB = 1 pF. A patch that puts C_f in
        place of C_FB in equation (7) then returns the same 0.475 %,
@@ -76,8 +85,11 @@ layout and its layout check.
      - The use case 3 test also runs C_f = 2 pF with C_FB = 1 pF (0.922 %,
        2.849 % and 160 mV, where the patch gives 80 mV) and C_f = 1 pF with
        C_FB = 2 pF (0.240 %, 0.360 % and 80 mV).
-     - The use case 3 test and its fault entry, added with the equation
-       module in step 4. Neither exists yet.
+     - ``tests/usecase3.rs`` runs all three cases and the fault entry
+       ``equation7`` (``tests/faults/equation7.patch``) runs it on a copy
+       where equation (7) divides by C_f. ``signoff run`` on 2026-12-20
+       reports the fault caught with 80 mV at C_f = 2 pF
+       (``doc/equations.md``).
    * - 5
      - A transfer bench that starts from the ``.ic`` of equation (7) and
        averages the first 4 periods keeps about a quarter of the initial
@@ -140,9 +152,15 @@ layout and its layout check.
        evaluates every term at the corner temperature, and takes the op-amp
        term from the state that the plates leave. The budget for the chosen
        connection is now about 56 aF (62 aF at 125 C).
-     - The 2048-period transient-noise study, including a run with an ideal
-       op-amp for the kT/C term alone. It does not exist yet and is added
-       in step 8.
+     - The noise model (``src/noise/mod.rs``, ``doc/noise.md``) counts each
+       plate in both integrators (``plate_term_is_46_af_by_hand``, 45.75 aF
+       at 27 C), takes every kT term at the corner temperature
+       (``every_thermal_term_follows_the_corner_temperature``) and samples the
+       op-amp noise with the closed-loop bandwidth of the plates-connected
+       state, which the loop bench prints. A time-domain Monte Carlo of the
+       sampled op-amp term, outside the repository, agreed with the model
+       within 1 %. The 2048-period transient-noise study, with its ideal
+       op-amp run for the kT/C term, is added in step 8.
    * - 9
      - With the gm-setting device of the constant-gm core at gm/ID = 8, the
        current needed for its gm rises 1.88 times at ff and 125 C, which
@@ -265,7 +283,12 @@ layout and its layout check.
        ``.noise`` at the chopping frequency, and the input pair's length and
        area are sized against the noise row with that term included.
      - Found by a noise study of the loop bench in step 3. The noise model
-       (step 4) and the noise bench (step 5) do not exist yet.
+       of step 4 carries the term from the loop bench's density at the odd
+       harmonics of fs (``opamp_excess``). ``brusize noise`` on the schematic
+       puts it at 83 to 90 aF, 1.0 to 1.3 times the sampled floor, and the
+       total at 118.6 to 134.0 aF against the 150 aF row
+       (``doc/noise.md``). The input pair has not been resized, and the noise
+       bench (step 5) does not exist yet.
 
 No requirement was eased to close these findings. The Monte Carlo was
 narrowed from the two typical corners that the plan had added to tt at

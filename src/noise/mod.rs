@@ -128,6 +128,12 @@ fn odd_harmonics(a: f64) -> f64 {
     PI / (4.0 * a) * (PI / (2.0 * a)).tanh()
 }
 
+/// coth^2(pi / 2a): the loop has not quite settled when the chopper reverses, and what is left of the
+/// last half period adds to the sample. It is 1.000 at a = 0.11 and 1.19 at a = 1.
+fn unsettled(a: f64) -> f64 {
+    (PI / (2.0 * a)).tanh().powi(-2)
+}
+
 fn one_pole(m: usize, a: f64) -> f64 {
     1.0 / (1.0 + (m as f64 * a).powi(2))
 }
@@ -159,8 +165,8 @@ pub fn budget(inputs: &NoiseInputs) -> Result<Budget> {
         .map(|(index, density)| (2 * index + 1, density.powi(2) - floor))
         .collect();
     let sampled = |power: f64| (8.0 * carried.powi(2) * inputs.band * power).sqrt() / signal;
-    let opamp_white = sampled(floor * odd_harmonics(a));
-    let opamp_flicker = sampled(excess.iter().map(|&(m, power)| power * one_pole(m, a)).sum());
+    let opamp_white = sampled(floor * odd_harmonics(a) * unsettled(a));
+    let opamp_flicker = sampled(excess.iter().map(|&(m, power)| power * one_pole(m, a)).sum::<f64>() * unsettled(a));
 
     // v_id at the output through the noise gain; the excess folds down with a square wave's weights 8 / (pi m)^2
     let feedback = inputs.c_f + inputs.c_fb / 2.0;
@@ -274,11 +280,12 @@ mod tests {
 
     #[test]
     fn sampled_excess_term_by_hand() {
-        // bandwidth = fs, so fs itself passes with 1/2 of its power:
-        // 8 x (20.7 pF)^2 x 100 Hz x (100 nV)^2 / 2 = 1.714e-33 C^2, sqrt = 41.40 aC, 41.40 aF over 1 V
+        // bandwidth = fs, so fs itself passes with 1/2 of its power, and rho = exp(-pi) = 0.0432 of the
+        // last half period is left, ((1 + rho) / (1 - rho))^2 = 1.1888:
+        // 8 x (20.7 pF)^2 x 100 Hz x (100 nV)^2 / 2 x 1.1888 = 2.038e-33 C^2, sqrt = 45.14 aC, 45.14 aF over 1 V
         let excess = budget(&fundamental_only(64e3)).unwrap().term(OPAMP_FLICKER).unwrap();
-        assert!(close(excess, 41.40 * AF, 0.002), "{} aF", excess / AF);
-        // a wide loop passes all of it
+        assert!(close(excess, 45.14 * AF, 0.002), "{} aF", excess / AF);
+        // a wide loop passes all of it and has settled
         let wide = budget(&fundamental_only(64e6)).unwrap().term(OPAMP_FLICKER).unwrap();
         assert!(close(wide, 41.40 * 2f64.sqrt() * AF, 0.002), "{} aF", wide / AF);
     }
@@ -354,6 +361,14 @@ mod tests {
         }
         // a wide loop: the noise bandwidth over 2 fs
         assert!(close(odd_harmonics(0.01), PI / 2.0 * 100.0 / 2.0, 1e-4));
+    }
+
+    #[test]
+    fn unsettled_loop_adds_the_last_half_period() {
+        let rho = (-PI).exp();
+        assert!(close(unsettled(1.0), ((1.0 + rho) / (1.0 - rho)).powi(2), 1e-12));
+        assert!(close(unsettled(1.0), 1.1888, 1e-4));
+        assert!(close(unsettled(64.0 / 600.0), 1.0, 1e-9));
     }
 
     #[test]

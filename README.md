@@ -4,6 +4,8 @@ Brusize sizes, draws and proves a switched-capacitor capacitance-to-voltage fron
 
 This release sizes the op-amp of the front end, its constant-gm bias and every switch from `specs/frontend.toml`, and draws the first cell, `input_pair`, at the sized width, length and fingers. The input pair is the NMOS pair of the op-amp's first stage, drawn as a common-centroid array (ABBA in one row, BAAB in the next, in units of two fingers that share a drain) with one dummy finger at each row end, inside a closed p+ guard ring tied to `vss`. `doc/sizing.md` describes the op-amp and gives the predicted figures at every corner.
 
+The crate also holds the arithmetic of the front end. `src/equations.rs` carries equations (1) to (7) of the reference paper (Section III.B) and reproduces its approximation errors and ideal output (use case 3). `src/charge.rs` steps the switched network of the front end through whole clock periods with an ideal op-amp, for the gain, the connection and the offset. `src/noise/` holds the z-domain noise model, which `brusize noise` evaluates at the six corners from the loop bench's `.noise` figures. `doc/equations.md` and `doc/noise.md` describe them and give their results.
+
 The op-amp (`opamp`) and its bias (`bias`) exist as schematics, written from the sizing into `netlists/`, and are not laid out yet. The loop bench `benches/loop.sp` measures the op-amp's differential and common-mode phase margins, DC gain, unity-gain frequency and input noise under the integrator load at every corner of the specification, and `signoff run` holds its rows to the schematic until the layout exists. `doc/opamp.md` describes both cells and gives the results.
 
 | port | function |
@@ -16,7 +18,7 @@ The op-amp (`opamp`) and its bias (`bias`) exist as schematics, written from the
 ## Commands
 
     make          # tables, sizing, netlists and GDS into build/, then signoff
-    make test     # the same views, cargo test, the layout check, signoff run, then print signoff/pending
+    make test     # the same views, cargo test, the layout check, signoff run, the prediction and noise reports, then print signoff/pending
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/frontend.toml` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row, cell and fault of the specification that is not yet built or not yet met. `make test` prints that list.
 
@@ -29,6 +31,7 @@ The binary has one subcommand per step:
 | `brusize netlist --cell input_pair\|opamp\|bias --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
 | `brusize benches --out DIR` | writes the benches (`loop.sp`) from `build/sizing.json` |
 | `brusize predict` | compares the predicted current, unity-gain frequency and input noise with the loop bench of the last `signoff run` at the six corners, and fails unless every figure more than 25 % off stands in `signoff/pending` with both figures |
+| `brusize noise` | evaluates the noise model at the six corners from the loop bench of the last `signoff run`, prints each term, the input-referred noise in 100 Hz and the dynamic range, and writes `build/noise.json`; it fails when a figure is missing or garbled |
 | `brusize layout --cell input_pair --out FILE` | writes the GDS from `build/sizing.json` |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 
@@ -36,7 +39,7 @@ Each transistor table is one ngspice deck with one device per channel length (0.
 
 `scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, and `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst` and `doc/opamp.md` record their last runs.
 
-`make netlists` and `make benches` copy the netlists and benches just built over the committed ones in `netlists/` and `benches/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build. `make test` runs `brusize predict` after `signoff run`.
+`make netlists` and `make benches` copy the netlists and benches just built over the committed ones in `netlists/` and `benches/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build. `make test` runs `brusize predict` and `brusize noise` after `signoff run`.
 
 ## Tools
 
@@ -67,3 +70,4 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | `no_dummies.patch` | `brusize check-layout` (dummies) |
 | `m1_spacing.patch` | DRC, rule m1.2 |
 | `cmfb_on_first_stage.patch` | `spec:cm_phase_margin` (the SC CMFB on the folding sources makes the common-mode loop positive) |
+| `equation7.patch` | the use case 3 test, `cargo test --test usecase3` (equation (7) divided by C_f instead of C_FB) |

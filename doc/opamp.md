@@ -44,7 +44,7 @@ The bias cell is a constant-gm core. MB1 sets the gm against RB (`res_high_po`, 
 - the Tian probes: a voltage and a current source at each output for the differential loop, and the same pair between `cmfb` and `load_gate` for the common-mode loop,
 - `Vnoise` in series with `inp`, the input reference of the noise analysis.
 
-The bench runs four states: plates connected (with C_FB half a feeding back) and non-overlap (plates open), each in chopper state 1 and 2. For each state it prints the differential and common-mode phase margins from the Tian loop gain, and the DC gain and unity-gain frequency of the open-loop differential gain with the load of that state attached. It then prints the worst of each (`phase_margin_deg`, `cm_phase_margin_deg`, `dc_gain_db`) and the least `ugbw_mhz` of the plates-connected states. A margin is counted from the loop's own phase at DC, so a positive loop gives 0 or less, and a loop that never reaches unity prints 0 with a note. The noise analysis runs with the plates connected in chopper state 1 and prints the input density at 1 MHz (`input_noise_nv`) and the least density from 1 kHz to 10 MHz (`input_noise_floor_nv`).
+The bench runs four states: plates connected (with C_FB half a feeding back) and non-overlap (plates open), each in chopper state 1 and 2. For each state it prints the differential and common-mode phase margins from the Tian loop gain, and the DC gain and unity-gain frequency of the open-loop differential gain with the load of that state attached. It then prints the worst of each (`phase_margin_deg`, `cm_phase_margin_deg`, `dc_gain_db`) and the least `ugbw_mhz` of the plates-connected states. A margin is counted from the loop's own phase at DC, so a positive loop gives 0 or less, and a loop that never reaches unity prints 0 with a note. The noise analysis runs with the plates connected in chopper state 1 and prints the input density at 1 MHz (`input_noise_nv`), the least density from 1 kHz to 10 MHz (`input_noise_floor_nv`) and the density at the odd harmonics of fs up to 15 fs (`input_noise_h1_nv` to `input_noise_h15_nv`). For the plates-connected states it also prints the frequency where the differential loop gain crosses unity (`crossover_plates_chop1_khz`, `crossover_plates_chop2_khz`), which is the closed-loop bandwidth of that state. The noise model (`doc/noise.md`) reads these figures.
 
 `tests/loop_probe.rs` runs the probe on small circuits whose answers are known: a two-pole loop whose margin the test computes from its transfer function, the same loop made positive, a loop below unity, the worst kept in either order of the states, and an amplifier with a known loaded unity-gain frequency.
 
