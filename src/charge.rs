@@ -1,6 +1,4 @@
-// Charge model of the front end over whole clock periods: ideal switches, an ideal op-amp that
-// holds only its differential input, and an ideal output CMFB. The summing nodes' common mode is
-// left to charge conservation.
+// Charge model of the front end over whole clock periods, with ideal switches, op-amp and output CMFB.
 
 use anyhow::{Result, bail, ensure};
 
@@ -36,13 +34,14 @@ impl Network {
     }
 }
 
-/// One switch state: closed switches, nodes tied to a fixed node, and the op-amp's input offset
+/// One switch state: the closed switches and the op-amp's input offset
 struct State {
     closed: Vec<(Node, Node)>,
     offset: f64,
 }
 
-/// The ideal op-amp: it holds V(inp) - V(inn) at the state's offset and V(outp) + V(outn) at 2 V_AGND
+/// The ideal op-amp holds V(inp) - V(inn) at the state's offset and, with the ideal output CMFB,
+/// V(outp) + V(outn) at 2 V_AGND. Nothing holds the summing nodes' common mode
 #[derive(Clone, Copy)]
 struct Amplifier {
     inp: Node,
