@@ -149,7 +149,7 @@ pub fn budget(inputs: &NoiseInputs) -> Result<Budget> {
     let signal = 2.0 * inputs.excitation;
     let refer = |variance_per_period: f64| (variance_per_period * in_band).sqrt() / signal;
 
-    // each plate leaves one integrator and joins the other twice a period
+    // two plates, two edges a period, each charge leaving one integrator and landing in the other
     let plates = refer(2.0 * 2.0 * 4.0 * kt * inputs.c_plate);
     // each C_FB/2 takes a sample when reset and one when released, twice a period on each side
     let halves = refer(2.0 * 2.0 * 2.0 * kt * inputs.c_fb / 2.0);
