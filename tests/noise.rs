@@ -116,19 +116,30 @@ fn missing_or_garbled_figures_fail() {
         "crossover_plates_chop1_khz = 0",
     );
     assert!(failure(&dir).contains("crossover_plates_chop1_khz: 0 is not a positive finite number"));
+}
 
-    let dir = scratch("below_floor");
+#[test]
+fn floor_is_the_least_point_of_either_sweep() {
+    // h15 is 46.3701 nV/rtHz at ff_cold; a decade-sweep floor above it gives way to it, one below it stands
+    let dir = scratch("floor_above");
     edit(
         &dir,
         "ff_cold",
         "input_noise_floor_nv = 39.9578",
         "input_noise_floor_nv = 46.5",
     );
-    let message = failure(&dir);
-    assert!(
-        message.contains("noise model at ff_cold") && message.contains("at 15 fs is not above the floor"),
-        "{message}"
+    let budgets = evaluate(&spec(), &dir).unwrap();
+    assert!((at(&budgets, "ff_cold").inputs.opamp.floor - 46.3701e-9).abs() < 1e-15);
+
+    let dir = scratch("floor_below");
+    edit(
+        &dir,
+        "ff_cold",
+        "input_noise_floor_nv = 39.9578",
+        "input_noise_floor_nv = 46.3",
     );
+    let budgets = evaluate(&spec(), &dir).unwrap();
+    assert!((at(&budgets, "ff_cold").inputs.opamp.floor - 46.3e-9).abs() < 1e-15);
 }
 
 #[test]

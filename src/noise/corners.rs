@@ -22,16 +22,18 @@ pub struct CornerBudget {
     pub budget: Budget,
 }
 
-/// The op-amp's figures at one corner; the wider of the two chopper states' loops samples more noise
+/// The op-amp's figures at one corner. The floor is the least of the decade sweep and the harmonics,
+/// which lie on another grid, and the wider of the two chopper states' loops samples more noise.
 fn opamp_noise(log: &Path) -> Result<OpampNoise> {
     let mut names: Vec<String> = (0..NOISE_HARMONICS).map(|k| harmonic_figure(2 * k + 1)).collect();
     names.push(FLOOR.to_string());
     names.extend(CROSSOVERS.map(String::from));
     let figures = read_figures(log, &names.iter().map(String::as_str).collect::<Vec<_>>())?;
     let (harmonics, rest) = figures.split_at(NOISE_HARMONICS);
+    let floor = harmonics.iter().fold(rest[0], |least, &nv| least.min(nv));
     Ok(OpampNoise {
         harmonics: harmonics.iter().map(|nv| nv * 1e-9).collect(),
-        floor: rest[0] * 1e-9,
+        floor: floor * 1e-9,
         bandwidth: rest[1].max(rest[2]) * 1e3,
     })
 }

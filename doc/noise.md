@@ -27,7 +27,7 @@ The output term takes the op-amp's noise at the output with the noise gain (C_f 
 
 ## Inputs
 
-`brusize noise` reads the loop bench's figures from the last `signoff run` (`build/signoff/frontend/spec/loop/CORNER/run.log`): the input density at fs, 3 fs, ..., 15 fs (`input_noise_h1_nv` to `input_noise_h15_nv`), the floor of the spectrum from 1 kHz to 10 MHz (`input_noise_floor_nv`), and the closed-loop bandwidth as the crossover of the differential loop gain with the plates connected, the higher of the two chopper states. The capacitances come from `specs/frontend.toml` at their nominal values (10.1 pF per plate, C_f = C_FB = 1 pF, C_c = 100 fF), and the corner temperature from the locked corners.
+`brusize noise` reads the loop bench's figures from the last `signoff run` (`build/signoff/frontend/spec/loop/CORNER/run.log`): the input density at fs, 3 fs, ..., 15 fs (`input_noise_h1_nv` to `input_noise_h15_nv`), the floor of the spectrum (the least of `input_noise_floor_nv`, taken over 1 kHz to 10 MHz, and the harmonics, which lie on another grid), and the closed-loop bandwidth as the crossover of the differential loop gain with the plates connected, the higher of the two chopper states. The capacitances come from `specs/frontend.toml` at their nominal values (10.1 pF per plate, C_f = C_FB = 1 pF, C_c = 100 fF), and the corner temperature from the locked corners.
 
 The model refuses an input that is missing, garbled, negative, a bandwidth below fs, a band that reaches fs/2, or a harmonic density below the floor, and `brusize noise` fails with it.
 
