@@ -239,6 +239,8 @@ pub struct Settled {
     pub phase_2: f64,
     /// change of the period average over the last period
     pub drift: f64,
+    /// largest |V_o1| in any state of the last period
+    pub peak: f64,
 }
 
 impl Settled {
@@ -452,11 +454,15 @@ pub fn settle(front: &FrontEnd, connection: Connection, offset: Offset, periods:
     let mut samples = [0.0; 2];
     let mut last_average = f64::NAN;
     let mut drift = f64::NAN;
+    let mut peak = 0.0;
     for _ in 0..periods {
+        peak = 0.0_f64;
         for (index, state) in built.states.iter().enumerate() {
             voltages = step(&built.network, built.amplifier, state, &voltages)?;
+            let output = voltages[built.amplifier.outp] - voltages[built.amplifier.outn];
+            peak = peak.max(output.abs());
             if let Some(edge) = SAMPLING.iter().position(|&sampling| sampling == index) {
-                samples[edge] = voltages[built.amplifier.outp] - voltages[built.amplifier.outn];
+                samples[edge] = output;
             }
         }
         let average = (samples[0] + samples[1]) / 2.0;
@@ -467,6 +473,7 @@ pub fn settle(front: &FrontEnd, connection: Connection, offset: Offset, periods:
         phase_1: samples[0],
         phase_2: samples[1],
         drift,
+        peak,
     })
 }
 
@@ -522,6 +529,7 @@ mod tests {
             },
             Connection::Chosen,
         );
+        println!("without C_c: V_o1 = {:.2} mV at +50 fF", 1e3 * without);
         assert!(without > -0.0995 && without < -0.0985, "{without}");
     }
 
@@ -529,6 +537,7 @@ mod tests {
     fn rejected_connection_loses_most_of_the_packet() {
         // the design review's closed form 1/(1 + 10.2/3.1) = 0.23 leaves out the reset C_FB halves
         let ratio = still(plan(50.0 * FF), Connection::Rejected) / still(plan(50.0 * FF), Connection::Chosen);
+        println!("rejected over chosen: {ratio:.3}");
         assert!(ratio > 0.19 && ratio < 0.25, "{ratio}");
         let reversed = still(plan(-50.0 * FF), Connection::Rejected) / still(plan(-50.0 * FF), Connection::Chosen);
         assert!((reversed - ratio).abs() < 1e-6);
@@ -547,6 +556,15 @@ mod tests {
             let chopped = output(plan(0.0), Connection::Chosen, Offset::Chopped(volts));
             assert!(chopped.average().abs() < 1e-6 * volts.abs());
             assert!(chopped.phase_1 * volts > 0.0 && chopped.phase_2 * volts < 0.0);
+            // the plates arrive carrying the other chopper state's charge, so V_o1 jumps until phi1d
+            assert!(chopped.peak > 10.0 * volts.abs());
+            println!(
+                "chopped {:+.0} mV: V_o1 {:+.3} and {:+.3} mV at the sampling edges, peak {:.2} mV",
+                1e3 * volts,
+                1e3 * chopped.phase_1,
+                1e3 * chopped.phase_2,
+                1e3 * chopped.peak
+            );
         }
     }
 
@@ -562,6 +580,7 @@ mod tests {
         let high_first = [10.0 * PF, 11.0 * PF, 10.0 * PF];
         assert!(still(mismatched(100.0 * FF, low_second), Connection::Chosen).abs() < 1e-6);
         let bare = still(mismatched(0.0, low_second), Connection::Chosen);
+        println!("10 pF and 11 pF of wiring without C_c: {:.2} mV", 1e3 * bare);
         assert!(bare < -8.0e-3 && bare > -9.0e-3, "{bare}");
         let reversed = still(mismatched(0.0, high_first), Connection::Chosen);
         assert!((reversed + bare).abs() < 1e-3 * bare.abs(), "{reversed}");

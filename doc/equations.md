@@ -39,7 +39,7 @@ A period has eight switch states, taken from the clock table of the plan. The ch
 
 V_o1 is read at the ends of states 2 and 6, the sampling edges, and the front end's output is their mean. Each C_FB half is reset to V_AGND on both plates whenever it is not in use. In the chosen connection the mass rises with `phi1d` and falls with `phi2d`, C_c moves the other way, and the plates swap between the summing nodes with `phi1` and `phi2`. In the rejected connection the fixed plates are driven in antiphase and the mass goes to the `outp` summing node in phase 1 and to the other in phase 2.
 
-With the plan's values (C_S0 = 100 fF, 10 pF of wiring on each of the three sensor nodes, C_f = C_FB = 1 pF, C_c = 100 fF, V_R - V_AGND = 0.5 V) and 80 periods, the unit tests of `src/charge.rs` give the following.
+With the plan's values (C_S0 = 100 fF, 10 pF of wiring on each of the three sensor nodes, C_f = C_FB = 1 pF, C_c = 100 fF, V_R - V_AGND = 0.5 V) and 80 periods, the unit tests of `src/charge.rs` give the following. The figures are those that `cargo test --lib charge -- --nocapture` printed on 2026-12-20, or that its assertions hold to the digits given.
 
 | case | result | expected |
 | --- | --- | --- |
@@ -48,8 +48,8 @@ With the plan's values (C_S0 = 100 fF, 10 pF of wiring on each of the three sens
 | chosen, no C_c, dC = +50 fF | V_o1 = -99.1 mV | |
 | chosen, C_S1 = C_S2, wiring 10 pF on plate 1 and 11 pF on plate 2 | 0.0000 mV with C_c = 100 fF, -8.44 mV without | 3 uV and -8.4 mV in the review's ideal-switch transient |
 | unchopped op-amp offset v_os | V_o1 = 41.40 v_os | (4 x 10.1 pF + C_FB) / C_FB = 41.4 by hand |
-| chopped op-amp offset | mean V_o1 below 1e-6 v_os; +/-1.08 v_os at the sampling edges | cancels |
+| chopped op-amp offset | mean V_o1 below 1e-6 v_os; +/-1.08 v_os at the sampling edges, 21.3 v_os at its peak in the period | cancels |
 
 The review's closed form 1/(1 + 10.2/3.1) for the rejected connection leaves out the C_FB halves, which are reset to V_AGND before every use and so pull the summing nodes' common mode back each period. The model lies between that form and the review's transient.
 
-Two results were not in the plan. Without C_c the gain is 0.9 % low, because the two plates differ by 2 dC and the fixed common-mode step of each edge then leaves a differential charge. With C_c = C_S0 the step is zero and so is the loss. With a chopped offset the output at the sampling edges moves by only about 1.08 v_os, not by the noise gain of about 12 that the plan expected. The plates arrive from the other summing node carrying the charge of the other chopper state, so in the 50 ns between `phi1` and `phi1d` the output jumps by about 21 v_os and then returns when the chopper changes state. A transient bench that averages over whole periods sees neither.
+Two results were not in the plan. Without C_c the gain is 0.9 % low, because the two plates differ by 2 dC and the fixed common-mode step of each edge then leaves a differential charge. With C_c = C_S0 the step is zero and so is the loss. With a chopped offset the output at the sampling edges moves by only about 1.08 v_os, not by the noise gain of about 12 that the plan expected. The plates arrive from the other summing node carrying the charge of the other chopper state, so in the 50 ns between `phi1` and `phi1d` the output jumps to about 21 v_os and then returns when the chopper changes state. A transient bench that averages over whole periods sees neither.
