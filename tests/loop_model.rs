@@ -254,6 +254,41 @@ fn mismatches(model: &Measured, spice: &Measured) -> Vec<String> {
     found
 }
 
+// MODEL ALONE
+#[test]
+fn unity_gain_is_gm_over_miller() {
+    // f_u = gm1 / (2 pi C_c) = 3.98 MHz when the second pole and the zero are far out
+    let mut h = textbook();
+    h.c2 = 1e-15;
+    h.c1 = 1e-16;
+    h.nulling = 1.0 / h.gm6;
+    let fu = loop_gain::unity_gain(&h, State::Open).unwrap();
+    assert!((fu / (50e-6 / (2.0 * PI * 2e-12)) - 1.0).abs() < 0.02, "{fu}");
+    assert!((loop_gain::dc_gain(&h) - 50e3 * 2000.0).abs() < 1.0);
+}
+
+#[test]
+fn phase_margin_matches_the_two_pole_formula() {
+    // Unity feedback: crossover near f_u = 3.98 MHz, second pole gm6 / (C2 + C1) about
+    // 28.9 MHz with C_f loading the output; margin 90 - atan(f_c / p2) - the RHP zero at gm6 / C_c
+    let h = textbook();
+    let (pm, fc) = loop_gain::phase_margin(&h, State::Open).unwrap();
+    let p2 = 200e-6 / (2.0 * PI * 1.1e-12);
+    let z = 200e-6 / (2.0 * PI * 2e-12);
+    let expected = 90.0 - (fc / p2).atan().to_degrees() - (fc / z).atan().to_degrees();
+    assert!((pm - expected).abs() < 3.0, "pm {pm} expected {expected} at {fc}");
+}
+
+#[test]
+fn nulling_resistor_at_one_over_gm_removes_the_zero() {
+    let mut h = textbook();
+    let (without, _) = loop_gain::phase_margin(&h, State::Open).unwrap();
+    h.nulling = 1.0 / h.gm6;
+    let (with, _) = loop_gain::phase_margin(&h, State::Open).unwrap();
+    assert!(with > without + 5.0, "{without} -> {with}");
+}
+
+
 // RUNS
 fn scratch(case: &str) -> PathBuf {
     let dir = std::env::temp_dir().join(format!("loop-model-{}-{case}", std::process::id()));

@@ -191,63 +191,6 @@ pub fn dc_gain(h: &HalfCircuit) -> f64 {
 mod tests {
     use super::*;
 
-    /// A two-stage op-amp in unity feedback through equal capacitors, with the numbers of a textbook case
-    fn textbook() -> HalfCircuit {
-        HalfCircuit {
-            gm1: 50e-6,
-            g1: 1e-9,
-            c1: 0.1e-12,
-            fold_tau: [0.0, 0.0],
-            gm6: 200e-6,
-            g2: 1e-7,
-            c2: 1e-12,
-            miller: 2e-12,
-            nulling: 1.0,
-            gate_drain: 0.0,
-            c_in: 1e-18,
-            r_in: 1.0,
-            c_f: 1e-9,
-            c_fb_half: 0.0,
-            r_fb: 1.0,
-            c_plate: 0.0,
-            r_plate: 1.0,
-            c_summing: 1e-18,
-        }
-    }
-
-    #[test]
-    fn unity_gain_is_gm_over_miller() {
-        // f_u = gm1 / (2 pi C_c) = 3.98 MHz when the second pole and the zero are far out
-        let mut h = textbook();
-        h.c2 = 1e-15;
-        h.c1 = 1e-16;
-        h.nulling = 1.0 / h.gm6;
-        let fu = unity_gain(&h, State::Open).unwrap();
-        assert!((fu / (50e-6 / (2.0 * PI * 2e-12)) - 1.0).abs() < 0.02, "{fu}");
-        assert!((dc_gain(&h) - 50e3 * 2000.0).abs() < 1.0);
-    }
-
-    #[test]
-    fn phase_margin_matches_the_two_pole_formula() {
-        // Unity feedback: crossover near f_u = 3.98 MHz, second pole gm6 / (C2 + C1) about
-        // 28.9 MHz with C_f loading the output; margin 90 - atan(f_c / p2) - the RHP zero at gm6 / C_c
-        let h = textbook();
-        let (pm, fc) = phase_margin(&h, State::Open).unwrap();
-        let p2 = 200e-6 / (2.0 * PI * 1.1e-12);
-        let z = 200e-6 / (2.0 * PI * 2e-12);
-        let expected = 90.0 - (fc / p2).atan().to_degrees() - (fc / z).atan().to_degrees();
-        assert!((pm - expected).abs() < 3.0, "pm {pm} expected {expected} at {fc}");
-    }
-
-    #[test]
-    fn nulling_resistor_at_one_over_gm_removes_the_zero() {
-        let mut h = textbook();
-        let (without, _) = phase_margin(&h, State::Open).unwrap();
-        h.nulling = 1.0 / h.gm6;
-        let (with, _) = phase_margin(&h, State::Open).unwrap();
-        assert!(with > without + 5.0, "{without} -> {with}");
-    }
-
     #[test]
     fn least_margin_of_two_crossings_in_either_order() {
         let low = Crossing {
