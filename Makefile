@@ -9,6 +9,7 @@ SCHEMATICS := input_pair opamp bias
 BENCHES := loop
 
 TABLES := build/gmid/summary.txt
+KIT_STAMP := build/kit.txt
 SIZING := build/sizing.json
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlists/%.spice)
@@ -29,8 +30,16 @@ $(BRUSIZE): $(SOURCES)
 	$(CARGO) build --locked
 	@touch $@
 
-# The sweeps take about a minute, so they rerun only when the decks or the kit choice change
-$(TABLES): $(wildcard src/gmid/*.rs) $(SPEC) | $(BRUSIZE)
+# The sweeps take one to three minutes, so they rerun only when the deck code or the kit changes.
+# The kit stamp is rewritten only when the spec names another kit or PDK_ROOT moves, so other edits
+# of the spec leave the tables alone. Its rule runs every time because PDK_ROOT is no file, and the
+# + lets make -n run it too.
+$(KIT_STAMP): FORCE | $(BRUSIZE)
+	+$(BRUSIZE) kit-stamp --spec $(SPEC) --out $@
+
+FORCE:
+
+$(TABLES): $(wildcard src/gmid/*.rs) $(KIT_STAMP) | $(BRUSIZE)
 	$(BRUSIZE) tables --spec $(SPEC) --out build/gmid
 
 $(SIZING): $(BRUSIZE) $(SPEC) $(TABLES)

@@ -107,12 +107,13 @@ layout and its layout check.
        again. At 0.2 to 1.3 s per simulated period and 4.7 s of model
        loading per run, CI would take about 71 minutes on 2 cores.
      - High
-     - The Monte Carlo runs at tt and 125 C only, with the 30 samples that
-       the requirement asks for, and the other corners are sampled outside
-       CI. The offset bench averages 2 periods after settling, and each
-       bench is one ngspice run with ``minutes`` set. The rate per period
-       is measured at the first extraction and the time split is written
-       from it.
+     - The offset row runs its 30 fixed-seed mismatch samples at each of
+       the six corners (180 runs). A first fix ran them at tt and 125 C
+       only, which eased the row, and was withdrawn. The budget is closed by
+       the speed of the offset bench instead. It averages 2 periods after
+       settling, and each bench is one ngspice run with ``minutes`` set.
+       The rate per period is measured at the first extraction and the time
+       split is written from it.
      - The CI budget note (``doc/ci_budget.md``) built from the measured
        rate, and the CI run time on a 2-core machine. Neither exists yet.
        Both come with the whole front-end layout in step 7.
@@ -290,7 +291,6 @@ layout and its layout check.
        (``doc/noise.md``). The input pair has not been resized, and the noise
        bench (step 5) does not exist yet.
 
-No requirement was eased to close these findings. The Monte Carlo was
-narrowed from the two typical corners that the plan had added to tt at
-125 C, which CI can afford and which still gives the one 30-run Monte Carlo
-that the requirement asks for. The other corners are sampled before release.
+No requirement is eased to close these findings. The narrowing of the
+Monte Carlo to tt and 125 C in the first fix of row 6 eased the offset row,
+and the locked specification now holds the 30 samples at every corner.

@@ -14,24 +14,49 @@ struct Cli {
     command: Command,
 }
 
+/// Cells with a schematic, and the cells that are drawn
+const SCHEMATIC_CELLS: [&str; 3] = ["input_pair", "opamp", "bias"];
+const DRAWN_CELLS: [&str; 1] = ["input_pair"];
+
 #[derive(Args)]
-struct CellArgs {
+struct NetlistArgs {
+    /// Sizing file that `brusize size` writes
     #[arg(long, default_value = "build/sizing.json")]
     sizing: PathBuf,
-    #[arg(long, default_value = "input_pair")]
+    /// Cell whose schematic is written
+    #[arg(long, default_value = "input_pair", value_parser = SCHEMATIC_CELLS)]
     cell: String,
+    /// SPICE file to write
     #[arg(long)]
     out: PathBuf,
 }
+
+#[derive(Args)]
+struct LayoutArgs {
+    /// Sizing file that `brusize size` writes
+    #[arg(long, default_value = "build/sizing.json")]
+    sizing: PathBuf,
+    /// Cell to draw
+    #[arg(long, default_value = "input_pair", value_parser = DRAWN_CELLS)]
+    cell: String,
+    /// GDS file to write
+    #[arg(long)]
+    out: PathBuf,
+}
+
+/// Log folder of the loop bench in the last `signoff run signoff/frontend.toml`, one folder per corner
+const RUNS: &str = "build/signoff/frontend/spec/loop";
 
 #[derive(Subcommand)]
 enum Command {
     /// Run the ngspice sweeps that make the gm/ID tables
     Tables {
+        /// Spec file whose kit the decks use
         #[arg(long, default_value = "specs/frontend.toml")]
         spec: PathBuf,
-        #[arg(long, default_value = "build/gmid")]
-        out: PathBuf,
+        /// Tables folder (default: build/gmid, and tests/cases/gmid_slice with --slice)
+        #[arg(long)]
+        out: Option<PathBuf>,
         /// ngspice processes at once (default: one per core)
         #[arg(long)]
         jobs: Option<usize>,
@@ -39,54 +64,73 @@ enum Command {
         #[arg(long)]
         slice: bool,
     },
+    /// Write the kit stamp that the gm/ID tables depend on, only when the kit has changed
+    KitStamp {
+        /// Spec file that names the kit
+        #[arg(long, default_value = "specs/frontend.toml")]
+        spec: PathBuf,
+        /// Stamp file
+        #[arg(long, default_value = "build/kit.txt")]
+        out: PathBuf,
+    },
     /// Size the op-amp, its bias and the switches, and write the sizing and the predictions
     Size {
+        /// Spec file, such as specs/frontend.toml
         spec: PathBuf,
+        /// gm/ID tables folder that `brusize tables` writes
         #[arg(long, default_value = "build/gmid")]
         tables: PathBuf,
+        /// Folder for sizing.json and predictions.json, which are written together or not at all
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
     /// Write the schematic netlist of a cell
-    Netlist(CellArgs),
+    Netlist(NetlistArgs),
     /// Write the GDS of a cell
-    Layout(CellArgs),
+    Layout(LayoutArgs),
     /// Write the benches that signoff runs
     Benches {
+        /// Spec file of the references, clocks and sensor
         #[arg(long, default_value = "specs/frontend.toml")]
         spec: PathBuf,
+        /// Sizing file that `brusize size` writes
         #[arg(long, default_value = "build/sizing.json")]
         sizing: PathBuf,
+        /// Folder for the decks
         #[arg(long, default_value = "build/benches")]
         out: PathBuf,
     },
     /// Check the common-centroid pair, its dummies and its guard ring in a GDS
-    CheckLayout { gds: PathBuf, cell: String },
+    CheckLayout {
+        /// GDS file to read
+        gds: PathBuf,
+        /// Cell in it to check (input_pair)
+        cell: String,
+    },
     /// Evaluate the z-domain noise model at the six locked corners from the loop bench's .noise figures
     Noise {
+        /// Spec file of the sensor and the clock
         #[arg(long, default_value = "specs/frontend.toml")]
         spec: PathBuf,
-        #[arg(long, default_value = "build/signoff/frontend/spec/loop")]
+        /// Log folder of the loop bench in the last `signoff run signoff/frontend.toml` (one folder per corner)
+        #[arg(long, default_value = RUNS)]
         runs: PathBuf,
+        /// JSON file to write
         #[arg(long, default_value = "build/noise.json")]
         out: PathBuf,
     },
     /// Compare the predicted op-amp figures with ngspice at the six locked corners
     Predict {
+        /// Predictions that `brusize size` writes
         #[arg(long, default_value = "build/predictions.json")]
         predictions: PathBuf,
-        #[arg(long, default_value = "build/signoff/frontend/spec/loop")]
+        /// Log folder of the loop bench in the last `signoff run signoff/frontend.toml` (one folder per corner)
+        #[arg(long, default_value = RUNS)]
         runs: PathBuf,
+        /// Open rows; a figure more than 25 % off must stand here with both figures
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
-}
-
-fn drawn_cell(cell: &str) -> Result<()> {
-    if cell != "input_pair" {
-        anyhow::bail!("no layout of {cell}; this release draws input_pair");
-    }
-    Ok(())
 }
 
 fn run(cli: Cli) -> Result<()> {
@@ -94,13 +138,20 @@ fn run(cli: Cli) -> Result<()> {
         Command::Tables { spec, out, jobs, slice } => {
             let spec = spec::load(&spec)?;
             let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-            if slice {
-                print!("{}", gmid::run::run_slice(&spec.kit_dir, &out, jobs)?);
-                return Ok(());
-            }
-            let summary = gmid::run::run_tables(&spec.kit_dir, &out, jobs)?;
+            let summary = if slice {
+                let out = out.unwrap_or_else(|| PathBuf::from(gmid::run::SLICE_DIR));
+                gmid::run::run_slice(&spec.kit_dir, &out, jobs)?
+            } else {
+                let out = out.unwrap_or_else(|| PathBuf::from(gmid::run::TABLES_DIR));
+                gmid::run::run_tables(&spec.kit_dir, &out, jobs)?
+            };
             print!("{summary}");
-            write_atomic(&out.join("summary.txt"), &summary.to_string())
+            Ok(())
+        }
+        Command::KitStamp { spec, out } => {
+            let spec = spec::load(&spec)?;
+            gmid::stamp::write_if_different(&out, &gmid::stamp::kit_stamp(&spec.kit, &spec.kit_dir)?)?;
+            Ok(())
         }
         Command::Size { spec, tables, out } => {
             let spec = spec::load(&spec)?;
@@ -108,25 +159,32 @@ fn run(cli: Cli) -> Result<()> {
             let sized = sizing::size(&spec, &tables)?;
             println!("{}", sizing::report::summary(&sized));
             if !sized.refusals.is_empty() {
-                anyhow::bail!("the design is refused:\n{}", sized.refusals.join("\n"));
+                return Err(sizing::checks::Refused(sized.refusals).into());
             }
-            sizing::report::write_json(&out.join("sizing.json"), &sizing::report::sizing_json(&sized))?;
-            sizing::report::write_json(&out.join("predictions.json"), &sizing::report::predictions_json(&sized))
+            let sizing_text = sizing::report::json_text(&sizing::report::sizing_json(&sized))?;
+            let predictions_text = sizing::report::json_text(&sizing::report::predictions_json(&sized))?;
+            brusize::write_all_atomic(&[
+                (&out.join("sizing.json"), sizing_text.as_bytes()),
+                (&out.join("predictions.json"), predictions_text.as_bytes()),
+            ])
         }
-        Command::Netlist(CellArgs { sizing, cell, out }) => {
+        Command::Netlist(NetlistArgs { sizing, cell, out }) => {
             let sizing = sizing::file::SizingFile::read(&sizing)?;
             let schematic = match cell.as_str() {
                 "input_pair" => layout::input_pair::schematic(&sizing.input_pair()?),
                 "opamp" => circuit::opamp::schematic(&sizing)?,
                 "bias" => circuit::bias::schematic(&sizing)?,
-                other => anyhow::bail!("unknown cell {other}; the cells are input_pair, opamp and bias"),
+                other => unreachable!("clap admits only the schematic cells, not {other}"),
             };
             write_atomic(&out, &schematic.to_spice("brusize netlist"))
         }
-        Command::Layout(CellArgs { sizing, cell, out }) => {
-            drawn_cell(&cell)?;
-            let pair = sizing::file::SizingFile::read(&sizing)?.input_pair()?;
-            layout::input_pair::layout(&pair)?.write_gds(&out)
+        Command::Layout(LayoutArgs { sizing, cell, out }) => {
+            let sizing = sizing::file::SizingFile::read(&sizing)?;
+            let cell = match cell.as_str() {
+                "input_pair" => layout::input_pair::layout(&sizing.input_pair()?)?,
+                other => unreachable!("clap admits only the drawn cells, not {other}"),
+            };
+            cell.write_gds(&out)
         }
         Command::Benches { spec, sizing, out } => {
             let spec = spec::load(&spec)?;

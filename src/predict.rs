@@ -118,7 +118,7 @@ fn positive(value: f64) -> Result<f64> {
 }
 
 fn read_predictions(path: &Path) -> Result<BTreeMap<String, [f64; 3]>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading predictions {}", path.display()))?;
+    let text = crate::read_input(path, "predictions", "run `brusize size` (or `make size`) to write it")?;
     let value: Value = serde_json::from_str(&text).with_context(|| format!("{}: not valid JSON", path.display()))?;
     let source = path.display();
     let corners = value

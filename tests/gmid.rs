@@ -2,6 +2,7 @@ use anyhow::Result;
 use brusize::gmid::data::WrData;
 use brusize::gmid::deck::{self, Deck};
 use brusize::gmid::run::{run_decks, run_tables};
+use brusize::gmid::stamp::STAMP_FILE;
 use brusize::gmid::{Grid, Mos, PassiveCorner, Passives, Point, Process, TABLE_WIDTH_UM, Table, Tables};
 use std::path::{Path, PathBuf};
 
@@ -34,7 +35,7 @@ impl Scratch {
         let scratch = Scratch::new(test);
         let folder = scratch.0.join("tt_27");
         std::fs::create_dir_all(&folder).unwrap();
-        for name in [deck::DC_FILE, deck::NOISE_FILE] {
+        for name in [deck::DC_FILE, deck::NOISE_FILE, STAMP_FILE] {
             let text = std::fs::read_to_string(slice_dir().join("tt_27").join(name)).unwrap();
             let text = if name == file { edit(&text) } else { text };
             std::fs::write(folder.join(name), text).unwrap();
@@ -268,19 +269,73 @@ fn gm_id_above_the_peak_fails() {
 }
 
 // DAMAGED FILES
+/// The step that makes the tables, which every message of a missing or stale table names
+const MEND: &str = "run `brusize tables";
+
 #[test]
 fn a_missing_file_is_named() {
     let scratch = Scratch::new("missing");
-    let error = failure(scratch.load());
+    let absent = scratch.0.join("absent");
+    let error = failure(Tables::load(&absent));
     assert!(
-        error.contains(&format!("{}", scratch.0.join("tt_27/dc.txt").display())),
+        error.starts_with(&format!("{}: no gm/ID tables folder; ", absent.display())),
         "{error}"
     );
+    assert!(error.contains(MEND), "{error}");
 
+    let error = failure(scratch.load());
+    assert!(
+        error.starts_with(&format!("{}: missing deck folder; ", scratch.0.join("tt_27").display())),
+        "{error}"
+    );
+    assert!(error.contains(MEND), "{error}");
     let error = failure(Tables::load(&slice_dir()));
-    assert!(error.contains("gmid_slice/tt_m40/dc.txt"), "{error}");
+    assert!(
+        error.contains("gmid_slice: missing deck folders tt_m40, tt_125, ss_m40, "),
+        "{error}"
+    );
+    assert!(error.contains(MEND), "{error}");
     let error = failure(Passives::load(&scratch.0));
-    assert!(error.contains("passives_typ/res.txt"), "{error}");
+    let folders = format!(
+        "{}: missing deck folders passives_typ, passives_low, passives_high; ",
+        scratch.0.display()
+    );
+    assert!(error.starts_with(&folders), "{error}");
+    assert!(error.contains(MEND), "{error}");
+
+    let scratch = Scratch::edited("missing_table", deck::DC_FILE, str::to_string);
+    std::fs::remove_file(scratch.0.join("tt_27").join(deck::DC_FILE)).unwrap();
+    let error = failure(scratch.load());
+    let path = scratch.0.join("tt_27").join(deck::DC_FILE);
+    assert!(
+        error.starts_with(&format!("{}: missing table file; ", path.display())),
+        "{error}"
+    );
+    assert!(error.contains(MEND), "{error}");
+}
+
+#[test]
+fn a_table_of_another_grid_is_refused() {
+    let error = failure(Table::load(&slice_dir(), Process::Tt, 27, &Grid::full()));
+    assert!(
+        error.contains("the tables of tt_27 come from the slice grid, where the reader needs the full grid"),
+        "{error}"
+    );
+    assert!(error.contains(MEND), "{error}");
+}
+
+#[test]
+fn a_table_without_a_stamp_is_refused() {
+    let scratch = Scratch::edited("unstamped", deck::DC_FILE, str::to_string);
+    let stamp = scratch.0.join("tt_27").join(STAMP_FILE);
+    std::fs::remove_file(&stamp).unwrap();
+    let error = failure(scratch.load());
+    assert!(
+        error.starts_with(&format!("{}: no grid stamp, ", stamp.display())),
+        "{error}"
+    );
+    assert!(error.contains("older brusize"), "{error}");
+    assert!(error.contains(MEND), "{error}");
 }
 
 #[test]

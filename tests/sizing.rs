@@ -159,3 +159,101 @@ fn the_input_pair_is_drawn_at_its_sized_width() {
     let needed = design.opamp.pair.current_a / design_corner().operating.pair.point.id;
     assert!(drawn >= 0.95 * needed, "{drawn} um drawn, {needed} um needed");
 }
+
+fn refusal(text: &str) -> String {
+    match size(text) {
+        Ok(sized) if sized.refusals.is_empty() => panic!("the design was accepted"),
+        Ok(sized) => sized.refusals.join("\n"),
+        Err(error) => format!("{error:#}"),
+    }
+}
+
+/// The spec with one reference line changed, such as `v_agnd = 1.05` to `v_agnd = 0.3`
+fn with_reference(line: &str, volts: &str) -> String {
+    let (key, _) = line.split_once(" = ").unwrap();
+    let changed = format!("{key} = {volts}\n");
+    let text = spec_text().replace(&format!("{line}\n"), &changed);
+    assert!(text.contains(&changed));
+    text
+}
+
+fn with_v_agnd(volts: &str) -> String {
+    with_reference("v_agnd = 1.05", volts)
+}
+
+// A V_AGND below the pair's V_GS turns the tail off, which no table holds; the sizing names the
+// key and the headroom instead of the lookup that fails
+#[test]
+fn a_v_agnd_without_headroom_for_the_pair_is_refused_by_name() {
+    for volts in ["0.3", "0.5", "0.7"] {
+        let message = refusal(&with_v_agnd(volts));
+        assert!(message.starts_with("the design is refused:"), "{message}");
+        for corner in ["tt_27", "ss_cold", "ff_hot", "ss_cold_low_rc"] {
+            assert!(
+                message.contains(&format!("{corner}: M1 (input pair) over M0 (tail) needs V_AGND")),
+                "{volts} V: {message}"
+            );
+        }
+        assert!(
+            message.contains(&format!("references.v_agnd = {volts} V is")),
+            "{message}"
+        );
+        assert!(message.contains("mV short of headroom"), "{message}");
+        assert!(!message.contains("outside the table"), "{message}");
+    }
+}
+
+/// Each corner's least V_AGND for the pair, read from a refusal
+fn pair_needs(message: &str) -> Vec<(String, f64)> {
+    const MARK: &str = ": M1 (input pair) over M0 (tail) needs V_AGND of at least ";
+    message
+        .lines()
+        .filter_map(|line| {
+            let (corner, rest) = line.split_once(MARK)?;
+            Some((corner.to_string(), rest.split(' ').next()?.parse().ok()?))
+        })
+        .collect()
+}
+
+// Just below the pair's need at the neediest corner its line is there, just above it is not
+#[test]
+fn the_pair_headroom_holds_just_inside_its_limit() {
+    let needs = pair_needs(&refusal(&with_v_agnd("0.7")));
+    assert_eq!(needs.len(), 13);
+    let (corner, need) = checks::greatest(needs.iter(), |(_, volts)| *volts).unwrap();
+    // The need is printed to 1 mV, so 1 mV either side is past it
+    let short = refusal(&with_v_agnd(&format!("{:.3}", need - 0.001)));
+    assert!(pair_needs(&short).iter().any(|(c, _)| c == corner), "{short}");
+    let enough = match size(&with_v_agnd(&format!("{:.3}", need + 0.001))) {
+        Ok(sized) => sized.refusals.join("\n"),
+        Err(error) => format!("{error:#}"),
+    };
+    assert!(pair_needs(&enough).is_empty(), "{enough}");
+    assert!(!enough.contains("outside the table"), "{enough}");
+}
+
+// A V_R above the lowest vdd forward-biases the excitation pfet's body, which no table holds; 10 mV
+// above it is refused at every corner of 1.62 V, and exactly at it nothing is said of V_R
+#[test]
+fn a_v_r_above_the_lowest_supply_is_refused_by_name() {
+    let message = refusal(&with_reference("v_r = 1.55", "1.63"));
+    assert!(message.starts_with("the design is refused:"), "{message}");
+    let low_supply = ["ss_cold", "ss_hot", "ff_hot_1v62", "ss_cold_low_rc", "ss_hot_low_rc"];
+    for corner in low_supply {
+        let line = format!(
+            "{corner}: the pfet switches at V_R (excitation to V_R) pass 1.630 V with vdd at 1.62 V, so V_BS = -0.010 V"
+        );
+        assert!(message.contains(&line), "{message}");
+    }
+    assert!(
+        message.contains("references.v_r must set that node 10 mV lower"),
+        "{message}"
+    );
+    assert_eq!(message.lines().count(), 1 + low_supply.len(), "{message}");
+    let at_supply = match size(&with_reference("v_r = 1.55", "1.62")) {
+        Ok(sized) => sized.refusals.join("\n"),
+        Err(error) => format!("{error:#}"),
+    };
+    assert!(!at_supply.contains("at V_R"), "{at_supply}");
+    assert!(!at_supply.contains("outside the table"), "{at_supply}");
+}

@@ -3,9 +3,11 @@
 use anyhow::{Context, Result, bail};
 use std::path::Path;
 
+pub const RUN_LOG_MEND: &str = "run `make` or `signoff run signoff/frontend.toml`, whose loop bench writes it";
+
 /// Each named figure once, as a positive finite number, in the order asked
 pub fn read_figures(path: &Path, names: &[&str]) -> Result<Vec<f64>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading run log {}", path.display()))?;
+    let text = crate::read_input(path, "run log", RUN_LOG_MEND)?;
     let source = path.display();
 
     let mut found: Vec<Option<(usize, f64)>> = vec![None; names.len()];

@@ -2,7 +2,7 @@ use super::um;
 use crate::layout::Rect;
 use crate::pdk::{self, Layer};
 use anyhow::{Result, anyhow, bail};
-use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct};
+use gds21::{GdsElement, GdsError, GdsLibrary, GdsPoint, GdsRecord, GdsStrans, GdsStruct};
 use std::collections::HashMap;
 use std::path::Path;
 
@@ -49,20 +49,16 @@ fn purpose(layer: i16, datatype: i16) -> Purpose {
 }
 
 pub(super) fn read(path: &Path, cell: &str) -> Result<Shapes> {
-    let mut bytes = std::fs::read(path).map_err(|e| anyhow!("gds: cannot read {}: {e}", path.display()))?;
-    clear_dates(&mut bytes);
+    let mut stream = std::fs::read(path).map_err(|e| anyhow!("gds: cannot read {}: {e}", path.display()))?;
+    let unreadable = |why: String| anyhow!("gds: {} is not a readable GDS ({why})", path.display());
+    let records = frame(&stream).map_err(unreadable)?;
+    clear_dates(&mut stream, &records);
 
-    // gds21 0.2 panics on some malformed records (a string of length zero), so a panic is caught
-    // and reported as an unreadable file.
-    let library = std::panic::catch_unwind(move || GdsLibrary::from_bytes(bytes))
-        .map_err(|_| anyhow!("gds: {} is not a readable GDS (malformed record)", path.display()))?
-        .map_err(|e| {
-            anyhow!(
-                "gds: {} is not a readable GDS ({})",
-                path.display(),
-                shortened(&format!("{e:?}"))
-            )
-        })?;
+    // gds21 0.2 panics on some malformed records that the framing does not catch, so a panic is
+    // caught and reported as an unreadable file.
+    let parsed = std::panic::catch_unwind(|| GdsLibrary::from_bytes(stream.clone()))
+        .map_err(|_| unreadable("the reader stopped on a malformed record".to_string()))?;
+    let library = parsed.map_err(|error| unreadable(refused(&error, &records, &stream)))?;
 
     let db_unit = library.units.db_unit();
     if (db_unit / 1e-9 - 1.0).abs() > 1e-6 {
@@ -93,39 +89,187 @@ pub(super) fn read(path: &Path, cell: &str) -> Result<Shapes> {
     Ok(shapes)
 }
 
-fn shortened(text: &str) -> String {
-    match text.char_indices().nth(160) {
-        Some((end, _)) => format!("{}...", &text[..end]),
-        None => text.to_string(),
+// STREAM RECORDS
+const HEADER_START: [u8; 4] = [0, 6, 0, 2]; // length, type and data type of every HEADER record
+const HEADER: u8 = 0x00;
+const BGNLIB: u8 = 0x01;
+const ENDLIB: u8 = 0x04;
+const BGNSTR: u8 = 0x05;
+const XY: u8 = 0x10;
+const STRING_DATA: u8 = 6;
+const UNSUPPORTED: [u8; 8] = [0x1f, 0x20, 0x22, 0x23, 0x36, 0x39, 0x3a, 0x3b]; // library records gds21 0.2 refuses
+
+const RECORD_NAMES: &str = "HEADER BGNLIB LIBNAME UNITS ENDLIB BGNSTR STRNAME ENDSTR \
+    BOUNDARY PATH SREF AREF TEXT LAYER DATATYPE WIDTH XY ENDEL SNAME COLROW TEXTNODE NODE TEXTTYPE \
+    PRESENTATION SPACING STRING STRANS MAG ANGLE UINTEGER USTRING REFLIBS FONTS PATHTYPE GENERATIONS \
+    ATTRTABLE STYPTABLE STRTYPE ELFLAGS ELKEY LINKTYPE LINKKEYS NODETYPE PROPATTR PROPVALUE BOX BOXTYPE \
+    PLEX BGNEXTN ENDEXTN TAPENUM TAPECODE STRCLASS RESERVED FORMAT MASK ENDMASKS LIBDIRSIZE SRFNAME LIBSECUR";
+
+const DATA_NAMES: [&str; 7] = [
+    "untyped",
+    "bit array",
+    "2-byte integer",
+    "4-byte integer",
+    "4-byte real",
+    "8-byte real",
+    "string",
+];
+
+#[derive(Clone, Copy, Debug)]
+struct Record {
+    offset: usize,
+    kind: u8,
+    data: u8,
+    length: usize, // header included
+}
+
+impl Record {
+    fn content<'a>(&self, stream: &'a [u8]) -> &'a [u8] {
+        &stream[self.offset + 4..self.offset + self.length]
     }
+}
+
+/// Words for a record, such as "the XY record at byte 960"
+fn record_at(kind: u8, offset: usize) -> String {
+    match RECORD_NAMES.split_whitespace().nth(kind as usize) {
+        Some(name) => format!("the {name} record at byte {offset}"),
+        None => format!("the record of unknown type 0x{kind:02X} at byte {offset}"),
+    }
+}
+
+/// Headers of the records up to ENDLIB, or why the stream cannot be split into records
+fn frame(stream: &[u8]) -> Result<Vec<Record>, String> {
+    if stream.is_empty() {
+        return Err("empty file".to_string());
+    }
+    let start = stream.len().min(HEADER_START.len());
+    if stream[..start] != HEADER_START[..start] {
+        return Err("not a GDS stream, the first record is not a HEADER record".to_string());
+    }
+
+    let mut records = Vec::new();
+    let mut offset = 0;
+    loop {
+        if offset + 4 > stream.len() {
+            return Err(truncated(stream, offset));
+        }
+        let record = Record {
+            offset,
+            kind: stream[offset + 2],
+            data: stream[offset + 3],
+            length: u16::from_be_bytes([stream[offset], stream[offset + 1]]) as usize,
+        };
+        if record.length < 4 || record.length % 2 == 1 {
+            return Err(format!(
+                "{} has a length of {} bytes, and a record length must be even and at least 4",
+                record_at(record.kind, offset),
+                record.length
+            ));
+        }
+        if offset + record.length > stream.len() {
+            return Err(truncated(stream, offset));
+        }
+        // gds21 0.2 panics on a string record without characters, so it is refused here.
+        if record.data == STRING_DATA && record.length == 4 {
+            return Err(format!(
+                "cannot parse {}, which holds an empty string",
+                record_at(record.kind, offset)
+            ));
+        }
+        records.push(record);
+        if record.kind == ENDLIB {
+            return Ok(records);
+        }
+        offset += record.length;
+    }
+}
+
+/// Where a stream that ends before ENDLIB stops, given the offset of the record it stops in
+fn truncated(stream: &[u8], offset: usize) -> String {
+    let end = stream.len();
+    if offset == end {
+        return format!("truncated at byte {end}, before ENDLIB");
+    }
+    let kind = if offset == 0 {
+        Some(HEADER)
+    } else {
+        stream.get(offset + 2).copied()
+    };
+    match kind {
+        Some(kind) => format!("truncated at byte {end}, inside {}", record_at(kind, offset)),
+        None => format!("truncated at byte {end}, inside the record at byte {offset}"),
+    }
+}
+
+/// The record that gds21 refused and why, found among the framed records because its errors
+/// carry no byte offset
+fn refused(error: &GdsError, records: &[Record], stream: &[u8]) -> String {
+    let (record, why) = match error {
+        GdsError::RecordDecode(kind, data, length) => (
+            records
+                .iter()
+                .find(|r| r.kind == *kind as u8 && r.data == *data as u8 && r.length == *length as usize + 4),
+            format!("which holds {length} bytes of {} data", DATA_NAMES[*data as usize]),
+        ),
+        GdsError::InvalidRecordType(kind) => (
+            records.iter().find(|r| r.kind == *kind),
+            "which is a record type the reader does not accept".to_string(),
+        ),
+        GdsError::InvalidDataType(data) => (
+            records.iter().find(|r| r.data == *data),
+            format!("which has the unknown data type {data}"),
+        ),
+        GdsError::Unsupported(..) => (
+            records.iter().find(|r| UNSUPPORTED.contains(&r.kind)),
+            "which the reader does not support".to_string(),
+        ),
+        // The parser reads one record ahead, except once it holds ENDLIB.
+        GdsError::Parse { record, recordnum, .. } => {
+            let index = match record {
+                GdsRecord::EndLib => records.len() - 1,
+                _ => recordnum.saturating_sub(2),
+            };
+            (records.get(index), "which is out of place or malformed".to_string())
+        }
+        GdsError::Str(text) if text.contains("coordinate") => (
+            records.iter().find(|r| r.kind == XY && (r.length - 4) % 8 != 0),
+            "which holds half a point".to_string(),
+        ),
+        GdsError::Boxed(_) => (
+            records
+                .iter()
+                .find(|r| r.data == STRING_DATA && std::str::from_utf8(trimmed(r.content(stream))).is_err()),
+            "which is not an ASCII string".to_string(),
+        ),
+        _ => (None, String::new()),
+    };
+
+    match (record, error) {
+        (Some(record), _) => format!("cannot parse {}, {why}", record_at(record.kind, record.offset)),
+        (None, GdsError::Str(text)) => format!("the reader refused it with \"{text}\""),
+        (None, GdsError::Boxed(inner)) => format!("the reader refused it with \"{inner}\""),
+        (None, _) => "the reader stopped on a malformed record".to_string(),
+    }
+}
+
+/// A string record's characters without the NUL that pads them to an even length
+fn trimmed(content: &[u8]) -> &[u8] {
+    content.strip_suffix(&[0]).unwrap_or(content)
 }
 
 /// Overwrites the dates of every BGNLIB and BGNSTR record with 2000-01-01 00:00:00
 ///
 /// gds21 0.2 panics on dates that chrono rejects, and some tools write all-zero dates. The check
-/// never uses the dates. A walk that loses the record framing stops and leaves the rest to the parser.
-fn clear_dates(bytes: &mut [u8]) {
-    const BGNLIB: u8 = 0x01;
-    const ENDLIB: u8 = 0x04;
-    const BGNSTR: u8 = 0x05;
+/// never uses the dates.
+fn clear_dates(stream: &mut [u8], records: &[Record]) {
     const DATE: [u16; 6] = [2000, 1, 1, 0, 0, 0];
-    let mut at = 0;
-    while at + 4 <= bytes.len() {
-        let length = u16::from_be_bytes([bytes[at], bytes[at + 1]]) as usize;
-        if length < 4 || at + length > bytes.len() {
-            return;
-        }
-        let record = bytes[at + 2];
-        if record == ENDLIB {
-            return;
-        }
-        if (record == BGNLIB || record == BGNSTR) && length == 28 {
+    for record in records {
+        if (record.kind == BGNLIB || record.kind == BGNSTR) && record.length == 28 {
             for (k, value) in DATE.iter().chain(DATE.iter()).enumerate() {
-                let field = at + 4 + 2 * k;
-                bytes[field..field + 2].copy_from_slice(&value.to_be_bytes());
+                let field = record.offset + 4 + 2 * k;
+                stream[field..field + 2].copy_from_slice(&value.to_be_bytes());
             }
         }
-        at += length;
     }
 }
 
@@ -372,6 +516,28 @@ mod tests {
         let ell = [(0, 0), (10, 0), (10, 5), (5, 5), (5, 10), (0, 10), (0, 0)];
         assert!(rectangle(&points(&ell)).unwrap_err().contains("not a rectangle"));
         assert!(rectangle(&points(&[(0, 0), (10, 0), (10, 0), (0, 0), (0, 0)])).is_err());
+    }
+
+    #[test]
+    fn records_are_framed_up_to_endlib() {
+        let mut stream = vec![0, 6, 0, 2, 0, 3, 0, 4, ENDLIB, 0];
+        stream.extend([0; 6]);
+        let records = frame(&stream).unwrap();
+        let offsets: Vec<(usize, u8)> = records.iter().map(|r| (r.offset, r.kind)).collect();
+        assert_eq!(offsets, [(0, HEADER), (6, ENDLIB)]);
+
+        assert_eq!(
+            frame(&stream[..2]).unwrap_err(),
+            "truncated at byte 2, inside the HEADER record at byte 0"
+        );
+        assert_eq!(
+            frame(&stream[..9]).unwrap_err(),
+            "truncated at byte 9, inside the ENDLIB record at byte 6"
+        );
+        assert_eq!(frame(&stream[..6]).unwrap_err(), "truncated at byte 6, before ENDLIB");
+        assert!(frame(b"GDS").unwrap_err().starts_with("not a GDS stream"));
+        assert_eq!(record_at(0x3b, 8), "the LIBSECUR record at byte 8");
+        assert_eq!(record_at(0x3c, 8), "the record of unknown type 0x3C at byte 8");
     }
 
     #[test]

@@ -1,4 +1,5 @@
 use super::deck::{DC_FILE, MIM_FILE, NOISE_FILE, RES_FILE, dc_vector, mim_vector, noise_vector, res_vector};
+use super::stamp;
 use super::{
     Axis, BiasGrid, CGD, CGG, DC_QUANTITIES, Device, EXPONENT, GDS, GM, GMB, Grid, ID, MIM_SIDES_UM, Mim, Mos,
     NOISE_FREQUENCIES_HZ, NOISE_QUANTITIES, PASSIVE_CORNERS, PassiveSet, Passives, Process, RES_LENGTHS_UM,
@@ -259,11 +260,21 @@ fn noise_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, f64, BiasGrid<NOI
     Ok(out)
 }
 
+/// A table file of a stamped deck folder, which a failed or interrupted run can leave out
+fn read_table(path: &Path, mend: &str) -> Result<WrData> {
+    if !path.is_file() {
+        bail!("{}: missing table file; {mend}", path.display());
+    }
+    WrData::read(path)
+}
+
 pub fn load_table(dir: &Path, process: Process, temp_c: i32, grid: &Grid) -> Result<Table> {
     let name = table_name(process, temp_c);
+    let mend = stamp::mend(dir, grid);
+    stamp::check(dir, &[(name.clone(), stamp::grid_stamp(grid))], &mend)?;
     let folder = dir.join(&name);
-    let dc = WrData::read(&folder.join(DC_FILE))?;
-    let noise = WrData::read(&folder.join(NOISE_FILE))?;
+    let dc = read_table(&folder.join(DC_FILE), &mend)?;
+    let noise = read_table(&folder.join(NOISE_FILE), &mend)?;
     let rows = dc.rows() + noise.rows();
     let dc_grids = dc_grids(&dc, grid)?;
     let noise_grids = noise_grids(&noise, grid)?;
@@ -326,9 +337,9 @@ fn positive(data: &WrData, row: usize, name: &str) -> Result<f64> {
     Ok(value)
 }
 
-fn passive_set(dir: &Path) -> Result<PassiveSet> {
-    let res = WrData::read(&dir.join(RES_FILE))?;
-    let mim = WrData::read(&dir.join(MIM_FILE))?;
+fn passive_set(dir: &Path, mend: &str) -> Result<PassiveSet> {
+    let res = read_table(&dir.join(RES_FILE), mend)?;
+    let mim = read_table(&dir.join(MIM_FILE), mend)?;
     let mut resistors = Vec::new();
     for (temp_c, row) in TEMPERATURES.into_iter().zip(temperature_rows(&res)?) {
         let mut widths = [Resistor { head: 0.0, per_um: 0.0 }; 4];
@@ -367,7 +378,10 @@ fn passive_set(dir: &Path) -> Result<PassiveSet> {
 }
 
 pub fn load_passives(dir: &Path) -> Result<Passives> {
-    let [typ, low, high] = PASSIVE_CORNERS.map(|corner| passive_set(&dir.join(passives_name(corner))));
+    let mend = stamp::mend(dir, &Grid::full());
+    let expected = PASSIVE_CORNERS.map(|corner| (passives_name(corner), stamp::passives_stamp()));
+    stamp::check(dir, &expected, &mend)?;
+    let [typ, low, high] = PASSIVE_CORNERS.map(|corner| passive_set(&dir.join(passives_name(corner)), &mend));
     Ok(Passives {
         corners: [typ?, low?, high?],
     })

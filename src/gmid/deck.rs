@@ -6,6 +6,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 pub const LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
+pub const DEVICE_PREFIX: &str = "sky130_fd_pr__";
 pub const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
 
 // OUTPUT FILES
@@ -291,18 +292,21 @@ pub fn passives_deck(kit_dir: &Path, corner: PassiveCorner) -> Deck {
     }
 }
 
-/// Every deck of the full tables, the long transistor decks first
-pub fn all_decks(kit_dir: &Path, grid: &Grid) -> Vec<Deck> {
-    let mut decks = Vec::new();
-    for process in super::PROCESSES {
-        for temp_c in TEMPERATURES {
-            decks.push(transistor_deck(kit_dir, process, temp_c, grid));
+/// Devices of a deck's instances, in the order they first appear, without the kit's prefix
+pub fn devices(text: &str) -> Vec<&str> {
+    let mut devices = Vec::new();
+    for word in text
+        .lines()
+        .filter(|line| !line.starts_with('*'))
+        .flat_map(str::split_whitespace)
+    {
+        if let Some(device) = word.strip_prefix(DEVICE_PREFIX)
+            && !devices.contains(&device)
+        {
+            devices.push(device);
         }
     }
-    for corner in super::PASSIVE_CORNERS {
-        decks.push(passives_deck(kit_dir, corner));
-    }
-    decks
+    devices
 }
 
 #[cfg(test)]
@@ -352,6 +356,13 @@ mod tests {
         assert!(text.contains("\nhn150 sum1 0 vn150 1\n"));
         assert!(text.contains("\nhp150 sum2 sum1 vp150 1\n"));
         assert!(text.contains("\nhp4000 out sum21 vp4000 1\n"));
+    }
+
+    #[test]
+    fn devices_are_named_once() {
+        assert_eq!(devices(&tt_27().text), ["nfet_01v8", "pfet_01v8"]);
+        let passives = passives_deck(Path::new("/kit"), PassiveCorner::Typ);
+        assert_eq!(devices(&passives.text), ["res_high_po", "cap_mim_m3_1"]);
     }
 
     #[test]

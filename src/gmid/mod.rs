@@ -1,6 +1,7 @@
 pub mod data;
 pub mod deck;
 pub mod run;
+pub mod stamp;
 
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::Path;
@@ -356,6 +357,23 @@ pub(crate) struct Device {
     pub noise: BiasGrid<NOISE_QUANTITIES>,
 }
 
+// TABLE EDGES
+/// A length, bias or current beyond what a table holds. The sizing tells it from other errors, so
+/// that a design whose bias leaves the tables is refused with the corners of the table named.
+#[derive(Debug)]
+pub struct OutsideTable {
+    pub table: String,
+    pub text: String,
+}
+
+impl std::fmt::Display for OutsideTable {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        f.write_str(&self.text)
+    }
+}
+
+impl std::error::Error for OutsideTable {}
+
 // TRANSISTOR TABLES
 /// One process and temperature, both device types
 #[derive(Clone, Debug)]
@@ -412,14 +430,14 @@ impl Table {
         let last = devices[devices.len() - 1].length_um;
         let tolerance = 1e-9;
         if !length_um.is_finite() || length_um < first - tolerance || length_um > last + tolerance {
-            bail!(
+            return Err(self.outside(format!(
                 "{} {}: L = {} um is outside the table ({} to {} um)",
                 self.name,
                 mos.name(),
                 decimal(length_um),
                 decimal(first),
                 decimal(last)
-            );
+            )));
         }
         if let Some(device) = devices
             .iter()
@@ -431,6 +449,14 @@ impl Table {
         let (lower, upper) = (&devices[upper - 1], &devices[upper]);
         let fraction = (length_um / lower.length_um).ln() / (upper.length_um / lower.length_um).ln();
         Ok(vec![(lower, 1.0 - fraction), (upper, fraction)])
+    }
+
+    fn outside(&self, text: String) -> anyhow::Error {
+        OutsideTable {
+            table: self.name.clone(),
+            text,
+        }
+        .into()
     }
 
     fn context(&self, mos: Mos, device: &Device) -> String {
@@ -447,12 +473,12 @@ impl Table {
         }
         for (label, value, axis) in checks {
             if !value.is_finite() || !axis.contains(value) {
-                bail!(
+                return Err(self.outside(format!(
                     "{}: {label} = {} V is outside the table ({} V)",
                     self.context(mos, device),
                     decimal(value),
                     axis.range()
-                );
+                )));
             }
         }
         Ok(())
@@ -630,11 +656,11 @@ impl Table {
                 .rev()
                 .find(|&index| curve[index].1[ID] <= id_per_um && curve[index + 1].1[ID] >= id_per_um);
             let Some(index) = segment.filter(|_| id_per_um > 0.0) else {
-                bail!(
+                return Err(self.outside(format!(
                     "{context}: I_D = {id_per_um:.4e} A/um is outside the table ({:.4e} to {:.4e} A/um)",
                     curve[0].1[ID],
                     curve[curve.len() - 1].1[ID]
-                );
+                )));
             };
             let vgs = self.solve_vgs(
                 device,
@@ -657,11 +683,11 @@ impl Table {
             let current = |vgs: f64| device.dc.at(vgs, vgs, vsb, &DC_LOG)[ID];
             let highest = current(top);
             if !(id_per_um > 0.0 && id_per_um <= highest) {
-                bail!(
+                return Err(self.outside(format!(
                     "{}, {vsb_label} = {} V: diode current {id_per_um:.4e} A/um is outside the table (up to {highest:.4e} A/um)",
                     self.context(mos, device),
                     decimal(vsb),
-                );
+                )));
             }
             let (mut low, mut high) = (0.0, top);
             for _ in 0..BISECTION_STEPS {
@@ -775,6 +801,13 @@ impl Tables {
                 names.push((process, temp_c));
             }
         }
+        let mut expected: Vec<(String, String)> = names
+            .iter()
+            .map(|&(process, temp_c)| (table_name(process, temp_c), stamp::grid_stamp(&grid)))
+            .collect();
+        expected.extend(PASSIVE_CORNERS.map(|corner| (passives_name(corner), stamp::passives_stamp())));
+        stamp::check(dir, &expected, &stamp::mend(dir, &grid))?;
+
         let grid = &grid;
         let loaded: Vec<Result<Table>> = std::thread::scope(|scope| {
             let handles: Vec<_> = names

@@ -1,5 +1,5 @@
 use super::deck::{self, Deck, SPICEINIT};
-use super::{Grid, PASSIVE_CORNERS, Passives, Process, Table, Tables, passives_name};
+use super::{Grid, PASSIVE_CORNERS, PROCESSES, Passives, Process, TEMPERATURES, Table, Tables, passives_name, stamp};
 use anyhow::{Context, Result, anyhow, bail};
 use std::fmt;
 use std::fs::File;
@@ -10,6 +10,11 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
 pub const NGSPICE: &str = "ngspice";
+
+// FOLDERS
+pub const TABLES_DIR: &str = "build/gmid";
+pub const SLICE_DIR: &str = "tests/cases/gmid_slice";
+pub const SUMMARY_FILE: &str = "summary.txt";
 
 #[derive(Clone, Debug)]
 pub struct DeckRows {
@@ -48,12 +53,18 @@ pub fn check_kit(kit_dir: &Path) -> Result<PathBuf> {
         .with_context(|| format!("resolving the kit folder {}", kit_dir.display()))
 }
 
-/// Writes every deck of the full tables, runs them and loads the result
+/// Writes every deck of the full tables, runs them, loads the result and writes its summary
 pub fn run_tables(kit_dir: &Path, out: &Path, jobs: usize) -> Result<RunSummary> {
     let start = Instant::now();
     let kit = check_kit(kit_dir)?;
-    let decks = deck::all_decks(&kit, &Grid::full());
-    run_decks(&decks, out, jobs)?;
+    let grid = Grid::full();
+    let mut corners = Vec::new();
+    for process in PROCESSES {
+        for temp_c in TEMPERATURES {
+            corners.push((process, temp_c));
+        }
+    }
+    sweep(&kit, &grid, &corners, out, jobs)?;
     let tables = Tables::load(out)?;
     let mut rows: Vec<DeckRows> = tables
         .tables()
@@ -64,10 +75,12 @@ pub fn run_tables(kit_dir: &Path, out: &Path, jobs: usize) -> Result<RunSummary>
         })
         .collect();
     rows.extend(passive_rows(tables.passives()));
-    Ok(RunSummary {
+    let summary = RunSummary {
         seconds: start.elapsed().as_secs_f64(),
         decks: rows,
-    })
+    };
+    crate::write_atomic(&out.join(SUMMARY_FILE), &summary.to_string())?;
+    Ok(summary)
 }
 
 /// Tables of the reduced grid at tt and 27 C, and the passives, for the committed test slice
@@ -75,9 +88,7 @@ pub fn run_slice(kit_dir: &Path, out: &Path, jobs: usize) -> Result<RunSummary> 
     let start = Instant::now();
     let kit = check_kit(kit_dir)?;
     let grid = Grid::slice();
-    let mut decks = vec![deck::transistor_deck(&kit, Process::Tt, 27, &grid)];
-    decks.extend(PASSIVE_CORNERS.map(|corner| deck::passives_deck(&kit, corner)));
-    run_decks(&decks, out, jobs)?;
+    sweep(&kit, &grid, &[(Process::Tt, 27)], out, jobs)?;
     let table = Table::load(out, Process::Tt, 27, &grid)?;
     let passives = Passives::load(out)?;
     let mut rows = vec![DeckRows {
@@ -89,6 +100,58 @@ pub fn run_slice(kit_dir: &Path, out: &Path, jobs: usize) -> Result<RunSummary> 
         seconds: start.elapsed().as_secs_f64(),
         decks: rows,
     })
+}
+
+/// Runs the transistor decks of a grid and the passive decks, the long transistor decks first.
+/// Each deck is reported on stderr as it ends, and its folder is stamped with its grid once it
+/// has run.
+fn sweep(kit: &Path, grid: &Grid, corners: &[(Process, i32)], out: &Path, jobs: usize) -> Result<()> {
+    let mut decks = Vec::new();
+    let mut stamps = Vec::new();
+    for &(process, temp_c) in corners {
+        decks.push(deck::transistor_deck(kit, process, temp_c, grid));
+        stamps.push(stamp::grid_stamp(grid));
+    }
+    for corner in PASSIVE_CORNERS {
+        decks.push(deck::passives_deck(kit, corner));
+        stamps.push(stamp::passives_stamp());
+    }
+
+    // An old summary goes first, because make takes it as proof that the folder is complete
+    remove_if_present(&out.join(SUMMARY_FILE))?;
+
+    // The count is held while its line is printed, so the lines come out in order
+    let done = Mutex::new(0);
+    run_each(&decks, out, jobs, |index, seconds, result| {
+        let deck = &decks[index];
+        let result = result.and_then(|()| {
+            let path = out.join(&deck.name).join(stamp::STAMP_FILE);
+            std::fs::write(&path, &stamps[index]).with_context(|| format!("writing {}", path.display()))
+        });
+        let mut count = done.lock().unwrap();
+        *count += 1;
+        eprintln!("{}", progress(deck, seconds, *count, decks.len(), result.is_ok()));
+        result
+    })
+}
+
+/// One line of progress, such as `tt_27  nfet_01v8 pfet_01v8  21.4 s  3 of 12 decks`
+fn progress(deck: &Deck, seconds: f64, count: usize, total: usize, passed: bool) -> String {
+    format!(
+        "{:<14} {:<26} {seconds:>6.1} s  {count:>2} of {total} decks{}",
+        deck.name,
+        deck::devices(&deck.text).join(" "),
+        if passed { "" } else { ", failed" }
+    )
+}
+
+fn remove_if_present(path: &Path) -> Result<()> {
+    match std::fs::remove_file(path) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+            Err(error).with_context(|| format!("removing {}", path.display()))
+        }
+        _ => Ok(()),
+    }
 }
 
 fn passive_rows(passives: &Passives) -> Vec<DeckRows> {
@@ -103,6 +166,17 @@ fn passive_rows(passives: &Passives) -> Vec<DeckRows> {
 
 /// Runs the decks, at most `jobs` ngspice processes at once, each in its own folder under `out`
 pub fn run_decks(decks: &[Deck], out: &Path, jobs: usize) -> Result<()> {
+    run_each(decks, out, jobs, |_, _, result| result)
+}
+
+/// Runs the decks like `run_decks`, and hands each deck's index, seconds and outcome to `finished`
+/// as it ends, whose answer becomes the outcome
+fn run_each(
+    decks: &[Deck],
+    out: &Path,
+    jobs: usize,
+    finished: impl Fn(usize, f64, Result<()>) -> Result<()> + Sync,
+) -> Result<()> {
     if jobs == 0 {
         bail!("jobs must be at least 1");
     }
@@ -114,7 +188,9 @@ pub fn run_decks(decks: &[Deck], out: &Path, jobs: usize) -> Result<()> {
                 loop {
                     let index = next.fetch_add(1, Ordering::SeqCst);
                     let Some(deck) = decks.get(index) else { break };
+                    let start = Instant::now();
                     let result = run_deck(deck, out);
+                    let result = finished(index, start.elapsed().as_secs_f64(), result);
                     *results[index].lock().unwrap() = Some(result);
                 }
             });
@@ -145,15 +221,9 @@ fn run_deck(deck: &Deck, out: &Path) -> Result<()> {
     std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
     let log = folder.join("ngspice.log");
 
-    // Old outputs go first, because the decks append to their files
-    for name in deck.outputs.iter().chain(&["ngspice.log"]) {
-        let path = folder.join(name);
-        match std::fs::remove_file(&path) {
-            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-                return Err(error).with_context(|| format!("removing {}", path.display()));
-            }
-            _ => {}
-        }
+    // Old outputs go first, because the decks append to their files, and the old stamp with them
+    for name in deck.outputs.iter().chain(&["ngspice.log", stamp::STAMP_FILE]) {
+        remove_if_present(&folder.join(name))?;
     }
     for (name, text) in [(".spiceinit", SPICEINIT), ("deck.sp", deck.text.as_str())] {
         let path = folder.join(name);

@@ -154,16 +154,11 @@ impl Cell {
 
     /// Writes through a temporary file, so that a failed step leaves no half-written GDS
     pub fn write_gds(&self, path: &Path) -> Result<()> {
-        let library = self.to_gds()?;
-        if let Some(dir) = path.parent() {
-            std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-        }
-        let partial = path.with_extension("gds.partial");
-        library
-            .save(&partial)
-            .map_err(|e| anyhow::anyhow!("writing {}: {:?}", partial.display(), e))?;
-        std::fs::rename(&partial, path).with_context(|| format!("moving GDS to {}", path.display()))?;
-        Ok(())
+        let mut bytes = Vec::new();
+        self.to_gds()?
+            .write(&mut bytes)
+            .map_err(|e| anyhow::anyhow!("encoding the GDS of {}: {e}", self.name))?;
+        crate::write_all_atomic(&[(path, &bytes)])
     }
 }
 

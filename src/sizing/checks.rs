@@ -1,6 +1,19 @@
 // The limits that refuse a design, each naming the corner and the device.
 
 use anyhow::{Result, bail};
+use std::fmt;
+
+/// The limits that a design breaks, one line each; a design with any is refused
+#[derive(Debug)]
+pub struct Refused(pub Vec<String>);
+
+impl fmt::Display for Refused {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "the design is refused:\n{}", self.0.join("\n"))
+    }
+}
+
+impl std::error::Error for Refused {}
 
 /// V_DS above V_DSAT that every saturated device keeps at every corner. It covers the output swing
 /// that the stack does not model and the spread of V_DSAT between the tables and a circuit.

@@ -71,7 +71,7 @@ fn find<'a, T>(items: &'a [T], key: impl Fn(&T) -> &str, wanted: &str, what: &st
 
 impl SizingFile {
     pub fn read(path: &Path) -> Result<SizingFile> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading sizing file {}", path.display()))?;
+        let text = crate::read_input(path, "sizing file", "run `brusize size` (or `make size`) to write it")?;
         let file: SizingFile =
             serde_json::from_str(&text).with_context(|| format!("{}: not a sizing file", path.display()))?;
         file.check().with_context(|| format!("{}", path.display()))?;

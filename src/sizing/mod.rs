@@ -6,6 +6,7 @@ pub mod choices;
 pub mod corners;
 pub mod device;
 pub mod file;
+pub mod headroom;
 pub mod loop_gain;
 pub mod opamp;
 pub mod operating;
@@ -19,7 +20,7 @@ use self::loop_gain::{HalfCircuit, STATES, State};
 use self::opamp::Opamp;
 use self::operating::Operating;
 use self::switches::{Duty, Loop, Switch};
-use crate::gmid::{BOLTZMANN, PassiveCorner, Passives, Table, Tables};
+use crate::gmid::{BOLTZMANN, OutsideTable, PassiveCorner, Passives, Table, Tables, table_name};
 use crate::spec::Spec;
 use anyhow::{Context, Result, bail};
 use std::f64::consts::PI;
@@ -346,8 +347,33 @@ fn highest_crossover(margins: &[(State, f64, f64)], states: Loop) -> f64 {
     checks::greatest(conducting, |m| m.2).map_or(0.0, |m| m.2)
 }
 
-/// Sizes the whole op-amp and its switches, then evaluates and checks every corner
+/// Sizes the whole op-amp and its switches, then evaluates and checks every corner. A bias that
+/// leaves the tables refuses the design like any other limit.
 pub fn size(spec: &Spec, tables: &Tables) -> Result<Sized> {
+    size_design(spec, tables).map_err(refuse_outside_table)
+}
+
+/// A lookup beyond a table as a refusal that names the corners reading that table; the checks of
+/// `headroom` name the key behind the biases that the specification sets, so one that reaches
+/// here has none found
+fn refuse_outside_table(error: anyhow::Error) -> anyhow::Error {
+    let Some(outside) = error.chain().find_map(|cause| cause.downcast_ref::<OutsideTable>()) else {
+        return error;
+    };
+    let corners: Vec<&str> = corners::all()
+        .into_iter()
+        .filter(|(_, corner)| table_name(corner.process, corner.temp_c) == outside.table)
+        .map(|(_, corner)| corner.name)
+        .collect();
+    checks::Refused(vec![format!(
+        "{} (table {}): {error:#}; the sizing names no key of the specification behind this bias",
+        corners.join(", "),
+        outside.table
+    )])
+    .into()
+}
+
+fn size_design(spec: &Spec, tables: &Tables) -> Result<Sized> {
     let table = tables.get(DESIGN.process, DESIGN.temp_c)?;
     let passives = tables.passives();
 
@@ -371,6 +397,12 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Sized> {
     )?;
     bias.startup = bias::Startup::size(&bias, tables)?;
     let first = first.on_bias_fingers(&bias);
+
+    // ROOM THAT THE REFERENCES LEAVE
+    let short = headroom::check(spec, &first, &bias, tables)?;
+    if !short.is_empty() {
+        return Err(checks::Refused(short).into());
+    }
 
     // CAPACITORS
     let pair_gm = table
@@ -414,7 +446,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Sized> {
         first.clone(),
         bias.clone(),
         capacitors.clone(),
-        placeholder_switches(),
+        placeholder_switches(spec, tables)?,
         tables,
         10e-6,
         0.0,
@@ -486,17 +518,24 @@ fn cascode_targets(table: &Table, first: &opamp::FirstStage) -> Result<bias::Cas
     })
 }
 
-fn placeholder_switches() -> Vec<Switch> {
+/// Switches of the first pass. A node that the specification sets gets the kind that the sizing
+/// will choose there, because a pfet at a low V_AGND would take its body past the tables at 1.98 V.
+fn placeholder_switches(spec: &Spec, tables: &Tables) -> Result<Vec<Switch>> {
+    let table = tables.get(SWITCH_CORNER.process, SWITCH_CORNER.temp_c)?;
     switches::ROLES
         .iter()
-        .map(|role| Switch {
-            role: *role,
-            mos: match role.node {
-                switches::Node::SinkDrain | switches::Node::BiasP => crate::gmid::Mos::N,
-                _ => crate::gmid::Mos::P,
-            },
-            width_um: 4.0,
-            length_um: switches::SWITCH_LENGTH_UM,
+        .map(|role| {
+            let mos = match (role.node, headroom::level(spec, role.node)) {
+                (_, Some(level)) => switches::better_kind(table, SWITCH_CORNER.vdd, level)?.0,
+                (switches::Node::SinkDrain | switches::Node::BiasP, None) => crate::gmid::Mos::N,
+                (_, None) => crate::gmid::Mos::P,
+            };
+            Ok(Switch {
+                role: *role,
+                mos,
+                width_um: 4.0,
+                length_um: switches::SWITCH_LENGTH_UM,
+            })
         })
         .collect()
 }
@@ -653,15 +692,18 @@ fn size_switches(design: &Design, tables: &Tables, chopper_ohms: f64, results: &
             }
         }
         if width > switches::MAX_WIDTH_UM {
-            bail!(
-                "{widest}: {} at {:.3} V needs {width:.1} um, wider than the {} um that a switch may be",
+            let level = results
+                .iter()
+                .find(|r| r.operating.corner.name == widest)
+                .map_or(f64::NAN, |r| r.operating.levels.of(role.node));
+            let key = role.node.key().map_or(String::new(), |key| format!(", which {key} sets"));
+            return Err(checks::Refused(vec![format!(
+                "{widest}: {} at {level:.3} V ({}{key}) needs {width:.1} um, wider than the {} um that a switch may be",
                 role.name,
-                results
-                    .iter()
-                    .find(|r| r.operating.corner.name == widest)
-                    .map_or(f64::NAN, |r| r.operating.levels.of(role.node)),
+                role.node.describe(),
                 switches::MAX_WIDTH_UM
-            );
+            )])
+            .into());
         }
         sized.push(Switch {
             width_um: snap_um(width),
@@ -674,6 +716,23 @@ fn size_switches(design: &Design, tables: &Tables, chopper_ohms: f64, results: &
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_lookup_past_a_table_is_refused_with_its_corners() {
+        let outside = OutsideTable {
+            table: "ff_m40".to_string(),
+            text: "ff_m40 pfet L = 0.5 um: V_SD = 2.1 V is outside the table (0 to 1.95 V)".to_string(),
+        };
+        let error = anyhow::Error::new(outside).context("M3 (folding source)");
+        let message = format!("{:#}", refuse_outside_table(error));
+        assert!(
+            message.starts_with("the design is refused:\nff_cold, ff_cold_high_rc (table ff_m40): M3 (folding source): ff_m40 pfet"),
+            "{message}"
+        );
+        assert!(message.ends_with("no key of the specification behind this bias"), "{message}");
+        let other = refuse_outside_table(anyhow::anyhow!("ss_cold: the loop never crosses unity"));
+        assert_eq!(format!("{other:#}"), "ss_cold: the loop never crosses unity");
+    }
 
     #[test]
     fn crossover_is_the_highest_of_the_conducting_states_in_either_order() {

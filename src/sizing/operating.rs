@@ -65,19 +65,12 @@ fn find<'a>(switches: &'a [Switch], name: &str) -> Result<&'a Switch> {
         .with_context(|| format!("no switch {name} in the design"))
 }
 
-/// Output swing of each side at full scale, from equation (7)
-pub fn output_swing(design: &Design) -> f64 {
-    let spec = &design.spec;
-    (spec.references.v_r - spec.references.v_agnd) * spec.sensor.full_scale_ff * 1e-15
-        / (spec.integrator.c_fb_pf * 1e-12)
-}
-
 pub fn solve(design: &Design, table: &Table, passives: &Passives, corner: &Corner) -> Result<Operating> {
     let bias = design.bias.solve(table, passives, corner)?;
     let opamp = &design.opamp;
     let vdd = corner.vdd;
     let v_agnd = design.spec.references.v_agnd;
-    let swing = output_swing(design);
+    let swing = super::headroom::output_swing(&design.spec);
     let name = corner.name;
     let upper = find(&design.switches, "upper demodulating chopper")?;
     let lower = find(&design.switches, "lower demodulating chopper")?;

@@ -8,7 +8,6 @@ use super::{checks, choices};
 use crate::gmid::Mos;
 use anyhow::Result;
 use serde_json::{Value, json};
-use std::path::Path;
 
 fn mos(kind: Mos) -> &'static str {
     match kind {
@@ -196,9 +195,9 @@ pub fn predictions_json(sized: &Sized) -> Value {
     })
 }
 
-/// Writes JSON through a temporary file, so that a failed step leaves nothing half-written
-pub fn write_json(path: &Path, value: &Value) -> Result<()> {
-    crate::write_atomic(path, &(serde_json::to_string_pretty(value)? + "\n"))
+/// Pretty JSON with a closing newline
+pub fn json_text(value: &Value) -> Result<String> {
+    Ok(serde_json::to_string_pretty(value)? + "\n")
 }
 
 /// A one-line summary of each corner for the terminal

@@ -21,6 +21,28 @@ pub enum Node {
     BiasP,
 }
 
+impl Node {
+    /// Key of the specification that sets the node's level
+    pub fn key(self) -> Option<&'static str> {
+        match self {
+            Node::Agnd | Node::Output => Some("references.v_agnd"),
+            Node::Reference => Some("references.v_r"),
+            Node::Fold | Node::SinkDrain | Node::BiasP => None,
+        }
+    }
+
+    pub fn describe(self) -> &'static str {
+        match self {
+            Node::Agnd => "V_AGND",
+            Node::Reference => "V_R",
+            Node::Output => "the lowest output (V_AGND less the full-scale swing)",
+            Node::Fold => "the fold nodes",
+            Node::SinkDrain => "the sink drains",
+            Node::BiasP => "the loads' bias line",
+        }
+    }
+}
+
 /// Which loop states a switch inside the loop conducts in
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Loop {
@@ -202,7 +224,7 @@ pub fn conductance_per_um(table: &Table, mos: Mos, vdd: f64, node_v: f64) -> Res
 }
 
 /// Highest body bias in the tables
-const TABLE_VSB_V: f64 = 1.2;
+pub const TABLE_VSB_V: f64 = 1.2;
 
 /// The kind that conducts better at the node: a pfet above mid-rail, an nfet below. A kind whose
 /// body bias lies beyond the tables is read with the body bias at the tables' edge, which

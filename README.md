@@ -26,8 +26,9 @@ The binary has one subcommand per step:
 
 | command | does |
 | --- | --- |
-| `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/`; with `--slice`, only the reduced grid at tt and 27 C and the passives, the test slice of `tests/cases/gmid_slice/` |
-| `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json`; it refuses a design that breaks a limit, naming the corner and device |
+| `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/` unless `--out` is given, and prints a line on stderr as each deck finishes; with `--slice`, only the reduced grid at tt and 27 C and the passives, into the test slice `tests/cases/gmid_slice/` unless `--out` is given |
+| `brusize kit-stamp` | writes `build/kit.txt`, the kit's name and folder, only when they change, so that `make` sweeps the tables again only when the kit changes |
+| `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json` together or not at all; it refuses a design that breaks a limit, naming the corner and device, and where `references.v_agnd` or `references.v_r` leaves the input pair without headroom or a switch body outside the tables, it names the key and the millivolts missing |
 | `brusize netlist --cell input_pair\|opamp\|bias --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
 | `brusize benches --out DIR` | writes the benches (`loop.sp`) from `build/sizing.json` |
 | `brusize predict` | compares the predicted current, unity-gain frequency and input noise with the loop bench of the last `signoff run` at the six corners, and fails unless every figure more than 25 % off stands in `signoff/pending` with both figures |
@@ -35,7 +36,9 @@ The binary has one subcommand per step:
 | `brusize layout --cell input_pair --out FILE` | writes the GDS from `build/sizing.json` |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 
-Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the decks of this revision, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. In `.ci/run` on a clean clone held to 2 cores with `taskset -c 0,1`, the same step took 126.3 s and the whole run 6 min 45 s. A slice of one length at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made.
+Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the decks of this revision, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. In `.ci/run` on a clean clone held to 2 cores with `taskset -c 0,1`, the same step took 126.3 s and the whole run 6 min 45 s. A slice of one length at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made. Every deck folder holds a stamp of the grid it was swept on (`grid.txt`), and the table reader refuses a folder whose stamps differ or are missing, naming `brusize tables` as the mend.
+
+`cargo test` on its own needs the full tables in `build/gmid/`, so run `make tables` first (`make test` does both).
 
 `scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, and `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst` and `doc/opamp.md` record their last runs.
 
