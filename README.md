@@ -36,7 +36,7 @@ The binary has one subcommand per step:
 | `brusize layout --cell input_pair --out FILE` | writes the GDS from `build/sizing.json` |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 
-Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the decks of this revision, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. In `.ci/run` on a clean clone held to 2 cores with `taskset -c 0,1`, the same step took 126.3 s and the whole run 6 min 45 s. A slice of one length at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made. Every deck folder holds a stamp of the grid it was swept on (`grid.txt`), and the table reader refuses a folder whose stamps differ or are missing, naming `brusize tables` as the mend.
+Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the decks of this revision, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. On 2026-12-21, at commit 5a6fe94, two clean clones ran side by side, each held to 2 cores with `taskset`. `make` with an empty `HOME` took 7 min 15 s in all: 2 min 2 s to fetch and build the crates, 103.1 s for the sweeps, and signoff's run with 183 s of planted faults. `.ci/run` took 8 min 56 s, with 98.8 s for the sweeps. A slice of one length at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made. Every deck folder holds a stamp of the grid it was swept on (`grid.txt`), and the table reader refuses a folder whose stamps differ or are missing, naming `brusize tables` as the mend.
 
 `cargo test` on its own needs the full tables in `build/gmid/`, so run `make tables` first (`make test` does both).
 

@@ -35,6 +35,10 @@ The choices of gm/ID and length, each with its reason, are in `src/sizing/choice
 | settling of a switch outside the loop | 0.1 % in 40 % of a phase | design corner and every corner |
 | start-up leak, release and kick | 0.1 uA; the detector sinks 10 times the leak; the kick passes less than 1 % of the core current once released | every corner and crossing |
 | switch width | 100 um | sizing |
+| V_AGND over the pair's V_GS and the tail's V_DSAT + 50 mV | no shortfall | design corner, every corner and crossing |
+| body bias of the switches at V_AGND, V_R and the lowest output | inside the tables (0 to 1.2 V) | every corner and crossing |
+
+The last two are checked before the operating points are solved, because a reference without room leaves the tail or a switch body outside the tables. Their lines name the key (`references.v_agnd` or `references.v_r`) and the millivolts missing. A lookup that still falls outside a table is refused with the corners that read that table.
 
 ## Predicted figures
 
