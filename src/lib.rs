@@ -49,8 +49,12 @@ pub fn write_all_atomic(files: &[(&Path, &[u8])]) -> Result<()> {
         return Err(error);
     }
 
-    // Old contents are held so that a rename that fails part way can be undone
-    let old: Vec<Option<Vec<u8>>> = files.iter().map(|(path, _)| std::fs::read(path).ok()).collect();
+    // Old contents of every file but the last are held, so that a rename that fails part way can
+    // be undone; a single file needs none
+    let old: Vec<Option<Vec<u8>>> = files[..files.len().saturating_sub(1)]
+        .iter()
+        .map(|(path, _)| std::fs::read(path).ok())
+        .collect();
     for (index, ((path, _), partial)) in files.iter().zip(&written).enumerate() {
         if let Err(error) = std::fs::rename(partial, path) {
             remove_all(&written[index..]);

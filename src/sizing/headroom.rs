@@ -46,12 +46,11 @@ fn pair_room(spec: &Spec, first: &FirstStage, bias: &Bias, tables: &Tables, corn
         return Ok(None);
     }
     Ok(Some(format!(
-        "{}: M1 (input pair) over M0 (tail) needs V_AGND of at least {:.3} V (V_GS = {:.0} mV at V_SB = {:.0} mV, \
-         and the tail's V_DSAT + margin of {:.0} mV), so references.v_agnd = {} V is {:.0} mV short of headroom",
+        "{}: M1 (input pair) over M0 (tail) needs V_AGND of at least {:.3} V (V_GS = {:.0} mV over the tail's \
+         V_DSAT + margin of {:.0} mV), so references.v_agnd = {} V is {:.0} mV short of headroom",
         corner.name,
         needed,
         pair.point.vgs * 1e3,
-        v_tail * 1e3,
         v_tail * 1e3,
         spec.references.v_agnd,
         (needed - v_agnd) * 1e3
