@@ -5,8 +5,8 @@ BRUSIZE := target/debug/brusize
 SPEC := specs/frontend.toml
 CONFIG := signoff/frontend.toml
 CELLS := input_pair
-SCHEMATICS := input_pair opamp bias
-BENCHES := loop
+SCHEMATICS := input_pair opamp bias frontend
+BENCHES := loop transfer supply
 
 TABLES := build/gmid/summary.txt
 KIT_STAMP := build/kit.txt
@@ -51,7 +51,8 @@ build/gds/%.gds: $(BRUSIZE) $(SIZING)
 build/netlists/%.spice: $(BRUSIZE) $(SIZING)
 	$(BRUSIZE) netlist --sizing $(SIZING) --cell $* --out $@
 
-build/benches/%.sp: $(BRUSIZE) $(SIZING) $(SPEC)
+# One run writes every deck
+$(BENCH_DECKS) &: $(BRUSIZE) $(SIZING) $(SPEC)
 	$(BRUSIZE) benches --spec $(SPEC) --sizing $(SIZING) --out build/benches
 
 # Refresh the committed schematics and benches from the ones just built
@@ -79,6 +80,7 @@ test: views
 	$(CARGO) test --locked
 	$(BRUSIZE) check-layout build/gds/input_pair.gds input_pair
 	signoff run $(CONFIG)
+	$(BRUSIZE) charge-check
 	$(BRUSIZE) predict
 	$(BRUSIZE) noise
 	@echo "--- signoff/pending"

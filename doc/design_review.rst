@@ -4,13 +4,24 @@ Design review
 This table holds the faults found in the front-end plan, with the change made
 to the plan for each. Rows 1 to 12 were found before design work started and
 rows 13 to 15 by a second reading after the input pair was drawn. Row 16
-was found by the op-amp's loop bench in step 3. The figures
-are the reviews' own, from hand calculation and single-device ngspice runs,
-except where a row names a run of ours. Rows 2, 7, 9 and 12 are covered
-in part by the sizing step and the op-amp's loop bench, rows 1, 3, 4, 8 and
-16 in part by the equation module, the charge model and the noise model of
-step 4, and the other rows by no test yet. Later work that changes
-the architecture gets the same review and adds its findings here.
+was found by the op-amp's loop bench in step 3, and rows 17 to 19 by a third
+reading that re-ran the loop bench and the noise model after steps 2 to 4.
+Rows 20 to 24 were found in the work orders of step 5 before they were
+issued. The figures are the reviews' own, from hand calculation and
+single-device ngspice runs, except where a row names a run of ours.
+
+Row 4 is covered by the use case 3 test and its fault entry. Rows 2, 7, 9,
+12 and 17 are covered in part by the sizing step and the op-amp's loop
+bench, and rows 1, 3, 8 and 16 in part by the equation module, the charge
+model and the noise model of step 4. Rows 1, 3, 5, 9, 12, 17, 18 and 22 are
+covered in part by the transfer and supply benches of the front-end
+schematic (step 5a), their tests and ``brusize charge-check``, and rows 6
+and 24 in part by the CI budget note. Rows 10, 11, 13 to 15, 19 to 21 and
+23 are covered by no test yet. The bench and fault figures of step 5a come
+from the ``signoff run`` of 2026-12-21 on the schematic, apart from the
+chopper runs of row 18. The front end has no layout yet, so no row is judged
+after extraction. Later work that changes the architecture gets the same
+review and adds its findings here.
 
 Equation numbers refer to Zhang and Chan, "A low-power switched-capacitor
 capacitive transducer with high resolution", Section III. Step numbers refer
@@ -37,16 +48,19 @@ layout and its layout check.
        summing nodes every phase. Each edge then carries only differential
        signal charge and both inputs see the same load. Two compensation
        capacitors C_c remove most of the fixed common-mode packet.
-     - The charge model of one period (``src/charge.rs``, ``doc/equations.md``).
-       ``chosen_connection_gives_equation_7`` expects 2.000 mV/fF and
-       ``rejected_connection_loses_most_of_the_packet`` holds the rejected
-       connection between 0.19 and 0.25 of it. The model gives 0.209,
-       between the review's closed form (0.23, without the reset C_FB
-       halves) and its transient (0.197).
-       ``wiring_mismatch_needs_the_compensation`` runs 10 pF and 11 pF of
-       wiring and gives 0.0000 mV with C_c and -8.44 mV without, against
-       3 uV and -8.4 mV in the review's transient. The gain row and the
-       wiring case on the front-end schematic wait for step 5.
+     - The charge model of one period (``src/charge.rs``, ``doc/equations.md``)
+       expects 2.000 mV/fF (``chosen_connection_gives_equation_7``) and
+       holds the rejected connection between 0.19 and 0.25 of it
+       (``rejected_connection_loses_most_of_the_packet``), where it gives
+       0.209 against the review's 0.23 by hand and 0.197 in transient.
+       ``wiring_mismatch_needs_the_compensation`` gives 0.0000 mV with C_c
+       and -8.44 mV without for 10 pF and 11 pF of wiring, against 3 uV and
+       -8.4 mV in the review's transient. On the front-end schematic the
+       gain row reads 1.762 to 2.265 mV/fF at the six corners, and
+       ``brusize charge-check`` holds the transfer run at tt_hot within 3 %
+       of the model's gain and within 3 % of full scale at every point. The
+       wiring case on the schematic is one of the characterisation runs of
+       step 5c and does not exist yet.
    * - 2
      - A passive SC CMFB (gain +1) acting on the first stage of a two-stage
        op-amp with two inversions makes the common-mode loop positive. A
@@ -76,7 +90,14 @@ layout and its layout check.
        V_o1 = -100 mV at dC = +50 fF and +100 mV at -50 fF
        (``chosen_connection_gives_equation_7`` in ``src/charge.rs``), so a
        phase table with the old sign fails there. The transfer bench on the
-       front-end schematic, which must expect the same, is added in step 5.
+       schematic reads -99.7 mV at C_S1 - C_S2 = +100 fF at tt_hot, and a
+       stand-in of reversed sense reads -2 mV/fF
+       (``exact_line_reads_its_gain``), which the gain row refuses.
+       ``brusize charge-check`` fails unless V_o1 at the largest imbalance
+       is negative in both the bench and the model
+       (``a_log_of_reversed_sign_fails``), and
+       ``phase_one_steers_sense_a_to_the_outp_side_while_the_mass_rises``
+       holds the phase table in the netlist.
    * - 4
      - Use case 3 only tries C_f = C_FB = 1 pF. A patch that puts C_f in
        place of C_FB in equation (7) then returns the same 0.475 %,
@@ -98,9 +119,18 @@ layout and its layout check.
      - Medium
      - Every transient bench lets at least 10 periods pass before it
        averages and prints the drift between its last two period averages.
-       It voids its measure when that drift exceeds 0.05 % of full scale.
-     - The transfer bench and a test of the deck's settling rule, both
-       added in step 5. Neither exists yet.
+       The first fix voided the measure when that drift exceeded 0.05 % of
+       full scale. Row 22 turned the drift into a figure of its own, so gain
+       and linearity are never voided for drift.
+     - The transfer and supply benches settle for 10 periods and average the
+       next 2 (``src/bench/transient.rs``). The project rows
+       ``transfer_drift`` and ``supply_drift`` hold their drift within
+       0.05 % of full scale, and the schematic gives -0.0028 to +0.0054 %
+       and -0.0054 to +0.0028 %. ``worst_drift_keeps_its_sign_in_either_order``
+       holds the worst point's drift with its sign, and the three
+       ``run_stopping_*`` tests in ``tests/transient_decks.rs`` hold that a
+       run ending short of its last period prints no gain. No test yet gives
+       a deck a start error that only the 10 settling periods remove.
    * - 6
      - The CI budget does not close. Sixty offset samples of 24 periods make
        up 79 % of the bench work, and the offset and gain faults run them
@@ -112,11 +142,12 @@ layout and its layout check.
        only, which eased the row, and was withdrawn. The budget is closed by
        the speed of the offset bench instead. It averages 2 periods after
        settling, and each bench is one ngspice run with ``minutes`` set.
-       The rate per period is measured at the first extraction and the time
-       split is written from it.
-     - The CI budget note (``doc/ci_budget.md``) built from the measured
-       rate, and the CI run time on a 2-core machine. Neither exists yet.
-       Both come with the whole front-end layout in step 7.
+       The rate per period is measured on the schematic (row 24) and the
+       time split is written from it.
+     - The CI budget note (``doc/ci_budget.md``) gives the rate per
+       simulated period, measured on the front-end schematic in step 5a.
+       The CI run time on a 2-core machine comes with the whole front-end
+       layout in step 7.
    * - 7
      - With V_AGND at 0.9 V every switch is nearly off at ss_cold (1 MOhm
        for a minimum gate). A minimum input chopper then puts a pole near
@@ -181,7 +212,10 @@ layout and its layout check.
        holds the limits. The bias core now runs at gm/ID 18. Its predicted
        current rises 1.51 times from tt and 27 C to ff and 125 C, and the
        whole op-amp from 34.4 uA to 52.0 uA (``doc/sizing.md``). The supply
-       row at ff_hot (step 5) and the crossing run (step 8) do not exist yet.
+       bench on the front-end schematic reads 26.7 to 55.5 uA, the most at
+       ff_hot, and ``supply_current_is_the_larger_point`` holds that it
+       reports the larger of its two points. The crossing run (step 8) does
+       not exist yet.
    * - 10
      - At power-up with every node at 0 V the summing nodes have no DC
        path. The reset C_FB halves pull them toward the low outputs, and
@@ -192,9 +226,13 @@ layout and its layout check.
      - A ``rst`` pin holds the summing nodes, sensor plates and outputs at
        V_AGND for at least 4 periods after power-up. The next release
        generates ``rst`` on chip.
-     - A start-up bench from 0 V at every corner and crossing, as a binding
-       row of the project. It does not exist yet. The bench is added in
-       step 5 and its crossing runs in step 8.
+     - The front-end schematic carries the ``rst`` switches on both summing
+       nodes, both outputs and both sensor plates. The binding ``startup``
+       row of ``signoff/frontend.toml`` needs a bench from 0 V at every
+       corner and crossing, with the rules of row 21. The bench comes in
+       step 5c and its crossing runs in step 8, and neither exists yet. The
+       transfer and supply benches hold ``rst`` low and start from ``.ic``,
+       so they cannot show the latch.
    * - 11
      - If a chopper state is a transmission gate whose complement is made
        locally, opening one clock net leaves that state conducting through
@@ -205,8 +243,9 @@ layout and its layout check.
        the state never conducts. With pfet-only switches in the loop this is
        the natural cut. The schematic must show the offset moving well past
        5 mV before the entry is added.
-     - The two chopper fault entries (``lvs`` and ``spec:offset``), added
-       with the front-end layout in step 7. Neither exists yet.
+     - The two chopper fault entries, ``spec:offset_systematic`` on the
+       schematic in step 5c (row 24) and ``lvs`` with the front-end layout
+       in step 7. Neither exists yet.
    * - 12
      - ``.noise`` on the whole extracted front end runs at a DC point where
        gmin holds the CMFB node, the summing nodes and the plates near
@@ -215,14 +254,21 @@ layout and its layout check.
      - Medium
      - The op-amp noise comes from ``.noise`` on the op-amp cell with the
        CMFB stand-in, and the capacitors come from the extracted front end.
-       Every front-end bench voids its measure when the output common mode
-       at its start is more than 50 mV from V_AGND.
+       Every front-end bench that starts from ``.ic`` voids a point when a
+       net that the ``.ic`` names reads back more than 1 mV off at t = 0, or
+       when the output common mode over the first whole period is more than
+       50 mV from V_AGND (row 22). signoff counts a row without its figure
+       as not measured, so a void fails the row.
      - The loop bench runs ``.noise`` on the op-amp cell with the CMFB
        replaced by its DC equivalent, at a DC point whose output common mode
-       it prints (within 18 mV of V_AGND at every corner). The noise bench,
-       the void measure, and a test that feeds a bench a deck with a
-       misnamed ``.ic`` and expects a void measure are added in step 5 and
-       do not exist yet.
+       it prints (within 18 mV of V_AGND at every corner). The transfer and
+       supply benches carry both voids. ``misnamed_summing_node_on_the_ic_line_voids``
+       and ``misnamed_summing_node_on_the_ic_line_and_readback_voids`` in
+       ``tests/transient_decks.rs`` expect a void from a misnamed summing
+       node, which ngspice drops with only a warning, and the start limit is
+       held at 55 mV and 45 mV (``start_common_mode_past_its_limit_voids``,
+       ``start_common_mode_inside_its_limit_passes``). The noise bench comes
+       in step 5b and does not exist yet.
 
    * - 13
      - A single demodulating chopper at one pair of cascode sources leaves
@@ -281,16 +327,168 @@ layout and its layout check.
        0.92 times that density back into the signal band.
      - Medium
      - The noise model carries the folded 1/f term, taken from the op-amp's
-       ``.noise`` at the chopping frequency, and the input pair's length and
-       area are sized against the noise row with that term included.
+       ``.noise`` at the chopping frequency. The input pair's gate area is
+       chosen so that its 1/f density at 64 kHz lies at or below its thermal
+       floor at every corner, which the review's single-device study puts at
+       about 160 to 320 um^2 per device.
      - Found by a noise study of the loop bench in step 3. The noise model
        of step 4 carries the term from the loop bench's density at the odd
        harmonics of fs (``opamp_excess``). ``brusize noise`` on the schematic
        puts it at 83 to 90 aF, 1.0 to 1.3 times the sampled floor, and the
        total at 118.6 to 134.0 aF against the 150 aF row
-       (``doc/noise.md``). The input pair has not been resized, and the noise
-       bench (step 5) does not exist yet.
+       (``doc/noise.md``). The resize of the input pair and the noise bench
+       come in step 5b and do not exist yet.
+   * - 17
+     - With V_AGND at 1.05 V the pfet switches get 1.05 V of V_SG, while
+       their threshold at ss and -40 C is about -1.08 V. They conduct in
+       subthreshold, at 12.9 kOhm for an input-chopper switch and 3.75 kOhm
+       for a plate switch, and the resistance grows about 2.7 times for every
+       50 mV less. The plate switch puts its pole only 8.7 times above the
+       crossover and carries 5 degrees of the ss_cold phase margin. At ss,
+       -40 C and 1.98 V the n-wells at vdd add 0.93 V of body bias, and the
+       rule is not checked there.
+     - Medium
+     - The switch-pole rule also applies at the crossings of the
+       specification's ranges. V_AGND is revisited once the larger input
+       pair frees about 80 to 95 mV of V_GS at ss and -40 C, with V_R -
+       V_AGND kept at 0.5 V and V_R below the lowest vdd.
+     - The loop bench carries the sized switches and meets the
+       ``phase_margin`` row at ss_cold with 93.7 degrees (row 7). The
+       transfer bench reads 1.762 mV/fF at ss_cold, close to the 1.77 mV/fF
+       that the MIM corner alone gives. ``brusize size`` checks the
+       switch-pole rule at the corners only, and no check at the crossings
+       exists yet. V_AGND is revisited in step 5b.
+   * - 18
+     - The chopper state is held by a NOR latch, whose two outputs are both
+       low for a moment at every ``phi1d`` and ``phi2d`` edge. All four
+       pfets of the input chopper then conduct and join the summing nodes,
+       at the edge where the mass steps and a C_FB half is connected. The
+       lower nfet chopper leaves the cascode sources floating at the same
+       time. No small-signal bench can show the charge that this moves.
+     - Medium
+     - The input chopper takes the latch outputs through two inverters
+       (``state1_b``, ``state2_b``), so it breaks before it makes. The
+       demodulating choppers keep the latch outputs.
+     - A copy of the transfer bench at tt_hot with three points (0, +33.3
+       and +100 fF of C_S1 - C_S2) and reltol 1e-4 gave V_o1 at +100 fF of
+       -99.591 mV with the latch driving the input chopper directly,
+       -99.706 mV with break before make and -99.722 mV with all three
+       choppers held in state 1. The overlap cost 0.13 % of gain, and its compression
+       at full scale was below 0.01 %. ``choppers_cross_in_state_two`` in
+       ``tests/netlists.rs`` checks the inverted state lines. Runs at
+       ngspice's default reltol of 1e-3 showed a false 0.13 % nonlinearity,
+       so the benches set 1e-4 after every reset. Against reltol 1e-5 with
+       20 ns steps, the benches' 1e-4 with 250 ns steps moves V_o1 at full
+       scale by 5 to 44 uV and the nonlinearity by less than 0.005 % FS.
+   * - 19
+     - The first fix of row 6 ran the 30 mismatch samples at tt and 125 C
+       only and left the other five corners out of CI. The specification
+       holds every binding row at every corner, so the offset row was
+       eased.
+     - High
+     - The locked offset row runs 30 fixed-seed samples at each of the six
+       corners, 180 runs in all, as row 6 now states. The CI budget is
+       closed by the speed of the offset bench and never by fewer samples or
+       corners.
+     - The offset row in ``signoff run``. Its bench and the 180 runs come in
+       step 5c and do not exist yet (``signoff/pending``). The CI budget
+       note (``doc/ci_budget.md``) gives the rate per simulated period on
+       which their CI time depends.
+   * - 20
+     - The pfet cascodes lie behind the upper demodulating chopper. A
+       threshold mismatch between them moves the cascode-source node that
+       each fold node meets in both chopper states, so (g_ds1 + g_ds3)
+       dV_T4 enters the branch with the same sign at both sampling edges.
+       With g_ds1 = 0.72 uS, g_ds3 = 1.38 uS, gm1 = 110 uS and a sigma of
+       5.1 to 8.9 mV for dV_T4, that is 0.10 to 0.17 mV at the input and 4
+       to 7 mV sigma at the output, about 12 to 21 mV at mean plus 3 sigma
+       against the 5 mV row. More fingers do not help, because the kit's
+       mismatch model ignores ``m`` (m = 3 and m = 1 gave the same 6.29 mV
+       sigma of V_GS).
+     - High
+     - The sizing predicts every offset term behind the choppers. It holds
+       this one, and that of the nfet cascodes with the sinks, below
+       0.02 mV at the input, with long pair and folding devices and more
+       area per cascode finger (step 5b). A characterisation run puts 5 mV
+       in series with one cascode gate and expects about 5 x 0.019 x 41.4 =
+       4 mV at the output for the sizing before the resize.
+     - The sizing's offset prediction (step 5b), and the offset row with its
+       Monte Carlo and the cascode run among the characterisation runs
+       (step 5c). None of them exists yet.
+   * - 21
+     - The start-up bench had been given the transient rules of the other
+       benches, a start from the ``.ic`` of equation (7) and a void when the
+       output common mode starts off. From 0 V supplies it voids at every
+       corner. With the ``.ic`` honoured it starts settled, which hides the
+       latch of row 10 and puts 1.05 V on p+ diffusions whose n-wells are
+       at 0 V.
+     - High
+     - The start-up bench starts from 0 V without any ``.ic`` and voids when
+       a node is above 10 mV at t = 0. It keeps the drift check and prints
+       V_o1 at dC = +50 fF after its 50 periods.
+     - The ``startup`` row of ``signoff/frontend.toml``. Its bench comes in
+       step 5c and does not exist yet (``signoff/pending``).
+   * - 22
+     - Because ``.ic`` pins the named outputs at V_AGND in the DC point, a
+       check of the output common mode at t = 0 can never fire, and an
+       ``.ic`` dropped on an inner net passes unseen. The drift void also
+       hides a planted fault. With C_FB halved, the integrator's pole moves
+       from 0.5 to 2/3 of a period and the ``.ic`` of equation (7) starts
+       100 mV off, so after 10 periods the last two averages still differ
+       by about 0.4 mV, eight times the void limit. The fault then shows as
+       a void instead of a gain outside its window.
+     - Medium
+     - Every bench that starts from ``.ic`` reads back at t = 0 each net
+       that the ``.ic`` names, judges its start on the output common mode of
+       the first whole period, and computes the ``.ic`` from the capacitors
+       of the netlist it runs. The drift is printed as a figure of its own under a project
+       row (row 5) and never voids gain or offset.
+     - The transfer and supply benches with the tests of row 12, and
+       ``missing_bias_line_prints_no_figures`` for a deck that cannot find
+       the bias line from which the CMFB node starts. Their ``.ic`` uses the
+       sized C_FB of the netlist (2 x 500.23 fF). The planted fault
+       ``cfb_half`` (``tests/faults/cfb_half.patch``) halves both C_FB
+       halves and reads 3.52 to 4.55 mV/fF at the six corners, a gain and
+       not a void, and ``signoff run`` on 2026-12-21 reports it caught by
+       the gain row. Its drift of up to 0.10 % of full scale lies past the
+       drift limit as well. The offset bench takes the same rules in step
+       5c.
+   * - 23
+     - A 1 mV source at the op-amp's input pin lies ahead of the input
+       chopper and gives 41.4 mV in both chopper states, so the planned
+       chopper check could not show that the chopper works. Bypassing the
+       upper demodulator latches the loop, and bypassing the lower one with
+       a folding source off shows nothing. The 60 mV expected there
+       belonged to another case.
+     - Medium
+     - The offset source goes between the input chopper and the pair's
+       gate, where it gives about 0 with the chopper running and 41.4 times
+       with it frozen. A third run keeps the source at the pin and expects
+       41.4 times in both states. For the current sources, one sink is set
+       1 % off with the lower chopper bypassed, which gives about 11.6 mV
+       (5.8 mV for one sink half) and a small fraction of that with both
+       choppers.
+     - The characterisation runs of step 5c, which do not exist yet
+       (``signoff/pending``).
+   * - 24
+     - A fault entry with ``fails = "spec:offset"`` repeats the whole
+       Monte Carlo of 180 runs. With the transfer, supply, start-up and
+       ``cfb_half`` runs, one CI run then holds about 6,300 simulated
+       periods, 10 to 68 minutes of benches on 2 cores at the 0.2 to 1.3 s
+       a period of row 6. Model loading takes 0.47 s a run with the
+       combined library, not 4.7 s.
+     - Medium
+     - Cutting one chopper state breaks the symmetry, so the offset fails
+       without any mismatch and the chopper fault names
+       ``spec:offset_systematic``. The offset without mismatch is the mean
+       of the Monte Carlo row, so past 5 mV it fails that row too. The rate
+       per period is measured on the schematic in step 5a.
+     - The CI budget note (``doc/ci_budget.md``) gives the rate per
+       simulated period measured on the front-end schematic in step 5a. The
+       chopper fault against ``offset_systematic`` comes in step 5c and its
+       layout half in step 7. Neither exists yet.
 
 No requirement is eased to close these findings. The narrowing of the
-Monte Carlo to tt and 125 C in the first fix of row 6 eased the offset row,
-and the locked specification now holds the 30 samples at every corner.
+Monte Carlo to tt and 125 C in the first fix of row 6 eased the offset row
+(row 19), and the locked specification now holds the 30 samples at every
+corner.

@@ -15,7 +15,7 @@ struct Cli {
 }
 
 /// Cells with a schematic, and the cells that are drawn
-const SCHEMATIC_CELLS: [&str; 3] = ["input_pair", "opamp", "bias"];
+const SCHEMATIC_CELLS: [&str; 4] = ["input_pair", "opamp", "bias", "frontend"];
 const DRAWN_CELLS: [&str; 1] = ["input_pair"];
 
 #[derive(Args)]
@@ -119,6 +119,21 @@ enum Command {
         #[arg(long, default_value = "build/noise.json")]
         out: PathBuf,
     },
+    /// Compare the transfer bench of the last signoff run with the charge model at its seven imbalances
+    ChargeCheck {
+        /// Log folder of the transfer bench in the last `signoff run signoff/frontend.toml` (one folder per corner)
+        #[arg(long, default_value = "build/signoff/frontend/spec/transfer")]
+        runs: PathBuf,
+        /// Corner whose log is compared
+        #[arg(long, default_value = "tt_hot")]
+        corner: String,
+        /// Sizing file that `brusize size` writes
+        #[arg(long, default_value = "build/sizing.json")]
+        sizing: PathBuf,
+        /// Spec file of the sensor and the references
+        #[arg(long, default_value = "specs/frontend.toml")]
+        spec: PathBuf,
+    },
     /// Compare the predicted op-amp figures with ngspice at the six locked corners
     Predict {
         /// Predictions that `brusize size` writes
@@ -174,6 +189,7 @@ fn run(cli: Cli) -> Result<()> {
                 "input_pair" => layout::input_pair::schematic(&sizing.input_pair()?),
                 "opamp" => circuit::opamp::schematic(&sizing)?,
                 "bias" => circuit::bias::schematic(&sizing)?,
+                "frontend" => circuit::frontend::schematic(&sizing)?,
                 other => unreachable!("clap admits only the schematic cells, not {other}"),
             };
             write_atomic(&out, &schematic.to_spice("brusize netlist"))
@@ -189,7 +205,15 @@ fn run(cli: Cli) -> Result<()> {
         Command::Benches { spec, sizing, out } => {
             let spec = spec::load(&spec)?;
             let sizing = sizing::file::SizingFile::read(&sizing)?;
-            write_atomic(&out.join("loop.sp"), &bench::loop_bench::deck(&sizing, &spec)?)
+            let dut = bench::transient::DUT;
+            let transfer = bench::transfer::deck(&sizing, &spec, dut)?;
+            let supply = bench::supply::deck(&sizing, &spec, dut)?;
+            let loop_deck = bench::loop_bench::deck(&sizing, &spec)?;
+            brusize::write_all_atomic(&[
+                (&out.join("loop.sp"), loop_deck.as_bytes()),
+                (&out.join("transfer.sp"), transfer.as_bytes()),
+                (&out.join("supply.sp"), supply.as_bytes()),
+            ])
         }
         Command::CheckLayout { gds, cell } => {
             let report = check::check_layout(&gds, &cell)?;
@@ -203,6 +227,18 @@ fn run(cli: Cli) -> Result<()> {
             print!("{}", noise::corners::table(&budgets, full_scale));
             let json = noise::corners::to_json(&budgets, full_scale);
             write_atomic(&out, &format!("{}\n", serde_json::to_string_pretty(&json)?))
+        }
+        Command::ChargeCheck {
+            runs,
+            corner,
+            sizing,
+            spec,
+        } => {
+            let spec = spec::load(&spec)?;
+            let sizing = sizing::file::SizingFile::read(&sizing)?;
+            let comparison = bench::charge_check::compare(&spec, &sizing, &runs.join(corner).join("run.log"))?;
+            print!("{}", comparison.table());
+            comparison.check()
         }
         Command::Predict { predictions, runs, pending } => {
             let report = brusize::predict::compare(&predictions, &runs, &pending)?;

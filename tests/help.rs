@@ -1,6 +1,6 @@
 use std::process::{Command, Output};
 
-const COMMANDS: [&str; 10] = [
+const COMMANDS: [&str; 11] = [
     "tables",
     "kit-stamp",
     "size",
@@ -10,6 +10,7 @@ const COMMANDS: [&str; 10] = [
     "check-layout",
     "noise",
     "predict",
+    "charge-check",
     "",
 ];
 
@@ -65,13 +66,13 @@ fn an_undescribed_entry_is_found() {
 
 #[test]
 fn the_cell_options_list_their_cells() {
-    assert!(help("netlist").contains("[possible values: input_pair, opamp, bias]"));
+    assert!(help("netlist").contains("[possible values: input_pair, opamp, bias, frontend]"));
     assert!(help("layout").contains("[possible values: input_pair]"));
-    let output = brusize(&["netlist", "--cell", "frontend", "--out", "/nonexistent/x.spice"]);
+    let output = brusize(&["netlist", "--cell", "nocell", "--out", "/nonexistent/x.spice"]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success());
     assert!(
-        stderr.contains("[possible values: input_pair, opamp, bias]"),
+        stderr.contains("[possible values: input_pair, opamp, bias, frontend]"),
         "{stderr}"
     );
 }

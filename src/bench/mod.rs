@@ -1,7 +1,11 @@
 // The ngspice benches that signoff runs, written from the sizing file and the spec file.
 
+pub mod charge_check;
 pub mod loop_bench;
 pub mod run_log;
+pub mod supply;
+pub mod transfer;
+pub mod transient;
 
 use crate::circuit::{microns, on_grid_nm};
 use crate::sizing::file::{SizingFile, SwitchEntry};

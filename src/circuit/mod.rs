@@ -1,6 +1,7 @@
 // Typed devices and subcircuits, and the SPICE writer.
 
 pub mod bias;
+pub mod frontend;
 pub mod opamp;
 pub mod sheet;
 
@@ -39,9 +40,18 @@ pub struct Capacitor {
     pub side_nm: i64,
 }
 
+/// An instance of another cell of the project, nets in the order of its ports
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub enum Element {
     Section(String),
+    Instance(Instance),
     Mos(Device),
     Resistor(Resistor),
     Capacitor(Capacitor),
@@ -82,6 +92,7 @@ impl Element {
     fn terminals(&self) -> Vec<&str> {
         match self {
             Element::Section(_) => vec![],
+            Element::Instance(x) => x.nets.iter().map(String::as_str).collect(),
             Element::Mos(d) => vec![&d.drain, &d.gate, &d.source],
             Element::Resistor(r) => vec![&r.ends[0], &r.ends[1]],
             Element::Capacitor(c) => vec![&c.top, &c.bottom],
@@ -92,7 +103,7 @@ impl Element {
         match self {
             Element::Mos(d) => Some(&d.body),
             Element::Resistor(r) => Some(&r.body),
-            Element::Section(_) | Element::Capacitor(_) => None,
+            Element::Section(_) | Element::Instance(_) | Element::Capacitor(_) => None,
         }
     }
 
@@ -102,6 +113,7 @@ impl Element {
                 writeln!(out).unwrap();
                 writeln!(out, "* {}", title.to_uppercase()).unwrap();
             }
+            Element::Instance(x) => writeln!(out, "{} {} {}", x.name, x.nets.join(" "), x.cell).unwrap(),
             Element::Mos(d) => writeln!(
                 out,
                 "{} {} {} {} {} {} W={} L={} m={}",

@@ -31,9 +31,13 @@ pub fn schematic(sizing: &SizingFile) -> Result<Subcircuit> {
     sheet.nor("XLA", ["phi2d", "state2"], "state1");
     sheet.nor("XLB", ["phi1d", "state1"], "state2");
 
+    // While the latch changes over, both state lines are low. The input chopper takes their
+    // inverses, so that it breaks before it makes and never joins the two summing nodes.
     sheet.section("input chopper");
+    sheet.inverter("XIS1", "state1", "state1_b");
+    sheet.inverter("XIS2", "state2", "state2_b");
     let input = sizing.switch("input chopper")?;
-    chopper(&mut sheet, "XCI", input, ["inp", "inn"], ["gate_a", "gate_b"], ["state2", "state1"])?;
+    chopper(&mut sheet, "XCI", input, ["inp", "inn"], ["gate_a", "gate_b"], ["state1_b", "state2_b"])?;
 
     sheet.section("input pair and tail");
     sheet.mos("XM0", device("M0")?, ["tail", "bias_n", "vss"])?;

@@ -1,8 +1,8 @@
 // The builder that the cell schematics are drawn on, and the kit's device models.
 
-use super::{Capacitor, Device, Element, Resistor, Subcircuit, on_grid_nm, res_high_po_model};
+use super::{Capacitor, Device, Element, Instance, Resistor, Subcircuit, on_grid_nm, res_high_po_model};
 use crate::pdk;
-use crate::sizing::file::{DeviceEntry, SwitchEntry};
+use crate::sizing::file::{DeviceEntry, DriverEntry, SwitchEntry};
 use anyhow::{Result, bail};
 
 const LOGIC_LENGTH_UM: f64 = 0.15;
@@ -88,12 +88,41 @@ impl Sheet {
         self.logic(&format!("{name}P"), pdk::PFET, [output, input, "vdd", "vdd"], LOGIC_P_UM);
     }
 
+    /// A sized inverter that turns a phase pin into the gate level of its switches
+    pub fn driver(&mut self, name: &str, entry: &DriverEntry, input: &str, output: &str) {
+        let length = entry.length_um;
+        self.push_mos(&format!("{name}N"), pdk::NFET, [output, input, "vss", "vss"], entry.nfet_width_um, length, 1);
+        self.push_mos(&format!("{name}P"), pdk::PFET, [output, input, "vdd", "vdd"], entry.pfet_width_um, length, 1);
+    }
+
     pub fn nor(&mut self, name: &str, inputs: [&str; 2], output: &str) {
         let middle = format!("{}_mid", name.to_lowercase());
         self.logic(&format!("{name}NA"), pdk::NFET, [output, inputs[0], "vss", "vss"], LOGIC_N_UM);
         self.logic(&format!("{name}NB"), pdk::NFET, [output, inputs[1], "vss", "vss"], LOGIC_N_UM);
         self.logic(&format!("{name}PA"), pdk::PFET, [&middle, inputs[0], "vdd", "vdd"], NOR_P_UM);
         self.logic(&format!("{name}PB"), pdk::PFET, [output, inputs[1], &middle, "vdd"], NOR_P_UM);
+    }
+
+    /// An instance of a cell, its nets given port by port so that a missing or extra one is refused
+    pub fn instance(&mut self, name: &str, cell: &str, ports: &[&str], nets: &[(&str, &str)]) -> Result<()> {
+        let mut ordered = Vec::new();
+        for port in ports {
+            let net = nets
+                .iter()
+                .find(|(p, _)| p == port)
+                .map(|(_, net)| net.to_string())
+                .ok_or_else(|| anyhow::anyhow!("{name}: port {port} of {cell} is not connected"))?;
+            ordered.push(net);
+        }
+        if let Some((extra, _)) = nets.iter().find(|(p, _)| !ports.contains(p)) {
+            bail!("{name}: {cell} has no port {extra}");
+        }
+        self.elements.push(Element::Instance(Instance {
+            name: name.to_string(),
+            cell: cell.to_string(),
+            nets: ordered,
+        }));
+        Ok(())
     }
 
     pub fn into_cell(self, name: &str, ports: &[&str]) -> Result<Subcircuit> {

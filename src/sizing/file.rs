@@ -40,6 +40,16 @@ pub struct SwitchEntry {
     pub length_um: f64,
 }
 
+/// An inverter that turns a phase pin into the gate level of its pfet switches
+#[derive(Clone, Debug, Deserialize)]
+pub struct DriverEntry {
+    pub role: String,
+    pub input: String,
+    pub nfet_width_um: f64,
+    pub pfet_width_um: f64,
+    pub length_um: f64,
+}
+
 /// The pair's array, as `brusize layout` draws it
 #[derive(Clone, Debug, Deserialize)]
 pub struct PairEntry {
@@ -58,6 +68,9 @@ pub struct SizingFile {
     pub resistors: Vec<ResistorEntry>,
     pub capacitors: Vec<CapacitorEntry>,
     pub switches: Vec<SwitchEntry>,
+    /// Absent from a file of a design without the front end, which no netlist but the front end's reads
+    #[serde(default)]
+    pub drivers: Vec<DriverEntry>,
 }
 
 fn find<'a, T>(items: &'a [T], key: impl Fn(&T) -> &str, wanted: &str, what: &str) -> Result<&'a T> {
@@ -88,6 +101,11 @@ impl SizingFile {
         for s in &self.switches {
             if !(s.width_um > 0.0 && s.length_um > 0.0 && s.count > 0) {
                 bail!("switch '{}' has no size", s.role);
+            }
+        }
+        for d in &self.drivers {
+            if !(d.nfet_width_um > 0.0 && d.pfet_width_um > 0.0 && d.length_um > 0.0) {
+                bail!("driver '{}' has no size", d.role);
             }
         }
         if let Some(c) = self.capacitors.iter().find(|c| c.side_um <= 0.0) {
@@ -126,6 +144,10 @@ impl SizingFile {
 
     pub fn switch(&self, role: &str) -> Result<&SwitchEntry> {
         find(&self.switches, |s| &s.role, role, "switch")
+    }
+
+    pub fn driver(&self, role: &str) -> Result<&DriverEntry> {
+        find(&self.drivers, |d| &d.role, role, "driver")
     }
 }
 

@@ -5,6 +5,7 @@ pub mod checks;
 pub mod choices;
 pub mod corners;
 pub mod device;
+pub mod drivers;
 pub mod file;
 pub mod headroom;
 pub mod loop_gain;
@@ -82,6 +83,7 @@ pub struct CornerResult {
 
 pub struct Sized {
     pub design: Design,
+    pub drivers: Vec<drivers::Driver>,
     pub corners: Vec<CornerResult>,
     /// Every limit broken, one line each; a design with any is refused
     pub refusals: Vec<String>,
@@ -464,6 +466,7 @@ fn size_design(spec: &Spec, tables: &Tables) -> Result<Sized> {
     }
     design.switches = switches;
     design = search_driver(&design, tables)?;
+    let drivers = drivers::size(&design, tables)?;
 
     let mut results = Vec::new();
     let mut refusals = Vec::new();
@@ -474,6 +477,7 @@ fn size_design(spec: &Spec, tables: &Tables) -> Result<Sized> {
     }
     Ok(Sized {
         design,
+        drivers,
         corners: results,
         refusals,
     })

@@ -63,6 +63,19 @@ fn switch(s: &Switch) -> Value {
     })
 }
 
+fn driver(d: &super::drivers::Driver) -> Value {
+    json!({
+        "role": d.role.name,
+        "input": d.role.input,
+        "nfet_width_um": round(d.nfet_width_um, 3),
+        "pfet_width_um": round(d.pfet_width_um, 3),
+        "length_um": round(d.length_um, 3),
+        "load_ff": round(d.load_f * 1e15, 1),
+        "edge_ns": round(super::drivers::EDGE_S * 1e9, 1),
+        "reason": d.role.reason,
+    })
+}
+
 /// Rounds to a number of decimals, so that the files do not change with the last bits of a float
 fn round(value: f64, decimals: i32) -> f64 {
     let scale = 10f64.powi(decimals);
@@ -88,6 +101,7 @@ pub fn sizing_json(sized: &Sized) -> Value {
     .map(capacitor)
     .collect();
     let switches: Vec<Value> = d.switches.iter().map(switch).collect();
+    let drivers: Vec<Value> = sized.drivers.iter().map(driver).collect();
     json!({
         "generator": "brusize size",
         "input_pair": {
@@ -112,6 +126,7 @@ pub fn sizing_json(sized: &Sized) -> Value {
         ],
         "capacitors": capacitors,
         "switches": switches,
+        "drivers": drivers,
     })
 }
 

@@ -1,0 +1,154 @@
+// Local gate drivers: one inverter per phase pin and one for rst, each sized for its switches' gates.
+
+use super::Design;
+use super::corners::SWITCH_CORNER;
+use super::device::{MIN_WIDTH_UM, snap_um};
+use super::switches::SWITCH_LENGTH_UM;
+use crate::gmid::{Mos, Tables};
+use anyhow::{Result, bail};
+
+/// Longest edge of a switch gate, a tenth of the 50 ns non-overlap, so that one switch is off before the next one turns on
+pub const EDGE_S: f64 = 5e-9;
+
+/// Wire from the driver to its switches and the driver's own drain junctions
+const WIRING_F: f64 = 30e-15;
+
+/// Widest driver device; past it a second stage would be needed to keep the pin's load small
+const MAX_WIDTH_UM: f64 = 40.0;
+
+/// A driver and the switch gates on its output, as (switch role, gates)
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Role {
+    pub name: &'static str,
+    pub input: &'static str,
+    pub loads: &'static [(&'static str, usize)],
+    pub reason: &'static str,
+}
+
+pub const ROLES: [Role; 5] = [
+    Role {
+        name: "phase 1 driver",
+        input: "phi1",
+        loads: &[("plate steering", 2), ("C_FB connection", 2), ("C_FB reset", 4)],
+        reason: "steers the plates and joins C_FB half a to the summing nodes, and clears half b",
+    },
+    Role {
+        name: "phase 2 driver",
+        input: "phi2",
+        loads: &[("plate steering", 2), ("C_FB connection", 2), ("C_FB reset", 4)],
+        reason: "swaps the plates and joins C_FB half b to the summing nodes, and clears half a",
+    },
+    Role {
+        name: "delayed phase 1 driver",
+        input: "phi1d",
+        loads: &[("C_FB connection", 2), ("excitation to V_R", 1), ("C_c drive", 2)],
+        reason: "joins C_FB half a to the outputs, lifts the mass to V_R and drops C_c to V_AGND",
+    },
+    Role {
+        name: "delayed phase 2 driver",
+        input: "phi2d",
+        loads: &[("C_FB connection", 2), ("excitation to V_AGND", 1), ("C_c drive", 2)],
+        reason: "joins C_FB half b to the outputs, drops the mass to V_AGND and lifts C_c to V_R",
+    },
+    Role {
+        name: "reset driver",
+        input: "rst",
+        loads: &[
+            ("reset of the summing nodes and outputs", 4),
+            ("reset of the plates and C_f", 4),
+        ],
+        reason: "holds the summing nodes, plates and outputs at V_AGND and shorts C_f while rst is high",
+    },
+];
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Driver {
+    pub role: Role,
+    pub nfet_width_um: f64,
+    pub pfet_width_um: f64,
+    pub length_um: f64,
+    pub load_f: f64,
+}
+
+/// Width of one device of an inverter whose edge across 80 % of vdd takes EDGE_S, with the
+/// device at V_GS = vdd and V_DS = vdd / 2 as its mean current
+fn width_for(tables: &Tables, mos: Mos, load_f: f64) -> Result<f64> {
+    let corner = SWITCH_CORNER;
+    let table = tables.get(corner.process, corner.temp_c)?;
+    let point = table.at_bias(mos, SWITCH_LENGTH_UM, corner.vdd, corner.vdd / 2.0, 0.0)?;
+    Ok(0.8 * corner.vdd * load_f / (EDGE_S * point.id))
+}
+
+/// Every driver, sized at ss, -40 C and 1.62 V for the gates of the switches that it turns
+pub fn size(design: &Design, tables: &Tables) -> Result<Vec<Driver>> {
+    let corner = SWITCH_CORNER;
+    let table = tables.get(corner.process, corner.temp_c)?;
+    ROLES
+        .iter()
+        .map(|role| {
+            let mut load_f = WIRING_F;
+            for &(switch, gates) in role.loads {
+                load_f += gates as f64 * design.switch(switch)?.gate_cap(table, corner.vdd)?;
+            }
+            let nfet = width_for(tables, Mos::N, load_f)?;
+            let pfet = width_for(tables, Mos::P, load_f)?;
+            if nfet.max(pfet) > MAX_WIDTH_UM {
+                bail!(
+                    "{}: {} needs {:.1} um to drive {:.0} fF in {:.0} ns, wider than {} um",
+                    corner.name,
+                    role.name,
+                    nfet.max(pfet),
+                    load_f * 1e15,
+                    EDGE_S * 1e9,
+                    MAX_WIDTH_UM
+                );
+            }
+            Ok(Driver {
+                role: *role,
+                nfet_width_um: snap_um(nfet.max(MIN_WIDTH_UM)),
+                pfet_width_um: snap_um(pfet.max(MIN_WIDTH_UM)),
+                length_um: SWITCH_LENGTH_UM,
+                load_f,
+            })
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_load_is_a_switch_role() {
+        let roles: Vec<&str> = super::super::switches::ROLES.iter().map(|r| r.name).collect();
+        for driver in ROLES {
+            for (switch, gates) in driver.loads {
+                assert!(roles.contains(switch), "{}: {switch}", driver.name);
+                assert!(*gates > 0);
+            }
+        }
+    }
+
+    #[test]
+    fn each_switch_gate_has_one_driver() {
+        // every gate of a clocked frontend switch role is driven once; the choppers and the CMFB
+        // refresh are driven inside the op-amp
+        for role in super::super::switches::ROLES {
+            let driven: usize = ROLES
+                .iter()
+                .flat_map(|d| d.loads.iter())
+                .filter(|(switch, _)| *switch == role.name)
+                .map(|(_, gates)| gates)
+                .sum();
+            let expected = match role.name {
+                "input chopper"
+                | "upper demodulating chopper"
+                | "lower demodulating chopper"
+                | "CMFB refresh at V_AGND and the outputs"
+                | "CMFB refresh at the bias line" => 0,
+                _ => role.count,
+            };
+            assert_eq!(driven, expected, "{}", role.name);
+        }
+    }
+}

@@ -6,7 +6,7 @@ The op-amp is the fully differential, chopper-stabilised two-stage amplifier siz
 
 - The input chopper is four pfet switches between `inp`/`inn` and the pair's gates. The first stage is a folded cascode with the nfet pair, the pfet folding sources on `bias_p`, the upper demodulating chopper at the pfet cascode sources, the lower one at the nfet cascode sources, and the split sinks as the first stage's own common-mode control.
 - The second stage is an nfet driver with a pfet load on each side, compensated by the Miller capacitor in series with the `res_high_po` nulling resistor.
-- The chopper state is held by a NOR latch. `phi1d` sets state 1 and `phi2d` sets state 2, so the state changes once per phase after the plates have been connected, and the latch holds it while neither delayed phase is high. While the latch switches, both of its outputs are briefly low, so the pfet chopper switches of both states conduct for a moment and the nfet ones of neither.
+- The chopper state is held by a NOR latch. `phi1d` sets state 1 and `phi2d` sets state 2, so the state changes once per phase after the plates have been connected, and the latch holds it while neither delayed phase is high. While the latch switches, both of its outputs are briefly low. The input chopper takes them through two inverters, so it breaks before it makes and never joins the summing nodes (`doc/frontend.md`). In the demodulating choppers the pfet switches of both states conduct for a moment and the nfet ones of neither.
 - The SC CMFB senses both outputs with C_S into `cmfb`. Its refresh capacitors C_R are charged to V_AGND minus `bias_p` in `phi1` and dumped between the outputs and `cmfb` in `phi2`. The loads' gates are the separate port `load_gate`. The front end joins `cmfb` and `load_gate`. Keeping them apart at the cell boundary lets the loop bench break the common-mode loop there.
 
 | port | use |

@@ -1,0 +1,79 @@
+# Front end
+
+The front end is the pseudo-differential lossy integrator of Zhang and Chan, "A low-power switched-capacitor capacitive transducer with high resolution" (Section III), around the op-amp of `doc/opamp.md`. `brusize netlist --cell frontend` writes `netlists/frontend.spice` from `build/sizing.json`, and `signoff run` rebuilds and compares it. The cell instantiates `bias` and `opamp` and holds only kit devices (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`). It has no layout yet, so `signoff/frontend.toml` lists it with `layout = ""` and its rows are judged on the schematic.
+
+## Cell
+
+Each summing node is named by the op-amp input that it drives. `sum_n` drives `inn` and its C_f returns to `outp`, and `sum_p` drives `inp` with its C_f to `outn`. Per side the cell holds:
+
+- C_f (CF, 1000 fF) from the summing node to the output, shorted by a `rst` switch,
+- two C_FB halves (CFB, 500 fF each). Half a joins the summing node on `phi1` and the output on `phi1d`, and half b does the same on `phi2` and `phi2d`. Each half is cleared to V_AGND on both plates while the other one feeds back, so its summing-node switch always opens before its output switch,
+- C_c (CC, 100 fF) from the summing node to a drive node that is switched to V_AGND on `phi1d` and to V_R on `phi2d`, against the mass,
+- the plate steering. `sense_a` joins `sum_n` on `phi1` and `sum_p` on `phi2`, and `sense_b` the reverse,
+- `rst` switches from the summing node and the output to V_AGND.
+
+The mass (`exc`) is driven to V_R on `phi1d` and to V_AGND on `phi2d`, and both plates have a `rst` switch to V_AGND. With C_S1 > C_S2 the `outp` side takes the larger packet as the mass rises, so V_o1 = V(outp) - V(outn) goes negative, as equation (7) gives. Every switch is a pfet sized in `doc/sizing.md`. The cell refuses a sizing file that makes one of them an nfet, because its drivers give only the low-active level.
+
+The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straight from the pins. Five gate drivers, one inverter per phase pin and one for `rst`, turn each pin into the gate level of its switches (`phi1_b` and so on). The sizing step sizes them at ss, -40 C and 1.62 V for an edge of 5 ns into the gates that each one drives plus 30 fF of wiring. All five come out at the least width (0.42/0.42 to 0.42/0.435 um), because the heaviest load, the 142 fF of the phase 1 driver, needs only 0.42 um.
+
+| pin | direction | function |
+| --- | --- | --- |
+| `sense_a`, `sense_b` | input | fixed plates of C_S1 and C_S2 |
+| `exc` | output | drives the proof mass |
+| `outp`, `outn` | output | V_o1 = V(outp) - V(outn) |
+| `v_agnd` | input | analog ground, 1.05 V |
+| `v_r` | input | excitation reference, 1.55 V |
+| `phi1`, `phi1d`, `phi2`, `phi2d` | input | clock phases, 0 to vdd |
+| `rst` | input | holds the summing nodes, plates and outputs at V_AGND and shorts C_f |
+| `vdd`, `vss` | supply | 1.8 V +/- 10 % and ground |
+
+## Chopper drive
+
+The op-amp's chopper state is held by a NOR latch set by `phi1d` and `phi2d`. During each change of state both latch outputs are low for a few ns. With the pfet input chopper on those lines, all four input switches then conduct and join the two summing nodes at the moment when the mass steps and a C_FB half joins. We measured the cost on copies of the transfer bench and op-amp netlist at tt_hot with three points (C_S1 - C_S2 = 0, +33.3 and +100 fF), reltol 1e-4 and 20 ns steps, on 2026-12-21. Each copy changed only the gate nets of the chopper switches, and the copies are not kept in the repository.
+
+| input chopper drive | V_o1 at +100 fF (mV) | V_o1 at +33.3 fF (mV) |
+| --- | --- | --- |
+| latch outputs, both low while switching | -99.591 | -33.200 |
+| inverted latch outputs, break before make | -99.706 | -33.240 |
+| all three choppers frozen in state 1 (no chopping) | -99.722 | -33.242 |
+
+The overlap cost 0.13 % of gain and no linearity that the bench can resolve. The input chopper now takes the latch outputs through two minimum inverters (`state1_b`, `state2_b`), so that it breaks before it makes, and is within 0.02 % of the frozen chopper. The demodulating choppers keep the latch outputs. Their pfets still overlap and their nfets still break for a moment, which moves current inside the op-amp only and is settled by the loop.
+
+## Benches
+
+`brusize benches` writes `benches/transfer.sp` and `benches/supply.sp`. The sensor is C_S0 +/- dC (C_S1 - C_S2 = 2 dC) with 10 pF of wiring from each of its three nodes to ground. Clocks and references are ideal sources, with 50 ns between the fall of `phi1d` and the rise of `phi2` and 50 ns from `phi1` to `phi1d`, and `rst` stays low. Each point of a bench is one transient of 12 periods in one ngspice run, set up as follows:
+
+- t = 0 lies 200 ns before `phi1` falls, with `phi1` and `phi1d` high. The `.ic` puts the outputs at V_AGND -/+ V_o1/2 of equation (7), computed with the sized C_FB of the netlist (2 x 500.23 fF), and both summing nodes at V_AGND.
+- The CMFB node has no DC path, so an `op` first reads `bias_p`, where the CMFB node settles when the output common mode is at V_AGND, and the `.ic` starts it there.
+- Every net that the `.ic` names is read back at t = 0. The point is void when one reads more than 1 mV off or does not exist, when the output common mode averaged over the first period lies more than 50 mV from V_AGND, or when the run ends short of its last period. A void point prints `void:` and the bench prints no figures, which signoff counts as a row not measured.
+- V_o1 and the vdd current are averaged over periods 11 and 12. The difference of the two V_o1 averages is the drift, printed as `drift_pct` (the largest of the points, in per cent of the 100 mV full scale) and held by the project rows `transfer_drift` and `supply_drift` at 0.05 %. It never voids gain or linearity.
+- Each run sets reltol to 1e-4 after every `reset` and takes steps of at most 250 ns between the clock edges. At ngspice's default of 1e-3, V_o1 at full scale was 0.65 mV off, which showed as a false 0.13 % nonlinearity. Against reltol 1e-5 with 20 ns steps, the bench's settings move V_o1 at full scale by 5 uV at tt_hot and 44 uV at tt_cold, and the nonlinearity by less than 0.005 % FS, so the bench resolves nonlinearity to about 0.005 % FS.
+
+The transfer bench runs seven points from -100 to +100 fF of C_S1 - C_S2 and prints `gain_mv_per_ff` (minus the slope of the least-squares line, so the correct sense reads +2), `nonlinearity_pct` (the largest deviation from that line over 100 mV, in per cent), `drift_pct` and `vo1_plus_full_scale_mv` (V_o1 at +100 fF). The supply bench runs dC = 0 and full scale and prints the larger average vdd current as `current_ua`, with its own `drift_pct`.
+
+`tests/transient_decks.rs` runs both decks in ngspice on a behavioural stand-in of the cell with a known answer: an exact line, a bow just inside and just past 0.1 %, unequal deviations at either end, the drift and the supply current in both orders, a misnamed summing node on the `.ic` line alone and on the `.ic` line and the readback, a first-period common mode 45 and 55 mV off, a missing bias line, and runs cut short before, at and inside the averaging windows. Each void case must print no figures.
+
+## Results on the schematic
+
+From `signoff run signoff/frontend.toml` of 2026-12-21 (schematic, no mismatch):
+
+| corner | gain (mV/fF) | nonlinearity (% FS) | V_o1 at +100 fF (mV) | transfer drift (% FS) | supply (uA) | supply drift (% FS) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_cold | 1.989 | 0.0027 | -99.46 | +0.0041 | 31.24 | -0.0041 |
+| tt_hot | 1.994 | 0.0056 | -99.69 | +0.0027 | 46.20 | -0.0027 |
+| ss_cold | 1.762 | 0.0008 | -88.11 | -0.0028 | 26.68 | +0.0028 |
+| ss_hot | 1.767 | 0.0032 | -88.37 | +0.0020 | 39.94 | -0.0017 |
+| ff_cold | 2.264 | 0.0013 | -113.21 | +0.0046 | 37.71 | -0.0046 |
+| ff_hot | 2.265 | 0.0039 | -113.26 | +0.0054 | 55.49 | -0.0054 |
+
+The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 7.6 to 19.3 mV below V_AGND. The nonlinearity lies within the 0.005 % FS that the bench resolves. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
+
+The summing nodes' common mode is held only by charge. From the `.ic` at V_AGND it falls by about 15 mV over 24 periods at tt_hot, as the switches inject charge and the cleared C_FB halves pull it back. After 8 periods this moves V_o1 by a few uV only.
+
+## Checks of the figures
+
+`brusize charge-check`, run by `make test` after `signoff run`, compares the transfer bench at tt_hot with the charge model of `src/charge.rs` run with the sized capacitors (C_f 1000.39 fF, C_FB 1000.46 fF, C_c 100.11 fF). On the run above the bench reads 1.9938 mV/fF against 1.9991 mV/fF (-0.27 %), V_o1 at +100 fF is -99.69 mV against -99.96 mV, and the model's nonlinearity is below 0.0001 %. The check fails when the gains differ by more than 3 %, when any point lies more than 3 mV from the model, or when V_o1 at +100 fF is not negative in both. It runs at tt only, because the model takes the capacitors at their typical values.
+
+## C_FB fault
+
+`tests/faults/cfb_half.patch` sizes each C_FB half at a quarter of C_FB, so the netlist carries C_FB at half size. Its entry rebuilds the netlists and benches and expects the gain row to fail. On the schematic the gain reads 3.517 to 4.551 mV/fF at the six corners. The integrator's pole moves from 0.5 to 2/3 a period, and the drift reaches 0.10 % at ff_hot, which lies past the drift row's 0.05 % too but voids nothing. `signoff run` of 2026-12-21 reports the fault caught by the gain row.
