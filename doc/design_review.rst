@@ -145,9 +145,12 @@ layout and its layout check.
        The rate per period is measured on the schematic (row 24) and the
        time split is written from it.
      - The CI budget note (``doc/ci_budget.md``) gives the rate per
-       simulated period, measured on the front-end schematic in step 5a.
-       The CI run time on a 2-core machine comes with the whole front-end
-       layout in step 7.
+       simulated period on the front-end schematic, 0.64 to 0.90 s on one
+       core, and the whole ``.ci/run`` of step 5a on a clean clone held to
+       2 cores, 23.7 minutes. By those rates the 186 offset runs of step 5c
+       would take it near 55 minutes, so step 5c must make the offset bench
+       faster. The split of the hour is finished in step 5c and measured
+       again after extraction in step 7.
    * - 7
      - With V_AGND at 0.9 V every switch is nearly off at ss_cold (1 MOhm
        for a minimum gate). A minimum input chopper then puts a pole near
@@ -369,13 +372,14 @@ layout and its layout check.
      - The input chopper takes the latch outputs through two inverters
        (``state1_b``, ``state2_b``), so it breaks before it makes. The
        demodulating choppers keep the latch outputs.
-     - A copy of the transfer bench at tt_hot with three points (0, +33.3
-       and +100 fF of C_S1 - C_S2) and reltol 1e-4 gave V_o1 at +100 fF of
-       -99.591 mV with the latch driving the input chopper directly,
-       -99.706 mV with break before make and -99.722 mV with all three
-       choppers held in state 1. The overlap cost 0.13 % of gain, and its compression
-       at full scale was below 0.01 %. ``choppers_cross_in_state_two`` in
-       ``tests/netlists.rs`` checks the inverted state lines. Runs at
+     - ``scripts/chopper_drive.sh`` runs three points of the transfer bench
+       at tt_hot (0, +33.3 and +100 fF of C_S1 - C_S2). Its run of
+       2026-12-21 gave V_o1 at +100 fF of -99.608 mV with the latch driving
+       the input chopper directly, -99.686 mV with break before make and
+       -99.720 mV with all three choppers held in state 1. The overlap cost
+       0.11 % of gain and no linearity that the bench resolves.
+       ``choppers_cross_in_state_two`` in ``tests/netlists.rs`` checks the
+       inverted state lines. Runs at
        ngspice's default reltol of 1e-3 showed a false 0.13 % nonlinearity,
        so the benches set 1e-4 after every reset. Against reltol 1e-5 with
        20 ns steps, the benches' 1e-4 with 250 ns steps moves V_o1 at full

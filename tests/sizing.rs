@@ -257,3 +257,51 @@ fn a_v_r_above_the_lowest_supply_is_refused_by_name() {
     assert!(!at_supply.contains("at V_R"), "{at_supply}");
     assert!(!at_supply.contains("outside the table"), "{at_supply}");
 }
+
+// GATE DRIVERS
+
+#[test]
+fn every_gate_driver_meets_its_edge_without_waste() {
+    use brusize::gmid::Mos;
+    use brusize::sizing::drivers::{self, EDGE_S};
+    let sized = plan();
+    assert_eq!(sized.drivers.len(), drivers::ROLES.len());
+    for driver in &sized.drivers {
+        for (mos, width) in [(Mos::N, driver.nfet_width_um), (Mos::P, driver.pfet_width_um)] {
+            let edge = drivers::edge_s(tables(), mos, width, driver.load_f).unwrap();
+            assert!(edge <= EDGE_S * 1.001, "{}: {:.2} ns", driver.role.name, edge * 1e9);
+            // wider than the least width only where the edge needs it
+            if width > 0.42 + 1e-9 {
+                assert!(edge > 0.95 * EDGE_S, "{}: {:.2} ns at {width} um", driver.role.name, edge * 1e9);
+            }
+        }
+        assert!(driver.load_f > 30e-15 && driver.load_f < 1e-12, "{}: {} F", driver.role.name, driver.load_f);
+    }
+}
+
+#[test]
+fn a_driver_just_past_its_widest_is_refused_by_name() {
+    use brusize::gmid::Mos;
+    use brusize::sizing::drivers::{self, EDGE_S, Role};
+    let design = &plan().design;
+    fn role(gates: usize) -> Role {
+        // a leaked &'static slice keeps Role's shape for a count chosen at run time
+        let loads: &'static [(&'static str, usize)] = Box::leak(vec![("plate steering", gates)].into_boxed_slice());
+        Role {
+            name: "test driver",
+            input: "phi1",
+            loads,
+            reason: "a load that grows one plate-steering gate at a time",
+        }
+    }
+    let load = |gates: usize| drivers::size_roles(design, tables(), &[role(gates)]).unwrap()[0].load_f;
+    let (one, per_gate) = (load(1), load(2) - load(1));
+    let width = |gates: usize| {
+        let load = one + per_gate * (gates - 1) as f64;
+        [Mos::N, Mos::P].map(|mos| drivers::edge_s(tables(), mos, 1.0, load).unwrap() / EDGE_S).into_iter().fold(0.0, f64::max)
+    };
+    let last = (2..2000).take_while(|&gates| width(gates) <= 40.0).last().unwrap();
+    assert!(drivers::size_roles(design, tables(), &[role(last)]).is_ok(), "{last} gates");
+    let error = drivers::size_roles(design, tables(), &[role(last + 1)]).unwrap_err();
+    assert!(format!("{error:#}").contains("test driver needs"), "{error:#}");
+}

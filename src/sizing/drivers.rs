@@ -81,9 +81,18 @@ fn width_for(tables: &Tables, mos: Mos, load_f: f64) -> Result<f64> {
 
 /// Every driver, sized at ss, -40 C and 1.62 V for the gates of the switches that it turns
 pub fn size(design: &Design, tables: &Tables) -> Result<Vec<Driver>> {
+    size_roles(design, tables, &ROLES)
+}
+
+/// The edge of an inverter device of a width into a load, at ss, -40 C and 1.62 V
+pub fn edge_s(tables: &Tables, mos: Mos, width_um: f64, load_f: f64) -> Result<f64> {
+    Ok(EDGE_S * width_for(tables, mos, load_f)? / width_um)
+}
+
+pub fn size_roles(design: &Design, tables: &Tables, roles: &[Role]) -> Result<Vec<Driver>> {
     let corner = SWITCH_CORNER;
     let table = tables.get(corner.process, corner.temp_c)?;
-    ROLES
+    roles
         .iter()
         .map(|role| {
             let mut load_f = WIRING_F;

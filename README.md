@@ -6,7 +6,7 @@ This release sizes the op-amp of the front end, its constant-gm bias and every s
 
 The crate also holds the arithmetic of the front end. `src/equations.rs` carries equations (1) to (7) of the reference paper (Section III.B) and reproduces its approximation errors and ideal output (use case 3). `src/charge.rs` steps the switched network of the front end through whole clock periods with an ideal op-amp, for the gain, the connection and the offset. `src/noise/` holds the z-domain noise model, which `brusize noise` evaluates at the six corners from the loop bench's `.noise` figures. `doc/equations.md` and `doc/noise.md` describe them and give their results.
 
-The op-amp (`opamp`) and its bias (`bias`) exist as schematics, written from the sizing into `netlists/`, and are not laid out yet. The loop bench `benches/loop.sp` measures the op-amp's differential and common-mode phase margins, DC gain, unity-gain frequency and input noise under the integrator load at every corner of the specification, and `signoff run` holds its rows to the schematic until the layout exists. `doc/opamp.md` describes both cells and gives the results.
+The op-amp (`opamp`), its bias (`bias`) and the whole front end (`frontend`) exist as schematics, written from the sizing into `netlists/`, and are not laid out yet. The loop bench `benches/loop.sp` measures the op-amp's differential and common-mode phase margins, DC gain, unity-gain frequency and input noise under the integrator load at every corner of the specification, and `signoff run` holds its rows to the schematic until the layout exists. `doc/opamp.md` describes both cells and gives the results. The transfer bench `benches/transfer.sp` and the supply bench `benches/supply.sp` measure the gain, linearity and supply current of the front end at every corner, each point started from the state of equation (7) and averaged over whole clock periods. `doc/frontend.md` describes the cell, its benches and their results, and `doc/ci_budget.md` the time that CI spends on them.
 
 | port | function |
 | --- | --- |
@@ -18,7 +18,7 @@ The op-amp (`opamp`) and its bias (`bias`) exist as schematics, written from the
 ## Commands
 
     make          # tables, sizing, netlists and GDS into build/, then signoff
-    make test     # the same views, cargo test, the layout check, signoff run, the prediction and noise reports, then print signoff/pending
+    make test     # the same views, cargo test, the layout check, signoff run, the charge check, the prediction and noise reports, then print signoff/pending
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/frontend.toml` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row, cell and fault of the specification that is not yet built or not yet met. `make test` prints that list.
 
@@ -29,20 +29,21 @@ The binary has one subcommand per step:
 | `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/` unless `--out` is given, and prints a line on stderr as each deck finishes; with `--slice`, only the reduced grid at tt and 27 C and the passives, into the test slice `tests/cases/gmid_slice/` unless `--out` is given |
 | `brusize kit-stamp` | writes `build/kit.txt`, the kit's name and folder, only when they change, so that `make` sweeps the tables again only when the kit changes |
 | `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json` together or not at all; it refuses a design that breaks a limit, naming the corner and device, and where `references.v_agnd` or `references.v_r` leaves the input pair without headroom or a switch body outside the tables, it names the key and the millivolts missing |
-| `brusize netlist --cell input_pair\|opamp\|bias --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
-| `brusize benches --out DIR` | writes the benches (`loop.sp`) from `build/sizing.json` |
+| `brusize netlist --cell input_pair\|opamp\|bias\|frontend --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
+| `brusize benches --out DIR` | writes the benches (`loop.sp`, `transfer.sp`, `supply.sp`) from `build/sizing.json` |
+| `brusize charge-check` | compares the transfer bench of the last `signoff run` at tt_hot with the charge model run with the sized capacitors, and fails when the gains differ by more than 3 %, a point by more than 3 % of full scale, or the sign of V_o1 at full scale is not negative in both |
 | `brusize predict` | compares the predicted current, unity-gain frequency and input noise with the loop bench of the last `signoff run` at the six corners, and fails unless every figure more than 25 % off stands in `signoff/pending` with both figures |
 | `brusize noise` | evaluates the noise model at the six corners from the loop bench of the last `signoff run`, prints each term, the input-referred noise in 100 Hz and the dynamic range, and writes `build/noise.json`; it fails when a figure is missing or garbled |
 | `brusize layout --cell input_pair --out FILE` | writes the GDS from `build/sizing.json` |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 
-Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the decks of this revision, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. On 2026-12-21, at commit 5a6fe94, two clean clones ran side by side, each held to 2 cores with `taskset`. `make` with an empty `HOME` took 7 min 15 s in all: 2 min 2 s to fetch and build the crates, 103.1 s for the sweeps, and signoff's run with 183 s of planted faults. `.ci/run` took 8 min 56 s, with 98.8 s for the sweeps. A slice of one length at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made. Every deck folder holds a stamp of the grid it was swept on (`grid.txt`), and the table reader refuses a folder whose stamps differ or are missing, naming `brusize tables` as the mend.
+Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the decks of this revision, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. On 2026-12-21, at commit 5a6fe94, two clean clones ran side by side, each held to 2 cores with `taskset`. `make` with an empty `HOME` took 7 min 15 s in all: 2 min 2 s to fetch and build the crates, 103.1 s for the sweeps, and signoff's run with 183 s of planted faults. `.ci/run` took 8 min 56 s, with 98.8 s for the sweeps. With the front end's benches and the `cfb_half` fault, `.ci/run` on a clean clone of commit 8eccd96, held to 2 cores, took 23.7 minutes (`doc/ci_budget.md`). A slice of one length at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made. Every deck folder holds a stamp of the grid it was swept on (`grid.txt`), and the table reader refuses a folder whose stamps differ or are missing, naming `brusize tables` as the mend.
 
 `cargo test` on its own needs the full tables in `build/gmid/`, so run `make tables` first (`make test` does both).
 
-`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, and `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst` and `doc/opamp.md` record their last runs.
+`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners, and `scripts/chopper_drive.sh` runs the transfer bench with three drives of the input chopper. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst`, `doc/opamp.md` and `doc/frontend.md` record their last runs.
 
-`make netlists` and `make benches` copy the netlists and benches just built over the committed ones in `netlists/` and `benches/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build. `make test` runs `brusize predict` and `brusize noise` after `signoff run`.
+`make netlists` and `make benches` copy the netlists and benches just built over the committed ones in `netlists/` and `benches/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build. `make test` runs `brusize charge-check`, `brusize predict` and `brusize noise` after `signoff run`.
 
 ## Tools
 
@@ -74,3 +75,4 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | `m1_spacing.patch` | DRC, rule m1.2 |
 | `cmfb_on_first_stage.patch` | `spec:cm_phase_margin` (the SC CMFB on the folding sources makes the common-mode loop positive) |
 | `equation7.patch` | the use case 3 test, `cargo test --test usecase3` (equation (7) divided by C_f instead of C_FB) |
+| `cfb_half.patch` | `spec:gain` (both C_FB halves sized at half their value, so the gain doubles) |

@@ -14,7 +14,17 @@ Each summing node is named by the op-amp input that it drives. `sum_n` drives `i
 
 The mass (`exc`) is driven to V_R on `phi1d` and to V_AGND on `phi2d`, and both plates have a `rst` switch to V_AGND. With C_S1 > C_S2 the `outp` side takes the larger packet as the mass rises, so V_o1 = V(outp) - V(outn) goes negative, as equation (7) gives. Every switch is a pfet sized in `doc/sizing.md`. The cell refuses a sizing file that makes one of them an nfet, because its drivers give only the low-active level.
 
-The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straight from the pins. Five gate drivers, one inverter per phase pin and one for `rst`, turn each pin into the gate level of its switches (`phi1_b` and so on). The sizing step sizes them at ss, -40 C and 1.62 V for an edge of 5 ns into the gates that each one drives plus 30 fF of wiring. All five come out at the least width (0.42/0.42 to 0.42/0.435 um), because the heaviest load, the 142 fF of the phase 1 driver, needs only 0.42 um.
+The phases enter as pins. `phi1d` and `phi2d` are `phi1` and `phi2` delayed by 50 ns, and 50 ns pass between the fall of a delayed phase and the rise of the next phase.
+
+| pin | high during | switches |
+| --- | --- | --- |
+| `phi1` | the first half period, less the delay and the non-overlap | `sense_a` to `sum_n` and `sense_b` to `sum_p`, C_FB half a to the summing nodes, half b cleared, CMFB refresh capacitors charged |
+| `phi1d` | `phi1`, 50 ns later | half a to the outputs, mass to V_R, C_c to V_AGND, chopper state 1 |
+| `phi2` | the second half period, less the delay and the non-overlap | the plates swapped, half b to the summing nodes, half a cleared, CMFB refresh capacitors across the outputs |
+| `phi2d` | `phi2`, 50 ns later | half b to the outputs, mass to V_AGND, C_c to V_R, chopper state 2 |
+| `rst` | power-up, until 4 clocked periods after vdd, V_AGND, V_R and the bias are valid | summing nodes, plates and outputs to V_AGND, C_f shorted |
+
+The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straight from the pins. Five gate drivers, one inverter per phase pin and one for `rst`, turn each pin into the gate level of its switches (`phi1_b` and so on). The sizing step sizes them at ss, -40 C and 1.62 V for an edge of 5 ns into the gates that each one drives plus 30 fF of wiring. All five come out at the least width (0.42/0.42 to 0.42/0.435 um), because the heaviest load, the 142 fF of the phase 1 driver, needs only 0.42 um of nfet and 0.435 um of pfet.
 
 | pin | direction | function |
 | --- | --- | --- |
@@ -29,15 +39,15 @@ The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straig
 
 ## Chopper drive
 
-The op-amp's chopper state is held by a NOR latch set by `phi1d` and `phi2d`. During each change of state both latch outputs are low for a few ns. With the pfet input chopper on those lines, all four input switches then conduct and join the two summing nodes at the moment when the mass steps and a C_FB half joins. We measured the cost on copies of the transfer bench and op-amp netlist at tt_hot with three points (C_S1 - C_S2 = 0, +33.3 and +100 fF), reltol 1e-4 and 20 ns steps, on 2026-12-21. Each copy changed only the gate nets of the chopper switches, and the copies are not kept in the repository.
+The op-amp's chopper state is held by a NOR latch set by `phi1d` and `phi2d`. During each change of state both latch outputs are low for a few ns. With the pfet input chopper on those lines, all four input switches then conduct and join the two summing nodes at the moment when the mass steps and a C_FB half joins. `scripts/chopper_drive.sh` runs points 4, 5 and 7 of the transfer bench at tt_hot (C_S1 - C_S2 = 0, +33.3 and +100 fF) with three drives of the committed op-amp. Its run of 2026-12-21 gave:
 
-| input chopper drive | V_o1 at +100 fF (mV) | V_o1 at +33.3 fF (mV) |
+| input chopper drive | V_o1 at +33.3 fF (mV) | V_o1 at +100 fF (mV) |
 | --- | --- | --- |
-| latch outputs, both low while switching | -99.591 | -33.200 |
-| inverted latch outputs, break before make | -99.706 | -33.240 |
-| all three choppers frozen in state 1 (no chopping) | -99.722 | -33.242 |
+| latch outputs, both low while switching | -33.202 | -99.608 |
+| inverted latch outputs, break before make | -33.235 | -99.686 |
+| all three choppers frozen in state 1 (no chopping) | -33.240 | -99.720 |
 
-The overlap cost 0.13 % of gain and no linearity that the bench can resolve. The input chopper now takes the latch outputs through two minimum inverters (`state1_b`, `state2_b`), so that it breaks before it makes, and is within 0.02 % of the frozen chopper. The demodulating choppers keep the latch outputs. Their pfets still overlap and their nfets still break for a moment, which moves current inside the op-amp only and is settled by the loop.
+The overlap cost 0.11 % of gain and no linearity that the bench can resolve. The input chopper now takes the latch outputs through two minimum inverters (`state1_b`, `state2_b`), so that it breaks before it makes, and is within 0.04 % of the frozen chopper. The demodulating choppers keep the latch outputs. Their pfets still overlap and their nfets still break for a moment, which moves current inside the op-amp only and is settled by the loop.
 
 ## Benches
 
