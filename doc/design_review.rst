@@ -129,8 +129,10 @@ layout and its layout check.
        and -0.0054 to +0.0028 %. ``worst_drift_keeps_its_sign_in_either_order``
        holds the worst point's drift with its sign, and the three
        ``run_stopping_*`` tests in ``tests/transient_decks.rs`` hold that a
-       run ending short of its last period prints no gain. No test yet gives
-       a deck a start error that only the 10 settling periods remove.
+       run ending short of its last period prints no gain.
+       ``a_gain_far_from_the_ic_settles_before_it_is_averaged`` starts a
+       stand-in whose error halves every period from the ``.ic`` of
+       2 mV/fF, and its true 1.52 and 2.52 mV/fF read within 0.1 %.
    * - 6
      - The CI budget does not close. Sixty offset samples of 24 periods make
        up 79 % of the bench work, and the offset and gain faults run them

@@ -272,10 +272,20 @@ fn every_gate_driver_meets_its_edge_without_waste() {
             assert!(edge <= EDGE_S * 1.001, "{}: {:.2} ns", driver.role.name, edge * 1e9);
             // wider than the least width only where the edge needs it
             if width > 0.42 + 1e-9 {
-                assert!(edge > 0.95 * EDGE_S, "{}: {:.2} ns at {width} um", driver.role.name, edge * 1e9);
+                assert!(
+                    edge > 0.95 * EDGE_S,
+                    "{}: {:.2} ns at {width} um",
+                    driver.role.name,
+                    edge * 1e9
+                );
             }
         }
-        assert!(driver.load_f > 30e-15 && driver.load_f < 1e-12, "{}: {} F", driver.role.name, driver.load_f);
+        assert!(
+            driver.load_f > 30e-15 && driver.load_f < 1e-12,
+            "{}: {} F",
+            driver.role.name,
+            driver.load_f
+        );
     }
 }
 
@@ -298,10 +308,16 @@ fn a_driver_just_past_its_widest_is_refused_by_name() {
     let (one, per_gate) = (load(1), load(2) - load(1));
     let width = |gates: usize| {
         let load = one + per_gate * (gates - 1) as f64;
-        [Mos::N, Mos::P].map(|mos| drivers::edge_s(tables(), mos, 1.0, load).unwrap() / EDGE_S).into_iter().fold(0.0, f64::max)
+        [Mos::N, Mos::P]
+            .map(|mos| drivers::edge_s(tables(), mos, 1.0, load).unwrap() / EDGE_S)
+            .into_iter()
+            .fold(0.0, f64::max)
     };
     let last = (2..2000).take_while(|&gates| width(gates) <= 40.0).last().unwrap();
-    assert!(drivers::size_roles(design, tables(), &[role(last)]).is_ok(), "{last} gates");
+    assert!(
+        drivers::size_roles(design, tables(), &[role(last)]).is_ok(),
+        "{last} gates"
+    );
     let error = drivers::size_roles(design, tables(), &[role(last + 1)]).unwrap_err();
     assert!(format!("{error:#}").contains("test driver needs"), "{error:#}");
 }

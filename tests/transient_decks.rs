@@ -54,6 +54,7 @@ struct Behaviour {
     common_mode_v: f64, // settled output common mode less V_AGND
     supply: [f64; 2],   // vdd current, constant and per fF of |dC|, A
     bias_net: &'static str,
+    tau_s: f64, // output RC
 }
 
 impl Behaviour {
@@ -64,6 +65,7 @@ impl Behaviour {
             common_mode_v: 0.0,
             supply: [50e-6, 0.0],
             bias_net: "bias_p",
+            tau_s: OUTPUT_TAU_S,
         }
     }
 
@@ -82,6 +84,7 @@ impl Behaviour {
         let cm = self.common_mode_v;
         let [idle, per_ff] = self.supply;
         let bias = self.bias_net;
+        let c_out = self.tau_s / 1e3;
         format!(
             ".param vdd=1.8\n\
              .subckt frontend sense_a sense_b exc outp outn v_agnd v_r phi1 phi1d phi2 phi2d rst vdd vss\n\
@@ -99,9 +102,9 @@ impl Behaviour {
              Bdrive_p drive_p vss V = v(v_agnd) + {{{cm:e}}} + 0.5 * ({vo1} + {ramp} * time)\n\
              Bdrive_n drive_n vss V = v(v_agnd) + {{{cm:e}}} - 0.5 * ({vo1} + {ramp} * time)\n\
              Rout_p drive_p outp 1k\n\
-             Cout_p outp vss 1n\n\
+             Cout_p outp vss {c_out:e}\n\
              Rout_n drive_n outn 1k\n\
-             Cout_n outn vss 1n\n\
+             Cout_n outn vss {c_out:e}\n\
              Bload vdd vss I = {{{idle:e} + ({per_ff:e}) * abs(dc_ff)}}\n\
              .ends\n\
              {}",
@@ -283,6 +286,32 @@ fn bow(spec: &Spec, shape: [f64; 2], pct: f64) -> Behaviour {
     Behaviour {
         vo1: [0.0, -2e-3, scale * shape[0], scale * shape[1]],
         ..Behaviour::line()
+    }
+}
+
+// SETTLING
+/// A stand-in whose error from the `.ic` halves every period, as the integrator's pole at 0.5 does
+fn slow(gain_mv_per_ff: f64) -> Behaviour {
+    Behaviour {
+        vo1: [0.0, -gain_mv_per_ff * 1e-3, 0.0, 0.0],
+        tau_s: period_s(&spec()) / std::f64::consts::LN_2,
+        ..Behaviour::line()
+    }
+}
+
+#[test]
+fn a_gain_far_from_the_ic_settles_before_it_is_averaged() {
+    // the .ic of equation (7) starts every point at 2 mV/fF; averaged over its first 4 periods a
+    // true 1.52 mV/fF would read 1.52 + 0.48 (1 - 2^-4) / (4 ln 2) = 1.68, while after the 10
+    // settling periods of the bench it reads within 0.1 %
+    for gain in [1.52, 2.52] {
+        let result = run(&format!("slow-{gain}"), &transfer_deck(&slow(gain)));
+        result.assert_clean();
+        let read = result.expect("gain_mv_per_ff");
+        assert!((read / gain - 1.0).abs() < 1e-3, "true {gain} mV/fF read {read}");
+        // the drift left after 10 periods is well inside the 0.05 % of its row
+        let drift = result.expect("drift_pct").abs();
+        assert!(drift > 1e-4 && drift < 0.05, "drift {drift} %");
     }
 }
 
