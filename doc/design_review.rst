@@ -7,7 +7,8 @@ rows 13 to 15 by a second reading after the input pair was drawn. Row 16
 was found by the op-amp's loop bench in step 3, and rows 17 to 19 by a third
 reading that re-ran the loop bench and the noise model after steps 2 to 4.
 Rows 20 to 24 were found in the work orders of step 5 before they were
-issued. The figures are the reviews' own, from hand calculation and
+issued. Row 25 was found while the front-end schematic was simulated in
+step 5a. The figures are the reviews' own, from hand calculation and
 single-device ngspice runs, except where a row names a run of ours.
 
 Row 4 is covered by the use case 3 test and its fault entry. Rows 2, 7, 9,
@@ -16,8 +17,8 @@ bench, and rows 1, 3, 8 and 16 in part by the equation module, the charge
 model and the noise model of step 4. Rows 1, 3, 5, 9, 12, 17, 18 and 22 are
 covered in part by the transfer and supply benches of the front-end
 schematic (step 5a), their tests and ``brusize charge-check``, and rows 6
-and 24 in part by the CI budget note. Rows 10, 11, 13 to 15, 19 to 21 and
-23 are covered by no test yet. The bench and fault figures of step 5a come
+and 24 in part by the CI budget note. Rows 10, 11, 13 to 15, 19 to 21, 23
+and 25 are covered by no test yet. The bench and fault figures of step 5a come
 from the ``signoff run`` of 2026-12-21 on the schematic, apart from the
 chopper runs of row 18. The front end has no layout yet, so no row is judged
 after extraction. Later work that changes the architecture gets the same
@@ -493,6 +494,21 @@ layout and its layout check.
        simulated period measured on the front-end schematic in step 5a. The
        chopper fault against ``offset_systematic`` comes in step 5c and its
        layout half in step 7. Neither exists yet.
+
+   * - 25
+     - Nothing holds the summing nodes' common mode but charge. The switches
+       inject charge into it every phase and the cleared C_FB halves pull it
+       back, so it settles about 12 periods after a start at V_AGND, 13.6 mV
+       below V_AGND at ss_cold and 17.2 mV below at tt_hot. The sizing's
+       headroom check of the input pair takes the inputs at V_AGND, so at
+       ss_cold it overstates its 50 mV margin by 14 mV.
+     - Low
+     - None yet. The headroom check is to take the settled input common
+       mode when V_AGND is revisited in step 5b. The start-up bench of step
+       5c shows the level after a start from 0 V.
+     - Found in step 5a by a copy of the supply bench's balanced point run
+       for 200 periods at ss_cold and tt_hot on 2026-12-21, outside CI. The
+       copy is not kept, and no test covers the row yet.
 
 No requirement is eased to close these findings. The narrowing of the
 Monte Carlo to tt and 125 C in the first fix of row 6 eased the offset row

@@ -1,13 +1,13 @@
 # Front end
 
-The front end is the pseudo-differential lossy integrator of Zhang and Chan, "A low-power switched-capacitor capacitive transducer with high resolution" (Section III), around the op-amp of `doc/opamp.md`. `brusize netlist --cell frontend` writes `netlists/frontend.spice` from `build/sizing.json`, and `signoff run` rebuilds and compares it. The cell instantiates `bias` and `opamp` and holds only kit devices (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`). It has no layout yet, so `signoff/frontend.toml` lists it with `layout = ""` and its rows are judged on the schematic.
+The front end is the pseudo-differential lossy integrator of Zhang and Chan, "A low-power switched-capacitor capacitive transducer with high resolution" (Section III), around the op-amp of `doc/opamp.md`. `brusize netlist --cell frontend` writes `netlists/frontend.spice` from `build/sizing.json`, and `signoff run` rebuilds and compares it. The cell instantiates `bias` and `opamp`, which hold the `res_high_po` resistors, and adds only `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` devices of the kit. It has no layout yet, so `signoff/frontend.toml` lists it with `layout = ""` and its rows are judged on the schematic.
 
 ## Cell
 
 Each summing node is named by the op-amp input that it drives. `sum_n` drives `inn` and its C_f returns to `outp`, and `sum_p` drives `inp` with its C_f to `outn`. Per side the cell holds:
 
 - C_f (CF, 1000 fF) from the summing node to the output, shorted by a `rst` switch,
-- two C_FB halves (CFB, 500 fF each). Half a joins the summing node on `phi1` and the output on `phi1d`, and half b does the same on `phi2` and `phi2d`. Each half is cleared to V_AGND on both plates while the other one feeds back, so its summing-node switch always opens before its output switch,
+- two C_FB halves (CFB, 500 fF each). Half a joins the summing node on `phi1` and the output on `phi1d`, and half b does the same on `phi2` and `phi2d`. Each half is cleared to V_AGND on both plates while the other one feeds back. Its summing-node switch opens with the fall of `phi1` or `phi2`, 50 ns before its output switch,
 - C_c (CC, 100 fF) from the summing node to a drive node that is switched to V_AGND on `phi1d` and to V_R on `phi2d`, against the mass,
 - the plate steering. `sense_a` joins `sum_n` on `phi1` and `sum_p` on `phi2`, and `sense_b` the reverse,
 - `rst` switches from the summing node and the output to V_AGND.
@@ -78,7 +78,7 @@ From `signoff run signoff/frontend.toml` of 2026-12-21 (schematic, no mismatch):
 
 The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 7.6 to 19.3 mV below V_AGND. The nonlinearity lies within the 0.005 % FS that the bench resolves. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
 
-The summing nodes' common mode is held only by charge. From the `.ic` at V_AGND it falls by about 15 mV over 24 periods at tt_hot, as the switches inject charge and the cleared C_FB halves pull it back. After 8 periods this moves V_o1 by a few uV only.
+The summing nodes' common mode is held only by charge. The switches inject charge into it and the cleared C_FB halves pull it back toward V_AGND, so from the `.ic` at V_AGND it settles with a time constant of about 12 periods to 13.6 mV below V_AGND at ss_cold and 17.2 mV below at tt_hot. These levels come from a copy of the supply bench's balanced point run for 200 periods on 2026-12-21, outside CI, and the copy is not kept. V_o1 moves by a few uV only while it settles. The sizing's headroom check of the input pair (V_AGND at least V_GS + V_DSAT + 50 mV) takes the inputs at V_AGND, so at ss_cold 14 mV of its 50 mV margin are spent here.
 
 ## Checks of the figures
 
