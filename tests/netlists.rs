@@ -246,3 +246,36 @@ fn an_nfet_where_the_drivers_give_a_pfet_level_is_refused() {
     assert!(error.contains("driver"), "{error}");
     std::fs::remove_dir_all(&dir).ok();
 }
+
+/// A device line as its kit model and drawn sizes, its name and nets left out
+fn model_and_size(line: &str) -> String {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let model = words.iter().find(|w| w.starts_with("sky130_fd_pr__")).unwrap();
+    let sizes: Vec<&str> = words.iter().copied().filter(|w| w.starts_with("W=") || w.starts_with("L=")).collect();
+    format!("{model} {}", sizes.join(" "))
+}
+
+#[test]
+fn loop_bench_loads_the_op_amp_with_the_front_end_s_own_devices() {
+    // the loop bench draws the integrator load again with static gates; it must hold the same
+    // switches and capacitors as the front end, apart from the excitation, which it leaves ideal
+    let sizing = sizing();
+    let spec = brusize::spec::load(Path::new("specs/frontend.toml")).unwrap();
+    let deck = loop_bench::deck(&sizing, &spec).unwrap();
+    let mut bench: Vec<String> = deck
+        .lines()
+        .filter(|line| line.starts_with('X') && !line.starts_with("Xop") && !line.starts_with("Xbias"))
+        .map(model_and_size)
+        .collect();
+    let netlist = frontend::schematic(&sizing).unwrap().to_spice("test");
+    let mut front: Vec<String> = netlist
+        .lines()
+        .filter(|line| line.starts_with('X'))
+        .filter(|line| !["XD", "XEX", "XOP", "XBIAS"].iter().any(|prefix| line.starts_with(prefix)))
+        .map(model_and_size)
+        .collect();
+    bench.sort();
+    front.sort();
+    assert_eq!(bench.len(), 40, "{bench:#?}");
+    assert_eq!(bench, front);
+}

@@ -53,7 +53,7 @@ pub fn deck(sizing: &SizingFile, spec: &Spec, dut: &str) -> Result<String> {
     let mut out = transient::circuit(spec, TITLE, dut)?;
     let points = imbalances(spec);
     writeln!(out, "\n.control")?;
-    out.push_str(&transient::cmfb_start());
+    out.push_str(&transient::control_start());
     for (index, dc) in points.iter().enumerate() {
         out.push_str(&transient::point_block(spec, index + 1, &Point::at(spec, sizing, *dc)?));
     }

@@ -169,8 +169,9 @@ pub fn circuit(spec: &Spec, title: &str, dut: &str) -> Result<String> {
     Ok(out)
 }
 
-/// The CMFB node has no DC path, so its start is the loads' bias line at this corner's operating point
-pub fn cmfb_start() -> String {
+/// The head of every control section: the CMFB node, which has no DC path, starts at the loads'
+/// bias line of this corner's operating point, and no point has voided yet
+pub fn control_start() -> String {
     format!(
         "* the CMFB node has no DC path; it starts at the loads' bias line of this corner\n\
          op\nlet bias_p_now = v({BIAS_P_NODE})\nset ic_cmfb = \"$&bias_p_now\"\nset voids = 0\n"
@@ -259,7 +260,7 @@ echo "point {index}: dC = {dc} fF, V_o1 = $&vo1_{index} V, drift $&drift_{index}
 
 /// The largest drift of the points, with its sign, in per cent of full scale
 pub fn drift_figure(spec: &Spec, bench_points: usize) -> String {
-    let mut out = format!("let drift_worst = 0\n");
+    let mut out = String::from("let drift_worst = 0\n");
     for index in 1..=bench_points {
         writeln!(
             out,
