@@ -1,6 +1,6 @@
 // The transfer bench's points against the charge model of the front end at the same imbalances.
 
-use super::{transfer, transient};
+use super::{run_log, transfer, transient};
 use crate::charge::{self, Connection, FrontEnd, Offset};
 use crate::sizing::file::SizingFile;
 use crate::spec::Spec;
@@ -103,11 +103,10 @@ fn quantity(field: &str, name: &str, unit: &str) -> Option<f64> {
 /// Every point line and both figures, each exactly once; point k must lie at the k-th imbalance
 pub fn read_log(path: &Path, imbalances_ff: &[f64]) -> Result<BenchLog> {
     let text = crate::read_input(path, "transfer run log", LOG_MEND)?;
-    let source = path.display();
+    let source = path.display().to_string();
     let count = imbalances_ff.len();
 
     let mut points: Vec<Option<(usize, f64, f64)>> = vec![None; count];
-    let mut figures: [Option<(usize, f64)>; 2] = [None; 2];
     for (index, line) in text.lines().enumerate() {
         let number = index + 1;
         let line = line.trim_end();
@@ -115,48 +114,28 @@ pub fn read_log(path: &Path, imbalances_ff: &[f64]) -> Result<BenchLog> {
             bail!("{source}:{number}: the bench voided its run: '{line}'");
         }
 
-        // Point lines
-        if let Some(rest) = line.strip_prefix("point ") {
-            let (point, delta_c, v_o1) =
-                point_line(rest).with_context(|| format!("{source}:{number}: garbled point line '{line}'"))?;
-            ensure!(
-                delta_c.is_finite() && v_o1.is_finite(),
-                "{source}:{number}: point {point} is not a finite number: '{line}'"
-            );
-            let slot = point.checked_sub(1).filter(|slot| *slot < count).with_context(|| {
-                format!("{source}:{number}: point {point} is not one of the bench's {count} points")
-            })?;
-            if let Some((first, ..)) = points[slot] {
-                bail!("{source}:{number}: point {point} appears twice, first on line {first}");
-            }
-            let expected = imbalances_ff[slot];
-            ensure!(
-                (delta_c - expected).abs() <= IMBALANCE_TOLERANCE_FF,
-                "{source}:{number}: point {point} lies at dC = {delta_c} fF, where the spec file puts {expected:.4} fF"
-            );
-            points[slot] = Some((number, delta_c, v_o1));
-            continue;
-        }
-
-        // Figure lines
-        let (name, value) = match line.split_once('=') {
-            Some((name, value)) => (name.trim(), Some(value.trim())),
-            None => (line.split_whitespace().next().unwrap_or(""), None),
-        };
-        let Some(slot) = FIGURES.iter().position(|wanted| *wanted == name) else {
+        let Some(rest) = line.strip_prefix("point ") else {
             continue;
         };
-        let value = value
-            .and_then(|v| v.parse::<f64>().ok())
-            .with_context(|| format!("{source}:{number}: garbled {name} line '{}'", line.trim()))?;
+        let (point, delta_c, v_o1) =
+            point_line(rest).with_context(|| format!("{source}:{number}: garbled point line '{line}'"))?;
         ensure!(
-            value.is_finite(),
-            "{source}:{number}: {name}: {value} is not a finite number"
+            delta_c.is_finite() && v_o1.is_finite(),
+            "{source}:{number}: point {point} is not a finite number: '{line}'"
         );
-        if let Some((first, _)) = figures[slot] {
-            bail!("{source}:{number}: {name} appears twice, first on line {first}");
+        let slot = point
+            .checked_sub(1)
+            .filter(|slot| *slot < count)
+            .with_context(|| format!("{source}:{number}: point {point} is not one of the bench's {count} points"))?;
+        if let Some((first, ..)) = points[slot] {
+            bail!("{source}:{number}: point {point} appears twice, first on line {first}");
         }
-        figures[slot] = Some((number, value));
+        let expected = imbalances_ff[slot];
+        ensure!(
+            (delta_c - expected).abs() <= IMBALANCE_TOLERANCE_FF,
+            "{source}:{number}: point {point} lies at dC = {delta_c} fF, where the spec file puts {expected:.4} fF"
+        );
+        points[slot] = Some((number, delta_c, v_o1));
     }
 
     let missing: Vec<String> = (1..=count)
@@ -168,11 +147,11 @@ pub fn read_log(path: &Path, imbalances_ff: &[f64]) -> Result<BenchLog> {
         "{source}: no line for point {} of {count}",
         missing.join(", ")
     );
-    let [gain, nonlinearity] = [0, 1].map(|slot| figures[slot].map(|(_, value)| value));
+    let figures = run_log::figures_in(&text, &source, &FIGURES)?;
     Ok(BenchLog {
         points: points.into_iter().flatten().map(|(_, x, y)| (x, y)).collect(),
-        gain_mv_per_ff: gain.with_context(|| format!("{source}: no {} line", FIGURES[0]))?,
-        nonlinearity_pct: nonlinearity.with_context(|| format!("{source}: no {} line", FIGURES[1]))?,
+        gain_mv_per_ff: figures[0].1,
+        nonlinearity_pct: figures[1].1,
     })
 }
 

@@ -8,8 +8,21 @@ pub const RUN_LOG_MEND: &str = "run `make` or `signoff run signoff/frontend.toml
 /// Each named figure once, as a positive finite number, in the order asked
 pub fn read_figures(path: &Path, names: &[&str]) -> Result<Vec<f64>> {
     let text = crate::read_input(path, "run log", RUN_LOG_MEND)?;
-    let source = path.display();
+    let source = path.display().to_string();
+    figures_in(&text, &source, names)?
+        .into_iter()
+        .zip(names)
+        .map(|((number, value), name)| {
+            if !(value > 0.0) {
+                bail!("{source}:{number}: {name}: {value} is not a positive finite number");
+            }
+            Ok(value)
+        })
+        .collect()
+}
 
+/// Each named figure of a log's text once, as a finite number of either sign, with its line number
+pub fn figures_in(text: &str, source: &str, names: &[&str]) -> Result<Vec<(usize, f64)>> {
     let mut found: Vec<Option<(usize, f64)>> = vec![None; names.len()];
     for (index, line) in text.lines().enumerate() {
         let number = index + 1;
@@ -23,8 +36,8 @@ pub fn read_figures(path: &Path, names: &[&str]) -> Result<Vec<f64>> {
         let value = value
             .and_then(|v| v.parse::<f64>().ok())
             .with_context(|| format!("{source}:{number}: garbled {name} line '{}'", line.trim()))?;
-        if !(value.is_finite() && value > 0.0) {
-            bail!("{source}:{number}: {name}: {value} is not a positive finite number");
+        if !value.is_finite() {
+            bail!("{source}:{number}: {name}: {value} is not a finite number");
         }
         if let Some((first, _)) = found[slot] {
             bail!("{source}:{number}: {name} appears twice, first on line {first}");
@@ -35,10 +48,7 @@ pub fn read_figures(path: &Path, names: &[&str]) -> Result<Vec<f64>> {
     found
         .into_iter()
         .zip(names)
-        .map(|(slot, name)| {
-            slot.map(|(_, value)| value)
-                .with_context(|| format!("{source}: no {name} line"))
-        })
+        .map(|(slot, name)| slot.with_context(|| format!("{source}: no {name} line")))
         .collect()
 }
 
@@ -63,6 +73,19 @@ mod tests {
         let text = "Doing analysis\nb = 2.5\ncrossover           =  5.99e+05\na = 1e3\n";
         assert_eq!(read(text, &["a", "b"]).unwrap(), [1000.0, 2.5]);
         assert_eq!(read(text, &["b", "a"]).unwrap(), [2.5, 1000.0]);
+    }
+
+    #[test]
+    fn figures_of_either_sign_are_read_with_their_lines() {
+        let text = "gain = -2.5\nnoise\nzero = 0\n";
+        assert_eq!(
+            figures_in(text, "log", &["zero", "gain"]).unwrap(),
+            [(3, 0.0), (1, -2.5)]
+        );
+        let error = figures_in("gain = -inf\n", "log", &["gain"]).unwrap_err().to_string();
+        assert!(error.contains("log:1: gain: -inf is not a finite number"), "{error}");
+        let error = figures_in("", "log", &["gain"]).unwrap_err().to_string();
+        assert!(error.contains("log: no gain line"), "{error}");
     }
 
     #[test]
