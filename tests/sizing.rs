@@ -267,8 +267,10 @@ fn every_gate_driver_meets_its_edge_without_waste() {
     let sized = plan();
     assert_eq!(sized.drivers.len(), drivers::ROLES.len());
     for driver in &sized.drivers {
+        let mut slower: f64 = 0.0;
         for (mos, width) in [(Mos::N, driver.nfet_width_um), (Mos::P, driver.pfet_width_um)] {
             let edge = drivers::edge_s(tables(), mos, width, driver.load_f).unwrap();
+            slower = slower.max(edge);
             assert!(edge <= EDGE_S * 1.001, "{}: {:.2} ns", driver.role.name, edge * 1e9);
             // wider than the least width only where the edge needs it
             if width > 0.42 + 1e-9 {
@@ -280,6 +282,13 @@ fn every_gate_driver_meets_its_edge_without_waste() {
                 );
             }
         }
+        // the edge that the sizing file reports is the slower one at the sized widths, not the limit
+        assert!(
+            (driver.edge_s - slower).abs() <= 1e-9 * slower,
+            "{}: {} against {slower}",
+            driver.role.name,
+            driver.edge_s
+        );
         assert!(
             driver.load_f > 30e-15 && driver.load_f < 1e-12,
             "{}: {} F",

@@ -68,6 +68,8 @@ pub struct Driver {
     pub pfet_width_um: f64,
     pub length_um: f64,
     pub load_f: f64,
+    /// The slower of the two edges at the sized widths
+    pub edge_s: f64,
 }
 
 /// Width of one device of an inverter whose edge across 80 % of vdd takes EDGE_S, with the
@@ -112,12 +114,15 @@ pub fn size_roles(design: &Design, tables: &Tables, roles: &[Role]) -> Result<Ve
                     MAX_WIDTH_UM
                 );
             }
+            let nfet_width_um = snap_um(nfet.max(MIN_WIDTH_UM));
+            let pfet_width_um = snap_um(pfet.max(MIN_WIDTH_UM));
             Ok(Driver {
                 role: *role,
-                nfet_width_um: snap_um(nfet.max(MIN_WIDTH_UM)),
-                pfet_width_um: snap_um(pfet.max(MIN_WIDTH_UM)),
+                nfet_width_um,
+                pfet_width_um,
                 length_um: SWITCH_LENGTH_UM,
                 load_f,
+                edge_s: EDGE_S * (nfet / nfet_width_um).max(pfet / pfet_width_um),
             })
         })
         .collect()

@@ -71,7 +71,8 @@ fn driver(d: &super::drivers::Driver) -> Value {
         "pfet_width_um": round(d.pfet_width_um, 3),
         "length_um": round(d.length_um, 3),
         "load_ff": round(d.load_f * 1e15, 1),
-        "edge_ns": round(super::drivers::EDGE_S * 1e9, 1),
+        "edge_ns": round(d.edge_s * 1e9, 2),
+        "edge_limit_ns": round(super::drivers::EDGE_S * 1e9, 1),
         "reason": d.role.reason,
     })
 }

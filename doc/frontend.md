@@ -24,7 +24,7 @@ The phases enter as pins. `phi1d` and `phi2d` are `phi1` and `phi2` delayed by 5
 | `phi2d` | `phi2`, 50 ns later | half b to the outputs, mass to V_AGND, C_c to V_R, chopper state 2 |
 | `rst` | power-up, until 4 clocked periods after vdd, V_AGND, V_R and the bias are valid | summing nodes, plates and outputs to V_AGND, C_f shorted |
 
-The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straight from the pins. Five gate drivers, one inverter per phase pin and one for `rst`, turn each pin into the gate level of its switches (`phi1_b` and so on). The sizing step sizes them at ss, -40 C and 1.62 V for an edge of 5 ns into the gates that each one drives plus 30 fF of wiring. All five come out at the least width (0.42/0.42 to 0.42/0.435 um), because the heaviest load, the 142 fF of the phase 1 driver, needs only 0.42 um of nfet and 0.435 um of pfet.
+The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straight from the pins. Five gate drivers, one inverter per phase pin and one for `rst`, turn each pin into the gate level of its switches (`phi1_b` and so on). The sizing step sizes them at ss, -40 C and 1.62 V for an edge of 5 ns into the gates that each one drives plus 30 fF of wiring. All five come out at the least width (0.42/0.42 to 0.42/0.435 um), because the heaviest load, the 142 fF of the phase 1 driver, needs only 0.42 um of nfet and 0.435 um of pfet. `build/sizing.json` gives each driver's slower edge at its sized width next to the 5 ns limit. The `brusize size` run of 2026-12-21 gives 4.95 ns for the two phase drivers and 2.05 to 2.27 ns for the delayed-phase and reset drivers.
 
 | pin | direction | function |
 | --- | --- | --- |
