@@ -382,11 +382,13 @@ layout and its layout check.
        -99.720 mV with all three choppers held in state 1. The overlap cost
        0.11 % of gain and no linearity that the bench resolves.
        ``choppers_cross_in_state_two`` in ``tests/netlists.rs`` checks the
-       inverted state lines. Runs at
-       ngspice's default reltol of 1e-3 showed a false 0.13 % nonlinearity,
-       so the benches set 1e-4 after every reset. Against reltol 1e-5 with
-       20 ns steps, the benches' 1e-4 with 250 ns steps moves V_o1 at full
-       scale by 5 to 44 uV and the nonlinearity by less than 0.005 % FS.
+       inverted state lines. The benches
+       set reltol 1e-4 after every reset. In the run of 2026-12-21 of
+       ``scripts/tolerance_study.sh``, against reltol 1e-5 with 20 ns steps,
+       this moves V_o1 at full scale by 5 to 44 uV and the nonlinearity by
+       less than 0.005 % FS. An earlier run at the default reltol of 1e-3
+       showed a false 0.13 % nonlinearity, which that study does not
+       reproduce.
    * - 19
      - The first fix of row 6 ran the 30 mismatch samples at tt and 125 C
        only and left the other five corners out of CI. The specification

@@ -19,11 +19,12 @@ const EDGE_S: f64 = 1e-9;
 /// t = 0 lies this long before phi1 falls, with phi1 and phi1d high and the period's charge moved
 const LEAD_S: f64 = 200e-9;
 /// Largest step between the clock edges, where ngspice cuts its own steps. Against reltol 1e-5 and
-/// 20 ns, 250 ns moved V_o1 at full scale by 5 uV at tt_hot and 44 uV at tt_cold, and the
-/// nonlinearity by less than 0.005 % FS, in a third of the time.
+/// 20 ns, 250 ns and reltol 1e-4 move V_o1 at full scale by 5 uV at tt_hot and 44 uV at tt_cold,
+/// and the nonlinearity by less than 0.005 % FS, in less than half the time
+/// (scripts/tolerance_study.sh).
 const MAX_STEP_S: f64 = 250e-9;
 
-/// Relative tolerance of every run; at the default of 1e-3, V_o1 at full scale was 0.65 mV off
+/// Relative tolerance of every run, set again after each `reset`
 const RELTOL: &str = "1e-4";
 
 /// The front end as the benches instantiate it
@@ -208,7 +209,7 @@ alterparam ic_outp = {outp:.6}
 alterparam ic_outn = {outn:.6}
 alterparam ic_cmfb = $ic_cmfb
 reset
-* reset drops the options, and the default reltol of 1e-3 errs by 0.65 % of full scale
+* reset drops the options, so reltol is set again for every point
 option reltol={reltol}
 tran {step} {stop} 0 {step}
 let ic_miss = 0

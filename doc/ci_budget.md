@@ -15,7 +15,7 @@ Each bench deck of the `signoff run` of 2026-12-21 was run again alone, on one c
 | ff_cold | 76.2 | 22.4 | 5.1 | 10.8 | 0.90 | 0.9 |
 | ff_hot | 75.8 | 22.5 | 4.3 | 10.7 | 0.89 | 1.1 |
 
-The per-period figure holds the `reset` of each point. The benches take steps of at most 250 ns between the clock edges at reltol 1e-4. With 20 ns steps the same decks took about twice as long (97 s for the transfer bench at tt_cold).
+The per-period figure holds the `reset` of each point. The benches take steps of at most 250 ns between the clock edges at reltol 1e-4. In the run of 2026-12-21 of `scripts/tolerance_study.sh` (six runs at a time on six cores, tt), the transfer bench took 69 s at -40 C and 58 s at 125 C with these settings, 147 s and 156 s at reltol 1e-5 with 20 ns steps, and 38 s and 43 s at ngspice's default reltol of 1e-3 with the same step ceiling.
 
 ## Whole CI run
 
@@ -37,4 +37,4 @@ It ended with SIGNOFF OPEN and 249 cargo tests passed.
 
 ## Step 5c
 
-The offset row runs 30 fixed-seed samples at each of the six corners, 180 runs of one point each, and the systematic offset row 6 more. At the rates above one offset run costs its fixed cost and one point, 11.7 s at ff_cold to 17.6 s at tt_cold, so the 186 runs take about 43 minutes of one core, 21 minutes on two. With the start-up bench (about 5 minutes on two cores) and the chopper fault against `offset_systematic` (a cargo build and six runs, about 6 minutes), CI would end near 55 minutes before the layouts of steps 6 and 7 add their checks and the extracted netlist slows every bench. The offset bench must therefore be made faster in step 5c, never given fewer samples or corners. Two places to look are the fixed cost of a run (up to 9.9 s at tt_cold) and the settling periods, since the drift after 10 periods is at most 0.0054 % of full scale here, a tenth of its row.
+The offset row runs 30 fixed-seed samples at each of the six corners, 180 runs of one point each, and the systematic offset row 6 more. At the rates above one offset run costs its fixed cost and one point, 11.7 s at ff_cold to 17.6 s at tt_cold, so the 186 runs take about 43 minutes of one core, 21 minutes on two. With the start-up bench (about 5 minutes on two cores) and the chopper fault against `offset_systematic` (a cargo build and six runs, about 6 minutes), CI would end near 55 minutes before the layouts of steps 6 and 7 add their checks and the extracted netlist slows every bench. The offset bench must therefore be made faster in step 5c, never given fewer samples or corners. Three places to look are the fixed cost of a run (up to 9.9 s at tt_cold), the settling periods, since the drift after 10 periods is at most 0.0054 % of full scale here, a tenth of its row, and the tolerance. Reltol 1e-3 took two thirds of the time in the tolerance study and stayed as close to its reference at tt, but it is not yet run at ss and ff (`doc/frontend.md`).

@@ -57,7 +57,20 @@ The overlap cost 0.11 % of gain and no linearity that the bench can resolve. The
 - The CMFB node has no DC path, so an `op` first reads `bias_p`, where the CMFB node settles when the output common mode is at V_AGND, and the `.ic` starts it there.
 - Every net that the `.ic` names is read back at t = 0. The point is void when one reads more than 1 mV off or does not exist, when the output common mode averaged over the first period lies more than 50 mV from V_AGND, or when the run ends short of its last period. A void point prints `void:` and the bench prints no figures, which signoff counts as a row not measured.
 - V_o1 and the vdd current are averaged over periods 11 and 12. The difference of the two V_o1 averages is the drift, printed as `drift_pct` (the largest of the points, in per cent of the 100 mV full scale) and held by the project rows `transfer_drift` and `supply_drift` at 0.05 %. It never voids gain or linearity.
-- Each run sets reltol to 1e-4 after every `reset` and takes steps of at most 250 ns between the clock edges. At ngspice's default of 1e-3, V_o1 at full scale was 0.65 mV off, which showed as a false 0.13 % nonlinearity. Against reltol 1e-5 with 20 ns steps, the bench's settings move V_o1 at full scale by 5 uV at tt_hot and 44 uV at tt_cold, and the nonlinearity by less than 0.005 % FS, so the bench resolves nonlinearity to about 0.005 % FS.
+- Each run sets reltol to 1e-4 after every `reset`, because `reset` drops the options, and takes steps of at most 250 ns between the clock edges. The accuracy of these settings is given below.
+
+`scripts/tolerance_study.sh` runs the transfer bench at tt, 1.8 V, -40 C and 125 C with ngspice's default reltol, with the committed settings, and with reltol 1e-5 and 20 ns steps as the reference. Its run of 2026-12-21, six runs at a time on six cores, gave:
+
+| temperature | reltol | step | V_o1 at +100 fF (mV) | gain (mV/fF) | nonlinearity (% FS) | run time (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| -40 C | 1e-3 | 250 ns | -99.535 | 1.9907 | 0.0054 | 38 |
+| -40 C | 1e-4 (committed) | 250 ns | -99.462 | 1.9892 | 0.0027 | 69 |
+| -40 C | 1e-5 | 20 ns | -99.506 | 1.9901 | 0.0069 | 147 |
+| 125 C | 1e-3 | 250 ns | -99.654 | 1.9930 | 0.0107 | 43 |
+| 125 C | 1e-4 (committed) | 250 ns | -99.686 | 1.9938 | 0.0056 | 58 |
+| 125 C | 1e-5 | 20 ns | -99.681 | 1.9937 | 0.0093 | 156 |
+
+The committed settings lie 44 uV and 5 uV from the reference at full scale and within 0.005 % FS of its nonlinearity, so the bench resolves nonlinearity to about 0.005 % FS. Against the 0.1 % FS row that is a fiftieth. Reltol 1e-3 is as close to the reference here at two thirds of the time. An earlier run at reltol 1e-3, whose deck was not kept, read V_o1 at full scale 0.65 mV off and a false 0.13 % nonlinearity. This study does not reproduce it, so reltol 1e-3 is a candidate for the faster offset bench of step 5c once it is run at ss and ff too.
 
 The transfer bench runs seven points from -100 to +100 fF of C_S1 - C_S2 and prints `gain_mv_per_ff` (minus the slope of the least-squares line, so the correct sense reads +2), `nonlinearity_pct` (the largest deviation from that line over 100 mV, in per cent), `drift_pct` and `vo1_plus_full_scale_mv` (V_o1 at +100 fF). The supply bench runs dC = 0 and full scale and prints the larger average vdd current as `current_ua`, with its own `drift_pct`.
 
