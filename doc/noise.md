@@ -33,7 +33,7 @@ The model refuses an input that is missing, garbled, negative, a bandwidth below
 
 ## Results on the schematic
 
-`brusize noise` on the loop bench of `signoff run signoff/frontend.toml`, both run on 2026-12-20 at the revision that closed step 4, gives the following. Figures are aF rms in 100 Hz, and the dynamic range is for a 100 fF peak sine.
+`brusize noise` on the loop bench of `signoff run signoff/frontend.toml`, both run on 2026-12-20 at the revision that closed step 4, gives the following. Figures are aF rms in 100 Hz, and the dynamic range is for a 100 fF peak sine. `brusize noise` on the `signoff run` of 2026-12-21, after step 5a gave the input chopper its break-before-make drive, prints the same table to the digit.
 
 | corner | density at fs (nV/rtHz) | floor (nV/rtHz) | f_cl (kHz) | plates | C_FB halves | C_c | op-amp floor | op-amp excess | op-amp output | total | DR (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

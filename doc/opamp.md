@@ -50,7 +50,7 @@ The bench runs four states: plates connected (with C_FB half a feeding back) and
 
 ## Results on the schematic
 
-`signoff run signoff/frontend.toml`, run on 2026-12-20 at the revision that closed step 3, gives the figures below on the schematic. Both chopper states give the same figures to the printed digits, and the plates-connected state is the worst at every corner.
+`signoff run signoff/frontend.toml`, run on 2026-12-20 at the revision that closed step 3, gives the figures below on the schematic. Both chopper states give the same figures to the printed digits, and the plates-connected state is the worst at every corner. The `signoff run` of 2026-12-21, after step 5a gave the input chopper its break-before-make drive, gives the same phase margins, common-mode phase margins and DC gains to the printed digit. Its other columns were not compared.
 
 | corner | current (uA) | phase margin (deg) | CM phase margin (deg) | DC gain (dB) | UGBW (MHz) | noise at 1 MHz (nV/rtHz) | noise floor (nV/rtHz) | output CM error (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
