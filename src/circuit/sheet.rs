@@ -103,8 +103,15 @@ impl Sheet {
         self.logic(&format!("{name}PB"), pdk::PFET, [output, inputs[1], &middle, "vdd"], NOR_P_UM);
     }
 
-    /// An instance of a cell, its nets given port by port so that a missing or extra one is refused
+    /// An instance of a cell, its nets given port by port so that a missing, extra or repeated one is refused
     pub fn instance(&mut self, name: &str, cell: &str, ports: &[&str], nets: &[(&str, &str)]) -> Result<()> {
+        let repeated = nets
+            .iter()
+            .enumerate()
+            .find(|(index, (port, _))| nets[..*index].iter().any(|(earlier, _)| earlier == port));
+        if let Some((_, (port, _))) = repeated {
+            bail!("{name}: port {port} of {cell} is connected twice");
+        }
         let mut ordered = Vec::new();
         for port in ports {
             let net = nets
@@ -140,5 +147,25 @@ impl Sheet {
             bail!("{name}: ports that nothing uses: {}", unused.join(", "));
         }
         Ok(cell)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn connect(nets: &[(&str, &str)]) -> Result<()> {
+        Sheet::default().instance("XA", "cell", &["a", "b"], nets)
+    }
+
+    #[test]
+    fn an_instance_takes_each_port_exactly_once() {
+        connect(&[("b", "n2"), ("a", "n1")]).unwrap();
+        let error = connect(&[("a", "n1")]).unwrap_err().to_string();
+        assert!(error.contains("port b of cell is not connected"), "{error}");
+        let error = connect(&[("a", "n1"), ("b", "n2"), ("c", "n3")]).unwrap_err().to_string();
+        assert!(error.contains("cell has no port c"), "{error}");
+        let error = connect(&[("a", "n1"), ("b", "n2"), ("a", "n3")]).unwrap_err().to_string();
+        assert!(error.contains("port a of cell is connected twice"), "{error}");
     }
 }
