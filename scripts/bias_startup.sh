@@ -7,24 +7,13 @@ work=${1:-$(mktemp -d)}
 mkdir -p "$work"
 printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >"$work/.spiceinit"
 
-kit=$PDK_ROOT/sky130A/libs.tech/combined
+. "$root/scripts/kit_models.sh"
 
 # CORNERS: name, process, temperature, supply, passives
 while read -r corner process temp vdd passives; do
     cat >"$work/$corner.sp" <<DECK
 * bias cell start-up, $process, $temp C, $vdd V, res and cap $passives
-.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include $kit/continuous/parameters_fet_$process.spice
-.include $kit/continuous/parameters_res_${passives/typical/nom}.spice
-.include $kit/continuous/parameters_cap_${passives/typical/nom}.spice
-.include $kit/continuous/models_global.spice
-.include $kit/continuous/models_fet.spice
-.include $kit/continuous/models_resistors.spice
-.include $kit/continuous/models_capacitors.spice
-.include $kit/corners/$process.spice
-.include $kit/corners/$process/specialized_cells.spice
-.include $kit/rescap/res_${passives}__cap_${passives}.spice
-.include $kit/rescap/res_${passives}__cap_${passives}__lin.spice
+$(kit_models "$process" "$passives")
 .temp $temp
 .include $root/netlists/bias.spice
 vdd vdd 0 pwl 0 0 1m $vdd

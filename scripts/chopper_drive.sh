@@ -5,7 +5,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$(mktemp -d)}
 mkdir -p "$work"
-kit=$PDK_ROOT/sky130A/libs.tech/combined
+. "$root/scripts/kit_models.sh"
 
 # DRIVES OF THE COMMITTED OP-AMP
 # latch: the input chopper on the latch outputs, so all four switches conduct while the latch changes over
@@ -37,12 +37,7 @@ for drive in latch break frozen; do
     printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' >"$work/$drive/.spiceinit"
     {
         echo "* input chopper drive: $drive, tt, 125 C, 1.8 V"
-        echo ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
-        for file in continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom \
-            continuous/models_global continuous/models_fet continuous/models_resistors continuous/models_capacitors \
-            corners/tt corners/tt/specialized_cells rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin; do
-            echo ".include $kit/$file.spice"
-        done
+        kit_models tt typical
         echo ".temp 125"
         echo ".param vdd=1.8"
         echo ".include $root/netlists/bias.spice"
