@@ -147,7 +147,7 @@ pub fn read_log(path: &Path, imbalances_ff: &[f64]) -> Result<BenchLog> {
         "{source}: no line for point {} of {count}",
         missing.join(", ")
     );
-    let figures = run_log::figures_in(&text, &source, &FIGURES)?;
+    let figures = run_log::figures_in(&text, &source, &FIGURES, run_log::Range::Finite)?;
     Ok(BenchLog {
         points: points.into_iter().flatten().map(|(_, x, y)| (x, y)).collect(),
         gain_mv_per_ff: figures[0].1,

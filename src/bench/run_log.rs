@@ -5,24 +5,22 @@ use std::path::Path;
 
 pub const RUN_LOG_MEND: &str = "run `make` or `signoff run signoff/frontend.toml`, whose loop bench writes it";
 
+/// The values that a figure may take
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Range {
+    Finite,
+    Positive,
+}
+
 /// Each named figure once, as a positive finite number, in the order asked
 pub fn read_figures(path: &Path, names: &[&str]) -> Result<Vec<f64>> {
     let text = crate::read_input(path, "run log", RUN_LOG_MEND)?;
-    let source = path.display().to_string();
-    figures_in(&text, &source, names)?
-        .into_iter()
-        .zip(names)
-        .map(|((number, value), name)| {
-            if !(value > 0.0) {
-                bail!("{source}:{number}: {name}: {value} is not a positive finite number");
-            }
-            Ok(value)
-        })
-        .collect()
+    let figures = figures_in(&text, &path.display().to_string(), names, Range::Positive)?;
+    Ok(figures.into_iter().map(|(_, value)| value).collect())
 }
 
-/// Each named figure of a log's text once, as a finite number of either sign, with its line number
-pub fn figures_in(text: &str, source: &str, names: &[&str]) -> Result<Vec<(usize, f64)>> {
+/// Each named figure of a log's text once, within its range, with its line number
+pub fn figures_in(text: &str, source: &str, names: &[&str], range: Range) -> Result<Vec<(usize, f64)>> {
     let mut found: Vec<Option<(usize, f64)>> = vec![None; names.len()];
     for (index, line) in text.lines().enumerate() {
         let number = index + 1;
@@ -36,8 +34,12 @@ pub fn figures_in(text: &str, source: &str, names: &[&str]) -> Result<Vec<(usize
         let value = value
             .and_then(|v| v.parse::<f64>().ok())
             .with_context(|| format!("{source}:{number}: garbled {name} line '{}'", line.trim()))?;
-        if !value.is_finite() {
-            bail!("{source}:{number}: {name}: {value} is not a finite number");
+        match range {
+            Range::Finite if !value.is_finite() => bail!("{source}:{number}: {name}: {value} is not a finite number"),
+            Range::Positive if !(value.is_finite() && value > 0.0) => {
+                bail!("{source}:{number}: {name}: {value} is not a positive finite number")
+            }
+            _ => {}
         }
         if let Some((first, _)) = found[slot] {
             bail!("{source}:{number}: {name} appears twice, first on line {first}");
@@ -79,12 +81,14 @@ mod tests {
     fn figures_of_either_sign_are_read_with_their_lines() {
         let text = "gain = -2.5\nnoise\nzero = 0\n";
         assert_eq!(
-            figures_in(text, "log", &["zero", "gain"]).unwrap(),
+            figures_in(text, "log", &["zero", "gain"], Range::Finite).unwrap(),
             [(3, 0.0), (1, -2.5)]
         );
-        let error = figures_in("gain = -inf\n", "log", &["gain"]).unwrap_err().to_string();
+        let error = figures_in("gain = -inf\n", "log", &["gain"], Range::Finite)
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("log:1: gain: -inf is not a finite number"), "{error}");
-        let error = figures_in("", "log", &["gain"]).unwrap_err().to_string();
+        let error = figures_in("", "log", &["gain"], Range::Finite).unwrap_err().to_string();
         assert!(error.contains("log: no gain line"), "{error}");
     }
 
