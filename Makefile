@@ -6,7 +6,7 @@ SPEC := specs/frontend.toml
 CONFIG := signoff/frontend.toml
 CELLS := input_pair
 SCHEMATICS := input_pair opamp bias frontend
-BENCHES := loop transfer supply
+BENCHES := loop transfer supply noise
 
 TABLES := build/gmid/summary.txt
 KIT_STAMP := build/kit.txt
@@ -66,9 +66,10 @@ benches: $(BENCH_DECKS)
 predict: $(BRUSIZE)
 	$(BRUSIZE) predict
 
-# The noise model at the six corners from the loop bench of the last signoff run
+# The noise model at the six corners from the loop bench of the last signoff run, held to the
+# noise bench of the same run at tt_hot
 noise: $(BRUSIZE)
-	$(BRUSIZE) noise
+	$(BRUSIZE) noise --bench-runs build/signoff/frontend/spec/noise
 
 check-layout: $(GDS)
 	$(BRUSIZE) check-layout build/gds/input_pair.gds input_pair
@@ -82,7 +83,7 @@ test: views
 	signoff run $(CONFIG)
 	$(BRUSIZE) charge-check
 	$(BRUSIZE) predict
-	$(BRUSIZE) noise
+	$(BRUSIZE) noise --bench-runs build/signoff/frontend/spec/noise
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

@@ -46,6 +46,8 @@ struct LayoutArgs {
 
 /// Log folder of the loop bench in the last `signoff run signoff/frontend.toml`, one folder per corner
 const RUNS: &str = "build/signoff/frontend/spec/loop";
+/// The same for the noise bench
+const NOISE_RUNS: &str = "build/signoff/frontend/spec/noise";
 
 #[derive(Subcommand)]
 enum Command {
@@ -118,6 +120,22 @@ enum Command {
         /// JSON file to write
         #[arg(long, default_value = "build/noise.json")]
         out: PathBuf,
+        /// Log folder of the noise bench (one folder per corner); its total at tt_hot must lie within 5 %
+        /// of the model's on the loop bench
+        #[arg(long, value_name = "RUNS", num_args = 0..=1, default_missing_value = NOISE_RUNS)]
+        bench_runs: Option<PathBuf>,
+    },
+    /// Run the noise bench at the corner that signoff names in its SIGNOFF_ variables and print its figures
+    NoiseBench {
+        /// Bench deck that `brusize benches` writes
+        #[arg(long, default_value = bench::noise_bench::DECK)]
+        deck: PathBuf,
+        /// Spec file of the sensor, the clock and the references
+        #[arg(long, default_value = "specs/frontend.toml")]
+        spec: PathBuf,
+        /// gm/ID tables folder, whose passives value the MIM capacitors
+        #[arg(long, default_value = "build/gmid")]
+        tables: PathBuf,
     },
     /// Compare the transfer bench of the last signoff run with the charge model at its seven imbalances
     ChargeCheck {
@@ -209,8 +227,10 @@ fn run(cli: Cli) -> Result<()> {
             let transfer = bench::transfer::deck(&sizing, &spec, dut)?;
             let supply = bench::supply::deck(&sizing, &spec, dut)?;
             let loop_deck = bench::loop_bench::deck(&sizing, &spec)?;
+            let noise_deck = bench::noise_deck::deck(&sizing, &spec)?;
             brusize::write_all_atomic(&[
                 (&out.join("loop.sp"), loop_deck.as_bytes()),
+                (&out.join("noise.sp"), noise_deck.as_bytes()),
                 (&out.join("transfer.sp"), transfer.as_bytes()),
                 (&out.join("supply.sp"), supply.as_bytes()),
             ])
@@ -220,13 +240,33 @@ fn run(cli: Cli) -> Result<()> {
             println!("{report}");
             Ok(())
         }
-        Command::Noise { spec, runs, out } => {
+        Command::Noise {
+            spec,
+            runs,
+            out,
+            bench_runs,
+        } => {
             let spec = spec::load(&spec)?;
             let budgets = noise::corners::evaluate(&spec, &runs)?;
             let full_scale = spec.sensor.full_scale_ff * 1e-15;
             print!("{}", noise::corners::table(&budgets, full_scale));
             let json = noise::corners::to_json(&budgets, full_scale);
-            write_atomic(&out, &format!("{}\n", serde_json::to_string_pretty(&json)?))
+            write_atomic(&out, &format!("{}\n", serde_json::to_string_pretty(&json)?))?;
+            if let Some(bench_runs) = bench_runs {
+                let cross = noise::cross_check::compare(&budgets, &bench_runs)?;
+                println!("{cross}");
+                cross.check()?;
+            }
+            Ok(())
+        }
+        Command::NoiseBench { deck, spec, tables } => {
+            let corner = bench::noise_bench::Corner::from_env()?;
+            let spec = spec::load(&spec)?;
+            let passives = gmid::Passives::load(&tables)?;
+            let run = bench::noise_bench::run(&corner, &deck, &spec, &passives)?;
+            let figures = bench::noise_bench::figures(&run, spec.sensor.full_scale_ff * 1e-15);
+            print!("{}", bench::noise_bench::text(&figures));
+            Ok(())
         }
         Command::ChargeCheck {
             runs,

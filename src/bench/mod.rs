@@ -1,7 +1,10 @@
 // The ngspice benches that signoff runs, written from the sizing file and the spec file.
 
+pub mod capacitors;
 pub mod charge_check;
 pub mod loop_bench;
+pub mod noise_bench;
+pub mod noise_deck;
 pub mod run_log;
 pub mod supply;
 pub mod transfer;

@@ -1,7 +1,7 @@
 // The noise model at the six locked corners, fed by the loop bench's .noise figures of the last signoff run.
 
 use super::{Budget, NoiseInputs, OpampNoise, budget};
-use crate::bench::loop_bench::{NOISE_HARMONICS, harmonic_figure};
+use crate::bench::loop_bench::{NOISE_HARMONICS, crossover_figures, harmonic_figure};
 use crate::bench::run_log::read_figures;
 use crate::sizing::corners::LOCKED;
 use crate::spec::Spec;
@@ -14,7 +14,6 @@ use std::path::Path;
 pub const BAND_HZ: f64 = 100.0;
 
 const FLOOR: &str = "input_noise_floor_nv";
-const CROSSOVERS: [&str; 2] = ["crossover_plates_chop1_khz", "crossover_plates_chop2_khz"];
 
 pub struct CornerBudget {
     pub corner: &'static str,
@@ -22,38 +21,49 @@ pub struct CornerBudget {
     pub budget: Budget,
 }
 
-/// The op-amp's figures at one corner. The floor is the least of the decade sweep and the harmonics,
-/// which lie on another grid, and the wider of the two chopper states' loops samples more noise.
-fn opamp_noise(log: &Path) -> Result<OpampNoise> {
+/// The figures of a run log that the op-amp's noise is made from: the harmonics, the floor, then the crossovers
+pub fn figure_names() -> Vec<String> {
     let mut names: Vec<String> = (0..NOISE_HARMONICS).map(|k| harmonic_figure(2 * k + 1)).collect();
     names.push(FLOOR.to_string());
-    names.extend(CROSSOVERS.map(String::from));
+    names.extend(crossover_figures());
+    names
+}
+
+/// The op-amp's figures at one corner. The floor is the least of the decade sweep and the harmonics,
+/// which lie on another grid, and the wider of the chopper states' loops samples more noise.
+pub fn opamp_noise(log: &Path) -> Result<OpampNoise> {
+    let names = figure_names();
     let figures = read_figures(log, &names.iter().map(String::as_str).collect::<Vec<_>>())?;
     let (harmonics, rest) = figures.split_at(NOISE_HARMONICS);
     let floor = harmonics.iter().fold(rest[0], |least, &nv| least.min(nv));
     Ok(OpampNoise {
         harmonics: harmonics.iter().map(|nv| nv * 1e-9).collect(),
         floor: floor * 1e-9,
-        bandwidth: rest[1].max(rest[2]) * 1e3,
+        bandwidth: rest[1..].iter().fold(0.0, |widest: f64, &khz| widest.max(khz)) * 1e3,
     })
+}
+
+/// The model's inputs at a temperature, with the spec's sensor, clock, references and nominal capacitors
+pub fn spec_inputs(spec: &Spec, temperature_c: f64, opamp: OpampNoise) -> NoiseInputs {
+    NoiseInputs {
+        temperature_c,
+        fs: spec.clock.fs_khz * 1e3,
+        excitation: (spec.references.v_r - spec.references.v_agnd).abs(),
+        c_plate: spec.sensor.wiring_pf * 1e-12 + spec.sensor.c_s0_ff * 1e-15,
+        c_f: spec.integrator.c_f_pf * 1e-12,
+        c_fb: spec.integrator.c_fb_pf * 1e-12,
+        c_c: spec.integrator.c_c_ff * 1e-15,
+        c_in: 0.0,
+        opamp,
+        band: BAND_HZ,
+    }
 }
 
 pub fn evaluate(spec: &Spec, runs: &Path) -> Result<Vec<CornerBudget>> {
     let mut budgets = Vec::new();
     for corner in LOCKED {
         let log = runs.join(corner.name).join("run.log");
-        let inputs = NoiseInputs {
-            temperature_c: corner.temp_c as f64,
-            fs: spec.clock.fs_khz * 1e3,
-            excitation: (spec.references.v_r - spec.references.v_agnd).abs(),
-            c_plate: spec.sensor.wiring_pf * 1e-12 + spec.sensor.c_s0_ff * 1e-15,
-            c_f: spec.integrator.c_f_pf * 1e-12,
-            c_fb: spec.integrator.c_fb_pf * 1e-12,
-            c_c: spec.integrator.c_c_ff * 1e-15,
-            c_in: 0.0,
-            opamp: opamp_noise(&log)?,
-            band: BAND_HZ,
-        };
+        let inputs = spec_inputs(spec, corner.temp_c as f64, opamp_noise(&log)?);
         let budget =
             budget(&inputs).with_context(|| format!("noise model at {} from {}", corner.name, log.display()))?;
         budgets.push(CornerBudget {

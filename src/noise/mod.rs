@@ -2,6 +2,7 @@
 // of Zhang and Chan, from the op-amp's .noise densities, its closed-loop bandwidth and the capacitances.
 
 pub mod corners;
+pub mod cross_check;
 
 use anyhow::{Result, ensure};
 use std::f64::consts::PI;

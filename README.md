@@ -6,7 +6,7 @@ This release sizes the op-amp of the front end, its constant-gm bias and every s
 
 The crate also holds the arithmetic of the front end. `src/equations.rs` carries equations (1) to (7) of the reference paper (Section III.B) and reproduces its approximation errors and ideal output (use case 3). `src/charge.rs` steps the switched network of the front end through whole clock periods with an ideal op-amp, for the gain, the connection and the offset. `src/noise/` holds the z-domain noise model, which `brusize noise` evaluates at the six corners from the loop bench's `.noise` figures. `doc/equations.md` and `doc/noise.md` describe them and give their results.
 
-The op-amp (`opamp`), its bias (`bias`) and the whole front end (`frontend`) exist as schematics, written from the sizing into `netlists/`, and are not laid out yet. The loop bench `benches/loop.sp` measures the op-amp's differential and common-mode phase margins, DC gain, unity-gain frequency and input noise under the integrator load at every corner of the specification, and `signoff run` holds its rows to the schematic until the layout exists. `doc/opamp.md` describes both cells and gives the results. The transfer bench `benches/transfer.sp` and the supply bench `benches/supply.sp` measure the gain, linearity and supply current of the front end at every corner, each point started from the state of equation (7) and averaged over whole clock periods. `doc/frontend.md` describes the cell, its benches and their results, and `doc/ci_budget.md` the time that CI spends on them.
+The op-amp (`opamp`), its bias (`bias`) and the whole front end (`frontend`) exist as schematics, written from the sizing into `netlists/`, and are not laid out yet. The loop bench `benches/loop.sp` measures the op-amp's differential and common-mode phase margins, DC gain, unity-gain frequency and input noise under the integrator load at every corner of the specification, and `signoff run` holds its rows to the schematic until the layout exists. `doc/opamp.md` describes both cells and gives the results. The transfer bench `benches/transfer.sp` and the supply bench `benches/supply.sp` measure the gain, linearity and supply current of the front end at every corner, each point started from the state of equation (7) and averaged over whole clock periods. `doc/frontend.md` describes the cell, its benches and their results, and `doc/ci_budget.md` the time that CI spends on them. The noise bench is a command of signoff, `brusize noise-bench`, run once per corner. It runs `benches/noise.sp`, the loop bench's set-up with only the input noise and the closed-loop bandwidth, reads C_f, C_FB and C_c from the netlist that signoff simulates, and prints the input-referred noise and dynamic range of the noise model (`doc/noise.md`).
 
 | port | function |
 | --- | --- |
@@ -30,10 +30,11 @@ The binary has one subcommand per step:
 | `brusize kit-stamp` | writes `build/kit.txt`, the kit's name and folder, only when they change, so that `make` sweeps the tables again only when the kit changes |
 | `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json` together or not at all; it refuses a design that breaks a limit, naming the corner and device, and where `references.v_agnd` or `references.v_r` leaves the input pair without headroom or a switch body outside the tables, it names the key and the millivolts missing |
 | `brusize netlist --cell input_pair\|opamp\|bias\|frontend --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
-| `brusize benches --out DIR` | writes the benches (`loop.sp`, `transfer.sp`, `supply.sp`) from `build/sizing.json` |
+| `brusize benches --out DIR` | writes the benches (`loop.sp`, `transfer.sp`, `supply.sp`, `noise.sp`) from `build/sizing.json` |
 | `brusize charge-check` | compares the transfer bench of the last `signoff run` at tt_hot with the charge model run with the sized capacitors, and fails when the gains differ by more than 3 %, a point by more than 3 % of full scale, or the sign of V_o1 at full scale is not negative in both |
 | `brusize predict` | compares the predicted current, unity-gain frequency and input noise with the loop bench of the last `signoff run` at the six corners, and fails unless every figure more than 25 % off stands in `signoff/pending` with both figures |
-| `brusize noise` | evaluates the noise model at the six corners from the loop bench of the last `signoff run`, prints each term, the input-referred noise in 100 Hz and the dynamic range, and writes `build/noise.json`; it fails when a figure is missing or garbled |
+| `brusize noise` | evaluates the noise model at the six corners from the loop bench of the last `signoff run`, prints each term, the input-referred noise in 100 Hz and the dynamic range, and writes `build/noise.json`; it fails when a figure is missing or garbled; with `--bench-runs DIR` (`make noise` gives the noise bench of the last `signoff run`) it also fails when the noise bench's total at tt_hot lies more than 5 % from the model's |
+| `brusize noise-bench` | the noise bench that signoff runs at each corner: runs `benches/noise.sp` in `$SIGNOFF_DIR` with the corner's header and netlist, values the netlist's MIM capacitors at the corner's cap corner, and prints every input and term of the noise model, then `input_noise_af` and `dynamic_range_db`; it fails, printing neither, when a variable, figure or capacitor is missing or garbled or ngspice fails |
 | `brusize layout --cell input_pair --out FILE` | writes the GDS from `build/sizing.json` |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 

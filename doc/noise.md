@@ -31,6 +31,31 @@ The output term takes the op-amp's noise at the output with the noise gain (C_f 
 
 The model refuses an input that is missing, garbled, negative, a bandwidth below fs, a band that reaches fs/2, or a harmonic density below the floor, and `brusize noise` fails with it.
 
+## Bench
+
+The noise bench evaluates the model at each corner of signoff on the netlist that signoff simulates, so that the `noise` and `dynamic_range` rows are judged on the schematic now and on the extracted netlist later. It is a command bench of the `frontend` cell, `brusize noise-bench`.
+
+At each corner the command writes `noise.sp` into its run folder, with the corner's header and the cells of `$SIGNOFF_NETLIST` included under the title of `benches/noise.sp`, and runs ngspice on it single-threaded. The deck is the loop bench's set-up (the op-amp cell, the integrator load and the DC equivalent of the CMFB refresh) with only the analyses that the model reads:
+
+- the DC point
+- `.noise` from 1 kHz to 10 MHz for the floor, and at fs, 3 fs, ..., 15 fs
+- the differential loop gain with the plates connected in both chopper states, for its crossover
+
+The op-amp's figures are read from the ngspice log in the same way as `brusize noise` reads them from the loop bench. C_f, the two C_FB halves and C_c come from the MIM instances of the `frontend` subcircuit in the simulated netlist, valued at the corner's cap corner (`SIGNOFF_CAP`) with the MIM tables in `build/gmid`. They are found by their connections and not by their names, because an extraction renames instances and inner nets.
+
+| net or capacitor | found as |
+| --- | --- |
+| summing node | an inner net that transistor channels join to both `sense_a` and `sense_b` |
+| C_f | the MIMs between the summing node and `outp` (or `outn`) |
+| C_c | the other MIMs on the summing node, which must all go to one net |
+| C_FB half | the MIMs between a net switched to the summing node and a net switched to the output, grouped by their pair of nets, exactly two per side |
+
+The model takes the mean of the two sides. The plate capacitance (wiring plus C_S0), fs and V_R - V_AGND come from `specs/frontend.toml`, and the temperature from `SIGNOFF_TEMP`. Parasitic capacitors of an extraction (C lines) are not counted.
+
+The command prints every input and term as `name = value`, that is the densities, `floor_nv`, `bandwidth_khz`, `c_plate_pf`, C_f, C_FB and C_c of each side and their means, and each term in aF. It prints `input_noise_af` and `dynamic_range_db` last. A missing variable, a missing or garbled figure or capacitor, an ngspice error or a model input out of range ends it with exit status 1 before either of them is printed.
+
+`make noise` and `make test` run `brusize noise --bench-runs build/signoff/frontend/spec/noise`. It reads the bench's total at tt_hot from `tt_hot/command.log`, where signoff keeps what the command printed, and fails when it lies more than 5 % from the model on the loop bench. A unit test checks the C_FB halves' term at 125 C by hand with the capacitors that the reader returns for a committed netlist (8.29 aF).
+
 ## Results on the schematic
 
 `brusize noise` on the loop bench of `signoff run signoff/frontend.toml`, both run on 2026-12-20 at the revision that closed step 4, gives the following. Figures are aF rms in 100 Hz, and the dynamic range is for a 100 fF peak sine. `brusize noise` on the `signoff run` of 2026-12-21, after step 5a gave the input chopper its break-before-make drive, prints the same table to the digit.
