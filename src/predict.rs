@@ -23,7 +23,7 @@ pub struct Figure {
     pub unit: &'static str,
 }
 
-pub const FIGURES: [Figure; 3] = [
+pub const FIGURES: [Figure; 4] = [
     Figure {
         name: "current_ua",
         prediction: "supply_current_ua",
@@ -37,6 +37,11 @@ pub const FIGURES: [Figure; 3] = [
     Figure {
         name: "input_noise_nv",
         prediction: "input_noise_nv_per_rthz",
+        unit: "nV/rtHz",
+    },
+    Figure {
+        name: "input_noise_h1_nv",
+        prediction: "input_noise_h1_nv_per_rthz",
         unit: "nV/rtHz",
     },
 ];
@@ -117,7 +122,7 @@ fn positive(value: f64) -> Result<f64> {
     Ok(value)
 }
 
-fn read_predictions(path: &Path) -> Result<BTreeMap<String, [f64; 3]>> {
+fn read_predictions(path: &Path) -> Result<BTreeMap<String, [f64; FIGURES.len()]>> {
     let text = crate::read_input(path, "predictions", "run `brusize size` (or `make size`) to write it")?;
     let value: Value = serde_json::from_str(&text).with_context(|| format!("{}: not valid JSON", path.display()))?;
     let source = path.display();
@@ -141,7 +146,7 @@ fn read_predictions(path: &Path) -> Result<BTreeMap<String, [f64; 3]>> {
         if !LOCKED_CORNERS.contains(&name) {
             bail!("{source}: {name} is a specification corner but not one of the locked six");
         }
-        let mut values = [0.0; 3];
+        let mut values = [0.0; FIGURES.len()];
         for (slot, figure) in values.iter_mut().zip(FIGURES) {
             let number = corner
                 .get(figure.prediction)
@@ -160,9 +165,11 @@ fn read_predictions(path: &Path) -> Result<BTreeMap<String, [f64; 3]>> {
     Ok(found)
 }
 
-fn read_log(path: &Path) -> Result<[f64; 3]> {
+fn read_log(path: &Path) -> Result<[f64; FIGURES.len()]> {
     let figures = read_figures(path, &FIGURES.map(|figure| figure.name))?;
-    Ok([figures[0], figures[1], figures[2]])
+    let mut values = [0.0; FIGURES.len()];
+    values.copy_from_slice(&figures);
+    Ok(values)
 }
 
 fn read_pending(path: &Path) -> Result<(BTreeMap<String, Row>, bool)> {
@@ -365,7 +372,7 @@ mod tests {
     #[test]
     fn case_passes_either_side_of_the_limit() {
         let report = run(Path::new(CASE)).unwrap();
-        assert_eq!(report.comparisons.len(), 18);
+        assert_eq!(report.comparisons.len(), 24);
         let verdicts: Vec<(f64, bool)> = ["tt_cold", "tt_hot", "ss_cold", "ss_hot"]
             .iter()
             .map(|corner| find(&report, corner, "current_ua"))

@@ -43,7 +43,7 @@ fn good_outputs(scratch: &Scratch) -> (PathBuf, Vec<u8>) {
 fn a_v_agnd_without_headroom_is_refused_and_keeps_the_good_outputs() {
     let scratch = Scratch::new("headroom");
     let (out, sizing) = good_outputs(&scratch);
-    let output = size(&scratch, &spec_text().replace("v_agnd = 1.05", "v_agnd = 0.3"), &out);
+    let output = size(&scratch, &spec_text().replace("v_agnd = 1.10", "v_agnd = 0.3"), &out);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success());
     assert!(stderr.contains("the design is refused:"), "{stderr}");

@@ -53,7 +53,7 @@ fn the_plan_is_accepted_at_every_corner_and_crossing() {
 // ss and -40 C, and the pair leaves the tail too little room
 #[test]
 fn the_rejected_voltage_plan_is_refused_at_ss_cold() {
-    let text = spec_text().replace("v_agnd = 1.05", "v_agnd = 0.9");
+    let text = spec_text().replace("v_agnd = 1.10", "v_agnd = 0.9");
     assert!(text.contains("v_agnd = 0.9"));
     let refused = match size(&text) {
         Ok(sized) => sized.refusals.join("\n"),
@@ -96,8 +96,10 @@ fn unity_gain_frequency_agrees_with_gm_over_the_miller_capacitor() {
         result.ugbw_hz / 1e6,
         hand / 1e6
     );
-    // The second pole under the plates' load takes some of it
-    assert!((0.75..=1.1).contains(&ratio), "{ratio}");
+    // The second pole under the plates' load takes some of it, and the nulling resistor's zero, which
+    // lies a few times above the closed loop's crossover and so near the unity-gain frequency of a
+    // narrow loop, adds up to sqrt(2) (1.17 on the sizing of 2026-12-21)
+    assert!((0.75..=1.3).contains(&ratio), "{ratio}");
 }
 
 #[test]
@@ -131,6 +133,36 @@ fn input_noise_agrees_with_the_pair_and_the_load_devices() {
     assert!((result.input_noise / hand - 1.0).abs() < 0.05);
     let target = plan().design.spec.opamp.noise_nv * 1e-9;
     assert!((result.input_noise.sqrt() / target - 1.0).abs() < 0.1);
+}
+
+// At the loop bench's 1 MHz the prediction adds the flicker noise of the devices between the choppers
+// and the second stage seen through the Miller capacitor's gain gm1 / (2 pi f C_M)
+#[test]
+fn noise_at_the_bench_frequency_adds_flicker_and_the_second_stage() {
+    let result = design_corner();
+    let op = &result.operating;
+    let freq: f64 = 1e6;
+    let gm1 = op.pair.gm();
+    let flicker = |biased: &sizing::device::Biased| {
+        biased.point.sfl * biased.width_um / freq.powf(biased.point.flicker_exponent)
+    };
+    let hand_flicker = 2.0 * (flicker(&op.pair) + flicker(&op.source) + 2.0 * flicker(&op.sink_half)) / gm1.powi(2);
+    let kt4 = 4.0 * 1.380649e-23 * 300.15;
+    let second_gate = 2.0 * kt4 * (op.driver.point.gamma() * op.driver.gm() + op.load.point.gamma() * op.load.gm())
+        / op.driver.gm().powi(2);
+    let first_gain = gm1 / (2.0 * std::f64::consts::PI * freq * result.circuit.miller);
+    let hand_second = second_gate / first_gain.powi(2);
+    let hand = result.input_noise + hand_flicker + hand_second;
+    println!(
+        "at 1 MHz {:.2} nV/rtHz, by hand {:.2} nV/rtHz (flicker {:.2}, second stage {:.2})",
+        result.input_noise_bench.sqrt() * 1e9,
+        hand.sqrt() * 1e9,
+        hand_flicker.sqrt() * 1e9,
+        hand_second.sqrt() * 1e9
+    );
+    assert!((result.input_noise_bench / hand - 1.0).abs() < 0.02);
+    // both added terms count: without either the prediction would be at least 3 % lower in power
+    assert!(hand_flicker > 0.03 * hand && hand_second > 0.03 * hand);
 }
 
 #[test]
@@ -168,7 +200,7 @@ fn refusal(text: &str) -> String {
     }
 }
 
-/// The spec with one reference line changed, such as `v_agnd = 1.05` to `v_agnd = 0.3`
+/// The spec with one reference line changed, such as `v_agnd = 1.10` to `v_agnd = 0.3`
 fn with_reference(line: &str, volts: &str) -> String {
     let (key, _) = line.split_once(" = ").unwrap();
     let changed = format!("{key} = {volts}\n");
@@ -178,7 +210,7 @@ fn with_reference(line: &str, volts: &str) -> String {
 }
 
 fn with_v_agnd(volts: &str) -> String {
-    with_reference("v_agnd = 1.05", volts)
+    with_reference("v_agnd = 1.10", volts)
 }
 
 // A V_AGND below the pair's V_GS turns the tail off, which no table holds; the sizing names the
@@ -199,6 +231,17 @@ fn a_v_agnd_without_headroom_for_the_pair_is_refused_by_name() {
             "{message}"
         );
         assert!(message.contains("mV short of headroom"), "{message}");
+        assert!(message.contains("with the summing nodes settled 20 mV below V_AGND"), "{message}");
+        // the need is the pair's V_GS over the tail plus the summing nodes' drop, each printed to 1 mV
+        for line in message.lines().filter(|line| line.contains("needs V_AGND of at least")) {
+            let number = |after: &str| -> f64 {
+                let rest = line.split_once(after).unwrap_or_else(|| panic!("{line}")).1;
+                rest.split(' ').next().unwrap().parse().unwrap()
+            };
+            let need_mv = number("needs V_AGND of at least ") * 1e3;
+            let parts_mv = number("(V_GS = ") + number("V_DSAT + margin of ") + 20.0;
+            assert!((need_mv - parts_mv).abs() <= 1.5, "{line}");
+        }
         assert!(!message.contains("outside the table"), "{message}");
     }
 }
@@ -218,7 +261,7 @@ fn pair_needs(message: &str) -> Vec<(String, f64)> {
 // Just below the pair's need at the neediest corner its line is there, just above it is not
 #[test]
 fn the_pair_headroom_holds_just_inside_its_limit() {
-    let needs = pair_needs(&refusal(&with_v_agnd("0.7")));
+    let needs = pair_needs(&refusal(&with_v_agnd("0.5")));
     assert_eq!(needs.len(), 13);
     let (corner, need) = checks::greatest(needs.iter(), |(_, volts)| *volts).unwrap();
     // The need is printed to 1 mV, so 1 mV either side is past it
@@ -236,7 +279,7 @@ fn the_pair_headroom_holds_just_inside_its_limit() {
 // above it is refused at every corner of 1.62 V, and exactly at it nothing is said of V_R
 #[test]
 fn a_v_r_above_the_lowest_supply_is_refused_by_name() {
-    let message = refusal(&with_reference("v_r = 1.55", "1.63"));
+    let message = refusal(&with_reference("v_r = 1.60", "1.63"));
     assert!(message.starts_with("the design is refused:"), "{message}");
     let low_supply = ["ss_cold", "ss_hot", "ff_hot_1v62", "ss_cold_low_rc", "ss_hot_low_rc"];
     for corner in low_supply {
@@ -250,7 +293,7 @@ fn a_v_r_above_the_lowest_supply_is_refused_by_name() {
         "{message}"
     );
     assert_eq!(message.lines().count(), 1 + low_supply.len(), "{message}");
-    let at_supply = match size(&with_reference("v_r = 1.55", "1.62")) {
+    let at_supply = match size(&with_reference("v_r = 1.60", "1.62")) {
         Ok(sized) => sized.refusals.join("\n"),
         Err(error) => format!("{error:#}"),
     };

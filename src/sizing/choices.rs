@@ -5,8 +5,8 @@ use crate::gmid::Mos;
 
 pub const INPUT_PAIR: Choice = Choice {
     mos: Mos::N,
-    gm_id: 20.0,
-    length_um: 0.5,
+    gm_id: 22.0,
+    length_um: 3.0,
     reason: "weak inversion gives the most gm, and so the least thermal noise, per unit current; \
              0.5 um keeps the gate capacitance on the summing nodes small, and the input chopper \
              removes the offset; the pair's 1/f corner lies near 1 MHz, above the 64 kHz chopping \
@@ -25,7 +25,7 @@ pub const TAIL: Choice = Choice {
 pub const SOURCE: Choice = Choice {
     mos: Mos::P,
     gm_id: 8.0,
-    length_um: 1.0,
+    length_um: 4.0,
     reason: "low gm/ID keeps the folding sources' noise to about half the pair's and their V_DSAT \
              below the 0.25 V that the pfet cascodes leave at ss and -40 C",
 };
@@ -40,15 +40,15 @@ pub const PMOS_CASCODE: Choice = Choice {
 
 pub const NMOS_CASCODE: Choice = Choice {
     mos: Mos::N,
-    gm_id: 15.0,
-    length_um: 1.0,
+    gm_id: 18.0,
+    length_um: 2.0,
     reason: "high gm/ID for a small V_DSAT, so that the sinks' gate voltage leaves room for both devices",
 };
 
 pub const SINK: Choice = Choice {
     mos: Mos::N,
-    gm_id: 10.0,
-    length_um: 2.0,
+    gm_id: 8.0,
+    length_um: 4.0,
     reason: "split sinks whose halves take their gates from the two first-stage outputs: a diode to the \
              common mode and a current source to the difference, which sets the first stage's own \
              common mode at the V_GS that the second-stage drivers need",
@@ -56,15 +56,15 @@ pub const SINK: Choice = Choice {
 
 pub const DRIVER: Choice = Choice {
     mos: Mos::N,
-    gm_id: 10.0,
-    length_um: 2.0,
+    gm_id: 8.0,
+    length_um: 4.0,
     reason: "same density and length as the sinks, so its current follows theirs by the width ratio at every corner",
 };
 
 pub const LOAD: Choice = Choice {
     mos: Mos::P,
     gm_id: 8.0,
-    length_um: 1.0,
+    length_um: 4.0,
     reason: "same density and length as the folding sources, so the SC CMFB's reference is the bias line of those sources",
 };
 
@@ -79,7 +79,7 @@ pub const BIAS_N: Choice = Choice {
 pub const BIAS_P: Choice = Choice {
     mos: Mos::P,
     gm_id: 8.0,
-    length_um: 1.0,
+    length_um: 4.0,
     reason: "pfet mirror of the core, the reference of the folding sources and the output loads",
 };
 
@@ -90,6 +90,11 @@ pub const FOLD_RATIO_REASON: &str = "half the pair's current in the cascodes kee
 
 /// Width of the gm-setting device's partner over its own
 pub const CORE_RATIO: f64 = 4.0;
+
+/// Second-stage current over the pair's current on each side, at least
+pub const DRIVER_RATIO: f64 = 1.0;
+pub const DRIVER_RATIO_REASON: &str = "the least second-stage current that meets the phase margin is small once the loop is \
+     narrow, so the drivers carry at least the pair's current to slew the outputs with the plates' charge at every edge";
 
 /// Current of the bias core in each branch at the design corner
 pub const BIAS_CURRENT_A: f64 = 1.0e-6;

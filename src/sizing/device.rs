@@ -193,6 +193,10 @@ impl Biased {
     pub fn sth(&self) -> f64 {
         self.point.sth * self.width_um
     }
+    /// Flicker drain-current noise at a frequency, A^2/Hz
+    pub fn flicker(&self, freq_hz: f64) -> f64 {
+        self.point.flicker(freq_hz) * self.width_um
+    }
     /// Source or drain junction, which the tables leave out (they are drawn without diffusion areas)
     pub fn junction(&self) -> f64 {
         JUNCTION_F_PER_UM * self.width_um

@@ -18,6 +18,11 @@ const TAIL_STEPS: usize = 4;
 /// Pair V_DS for the V_GS lookup; V_GS hardly moves with it in saturation
 const PAIR_VDS_V: f64 = 1.0;
 
+/// Nothing but charge holds the summing nodes' common mode, and the switches' injection settles it below
+/// V_AGND: 6.7 to 9.7 mV on this sizing and up to 17.2 mV on the first front end at 1.05 V
+/// (scripts/summing_node_cm.sh), so the pair's gates are taken this far below V_AGND
+pub const SUMMING_NODE_DROP_V: f64 = 0.020;
+
 /// Every shortfall at every corner and crossing, one line each
 pub fn check(spec: &Spec, first: &FirstStage, bias: &Bias, tables: &Tables) -> Result<Vec<String>> {
     let mut found = Vec::new();
@@ -40,18 +45,20 @@ fn pair_room(spec: &Spec, first: &FirstStage, bias: &Bias, tables: &Tables, corn
     }
     let tail = first.tail.at(table, point.v_bn, v_tail, 0.0)?;
     let pair = first.pair.carrying(table, tail.id() / 2.0, PAIR_VDS_V, v_tail)?;
-    let needed = pair.point.vgs + v_tail;
+    let needed = pair.point.vgs + v_tail + SUMMING_NODE_DROP_V;
     let v_agnd = spec.references.v_agnd;
     if v_agnd >= needed {
         return Ok(None);
     }
     Ok(Some(format!(
         "{}: M1 (input pair) over M0 (tail) needs V_AGND of at least {:.3} V (V_GS = {:.0} mV over the tail's \
-         V_DSAT + margin of {:.0} mV), so references.v_agnd = {} V is {:.0} mV short of headroom",
+         V_DSAT + margin of {:.0} mV, with the summing nodes settled {:.0} mV below V_AGND), so references.v_agnd = \
+         {} V is {:.0} mV short of headroom",
         corner.name,
         needed,
         pair.point.vgs * 1e3,
         v_tail * 1e3,
+        SUMMING_NODE_DROP_V * 1e3,
         spec.references.v_agnd,
         (needed - v_agnd) * 1e3
     )))

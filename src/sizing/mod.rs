@@ -78,7 +78,9 @@ pub struct CornerResult {
     pub phase_margin_deg: f64,
     pub ugbw_hz: f64,
     pub dc_gain: f64,
-    pub input_noise: f64,
+    pub input_noise: f64,       // thermal, V^2/Hz
+    pub input_noise_bench: f64, // thermal and flicker at the loop bench's noise frequency
+    pub input_noise_fs: f64,    // thermal and flicker at fs
 }
 
 pub struct Sized {
@@ -221,12 +223,16 @@ impl Design {
         }
         let (worst_state, phase_margin_deg, _) = checks::least(margins.iter().copied(), |m| m.1)
             .with_context(|| format!("{}: no state has a phase margin", corner.name))?;
+        let miller = circuit.miller;
+        let (bench_hz, fs) = (crate::bench::loop_bench::NOISE_HZ, self.spec.clock.fs_khz * 1e3);
         let ugbw_hz = loop_gain::unity_gain(&circuit, State::PlatesFeedback)
             .with_context(|| format!("{}: the open-loop gain never falls through unity", corner.name))?;
         Ok(CornerResult {
             kind,
             dc_gain: loop_gain::dc_gain(&circuit),
             input_noise: operating.input_noise(),
+            input_noise_bench: operating.input_noise() + operating.input_flicker(bench_hz) + operating.second_stage_noise(bench_hz, miller),
+            input_noise_fs: operating.input_noise() + operating.input_flicker(fs) + operating.second_stage_noise(fs, miller),
             operating,
             circuit,
             margins,
@@ -579,7 +585,7 @@ fn driver_design(
     })
 }
 
-/// The least second-stage current whose worst phase margin at the design corner meets the target
+/// The least second-stage current, from the pair's current times the driver ratio upward, whose worst phase margin at the design corner meets the target
 /// with the Miller zero at infinity, so that the second pole alone gives the margin, and whose
 /// second pole leaves the unity-gain frequency under the plates' load near its target; the
 /// nulling resistor's zero then adds its lead on top
@@ -602,7 +608,8 @@ fn search_driver(design: &Design, tables: &Tables) -> Result<Design> {
     // A current whose driver would be narrower than the minimum, or whose design has no operating
     // point, is passed over; the last such reason is reported if no current serves
     let mut passed_over = None;
-    for step in 1..=DRIVER_STEPS {
+    let least = (choices::DRIVER_RATIO * first.pair.current_a / DRIVER_STEP_A).ceil() as usize;
+    for step in least.max(1)..=DRIVER_STEPS {
         let current = step as f64 * DRIVER_STEP_A;
         let result = build(current, 0.0).and_then(|candidate| candidate.evaluate(tables, Kind::Design, &DESIGN));
         let result = match result {

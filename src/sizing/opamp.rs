@@ -255,14 +255,15 @@ mod tests {
 
     #[test]
     fn pair_current_follows_the_noise_formula() {
-        // With only the pair noisy at 1e-19 A^2/Hz per A, 1e-16 V^2/Hz at gm/ID 20 needs
-        // I = 2 * 1e-19 / (400 * 1e-16) = 5 uA
+        // With only the pair noisy at 1e-19 A^2/Hz per A, 1e-16 V^2/Hz at gm/ID 22 needs
+        // I = 2 * 1e-19 / (484 * 1e-16) = 4.132 uA
         let noise = NoisePerCurrent {
             pair: 1e-19,
             source: 0.0,
             sink: 0.0,
         };
-        assert!((pair_current(&noise, 1e-16) - 5e-6).abs() < 1e-12);
+        assert_eq!(INPUT_PAIR.gm_id, 22.0);
+        assert!((pair_current(&noise, 1e-16) - 4.1322e-6).abs() < 1e-10);
         let noisier = NoisePerCurrent { source: 1e-19, ..noise };
         assert!(pair_current(&noisier, 1e-16) > 2.0 * pair_current(&noise, 1e-16));
     }

@@ -103,7 +103,7 @@ pub fn solve(design: &Design, table: &Table, passives: &Passives, corner: &Corne
         let r_up = upper.resistance(table, vdd, &levels)?;
         let r_lo = lower.resistance(table, vdd, &levels)?;
         let next = [
-            v_agnd - first.pair.point.vgs,
+            v_agnd - super::headroom::SUMMING_NODE_DROP_V - first.pair.point.vgs,
             bias.v_cp + first.pmos_cascode.point.vgs + ic * r_up,
             bias.v_cp + first.pmos_cascode.point.vgs,
             first.sink_half.point.vgs,
@@ -334,5 +334,22 @@ impl Operating {
         let side = self.pair.sth() + self.source.sth() + 2.0 * self.sink_half.sth();
         let gm = self.pair.gm();
         2.0 * side / (gm * gm) + super::opamp::chopper_noise(self.corner.temp_c as f64, self.r_input_chopper)
+    }
+
+    /// Input-referred flicker noise density of the pair, the folding sources and the sinks at a frequency,
+    /// V^2/Hz differential. The choppers are static in .noise, so it is what the loop bench reads there.
+    pub fn input_flicker(&self, freq_hz: f64) -> f64 {
+        let side = self.pair.flicker(freq_hz) + self.source.flicker(freq_hz) + 2.0 * self.sink_half.flicker(freq_hz);
+        let gm = self.pair.gm();
+        2.0 * side / (gm * gm)
+    }
+
+    /// Thermal noise of the drivers and loads referred to the op-amp's input at a frequency, V^2/Hz
+    /// differential. Above the first stage's pole the first stage reaches the second only through
+    /// the Miller capacitor, with a gain of gm1 / (2 pi f C_M), so this term rises with frequency.
+    pub fn second_stage_noise(&self, freq_hz: f64, miller_f: f64) -> f64 {
+        let gm6 = self.driver.gm();
+        let first_gain = self.pair.gm() / (2.0 * std::f64::consts::PI * freq_hz * miller_f);
+        2.0 * (self.driver.sth() + self.load.sth()) / (gm6 * gm6 * first_gain * first_gain)
     }
 }

@@ -115,6 +115,7 @@ pub fn sizing_json(sized: &Sized) -> Value {
         "startup_stack": b.startup.stack,
         "ratios": [
             {"name": "fold", "value": choices::FOLD_RATIO, "reason": choices::FOLD_RATIO_REASON},
+            {"name": "driver", "value": choices::DRIVER_RATIO, "reason": choices::DRIVER_RATIO_REASON},
             {"name": "bias current", "value_ua": round(choices::BIAS_CURRENT_A * 1e6, 3), "reason": choices::BIAS_CURRENT_REASON},
             {"name": "cmfb capacitors", "sense_ff": round(choices::CMFB_SENSE_F * 1e15, 1),
              "switched_ff": round(choices::CMFB_SWITCHED_F * 1e15, 1), "reason": choices::CMFB_REASON},
@@ -176,7 +177,9 @@ fn corner(result: &CornerResult) -> Value {
         "phase_margin_deg": round(result.phase_margin_deg, 2),
         "phase_margin_state": result.worst_state.name(),
         "states": states,
-        "input_noise_nv_per_rthz": round(result.input_noise.sqrt() * 1e9, 3),
+        "thermal_noise_nv_per_rthz": round(result.input_noise.sqrt() * 1e9, 3),
+        "input_noise_nv_per_rthz": round(result.input_noise_bench.sqrt() * 1e9, 3),
+        "input_noise_h1_nv_per_rthz": round(result.input_noise_fs.sqrt() * 1e9, 3),
         "output_cm_error_mv": round(op.cm_error * 1e3, 2),
         "bias_current_ua": round(op.bias.current_a * 1e6, 4),
         "nodes_v": {
@@ -202,7 +205,7 @@ pub fn predictions_json(sized: &Sized) -> Value {
     let corners: Vec<Value> = sized.corners.iter().map(corner).collect();
     json!({
         "generator": "brusize size",
-        "units": "currents in uA, frequencies in MHz, noise in nV/rtHz (differential, thermal, input-referred)",
+        "units": "currents in uA, frequencies in MHz, noise in nV/rtHz (differential, input-referred: thermal_noise alone, input_noise at the loop bench's 1 MHz and input_noise_h1 at fs with the flicker noise and the second stage)",
         "ugbw": "unity-gain frequency of the open-loop differential gain with the output under the plates-connected load",
         "phase_margin": "worst of the three feedback states of the integrator, with the switch resistances in the loop",
         "corners": corners,
