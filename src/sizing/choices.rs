@@ -8,10 +8,10 @@ pub const INPUT_PAIR: Choice = Choice {
     gm_id: 22.0,
     length_um: 3.0,
     reason: "weak inversion gives the most gm, and so the least thermal noise, per unit current; \
-             0.5 um keeps the gate capacitance on the summing nodes small, and the input chopper \
-             removes the offset; the pair's 1/f corner lies near 1 MHz, above the 64 kHz chopping \
-             frequency, so its 1/f noise is folded, not removed, and is still to be judged against \
-             the noise row",
+             the input chopper folds the pair's 1/f noise from 64 kHz and its odd harmonics into the band, so \
+             the pair is 3 um long and about 80 um wide, which puts its 1/f density at 64 kHz below its thermal \
+             floor at every corner for about 1 pF on each 10 pF summing node; the long channel also keeps the \
+             g_ds through which the pfet cascodes' mismatch reaches the input low",
 };
 
 pub const TAIL: Choice = Choice {
@@ -27,7 +27,8 @@ pub const SOURCE: Choice = Choice {
     gm_id: 8.0,
     length_um: 4.0,
     reason: "low gm/ID keeps the folding sources' noise to about half the pair's and their V_DSAT \
-             below the 0.25 V that the pfet cascodes leave at ss and -40 C",
+             below the 0.25 V that the pfet cascodes leave at ss and -40 C; 4 um gives them gate area against \
+             their own folded 1/f noise and a low g_ds, through which the pfet cascodes' mismatch reaches the input",
 };
 
 pub const PMOS_CASCODE: Choice = Choice {
@@ -42,7 +43,9 @@ pub const NMOS_CASCODE: Choice = Choice {
     mos: Mos::N,
     gm_id: 18.0,
     length_um: 2.0,
-    reason: "high gm/ID for a small V_DSAT, so that the sinks' gate voltage leaves room for both devices",
+    reason: "high gm/ID for a small V_DSAT, so that the sinks' gate voltage leaves room for both devices \
+             at ff and 125 C with high passives; 2 um gives each finger area against the threshold mismatch, which \
+             lies behind the lower demodulating chopper",
 };
 
 pub const SINK: Choice = Choice {
@@ -51,7 +54,8 @@ pub const SINK: Choice = Choice {
     length_um: 4.0,
     reason: "split sinks whose halves take their gates from the two first-stage outputs: a diode to the \
              common mode and a current source to the difference, which sets the first stage's own \
-             common mode at the V_GS that the second-stage drivers need",
+             common mode at the V_GS that the second-stage drivers need; they lie between the choppers, so \
+             their 1/f noise is folded like the pair's, and 4 um at gm/ID 8 keeps it and their g_ds low",
 };
 
 pub const DRIVER: Choice = Choice {
@@ -80,7 +84,8 @@ pub const BIAS_P: Choice = Choice {
     mos: Mos::P,
     gm_id: 8.0,
     length_um: 4.0,
-    reason: "pfet mirror of the core, the reference of the folding sources and the output loads",
+    reason: "pfet mirror of the core, the reference of the folding sources and the output loads, at their \
+             density and length so that the SC CMFB finds the loads at bias_p with the outputs at V_AGND",
 };
 
 /// Cascode current over input-pair current on each side
