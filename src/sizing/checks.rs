@@ -39,6 +39,9 @@ pub const CM_ERROR_LIMIT_V: f64 = 0.050;
 pub const SETTLING_FRACTION: f64 = 0.4;
 pub const SETTLING_ERROR: f64 = 1e-3;
 
+/// Sigma at the input of any one offset term behind the choppers
+pub const OFFSET_TERM_LIMIT_MV: f64 = 0.02; // 2.5 mV at the output at 3 sigma, half the 5 mV offset row
+
 pub fn saturation(corner: &str, device: &str, vds: f64, vdsat: f64) -> Result<()> {
     let needed = vdsat + SATURATION_MARGIN_V;
     if !(vds >= needed) {
@@ -80,6 +83,15 @@ pub fn common_mode(corner: &str, error_v: f64) -> Result<()> {
             "{corner}: the SC CMFB settles the output common mode {:.1} mV from V_AGND, beyond {:.0} mV",
             error_v * 1e3,
             CM_ERROR_LIMIT_V * 1e3
+        );
+    }
+    Ok(())
+}
+
+pub fn offset_term(corner: &str, device: &str, input_mv: f64) -> Result<()> {
+    if !(input_mv <= OFFSET_TERM_LIMIT_MV) {
+        bail!(
+            "{corner}: {device} behind the choppers gives {input_mv:.4} mV of offset (1 sigma) at the input, above the {OFFSET_TERM_LIMIT_MV} mV limit"
         );
     }
     Ok(())
@@ -162,6 +174,20 @@ mod tests {
         assert!(common_mode("ff_hot", -0.050).is_ok());
         assert!(common_mode("ff_hot", 0.0501).is_err());
         assert!(common_mode("ff_hot", -0.0501).is_err());
+    }
+
+    #[test]
+    fn offset_term_just_past_the_limit_fails() {
+        assert!(offset_term("ss_hot", "M4 (pfet cascode)", 0.0199).is_ok());
+        assert!(offset_term("ss_hot", "M4 (pfet cascode)", OFFSET_TERM_LIMIT_MV).is_ok());
+        let text = offset_term("ss_hot", "M4 (pfet cascode)", 0.0201)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            text.starts_with("ss_hot: M4 (pfet cascode) ") && text.contains("0.0201 mV"),
+            "{text}"
+        );
+        assert!(offset_term("ss_hot", "M4 (pfet cascode)", f64::NAN).is_err());
     }
 
     #[test]

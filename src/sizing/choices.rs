@@ -125,3 +125,8 @@ pub const NULLING_RESISTOR_WIDTH_UM: f64 = 1.41;
 /// Estimated wiring and bottom-plate capacitance on each op-amp output and summing node
 pub const OUTPUT_WIRING_F: f64 = 50e-15;
 pub const SUMMING_WIRING_F: f64 = 50e-15;
+
+/// Pelgrom coefficient of the threshold difference of a pair of one-finger instances at tt and 27 C,
+/// mV um, fitted by scripts/mismatch_study.sh (tests/cases/mismatch/study.txt). The kit's mismatch
+/// adds to the threshold alone and does not change with corner or temperature.
+pub const PAIR_MISMATCH_MV_UM: [(Mos, f64); 2] = [(Mos::N, 8.13), (Mos::P, 8.20)];

@@ -9,6 +9,7 @@ pub mod drivers;
 pub mod file;
 pub mod headroom;
 pub mod loop_gain;
+pub mod offset;
 pub mod opamp;
 pub mod operating;
 pub mod report;
@@ -79,6 +80,7 @@ pub struct CornerResult {
     pub ugbw_hz: f64,
     pub dc_gain: f64,
     pub input_noise: f64,
+    pub offsets: Vec<offset::Term>, // sigma of each term behind the choppers
 }
 
 pub struct Sized {
@@ -223,6 +225,9 @@ impl Design {
             .with_context(|| format!("{}: no state has a phase margin", corner.name))?;
         let ugbw_hz = loop_gain::unity_gain(&circuit, State::PlatesFeedback)
             .with_context(|| format!("{}: the open-loop gain never falls through unity", corner.name))?;
+        let branch = offset::Branch::of(&operating, circuit.g1);
+        let offsets = offset::terms(&self.opamp, &branch, &choices::PAIR_MISMATCH_MV_UM)
+            .with_context(|| format!("{}: offset behind the choppers", corner.name))?;
         Ok(CornerResult {
             kind,
             dc_gain: loop_gain::dc_gain(&circuit),
@@ -233,6 +238,7 @@ impl Design {
             worst_state,
             phase_margin_deg,
             ugbw_hz,
+            offsets,
         })
     }
 
@@ -258,6 +264,9 @@ impl Design {
         }
         let table = tables.get(corner.process, corner.temp_c)?;
         note(self.bias.startup.check(table, corner, &op.bias));
+        for term in &result.offsets {
+            note(checks::offset_term(corner.name, &term.device, term.input_mv));
+        }
         if result.kind != Kind::Crossing && result.phase_margin_deg < checks::PHASE_MARGIN_LIMIT_DEG {
             note(Err(anyhow::anyhow!(
                 "{}: phase margin {:.1} deg in state '{}', below {} deg",

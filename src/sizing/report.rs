@@ -4,7 +4,7 @@ use super::corners::Kind;
 use super::device::{Device, Resistor};
 use super::switches::Switch;
 use super::{Capacitor, CornerResult, Sized};
-use super::{checks, choices};
+use super::{checks, choices, offset};
 use crate::gmid::Mos;
 use anyhow::Result;
 use serde_json::{Value, json};
@@ -83,6 +83,22 @@ fn round(value: f64, decimals: i32) -> f64 {
     (value * scale).round() / scale
 }
 
+fn worst_offset(sized: &Sized) -> Option<Value> {
+    let corners = sized
+        .corners
+        .iter()
+        .map(|r| (r.operating.corner.name, r.offsets.as_slice()));
+    offset::worst(corners).map(|(corner, term)| {
+        json!({
+            "corner": corner,
+            "device": term.device,
+            "input_sigma_mv": round(term.input_mv, 5),
+            "limit_mv": checks::OFFSET_TERM_LIMIT_MV,
+            "reason": offset::REASON,
+        })
+    })
+}
+
 pub fn sizing_json(sized: &Sized) -> Value {
     let d = &sized.design;
     let o = &d.opamp;
@@ -128,6 +144,7 @@ pub fn sizing_json(sized: &Sized) -> Value {
         "capacitors": capacitors,
         "switches": switches,
         "drivers": drivers,
+        "offset_behind_choppers": worst_offset(sized),
     })
 }
 
@@ -150,6 +167,17 @@ fn corner(result: &CornerResult) -> Value {
                 "state": state.name(),
                 "phase_margin_deg": round(*margin, 2),
                 "crossover_mhz": round(crossover / 1e6, 4),
+            })
+        })
+        .collect();
+    let offsets: Vec<Value> = result
+        .offsets
+        .iter()
+        .map(|term| {
+            json!({
+                "device": term.device,
+                "threshold_sigma_mv": round(term.threshold_mv, 3),
+                "input_sigma_mv": round(term.input_mv, 5),
             })
         })
         .collect();
@@ -191,6 +219,7 @@ fn corner(result: &CornerResult) -> Value {
         },
         "least_saturation_margin_mv": round(least_margin * 1e3, 1),
         "least_saturation_device": least_device,
+        "offset_terms": offsets,
     })
 }
 
@@ -205,9 +234,11 @@ pub fn predictions_json(sized: &Sized) -> Value {
         "units": "currents in uA, frequencies in MHz, noise in nV/rtHz (differential, thermal, input-referred)",
         "ugbw": "unity-gain frequency of the open-loop differential gain with the output under the plates-connected load",
         "phase_margin": "worst of the three feedback states of the integrator, with the switch resistances in the loop",
+        "offset_terms": "sigma in mV of each offset term behind both demodulating choppers, at the differential input, from the kit's threshold mismatch of one instance",
         "corners": corners,
         "worst_phase_margin": worst_pm.map(|r| json!({"corner": r.operating.corner.name, "deg": round(r.phase_margin_deg, 2)})),
         "worst_supply_current": worst_current.map(|r| json!({"corner": r.operating.corner.name, "ua": round(r.operating.supply.total() * 1e6, 3)})),
+        "worst_offset_term": worst_offset(sized),
     })
 }
 
@@ -219,19 +250,23 @@ pub fn json_text(value: &Value) -> Result<String> {
 /// A one-line summary of each corner for the terminal
 pub fn summary(sized: &Sized) -> String {
     let mut lines = vec![format!(
-        "{:<16} {:>9} {:>9} {:>8} {:>8} {:>10} {:>8}",
-        "corner", "I (uA)", "UGBW MHz", "A0 dB", "PM deg", "noise nV", "CM mV"
+        "{:<16} {:>9} {:>9} {:>8} {:>8} {:>10} {:>8} {:>9} {:>9} {:>9}",
+        "corner", "I (uA)", "UGBW MHz", "A0 dB", "PM deg", "noise nV", "CM mV", "M4 uV", "M5 uV", "M6/7 uV"
     )];
     for r in &sized.corners {
+        let offset_uv = |index: usize| r.offsets.get(index).map_or(f64::NAN, |term| term.input_mv * 1e3);
         lines.push(format!(
-            "{:<16} {:>9.2} {:>9.2} {:>8.1} {:>8.1} {:>10.1} {:>8.1}",
+            "{:<16} {:>9.2} {:>9.2} {:>8.1} {:>8.1} {:>10.1} {:>8.1} {:>9.1} {:>9.1} {:>9.3}",
             r.operating.corner.name,
             r.operating.supply.total() * 1e6,
             r.ugbw_hz / 1e6,
             20.0 * r.dc_gain.log10(),
             r.phase_margin_deg,
             r.input_noise.sqrt() * 1e9,
-            r.operating.cm_error * 1e3
+            r.operating.cm_error * 1e3,
+            offset_uv(0),
+            offset_uv(1),
+            offset_uv(2)
         ));
     }
     lines.join("\n")

@@ -62,6 +62,66 @@ The last two are checked before the operating points are solved, because a refer
 
 The current at tt and 27 C splits into 17.3 uA in the first stage, 15.1 uA in the second, 4.0 uA in the bias and 0.1 uA in the clock drivers. The least saturation margin is 57 mV above V_DSAT, on the folding sources at ss, -40 C with low passives. `doc/opamp.md` compares these figures with ngspice on the schematic. The phase margins exceed 85 degrees because the second stage is sized for the target with the zero at infinity and the zero then adds its lead.
 
+## Offset behind the choppers
+
+The cascodes M4 and M5 and the second stage lie behind both demodulating choppers, so their threshold mismatch gives an offset of one sign at both sampling edges, and the plate steering multiplies it by 41.4 at the output. `brusize size` predicts three such terms at every corner and crossing, as a sigma at the differential input, and refuses a design where any of them exceeds 0.02 mV.
+
+- The pfet cascode. A threshold difference dV_T4 moves the cascode source by dV_T4 gm4 / (gm4 + gmb4 + g_ds4), because the body effect takes part of it. The fold node ahead of it conducts g_ds1 + g_ds3 through one switch of the upper chopper, and this current is referred to the input by gm1.
+- The nfet cascode. Its source meets both halves of one split sink through the lower chopper, so the conductance there is 2 g_ds8 in series with the switch. The sink halves take their gates from both first-stage outputs, so their gm cancels for a difference and adds nothing. The share at the source is gm5 / (gm5 + gmb5 + g_ds5).
+- The second stage. The driver mismatch and the load mismatch times gm7 / gm6 are summed as squares at the driver gates and divided by the first stage's gain, gm1 over the first-stage output conductance.
+
+Each sigma of a threshold difference is A_dVT / sqrt(W L) of one finger. The netlist writes a device's fingers as `m=` on one instance, and the kit draws one threshold per instance, so the fingers of a device give no averaging. Only the area of one finger lowers the mismatch.
+
+We checked the terms against ngspice on the committed op-amp netlist at tt and 27 C on 2026-12-21. The op-amp ran at its DC point in unity differential feedback, with the SC CMFB replaced by its DC equivalent as in the loop bench, and a 5 mV source was placed in series with one gate at a time. The input offset moved by the same amount in both chopper states. The formulas, fed with ngspice's own gm and g_ds, agree within 2 %. Without the body-effect share the cascode terms would be 22 % and 20 % high.
+
+| gate with 5 mV | ngspice (uV) | formula (uV) |
+| --- | --- | --- |
+| M4A | 78.2 | 78.4 |
+| M5A | 22.3 | 22.3 |
+| M6A | 0.909 | 0.919 |
+| M7A | 0.812 | 0.824 |
+
+### Mismatch coefficients
+
+`scripts/mismatch_study.sh` measures the kit's threshold mismatch. Each deck holds 1000 pairs of diode-connected single instances of one size at tt and 27 C, with `mc_mm_switch=1`, a fixed current per square and its own fixed seed. It prints sigma(dV_GS) of the pairs, which is the threshold difference alone, and fits A_dVT by least squares through the origin. ngspice draws the kit's `agauss` when it reads a deck and ignores `rndseed` there, so each run calls `setseed` in a control block and then sources the deck. Its run of 2026-12-21 (`tests/cases/mismatch/study.txt`) gave the figures below, and a second run gave the same digits. The run took 51 s on two cores.
+
+| type | W x L (um) | sigma (mV) | sigma sqrt(WL) (mV um) |
+| --- | --- | --- | --- |
+| nfet | 0.5 x 0.5 | 18.83 | 9.42 |
+| nfet | 0.66 x 1 | 8.91 | 7.24 |
+| nfet | 1.9 x 0.5 | 6.18 | 6.03 |
+| nfet | 2 x 1 | 3.96 | 5.60 |
+| nfet | 5 x 2 | 1.59 | 5.02 |
+| nfet | 2 x 1, m = 3 | 3.94 | 5.57 |
+| pfet | 0.5 x 0.5 | 16.44 | 8.22 |
+| pfet | 0.66 x 1 | 10.15 | 8.25 |
+| pfet | 1.9 x 0.5 | 8.28 | 8.07 |
+| pfet | 2 x 1 | 5.77 | 8.16 |
+| pfet | 5 x 2 | 2.63 | 8.31 |
+| pfet | 2 x 1, m = 3 | 5.76 | 8.15 |
+
+The fits are A_dVT = 8.20 mV um for the pfet and 8.13 mV um for the nfet, and `src/sizing/choices.rs` carries them. The pfet follows 1/sqrt(WL) within 2 % at every size, as the kit's constant of 5.856 mV um per instance (8.28 mV um for a pair) says. The nfet does not. The kit multiplies its nfet mismatch by factors that grow for narrow and short devices, so sigma sqrt(WL) falls from 9.4 to 5.0 mV um between the smallest and the largest size. The single coefficient is 14 % low at 0.5 x 0.5 um, 12 % high at the 0.66 x 1 um finger of the nfet cascode, and up to 62 % high for wide, long fingers. The kit's mismatch is a pure threshold shift that does not depend on corner or temperature, so the coefficients serve every corner. The m = 3 rows match the m = 1 rows, which confirms that the multiplier gives no averaging.
+
+### Today's sizing
+
+With the first stage of this revision every corner is refused by the cascode terms. At tt and 27 C the pfet cascode term is 0.137 mV from g_ds1 = 0.76 uS, g_ds3 = 1.40 uS, gm1 = 107.6 uS, a share of 0.81 at the source and 8.40 mV for dV_T4 (1.905 x 0.5 um fingers). The largest term is 0.232 mV, from M4 at ss, -40 C with low passives, where the folding sources have the least V_SD and g_ds3 rises to 3.25 uS. The nfet cascode term is 0.034 to 0.048 mV (9.97 mV for dV_T5, 0.665 x 1 um fingers), and the second stage gives 1.5 to 5.0 uV.
+
+| corner | M4 (mV) | M5 (mV) | M6 and M7 (mV) |
+| --- | --- | --- | --- |
+| tt, 27 C | 0.137 | 0.039 | 0.0020 |
+| tt_cold | 0.159 | 0.042 | 0.0020 |
+| tt_hot | 0.125 | 0.039 | 0.0028 |
+| ss_cold | 0.181 | 0.043 | 0.0023 |
+| ss_hot | 0.134 | 0.039 | 0.0030 |
+| ff_cold | 0.151 | 0.041 | 0.0019 |
+| ff_hot | 0.127 | 0.040 | 0.0029 |
+| ss, -40 C, 1.98 V | 0.134 | 0.040 | 0.0015 |
+| ff, 125 C, 1.62 V | 0.166 | 0.046 | 0.0044 |
+| ss, -40 C, low passives | 0.232 | 0.047 | 0.0030 |
+| ss, 125 C, low passives | 0.213 | 0.048 | 0.0050 |
+| ff, -40 C, high passives | 0.136 | 0.038 | 0.0017 |
+| ff, 125 C, high passives | 0.115 | 0.034 | 0.0024 |
+
 ## What the model leaves out
 
 - The tables are taken with 5 um fingers, and the narrow-width shift of the threshold is not modelled. Mirrors hold their ratios, because each family shares one finger width, but absolute voltages of narrow devices differ: ngspice puts V_BP about 100 mV higher than the tables at tt and 27 C, because MB3 is a 0.51 um finger.
