@@ -9,6 +9,7 @@ pub mod drivers;
 pub mod file;
 pub mod headroom;
 pub mod loop_gain;
+pub mod offset;
 pub mod opamp;
 pub mod operating;
 pub mod report;
@@ -78,9 +79,10 @@ pub struct CornerResult {
     pub phase_margin_deg: f64,
     pub ugbw_hz: f64,
     pub dc_gain: f64,
-    pub input_noise: f64,       // thermal, V^2/Hz
-    pub input_noise_bench: f64, // thermal and flicker at the loop bench's noise frequency
-    pub input_noise_fs: f64,    // thermal and flicker at fs
+    pub input_noise: f64,           // thermal, V^2/Hz
+    pub input_noise_bench: f64,     // thermal and flicker at the loop bench's noise frequency
+    pub input_noise_fs: f64,        // thermal and flicker at fs
+    pub offsets: Vec<offset::Term>, // sigma of each term behind the choppers
 }
 
 pub struct Sized {
@@ -227,6 +229,9 @@ impl Design {
         let (bench_hz, fs) = (crate::bench::loop_bench::NOISE_HZ, self.spec.clock.fs_khz * 1e3);
         let ugbw_hz = loop_gain::unity_gain(&circuit, State::PlatesFeedback)
             .with_context(|| format!("{}: the open-loop gain never falls through unity", corner.name))?;
+        let branch = offset::Branch::of(&operating, circuit.g1);
+        let offsets = offset::terms(&self.opamp, &branch, &choices::PAIR_MISMATCH_MV_UM)
+            .with_context(|| format!("{}: offset behind the choppers", corner.name))?;
         Ok(CornerResult {
             kind,
             dc_gain: loop_gain::dc_gain(&circuit),
@@ -239,6 +244,7 @@ impl Design {
             worst_state,
             phase_margin_deg,
             ugbw_hz,
+            offsets,
         })
     }
 
@@ -264,6 +270,9 @@ impl Design {
         }
         let table = tables.get(corner.process, corner.temp_c)?;
         note(self.bias.startup.check(table, corner, &op.bias));
+        for term in &result.offsets {
+            note(checks::offset_term(corner.name, &term.device, term.input_mv));
+        }
         if result.kind != Kind::Crossing && result.phase_margin_deg < checks::PHASE_MARGIN_LIMIT_DEG {
             note(Err(anyhow::anyhow!(
                 "{}: phase margin {:.1} deg in state '{}', below {} deg",
