@@ -4,7 +4,7 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$(mktemp -d)}
-make -C "$root" --no-print-directory target/debug/brusize >/dev/null
+make -C "$root" --no-print-directory target/debug/brusize build/sizing.json >/dev/null
 brusize=$root/target/debug/brusize
 
 # finger width (um), length (um), fingers per device
@@ -15,6 +15,7 @@ sizes=(
     "3.3 1.0 12"
     "13.06 1.0 64"
     "20 3.955 4"
+    "3.53 3.0 24"
 )
 
 status=0
@@ -23,7 +24,14 @@ for size in "${sizes[@]}"; do
     run=$work/w${width}_l${length}_f${fingers}
     rm -rf "$run"
     mkdir -p "$run/build" "$run/signoff" "$run/netlists"
-    printf '{"input_pair": {"finger_width_um": %s, "length_um": %s, "fingers": %s}}\n' "$width" "$length" "$fingers" >"$run/build/sizing.json"
+    # the project's sizing with the pair's array replaced
+    python3 - "$root/build/sizing.json" "$width" "$length" "$fingers" >"$run/build/sizing.json" <<'PY'
+import json, sys
+path, width, length, fingers = sys.argv[1:]
+sizing = json.load(open(path))
+sizing["input_pair"] = {"finger_width_um": float(width), "length_um": float(length), "fingers": int(fingers)}
+print(json.dumps(sizing, indent=2))
+PY
     cp "$root/signoff/frontend.toml" "$root/signoff/frontend.limits.toml" "$run/signoff/"
     (
         cd "$run"

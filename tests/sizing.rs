@@ -59,7 +59,8 @@ fn the_rejected_voltage_plan_is_refused_at_ss_cold() {
         Ok(sized) => sized.refusals.join("\n"),
         Err(error) => format!("{error:#}"),
     };
-    assert!(refused.contains("ss_cold"), "{refused}");
+    // the switches at V_AGND are what design review finding 7 names, so the refusal must name them
+    assert!(refused.contains("ss_cold: plate steering at 0.900 V (V_AGND"), "{refused}");
 }
 
 // Finding 9: the current at every corner and crossing stays under the limit, and the budget holds at tt

@@ -24,19 +24,22 @@ pub const TAIL: Choice = Choice {
 
 pub const SOURCE: Choice = Choice {
     mos: Mos::P,
-    gm_id: 8.0,
+    gm_id: 10.0,
     length_um: 4.0,
-    reason: "low gm/ID keeps the folding sources' noise to about half the pair's and their V_DSAT \
-             below the 0.25 V that the pfet cascodes leave at ss and -40 C; 4 um gives them gate area against \
-             their own folded 1/f noise and a low g_ds, through which the pfet cascodes' mismatch reaches the input",
+    reason: "moderate gm/ID keeps the folding sources' thermal noise below the pair's, and a V_DSAT that fits \
+             the room the pfet cascodes leave at the crossings of 1.62 V (at gm/ID 8 it does not); 4 um gives them \
+             gate area against their own folded 1/f noise and a low g_ds, through which the pfet cascodes' \
+             mismatch reaches the input",
 };
 
 pub const PMOS_CASCODE: Choice = Choice {
     mos: Mos::P,
     gm_id: 15.0,
-    length_um: 0.5,
+    length_um: 2.0,
     reason: "high gm/ID for a small V_DSAT and a low V_SG, because at 1.62 V and 125 C the pfet cascode \
-             bias must fit the folding sources' drop, its own V_SG and its feed's V_DSAT under the supply",
+             bias must fit the folding sources' drop, its own V_SG and its feed's V_DSAT under the supply; the \
+             cascodes lie behind the upper demodulating chopper, so each is one 2 um finger of about 44 um^2, \
+             which keeps its threshold mismatch at the input below the offset-term limit",
 };
 
 pub const NMOS_CASCODE: Choice = Choice {
@@ -67,7 +70,7 @@ pub const DRIVER: Choice = Choice {
 
 pub const LOAD: Choice = Choice {
     mos: Mos::P,
-    gm_id: 8.0,
+    gm_id: 10.0,
     length_um: 4.0,
     reason: "same density and length as the folding sources, so the SC CMFB's reference is the bias line of those sources",
 };
@@ -82,7 +85,7 @@ pub const BIAS_N: Choice = Choice {
 
 pub const BIAS_P: Choice = Choice {
     mos: Mos::P,
-    gm_id: 8.0,
+    gm_id: 10.0,
     length_um: 4.0,
     reason: "pfet mirror of the core, the reference of the folding sources and the output loads, at their \
              density and length so that the SC CMFB finds the loads at bias_p with the outputs at V_AGND",

@@ -167,6 +167,18 @@ pub fn second_stage(first: &FirstStage, driver_current: f64) -> Result<(Device, 
     Ok((driver, load))
 }
 
+impl Device {
+    /// The whole width in one finger. The kit draws one threshold per instance whatever its m, so only
+    /// the area of a finger lowers the mismatch of a device that lies behind the choppers.
+    fn in_one_finger(&self) -> Device {
+        Device {
+            finger_width_um: super::device::snap_um(self.width_um()),
+            fingers: 1,
+            ..self.clone()
+        }
+    }
+}
+
 impl FirstStage {
     /// The devices fed from the bias lines, drawn in the fingers of the bias devices they copy
     /// The whole finger counts of the tail and the sources move the currents a little, and the
@@ -180,7 +192,7 @@ impl FirstStage {
         FirstStage {
             pair: carrying(self.pair, pair_current),
             nmos_cascode: carrying(self.nmos_cascode.on_fingers_of(&bias.cascode_n.diode), cascode_current),
-            pmos_cascode: carrying(self.pmos_cascode.on_fingers_of(&bias.cascode_p.diode), cascode_current),
+            pmos_cascode: carrying(self.pmos_cascode.in_one_finger(), cascode_current),
             sink_half: carrying(self.sink_half, cascode_current / 2.0),
             tail,
             source,
