@@ -59,8 +59,13 @@ fn the_rejected_voltage_plan_is_refused_at_ss_cold() {
         Ok(sized) => sized.refusals.join("\n"),
         Err(error) => format!("{error:#}"),
     };
-    // the switches at V_AGND are what design review finding 7 names, so the refusal must name them
-    assert!(refused.contains("ss_cold: plate steering at 0.900 V (V_AGND"), "{refused}");
+    // the switches at V_AGND at ss and -40 C are what design review finding 7 names (at 1.62 V, or at
+    // the 1.98 V crossing, where the pole rule now holds as well)
+    let at_agnd = "at 0.900 V (V_AGND, which references.v_agnd sets) needs";
+    assert!(
+        refused.lines().any(|line| line.starts_with("ss_cold") && line.contains(at_agnd)),
+        "{refused}"
+    );
 }
 
 // Finding 9: the current at every corner and crossing stays under the limit, and the budget holds at tt
@@ -373,4 +378,26 @@ fn a_driver_just_past_its_widest_is_refused_by_name() {
     );
     let error = drivers::size_roles(design, tables(), &[role(last + 1)]).unwrap_err();
     assert!(format!("{error:#}").contains("test driver needs"), "{error:#}");
+}
+
+// Finding 17: the pole rule of the switches in the loop holds at the crossings too. The plate switches
+// sized for it pass at ss, -40 C and 1.98 V, and the same switches at a fifth less width fail there
+// with a line that names the crossing.
+#[test]
+fn the_switch_pole_rule_holds_at_the_crossing_and_fails_just_past_it() {
+    use brusize::sizing::corners;
+    let design = &plan().design;
+    let (kind, crossing) = corners::all().into_iter().find(|(_, c)| c.name == "ss_cold_1v98").unwrap();
+    let result = design.evaluate(tables(), kind, &crossing).unwrap();
+    let sized = design.check(tables(), &result);
+    assert!(!sized.iter().any(|line| line.contains("plate steering")), "{sized:?}");
+
+    let mut narrow = design.clone();
+    for switch in narrow.switches.iter_mut().filter(|s| s.role.name == "plate steering") {
+        switch.width_um *= 0.8;
+    }
+    let result = narrow.evaluate(tables(), kind, &crossing).unwrap();
+    let refused = narrow.check(tables(), &result).join("\n");
+    assert!(refused.contains("ss_cold_1v98: plate steering"), "{refused}");
+    assert!(refused.contains("times the"), "{refused}");
 }

@@ -283,12 +283,9 @@ impl Design {
             )));
         }
         let phase = self.spec.period_s() / 2.0;
-        let switches: &[Switch] = if result.kind == Kind::Crossing {
-            &[]
-        } else {
-            &self.switches
-        };
-        for switch in switches {
+        // At the crossings only the pole rule applies; the settling rule is held at the corners
+        let at_crossing = result.kind == Kind::Crossing;
+        for switch in self.switches.iter().filter(|s| !at_crossing || matches!(s.role.duty, Duty::InLoop(_))) {
             let resistance = switch.resistance(table, corner.vdd, &op.levels)? * switch.role.series;
             let label = format!(
                 "{} ({:.2}/{:.2} um {})",
@@ -681,7 +678,9 @@ fn size_switches(design: &Design, tables: &Tables, chopper_ohms: f64, results: &
         };
         let mut width = device::MIN_WIDTH_UM;
         let mut widest = SWITCH_CORNER.name;
-        for result in results.iter().filter(|r| r.kind != Kind::Crossing) {
+        // The pole rule holds at the crossings too, where ss, -40 C and 1.98 V weaken the pfets with 0.93 V of body bias
+        let counts = |r: &&CornerResult| r.kind != Kind::Crossing || matches!(role.duty, Duty::InLoop(_));
+        for result in results.iter().filter(counts) {
             let corner = &result.operating.corner;
             let table = tables.get(corner.process, corner.temp_c)?;
             let levels = &result.operating.levels;
