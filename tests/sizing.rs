@@ -167,6 +167,13 @@ fn noise_at_the_bench_frequency_adds_flicker_and_the_second_stage() {
         hand_second.sqrt() * 1e9
     );
     assert!((result.input_noise_bench / hand - 1.0).abs() < 0.02);
+    // the pair's own share at fs, which the sizing holds at or below its thermal floor
+    let fs: f64 = 64e3;
+    let (name, thermal, pair_flicker) = result.first_stage_fs[0];
+    assert_eq!(name, "pair");
+    let hand_pair = 2.0 * op.pair.point.sfl * op.pair.width_um / fs.powf(op.pair.point.flicker_exponent) / gm1.powi(2);
+    assert!((pair_flicker / hand_pair - 1.0).abs() < 1e-9);
+    assert!((thermal / (2.0 * op.pair.sth() / gm1.powi(2)) - 1.0).abs() < 1e-9);
     // both added terms count: without either the prediction would be at least 3 % lower in power
     assert!(hand_flicker > 0.03 * hand && hand_second > 0.03 * hand);
 }

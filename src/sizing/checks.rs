@@ -67,6 +67,21 @@ pub fn switch_pole(corner: &str, switch: &str, pole_hz: f64, crossover_hz: f64) 
     Ok(())
 }
 
+/// The chopper folds the pair's density at fs and its odd harmonics into the band, so its 1/f part
+/// there may not exceed its thermal part
+pub fn pair_flicker(corner: &str, fs_hz: f64, thermal_v2: f64, flicker_v2: f64) -> Result<()> {
+    if !(flicker_v2 <= thermal_v2) {
+        bail!(
+            "{corner}: the input pair's 1/f density at {:.0} kHz, {:.2} nV/rtHz at the input, is above its thermal \
+             floor of {:.2} nV/rtHz; it needs more gate area",
+            fs_hz / 1e3,
+            flicker_v2.sqrt() * 1e9,
+            thermal_v2.sqrt() * 1e9
+        );
+    }
+    Ok(())
+}
+
 pub fn supply_current(corner: &str, current_ua: f64, design_corner: bool) -> Result<()> {
     if !(current_ua <= CURRENT_LIMIT_UA) {
         bail!("{corner}: supply current {current_ua:.2} uA is above the {CURRENT_LIMIT_UA} uA limit");
@@ -146,6 +161,17 @@ mod tests {
         let text = error.to_string();
         assert!(text.contains("ss_cold") && text.contains("tail"), "{text}");
         assert!(saturation("ss_cold", "tail", f64::NAN, vdsat).is_err());
+    }
+
+    #[test]
+    fn pair_flicker_just_above_its_thermal_floor_fails() {
+        let thermal = 15e-9f64.powi(2);
+        assert!(pair_flicker("tt_cold", 64e3, thermal, thermal).is_ok());
+        assert!(pair_flicker("tt_cold", 64e3, thermal, 0.99 * thermal).is_ok());
+        let text = pair_flicker("tt_cold", 64e3, thermal, 1.01 * thermal).unwrap_err().to_string();
+        assert!(text.starts_with("tt_cold: the input pair's 1/f density at 64 kHz, 15.07 nV/rtHz"), "{text}");
+        assert!(text.contains("thermal floor of 15.00 nV/rtHz"), "{text}");
+        assert!(pair_flicker("tt_cold", 64e3, thermal, f64::NAN).is_err());
     }
 
     #[test]

@@ -82,6 +82,7 @@ pub struct CornerResult {
     pub input_noise: f64,           // thermal, V^2/Hz
     pub input_noise_bench: f64,     // thermal and flicker at the loop bench's noise frequency
     pub input_noise_fs: f64,        // thermal and flicker at fs
+    pub first_stage_fs: [(&'static str, f64, f64); 3], // each role's thermal and flicker at fs
     pub offsets: Vec<offset::Term>, // sigma of each term behind the choppers
 }
 
@@ -238,6 +239,7 @@ impl Design {
             input_noise: operating.input_noise(),
             input_noise_bench: operating.input_noise() + operating.input_flicker(bench_hz) + operating.second_stage_noise(bench_hz, miller),
             input_noise_fs: operating.input_noise() + operating.input_flicker(fs) + operating.second_stage_noise(fs, miller),
+            first_stage_fs: operating.first_stage_noise(fs),
             operating,
             circuit,
             margins,
@@ -273,6 +275,8 @@ impl Design {
         for term in &result.offsets {
             note(checks::offset_term(corner.name, &term.device, term.input_mv));
         }
+        let (_, pair_thermal, pair_flicker) = result.first_stage_fs[0];
+        note(checks::pair_flicker(corner.name, self.spec.clock.fs_khz * 1e3, pair_thermal, pair_flicker));
         if result.kind != Kind::Crossing && result.phase_margin_deg < checks::PHASE_MARGIN_LIMIT_DEG {
             note(Err(anyhow::anyhow!(
                 "{}: phase margin {:.1} deg in state '{}', below {} deg",

@@ -339,9 +339,22 @@ impl Operating {
     /// Input-referred flicker noise density of the pair, the folding sources and the sinks at a frequency,
     /// V^2/Hz differential. The choppers are static in .noise, so it is what the loop bench reads there.
     pub fn input_flicker(&self, freq_hz: f64) -> f64 {
-        let side = self.pair.flicker(freq_hz) + self.source.flicker(freq_hz) + 2.0 * self.sink_half.flicker(freq_hz);
+        self.first_stage_noise(freq_hz).iter().map(|(_, _, flicker)| flicker).sum()
+    }
+
+    /// Thermal and flicker density of each first-stage role at a frequency, referred to the input, V^2/Hz
+    /// differential
+    pub fn first_stage_noise(&self, freq_hz: f64) -> [(&'static str, f64, f64); 3] {
         let gm = self.pair.gm();
-        2.0 * side / (gm * gm)
+        let referred = |name: &'static str, biased: &Biased, count: f64| {
+            let scale = 2.0 * count / (gm * gm);
+            (name, scale * biased.sth(), scale * biased.flicker(freq_hz))
+        };
+        [
+            referred("pair", &self.pair, 1.0),
+            referred("folding sources", &self.source, 1.0),
+            referred("sinks", &self.sink_half, 2.0),
+        ]
     }
 
     /// Thermal noise of the drivers and loads referred to the op-amp's input at a frequency, V^2/Hz

@@ -208,6 +208,13 @@ fn corner(result: &CornerResult) -> Value {
         "thermal_noise_nv_per_rthz": round(result.input_noise.sqrt() * 1e9, 3),
         "input_noise_nv_per_rthz": round(result.input_noise_bench.sqrt() * 1e9, 3),
         "input_noise_h1_nv_per_rthz": round(result.input_noise_fs.sqrt() * 1e9, 3),
+        "first_stage_at_fs_nv_per_rthz": result
+            .first_stage_fs
+            .iter()
+            .map(|(name, thermal, flicker)| {
+                (name.to_string(), json!({"thermal": round(thermal.sqrt() * 1e9, 2), "flicker": round(flicker.sqrt() * 1e9, 2)}))
+            })
+            .collect::<serde_json::Map<String, Value>>(),
         "output_cm_error_mv": round(op.cm_error * 1e3, 2),
         "bias_current_ua": round(op.bias.current_a * 1e6, 4),
         "nodes_v": {
