@@ -3,7 +3,7 @@ use brusize::gmid::data::WrData;
 use brusize::gmid::deck::{self, Deck};
 use brusize::gmid::run::{run_decks, run_tables};
 use brusize::gmid::stamp::STAMP_FILE;
-use brusize::gmid::{Grid, Mos, PassiveCorner, Passives, Point, Process, TABLE_WIDTH_UM, Table, Tables};
+use brusize::gmid::{Finger, Grid, Mos, PassiveCorner, Passives, Point, Process, Table, Tables};
 use std::path::{Path, PathBuf};
 
 fn slice_dir() -> PathBuf {
@@ -13,6 +13,17 @@ fn slice_dir() -> PathBuf {
 fn slice() -> Table {
     Table::load(&slice_dir(), Process::Tt, 27, &Grid::slice()).unwrap()
 }
+
+/// A finger of the slice's one length
+fn finger(width_um: f64) -> Finger {
+    Finger {
+        width_um,
+        length_um: 0.5,
+    }
+}
+
+/// The swept width that most tests read
+const WIDTH: f64 = 2.0;
 
 fn kit() -> PathBuf {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A");
@@ -85,51 +96,54 @@ fn stored_row(vgs: f64, vds: f64, vsb: f64) -> (WrData, usize) {
 }
 
 #[test]
-fn a_grid_point_returns_the_stored_row() {
+fn a_grid_point_returns_the_stored_row_at_every_width() {
     let table = slice();
-    for mos in [Mos::N, Mos::P] {
-        let point = table.at_bias(mos, 0.5, 0.7, 0.9, 0.3).unwrap();
-        let (data, row) = stored_row(0.7, 0.9, 0.3);
-        let raw = |parameter: &str| data.get(row, data.column(&deck::dc_vector(mos, 0.5, parameter)).unwrap());
-        let width = TABLE_WIDTH_UM;
-        let expected = [
-            (point.id, raw("id") / width),
-            (point.gm, raw("gm") / width),
-            (point.gds, raw("gds") / width),
-            (point.gmb, raw("gmbs") / width),
-            (
-                point.cgg,
-                (raw("cgg") + raw("cgso") + raw("cgdo") + raw("cgbo")) / width,
-            ),
-            (point.cgd, (raw("cgdo") - raw("cgd")) / width),
-            (point.vth, raw("vth")),
-            (point.vdsat, raw("vdsat")),
-        ];
-        for (index, (found, stored)) in expected.iter().enumerate() {
-            assert!(
-                close(*found, *stored, 1e-12),
-                "{mos:?} quantity {index}: {found} != {stored}"
-            );
-        }
+    for width in Grid::slice().widths_um {
+        for mos in [Mos::N, Mos::P] {
+            let point = table.at_bias(mos, finger(width), 0.7, 0.9, 0.3).unwrap();
+            let (data, row) = stored_row(0.7, 0.9, 0.3);
+            let column = |parameter: &str| data.column(&deck::dc_vector(mos, finger(width), parameter)).unwrap();
+            let raw = |parameter: &str| data.get(row, column(parameter));
+            let expected = [
+                (point.id, raw("id") / width),
+                (point.gm, raw("gm") / width),
+                (point.gds, raw("gds") / width),
+                (point.gmb, raw("gmbs") / width),
+                (
+                    point.cgg,
+                    (raw("cgg") + raw("cgso") + raw("cgdo") + raw("cgbo")) / width,
+                ),
+                (point.cgd, (raw("cgdo") - raw("cgd")) / width),
+                (point.vth, raw("vth")),
+                (point.vdsat, raw("vdsat")),
+            ];
+            for (index, (found, stored)) in expected.iter().enumerate() {
+                assert!(
+                    close(*found, *stored, 1e-12),
+                    "{mos:?} W = {width} quantity {index}: {found} != {stored}"
+                );
+            }
 
-        let noise = WrData::read(&slice_dir().join("tt_27").join(deck::NOISE_FILE)).unwrap();
-        let column = |name: &str| noise.column(name).unwrap();
-        let row_at = |frequency: f64| {
-            (0..noise.rows())
-                .find(|&row| {
-                    (noise.get(row, column("frequency")) - frequency).abs() < 1e-6
-                        && (noise.get(row, column("bias_vgs")) - 0.7).abs() < 1e-6
-                        && (noise.get(row, column("bias_vds")) - 0.9).abs() < 1e-6
-                        && (noise.get(row, column("bias_vsb")) - 0.3).abs() < 1e-6
-                })
-                .unwrap()
-        };
-        let thermal = noise.get(row_at(1001.0), column(&deck::noise_vector(mos, 0.5, "id")));
-        let flicker = noise.get(row_at(1.0), column(&deck::noise_vector(mos, 0.5, "1overf")));
-        assert!(close(point.sth, thermal * thermal / width, 1e-12));
-        assert!(close(point.sfl, flicker * flicker / width, 1e-12));
-        assert!(close(point.flicker(1.0), point.sfl, 1e-12));
-        assert!(point.flicker_exponent > 0.5 && point.flicker_exponent < 1.5);
+            let noise = WrData::read(&slice_dir().join("tt_27").join(deck::NOISE_FILE)).unwrap();
+            let column = |name: &str| noise.column(name).unwrap();
+            let row_at = |frequency: f64| {
+                (0..noise.rows())
+                    .find(|&row| {
+                        (noise.get(row, column("frequency")) - frequency).abs() < 1e-6
+                            && (noise.get(row, column("bias_vgs")) - 0.7).abs() < 1e-6
+                            && (noise.get(row, column("bias_vds")) - 0.9).abs() < 1e-6
+                            && (noise.get(row, column("bias_vsb")) - 0.3).abs() < 1e-6
+                    })
+                    .unwrap()
+            };
+            let thermal = noise.get(row_at(1001.0), column(&deck::noise_vector(mos, finger(width), "id")));
+            let flicker = noise.get(row_at(1.0), column(&deck::noise_vector(mos, finger(width), "1overf")));
+            assert!(close(point.sth, thermal * thermal / width, 1e-12));
+            assert!(close(point.sfl, flicker * flicker / width, 1e-12));
+            assert!(close(point.flicker(1.0), point.sfl, 1e-12));
+            assert!(point.flicker_exponent > 0.5 && point.flicker_exponent < 1.5);
+            assert_eq!(point.width_um, width);
+        }
     }
 }
 
@@ -177,7 +191,7 @@ fn midway_points_are_the_mean_of_their_neighbours() {
         ([0.7, 0.9, 0.15], [0.7, 0.9, 0.0], [0.7, 0.9, 0.3], true, true),
     ];
     for mos in [Mos::N, Mos::P] {
-        let at = |[vgs, vds, vsb]: [f64; 3]| table.at_bias(mos, 0.5, vgs, vds, vsb).unwrap();
+        let at = |[vgs, vds, vsb]: [f64; 3]| table.at_bias(mos, finger(WIDTH), vgs, vds, vsb).unwrap();
         for (middle, low, high, dc, noise) in cases {
             assert_midway(&at(middle), &at(low), &at(high), dc, noise);
         }
@@ -185,10 +199,31 @@ fn midway_points_are_the_mean_of_their_neighbours() {
 }
 
 #[test]
+fn a_width_midway_in_ln_w_is_the_mean_of_the_swept_widths() {
+    let table = slice();
+    for mos in [Mos::N, Mos::P] {
+        for (vgs, vds, vsb) in [(0.7, 0.9, 0.3), (1.2, 0.45, 0.0), (0.45, 1.8, 0.0)] {
+            let at = |width: f64| table.at_bias(mos, finger(width), vgs, vds, vsb).unwrap();
+            for (low, high) in [(1.0, 2.0), (2.0, 5.0)] {
+                let middle = at(f64::sqrt(low * high));
+                assert_midway(&middle, &at(low), &at(high), true, true);
+            }
+        }
+        // A third of the way in ln W gives two thirds of the weight to the narrower width
+        let at = |width: f64| table.at_bias(mos, finger(width), 0.7, 0.9, 0.3).unwrap();
+        let (low, high, third) = (at(1.0), at(2.0), at(2f64.powf(1.0 / 3.0)));
+        assert!(close(third.id, low.id.powf(2.0 / 3.0) * high.id.powf(1.0 / 3.0), 1e-9));
+        assert!(close(third.vth, (2.0 * low.vth + high.vth) / 3.0, 1e-9));
+        // and the width moves the current per um by more than the tests' tolerance
+        assert!((low.id / high.id - 1.0).abs() > 1e-3, "{mos:?}: {} and {}", low.id, high.id);
+    }
+}
+
+#[test]
 fn noise_holds_outside_its_drain_range() {
     let table = slice();
-    let saturated = table.at_bias(Mos::N, 0.5, 0.8, 1.5, 0.0).unwrap();
-    let edge = table.at_bias(Mos::N, 0.5, 0.8, 0.9, 0.0).unwrap();
+    let saturated = table.at_bias(Mos::N, finger(WIDTH), 0.8, 1.5, 0.0).unwrap();
+    let edge = table.at_bias(Mos::N, finger(WIDTH), 0.8, 0.9, 0.0).unwrap();
     assert_eq!(saturated.sth, edge.sth);
     assert_eq!(saturated.sfl, edge.sfl);
     assert!(saturated.gm != edge.gm);
@@ -197,13 +232,13 @@ fn noise_holds_outside_its_drain_range() {
 #[test]
 fn gm_id_round_trips_to_the_bias() {
     let table = slice();
-    for mos in [Mos::N, Mos::P] {
+    for (mos, width) in [(Mos::N, 5.0), (Mos::P, 5.0), (Mos::N, WIDTH), (Mos::N, 3.0), (Mos::P, 1.3)] {
         for (vgs, vsb) in [(0.7, 0.3), (0.85, 0.0), (1.2, 0.15), (0.7125, 0.3)] {
-            let point = table.at_bias(mos, 0.5, vgs, 0.9, vsb).unwrap();
-            let found = table.at_gm_id(mos, 0.5, point.gm_id(), 0.9, vsb).unwrap();
+            let point = table.at_bias(mos, finger(width), vgs, 0.9, vsb).unwrap();
+            let found = table.at_gm_id(mos, finger(width), point.gm_id(), 0.9, vsb).unwrap();
             assert!((found.vgs - vgs).abs() < 0.002, "{mos:?}: {} V for {vgs} V", found.vgs);
             assert!(close(found.gm_id(), point.gm_id(), 1e-6));
-            let by_current = table.at_current(mos, 0.5, point.id, 0.9, vsb).unwrap();
+            let by_current = table.at_current(mos, finger(width), point.id, 0.9, vsb).unwrap();
             assert!(
                 (by_current.vgs - vgs).abs() < 0.002,
                 "{mos:?}: {} V for {vgs} V",
@@ -213,40 +248,81 @@ fn gm_id_round_trips_to_the_bias() {
     }
 }
 
+/// The 2 um pfet's gm/ID rises again a little near V_SG = 0.85 V, so the gm/ID that it has there
+/// is reached twice on the strong-inversion side of the peak, and the higher V_SG is returned
+#[test]
+fn a_gm_id_reached_twice_is_found_at_the_higher_gate_voltage() {
+    let table = slice();
+    let at = |vgs: f64| table.at_bias(Mos::P, finger(WIDTH), vgs, 0.9, 0.0).unwrap();
+    assert!(at(0.875).gm_id() > at(0.85).gm_id() && at(0.85).gm_id() > at(0.825).gm_id());
+    let found = table.at_gm_id(Mos::P, finger(WIDTH), at(0.85).gm_id(), 0.9, 0.0).unwrap();
+    assert!(found.vgs > 0.875 && found.vgs < 0.925, "{} V", found.vgs);
+    assert!(close(found.gm_id(), at(0.85).gm_id(), 1e-6));
+}
+
 #[test]
 fn a_diode_has_equal_gate_and_drain_voltages() {
     let table = slice();
-    let point = table.diode(Mos::N, 0.5, 10e-6, 0.0).unwrap();
+    let point = table.diode(Mos::N, finger(WIDTH), 10e-6, 0.0).unwrap();
     assert!(close(point.id, 10e-6, 1e-6));
     assert_eq!(point.vgs, point.vds);
     assert!(point.vgs > point.vth);
-    assert!(table.diode(Mos::N, 0.5, 1.0, 0.0).is_err());
+    assert!(table.diode(Mos::N, finger(WIDTH), 1.0, 0.0).is_err());
 }
 
 // LIMITS
 #[test]
 fn biases_just_outside_the_grid_fail() {
     let table = slice();
-    let error = failure(table.at_bias(Mos::N, 0.5, 0.7, 0.9, 0.31));
+    let unit = finger(WIDTH);
+    let error = failure(table.at_bias(Mos::N, unit, 0.7, 0.9, 0.31));
     assert_eq!(
         error,
-        "tt_27 nfet L = 0.5 um: V_SB = 0.31 V is outside the table (0 to 0.3 V)"
+        "tt_27 nfet W = 2 um, L = 0.5 um: V_SB = 0.31 V is outside the table (0 to 0.3 V)"
     );
-    let error = failure(table.at_bias(Mos::P, 0.5, 0.7, 1.801, 0.0));
+    let error = failure(table.at_bias(Mos::P, unit, 0.7, 1.801, 0.0));
     assert_eq!(
         error,
-        "tt_27 pfet L = 0.5 um: V_SD = 1.801 V is outside the table (0 to 1.8 V)"
+        "tt_27 pfet W = 2 um, L = 0.5 um: V_SD = 1.801 V is outside the table (0 to 1.8 V)"
     );
-    assert!(failure(table.at_bias(Mos::N, 0.5, 0.7, -0.001, 0.0)).contains("V_DS = -0.001 V"));
-    assert!(failure(table.at_bias(Mos::N, 0.5, 0.7, 0.9, -0.001)).contains("V_SB = -0.001 V"));
-    assert!(failure(table.at_bias(Mos::N, 0.5, 1.96, 0.9, 0.0)).contains("V_GS = 1.96 V"));
-    assert!(failure(table.at_gm_id(Mos::N, 0.5, 10.0, 0.9, 0.301)).contains("V_SB = 0.301 V"));
-    assert!(failure(table.at_bias(Mos::N, 0.49, 0.7, 0.9, 0.0)).contains("tt_27 nfet: L = 0.49 um is outside"));
-    assert!(failure(table.at_bias(Mos::P, 0.51, 0.7, 0.9, 0.0)).contains("L = 0.51 um"));
+    assert!(failure(table.at_bias(Mos::N, unit, 0.7, -0.001, 0.0)).contains("V_DS = -0.001 V"));
+    assert!(failure(table.at_bias(Mos::N, unit, 0.7, 0.9, -0.001)).contains("V_SB = -0.001 V"));
+    assert!(failure(table.at_bias(Mos::N, unit, 1.96, 0.9, 0.0)).contains("V_GS = 1.96 V"));
+    assert!(failure(table.at_gm_id(Mos::N, unit, 10.0, 0.9, 0.301)).contains("V_SB = 0.301 V"));
+    let shorter = Finger {
+        length_um: 0.49,
+        ..unit
+    };
+    assert!(failure(table.at_bias(Mos::N, shorter, 0.7, 0.9, 0.0)).contains("tt_27 nfet: L = 0.49 um is outside"));
+    let longer = Finger {
+        length_um: 0.51,
+        ..unit
+    };
+    assert!(failure(table.at_bias(Mos::P, longer, 0.7, 0.9, 0.0)).contains("L = 0.51 um"));
 
     for (vds, vsb) in [(1.799, 0.299), (0.0, 0.0), (1.8, 0.3)] {
-        table.at_bias(Mos::N, 0.5, 0.7, vds, vsb).unwrap();
-        table.at_bias(Mos::P, 0.5, 1.95, vds, vsb).unwrap();
+        table.at_bias(Mos::N, unit, 0.7, vds, vsb).unwrap();
+        table.at_bias(Mos::P, unit, 1.95, vds, vsb).unwrap();
+    }
+}
+
+#[test]
+fn finger_widths_just_outside_the_swept_ones_fail() {
+    let table = slice();
+    for mos in [Mos::N, Mos::P] {
+        let name = mos.name();
+        let narrow = table.at_bias(mos, finger(0.999), 0.7, 0.9, 0.0).unwrap_err();
+        assert!(narrow.downcast_ref::<brusize::gmid::OutsideTable>().is_some());
+        assert_eq!(
+            format!("{narrow:#}"),
+            format!("tt_27 {name}: W = 0.999 um is outside the table (1 to 5 um)")
+        );
+        let wide = failure(table.at_gm_id(mos, finger(5.001), 15.0, 0.9, 0.0));
+        assert_eq!(wide, format!("tt_27 {name}: W = 5.001 um is outside the table (1 to 5 um)"));
+        assert!(failure(table.at_current(mos, finger(f64::NAN), 1e-6, 0.9, 0.0)).contains("W = NaN um"));
+        assert!(failure(table.diode(mos, finger(-2.0), 1e-6, 0.0)).contains("W = -2 um"));
+        table.at_bias(mos, finger(1.0), 0.7, 0.9, 0.0).unwrap();
+        table.at_bias(mos, finger(5.0), 0.7, 0.9, 0.0).unwrap();
     }
 }
 
@@ -257,13 +333,13 @@ fn gm_id_above_the_peak_fails() {
         let peak = Grid::slice()
             .vgs()
             .into_iter()
-            .map(|vgs| table.at_bias(mos, 0.5, vgs, 0.9, 0.15).unwrap().gm_id())
+            .map(|vgs| table.at_bias(mos, finger(WIDTH), vgs, 0.9, 0.15).unwrap().gm_id())
             .filter(|value| value.is_finite())
             .fold(0.0, f64::max);
         assert!(peak > 20.0 && peak < 40.0, "{mos:?} peak {peak}");
-        let error = failure(table.at_gm_id(mos, 0.5, peak * 1.001, 0.9, 0.15));
+        let error = failure(table.at_gm_id(mos, finger(WIDTH), peak * 1.001, 0.9, 0.15));
         assert!(error.contains("is above the peak of"), "{error}");
-        let point = table.at_gm_id(mos, 0.5, peak * 0.999, 0.9, 0.15).unwrap();
+        let point = table.at_gm_id(mos, finger(WIDTH), peak * 0.999, 0.9, 0.15).unwrap();
         assert!(close(point.gm_id(), peak * 0.999, 1e-6));
     }
 }
@@ -325,6 +401,17 @@ fn a_table_of_another_grid_is_refused() {
 }
 
 #[test]
+fn a_table_of_other_widths_is_refused() {
+    let scratch = Scratch::edited("widths", STAMP_FILE, |text| {
+        text.replace("\nwidths_um 1 2 5\n", "\nwidths_um 1 2 4\n")
+    });
+    let error = failure(scratch.load());
+    let found = "the tables of tt_27 come from a grid this brusize does not know ('widths_um 1 2 4')";
+    assert!(error.contains(&format!("{found}, where the reader needs the slice grid")), "{error}");
+    assert!(error.contains(MEND), "{error}");
+}
+
+#[test]
 fn a_table_without_a_stamp_is_refused() {
     let scratch = Scratch::edited("unstamped", deck::DC_FILE, str::to_string);
     let stamp = scratch.0.join("tt_27").join(STAMP_FILE);
@@ -366,7 +453,7 @@ fn a_truncated_file_is_named() {
 
 #[test]
 fn a_missing_column_is_named() {
-    let column = deck::dc_vector(Mos::P, 0.5, "gds");
+    let column = deck::dc_vector(Mos::P, finger(WIDTH), "gds");
     let scratch = Scratch::edited("column", deck::DC_FILE, |text| {
         let header: Vec<&str> = text.lines().next().unwrap().split_whitespace().collect();
         let drop = header.iter().position(|name| *name == column).unwrap();
@@ -389,7 +476,7 @@ fn a_missing_column_is_named() {
     });
     let error = failure(scratch.load());
     assert!(
-        error.contains("tt_27/noise.txt:6: 7 values where the header names 8"),
+        error.contains("tt_27/noise.txt:6: 90 values where the header names 91"),
         "{error}"
     );
 }
@@ -426,7 +513,7 @@ fn passives_reproduce_the_simulated_structures() {
 }
 
 // AGAINST NGSPICE
-/// Drain current and gm of one device of the table's width, simulated at a bias
+/// Drain current and gm per um of one device of a finger width, simulated at a bias
 fn simulate(test: &str, mos: Mos, point: &Point) -> (f64, f64) {
     let scratch = Scratch::new(test);
     let model = deck::model(mos);
@@ -445,7 +532,7 @@ fn simulate(test: &str, mos: Mos, point: &Point) -> (f64, f64) {
         vg = sign * point.vgs,
         vd = sign * point.vds,
         vb = -sign * point.vsb,
-        width = TABLE_WIDTH_UM,
+        width = point.width_um,
     );
     let deck = Deck {
         name: "op".to_string(),
@@ -454,30 +541,32 @@ fn simulate(test: &str, mos: Mos, point: &Point) -> (f64, f64) {
     };
     run_decks(&[deck], &scratch.0, 1).unwrap();
     let data = WrData::read(&scratch.0.join("op/op.txt")).unwrap();
-    let value = |name: &str| data.get(0, data.column(name).unwrap()) / TABLE_WIDTH_UM;
+    let value = |name: &str| data.get(0, data.column(name).unwrap()) / point.width_um;
     (value("drain"), value("gm"))
 }
 
+/// A point looked up at a swept finger width holds within 5 % of ngspice, and one between two
+/// swept widths within 10 %, which covers the narrow-width effect that ln W leaves out
 #[test]
 fn a_looked_up_point_matches_ngspice() {
     let table = slice();
-    for mos in [Mos::N, Mos::P] {
-        let point = table.at_gm_id(mos, 0.5, 15.0, 0.9, 0.15).unwrap();
-        let (id, gm) = simulate(&format!("op_{}", mos.name()), mos, &point);
+    for (mos, width, limit) in [(Mos::N, 2.0, 0.05), (Mos::P, 2.0, 0.05), (Mos::N, 3.0, 0.1), (Mos::P, 1.4, 0.1)] {
+        let point = table.at_gm_id(mos, finger(width), 15.0, 0.9, 0.15).unwrap();
+        let (id, gm) = simulate(&format!("op_{}_{width}", mos.name()), mos, &point);
         let id_error = point.id / id - 1.0;
         let gm_error = point.gm / gm - 1.0;
         println!(
-            "{mos:?}: V_GS = {:.4} V, I_D = {:.4e} A/um (simulated {id:.4e}, {:+.2} %), gm {:+.2} %",
+            "{mos:?} W = {width} um: V_GS = {:.4} V, I_D = {:.4e} A/um (simulated {id:.4e}, {:+.2} %), gm {:+.2} %",
             point.vgs,
             point.id,
             100.0 * id_error,
             100.0 * gm_error
         );
-        assert!(id_error.abs() < 0.05 && gm_error.abs() < 0.05);
+        assert!(id_error.abs() < limit && gm_error.abs() < limit);
     }
 }
 
-/// Thermal drain-current noise of one device of the table's width at a bias, from ngspice's own
+/// Thermal drain-current noise per um of one device of a finger width at a bias, from ngspice's own
 /// noise analysis of the drain current, A^2/Hz per um
 fn simulate_noise(test: &str, mos: Mos, point: &Point) -> f64 {
     let scratch = Scratch::new(test);
@@ -497,7 +586,7 @@ fn simulate_noise(test: &str, mos: Mos, point: &Point) -> f64 {
         vg = sign * point.vgs,
         vd = sign * point.vds,
         vb = -sign * point.vsb,
-        width = TABLE_WIDTH_UM,
+        width = point.width_um,
     );
     let deck = Deck {
         name: "noise".to_string(),
@@ -507,20 +596,21 @@ fn simulate_noise(test: &str, mos: Mos, point: &Point) -> f64 {
     run_decks(&[deck], &scratch.0, 1).unwrap();
     let data = WrData::read(&scratch.0.join("noise/noise.txt")).unwrap();
     let column = data.column(&format!("onoise.m.x1.m{model}.id")).unwrap();
-    data.get(0, column).powi(2) / TABLE_WIDTH_UM
+    data.get(0, column).powi(2) / point.width_um
 }
 
 // The noise tables were taken with a sweep of many devices summed into one output; this takes one
-// device alone at a bias between the noise grid's points
+// device alone at a bias between the noise grid's points, at a swept width and between two
 #[test]
 fn looked_up_thermal_noise_matches_ngspice() {
     let table = slice();
-    for mos in [Mos::N, Mos::P] {
-        let point = table.at_gm_id(mos, 0.5, 15.0, 0.6, 0.15).unwrap();
-        let simulated = simulate_noise(&format!("noise_{}", mos.name()), mos, &point);
+    for (mos, width) in [(Mos::N, 2.0), (Mos::P, 2.0), (Mos::N, 3.0), (Mos::P, 1.4)] {
+        let point = table.at_gm_id(mos, finger(width), 15.0, 0.6, 0.15).unwrap();
+        let simulated = simulate_noise(&format!("noise_{}_{width}", mos.name()), mos, &point);
         let error = point.sth / simulated - 1.0;
         println!(
-            "{mos:?}: thermal noise {:.4e} A^2/Hz per um (simulated {simulated:.4e}, {:+.2} %), gamma {:.2}",
+            "{mos:?} W = {width} um: thermal noise {:.4e} A^2/Hz per um (simulated {simulated:.4e}, {:+.2} %), \
+             gamma {:.2}",
             point.sth,
             100.0 * error,
             point.gamma()
@@ -545,3 +635,4 @@ fn a_kit_without_models_stops_the_run() {
     let error = failure(run_tables(Path::new("nokit"), &scratch.0, 1));
     assert!(error.starts_with("nokit: no SKY130 model library"), "{error}");
 }
+

@@ -1,13 +1,15 @@
-use super::deck::{DC_FILE, MIM_FILE, NOISE_FILE, RES_FILE, dc_vector, mim_vector, noise_vector, res_vector};
+use super::deck::{
+    DC_FILE, MIM_FILE, NOISE_FILE, RES_FILE, dc_vector, grid_devices, mim_vector, noise_vector, res_vector,
+};
 use super::stamp;
 use super::{
-    Axis, BiasGrid, CGD, CGG, DC_QUANTITIES, Device, EXPONENT, GDS, GM, GMB, Grid, ID, MIM_SIDES_UM, Mim, Mos,
-    NOISE_FREQUENCIES_HZ, NOISE_QUANTITIES, PASSIVE_CORNERS, PassiveSet, Passives, Process, RES_LENGTHS_UM,
-    RES_WIDTHS_UM, Resistor, SFL, STH, TABLE_WIDTH_UM, TEMPERATURES, Table, VDSAT, VTH, decimal, passives_name,
-    table_name,
+    Axis, BiasGrid, CGD, CGG, DC_QUANTITIES, Device, EXPONENT, Finger, GDS, GM, GMB, Grid, ID, MIM_SIDES_UM, Mim,
+    Mos, NOISE_FREQUENCIES_HZ, NOISE_QUANTITIES, PASSIVE_CORNERS, PassiveSet, Passives, Process, RES_LENGTHS_UM,
+    RES_WIDTHS_UM, Resistor, SFL, STH, TEMPERATURES, Table, VDSAT, VTH, decimal, passives_name, table_name,
 };
 use anyhow::{Context, Result, bail};
 use std::collections::HashMap;
+use std::io::BufRead;
 use std::path::{Path, PathBuf};
 
 /// Output of `wrdata` with `wr_vecnames` and `wr_singlescale`: one header line, then rows
@@ -20,17 +22,31 @@ pub struct WrData {
 }
 
 impl WrData {
+    /// Reads a file line by line, so that a table of some 300 MB is never held as text
     pub fn read(path: &Path) -> Result<WrData> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-        WrData::parse(path, &text)
+        let file = std::fs::File::open(path).with_context(|| format!("reading {}", path.display()))?;
+        let mut failure = None;
+        let lines = std::io::BufReader::new(file)
+            .lines()
+            .map_while(|line| line.map_err(|error| failure = Some(error)).ok());
+        let data = WrData::from_lines(path, lines);
+        match failure {
+            Some(error) => Err(error).with_context(|| format!("reading {}", path.display())),
+            None => data,
+        }
     }
 
     pub fn parse(path: &Path, text: &str) -> Result<WrData> {
-        let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
+        WrData::from_lines(path, text.lines())
+    }
+
+    fn from_lines<S: AsRef<str>>(path: &Path, lines: impl Iterator<Item = S>) -> Result<WrData> {
+        let mut lines = lines.enumerate().filter(|(_, line)| !line.as_ref().trim().is_empty());
         let Some((_, header)) = lines.next() else {
             bail!("{}: empty file", path.display());
         };
-        let names: Vec<String> = header.split_whitespace().map(str::to_string).collect();
+        let header = header.as_ref();
+        let names: Vec<String> = header.split_ascii_whitespace().map(str::to_string).collect();
         if names.iter().any(|name| name.parse::<f64>().is_ok()) {
             bail!("{}:1: no header line of vector names", path.display());
         }
@@ -40,7 +56,7 @@ impl WrData {
         }
         let mut values = Vec::new();
         for (number, line) in lines {
-            let fields: Vec<&str> = line.split_whitespace().collect();
+            let fields: Vec<&str> = line.as_ref().split_ascii_whitespace().collect();
             if fields.len() != names.len() {
                 bail!(
                     "{}:{}: {} values where the header names {}",
@@ -146,7 +162,7 @@ fn place(
 }
 
 // TRANSISTOR TABLES
-fn dc_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, f64, BiasGrid<DC_QUANTITIES>)>> {
+fn dc_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, Finger, BiasGrid<DC_QUANTITIES>)>> {
     let (g, d, b) = (data.column("g")?, data.column("d")?, data.column("b")?);
     let axes = [grid.vgs(), grid.vds(), grid.vsb.clone()];
     let all: Vec<usize> = (0..data.rows()).collect();
@@ -158,42 +174,50 @@ fn dc_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, f64, BiasGrid<DC_QUA
         ["V_GS", "V_DS", "V_SB"],
     )?;
     let mut out = Vec::new();
-    for &length in &grid.lengths_um {
-        for mos in [Mos::N, Mos::P] {
-            let mut columns = HashMap::new();
-            for parameter in super::deck::DC_PARAMETERS {
-                columns.insert(parameter, data.column(&dc_vector(mos, length, parameter))?);
+    for (mos, finger) in grid_devices(grid) {
+        let column = |parameter: &str| data.column(&dc_vector(mos, finger, parameter));
+        let [id, gm, gds, gmbs, vth, vdsat, cgg, cgd, cgso, cgdo, cgbo] = [
+            column("id")?,
+            column("gm")?,
+            column("gds")?,
+            column("gmbs")?,
+            column("vth")?,
+            column("vdsat")?,
+            column("cgg")?,
+            column("cgd")?,
+            column("cgso")?,
+            column("cgdo")?,
+            column("cgbo")?,
+        ];
+        let mut values = Vec::with_capacity(rows.len());
+        for &row in &rows {
+            let raw = |column: usize| data.get(row, column);
+            let mut point = [0.0; DC_QUANTITIES];
+            point[ID] = raw(id);
+            point[GM] = raw(gm);
+            point[GDS] = raw(gds);
+            point[GMB] = raw(gmbs);
+            point[CGG] = raw(cgg) + raw(cgso) + raw(cgdo) + raw(cgbo);
+            point[CGD] = raw(cgdo) - raw(cgd);
+            for quantity in [ID, GM, GDS, GMB, CGG, CGD] {
+                point[quantity] /= finger.width_um;
             }
-            let mut values = Vec::with_capacity(rows.len());
-            for &row in &rows {
-                let raw = |parameter: &str| data.get(row, columns[parameter]);
-                let mut point = [0.0; DC_QUANTITIES];
-                point[ID] = raw("id");
-                point[GM] = raw("gm");
-                point[GDS] = raw("gds");
-                point[GMB] = raw("gmbs");
-                point[CGG] = raw("cgg") + raw("cgso") + raw("cgdo") + raw("cgbo");
-                point[CGD] = raw("cgdo") - raw("cgd");
-                for quantity in [ID, GM, GDS, GMB, CGG, CGD] {
-                    point[quantity] /= TABLE_WIDTH_UM;
-                }
-                point[VTH] = raw("vth");
-                point[VDSAT] = raw("vdsat");
-                values.push(point);
-            }
-            let table = BiasGrid {
-                vgs: Axis(axes[0].clone()),
-                vds: Axis(axes[1].clone()),
-                vsb: Axis(axes[2].clone()),
-                values,
-            };
-            out.push((mos, length, table));
+            point[VTH] = raw(vth);
+            point[VDSAT] = raw(vdsat);
+            values.push(point);
         }
+        let table = BiasGrid {
+            vgs: Axis(axes[0].clone()),
+            vds: Axis(axes[1].clone()),
+            vsb: Axis(axes[2].clone()),
+            values,
+        };
+        out.push((mos, finger, table));
     }
     Ok(out)
 }
 
-fn noise_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, f64, BiasGrid<NOISE_QUANTITIES>)>> {
+fn noise_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, Finger, BiasGrid<NOISE_QUANTITIES>)>> {
     let frequency = data.column("frequency")?;
     let bias = [
         data.column("bias_vgs")?,
@@ -223,39 +247,37 @@ fn noise_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, f64, BiasGrid<NOI
     }
     let octaves = (NOISE_FREQUENCIES_HZ[1] / NOISE_FREQUENCIES_HZ[0]).ln();
     let mut out = Vec::new();
-    for &length in &grid.lengths_um {
-        for mos in [Mos::N, Mos::P] {
-            let thermal_name = noise_vector(mos, length, "id");
-            let flicker_name = noise_vector(mos, length, "1overf");
-            let (thermal, flicker) = (data.column(&thermal_name)?, data.column(&flicker_name)?);
-            let mut values = Vec::with_capacity(placed[0].len());
-            for (&row_low, &row_high) in placed[0].iter().zip(&placed[1]) {
-                // ngspice gives V/sqrt(Hz) at the 1 ohm sum, so the square is A^2/Hz
-                let sth = data.get(row_high, thermal).powi(2);
-                let flicker_low = data.get(row_low, flicker).powi(2);
-                let flicker_high = data.get(row_high, flicker).powi(2);
-                let exponent = if flicker_low > 0.0 && flicker_high > 0.0 {
-                    (flicker_low / flicker_high).ln() / octaves
-                } else if flicker_low == 0.0 && flicker_high == 0.0 {
-                    1.0
-                } else {
-                    bail!("{}: {flicker_name} is zero at one frequency only", data.line(row_low));
-                };
-                let sfl = flicker_low * NOISE_FREQUENCIES_HZ[0].powf(exponent);
-                let mut point = [0.0; NOISE_QUANTITIES];
-                point[STH] = sth / TABLE_WIDTH_UM;
-                point[SFL] = sfl / TABLE_WIDTH_UM;
-                point[EXPONENT] = exponent;
-                values.push(point);
-            }
-            let table = BiasGrid {
-                vgs: Axis(axes[0].clone()),
-                vds: Axis(axes[1].clone()),
-                vsb: Axis(axes[2].clone()),
-                values,
+    for (mos, finger) in grid_devices(grid) {
+        let thermal_name = noise_vector(mos, finger, "id");
+        let flicker_name = noise_vector(mos, finger, "1overf");
+        let (thermal, flicker) = (data.column(&thermal_name)?, data.column(&flicker_name)?);
+        let mut values = Vec::with_capacity(placed[0].len());
+        for (&row_low, &row_high) in placed[0].iter().zip(&placed[1]) {
+            // ngspice gives V/sqrt(Hz) at the 1 ohm sum, so the square is A^2/Hz
+            let sth = data.get(row_high, thermal).powi(2);
+            let flicker_low = data.get(row_low, flicker).powi(2);
+            let flicker_high = data.get(row_high, flicker).powi(2);
+            let exponent = if flicker_low > 0.0 && flicker_high > 0.0 {
+                (flicker_low / flicker_high).ln() / octaves
+            } else if flicker_low == 0.0 && flicker_high == 0.0 {
+                1.0
+            } else {
+                bail!("{}: {flicker_name} is zero at one frequency only", data.line(row_low));
             };
-            out.push((mos, length, table));
+            let sfl = flicker_low * NOISE_FREQUENCIES_HZ[0].powf(exponent);
+            let mut point = [0.0; NOISE_QUANTITIES];
+            point[STH] = sth / finger.width_um;
+            point[SFL] = sfl / finger.width_um;
+            point[EXPONENT] = exponent;
+            values.push(point);
         }
+        let table = BiasGrid {
+            vgs: Axis(axes[0].clone()),
+            vds: Axis(axes[1].clone()),
+            vsb: Axis(axes[2].clone()),
+            values,
+        };
+        out.push((mos, finger, table));
     }
     Ok(out)
 }
@@ -279,17 +301,23 @@ pub fn load_table(dir: &Path, process: Process, temp_c: i32, grid: &Grid) -> Res
     let dc_grids = dc_grids(&dc, grid)?;
     let noise_grids = noise_grids(&noise, grid)?;
     drop((dc, noise));
-    let mut nfet = Vec::new();
-    let mut pfet = Vec::new();
-    for ((mos, length_um, dc), (_, _, noise)) in dc_grids.into_iter().zip(noise_grids) {
-        let device = Device { length_um, dc, noise };
-        match mos {
-            Mos::N => nfet.push(device),
-            Mos::P => pfet.push(device),
-        }
+    if grid.lengths_um.is_empty() || grid.widths_um.is_empty() {
+        bail!("{}: the grid has no lengths or no widths", folder.display());
     }
-    if nfet.is_empty() {
-        bail!("{}: the grid has no lengths", folder.display());
+    let family = || -> Vec<Vec<Device>> { grid.widths_um.iter().map(|_| Vec::new()).collect() };
+    let (mut nfet, mut pfet) = (family(), family());
+    for ((mos, finger, dc), (_, _, noise)) in dc_grids.into_iter().zip(noise_grids) {
+        let device = Device {
+            length_um: finger.length_um,
+            width_um: finger.width_um,
+            dc,
+            noise,
+        };
+        let width = grid.widths_um.iter().position(|w| *w == finger.width_um).unwrap();
+        match mos {
+            Mos::N => nfet[width].push(device),
+            Mos::P => pfet[width].push(device),
+        }
     }
     Ok(Table {
         name,

@@ -1,6 +1,6 @@
 use super::{
-    Grid, MIM_SIDES_UM, Mos, NOISE_FREQUENCIES_HZ, PassiveCorner, Process, RES_LENGTHS_UM, RES_WIDTHS_UM,
-    TABLE_WIDTH_UM, TEMPERATURES, decimal, passives_name, table_name,
+    Finger, Grid, MIM_SIDES_UM, Mos, NOISE_FREQUENCIES_HZ, PassiveCorner, Process, RES_LENGTHS_UM, RES_WIDTHS_UM,
+    TEMPERATURES, decimal, passives_name, table_name,
 };
 use std::fmt::Write;
 use std::path::Path;
@@ -34,23 +34,36 @@ pub fn model(mos: Mos) -> &'static str {
     }
 }
 
-/// Instance name, which carries the length in nm so that every output column names its device
-pub fn instance(mos: Mos, length_um: f64) -> String {
+/// Instance name, which carries the length and the width in nm so that every output column names
+/// its device
+pub fn instance(mos: Mos, finger: Finger) -> String {
     let letter = match mos {
         Mos::N => 'n',
         Mos::P => 'p',
     };
-    format!("x{letter}{}", (length_um * 1000.0).round() as i64)
+    format!("x{letter}{}w{}", nm(finger.length_um), nm(finger.width_um))
 }
 
 /// Name of an operating-point vector as ngspice writes it
-pub fn dc_vector(mos: Mos, length_um: f64, parameter: &str) -> String {
-    format!("@m.{}.m{}[{parameter}]", instance(mos, length_um), model(mos))
+pub fn dc_vector(mos: Mos, finger: Finger, parameter: &str) -> String {
+    format!("@m.{}.m{}[{parameter}]", instance(mos, finger), model(mos))
 }
 
 /// Name of a noise contribution, `id` for thermal and `1overf` for flicker
-pub fn noise_vector(mos: Mos, length_um: f64, generator: &str) -> String {
-    format!("onoise.m.{}.m{}.{generator}", instance(mos, length_um), model(mos))
+pub fn noise_vector(mos: Mos, finger: Finger, generator: &str) -> String {
+    format!("onoise.m.{}.m{}.{generator}", instance(mos, finger), model(mos))
+}
+
+/// Every device of a grid, by length, then width, then type
+pub fn grid_devices(grid: &Grid) -> Vec<(Mos, Finger)> {
+    let mut devices = Vec::new();
+    for &length_um in &grid.lengths_um {
+        for &width_um in &grid.widths_um {
+            devices.push((Mos::N, Finger { width_um, length_um }));
+            devices.push((Mos::P, Finger { width_um, length_um }));
+        }
+    }
+    devices
 }
 
 pub fn res_vector(width_um: f64, length_um: f64) -> String {
@@ -76,11 +89,7 @@ fn list(values: &[f64]) -> String {
 /// Transistor deck of one process and temperature
 pub fn transistor_deck(kit_dir: &Path, process: Process, temp_c: i32, grid: &Grid) -> Deck {
     let name = table_name(process, temp_c);
-    let mut devices = Vec::new();
-    for &length in &grid.lengths_um {
-        devices.push((Mos::N, length));
-        devices.push((Mos::P, length));
-    }
+    let devices = grid_devices(grid);
     let mut text = String::new();
     let out = &mut text;
     writeln!(out, "* brusize gm/ID tables {name}").unwrap();
@@ -98,8 +107,8 @@ pub fn transistor_deck(kit_dir: &Path, process: Process, temp_c: i32, grid: &Gri
     writeln!(out, "ebp bp 0 b 0 -1").unwrap();
 
     writeln!(out, "\n* DEVICES").unwrap();
-    for &(mos, length) in &devices {
-        let instance = instance(mos, length);
+    for &(mos, finger) in &devices {
+        let instance = instance(mos, finger);
         let (drain, gate, body) = match mos {
             Mos::N => ("d", "g", "b"),
             Mos::P => ("dp", "gp", "bp"),
@@ -110,8 +119,8 @@ pub fn transistor_deck(kit_dir: &Path, process: Process, temp_c: i32, grid: &Gri
             out,
             "{instance} {inner} {gate} 0 {body} {} W={} L={} nf=1",
             model(mos),
-            decimal(TABLE_WIDTH_UM),
-            decimal(length)
+            decimal(finger.width_um),
+            decimal(finger.length_um)
         )
         .unwrap();
     }
@@ -122,8 +131,8 @@ pub fn transistor_deck(kit_dir: &Path, process: Process, temp_c: i32, grid: &Gri
         "* out is the sum of every drain current at 1 V/A, so each device's noise at out is its drain-current noise"
     )
     .unwrap();
-    for (index, &(mos, length)) in devices.iter().enumerate() {
-        let instance = instance(mos, length);
+    for (index, &(mos, finger)) in devices.iter().enumerate() {
+        let instance = instance(mos, finger);
         let low = if index == 0 {
             "0".to_string()
         } else {
@@ -146,13 +155,14 @@ pub fn transistor_deck(kit_dir: &Path, process: Process, temp_c: i32, grid: &Gri
     writeln!(out, "\n* NOISE").unwrap();
     writeln!(
         out,
-        "* Noise runs first, because a save list would also drop the noise contributions"
+        "* Noise runs first, because a save list would also drop the noise contributions. wrdata writes"
     )
     .unwrap();
-    let vectors: Vec<String> = devices
-        .iter()
-        .flat_map(|&(mos, length)| [noise_vector(mos, length, "id"), noise_vector(mos, length, "1overf")])
-        .collect();
+    writeln!(
+        out,
+        "* the whole plot, because naming each contribution costs time with the square of the devices."
+    )
+    .unwrap();
     writeln!(out, "foreach vsb_value {}", list(&grid.vsb)).unwrap();
     writeln!(out, "alter vsb dc = $vsb_value").unwrap();
     writeln!(out, "foreach vds_value {}", list(&grid.noise_vds)).unwrap();
@@ -170,22 +180,22 @@ pub fn transistor_deck(kit_dir: &Path, process: Process, temp_c: i32, grid: &Gri
     writeln!(out, "let bias_vgs = 0 * frequency + $vgs_value").unwrap();
     writeln!(out, "let bias_vds = 0 * frequency + $vds_value").unwrap();
     writeln!(out, "let bias_vsb = 0 * frequency + $vsb_value").unwrap();
-    writeln!(
-        out,
-        "wrdata {NOISE_FILE} bias_vgs bias_vds bias_vsb {}",
-        vectors.join(" ")
-    )
-    .unwrap();
+    writeln!(out, "wrdata {NOISE_FILE} all").unwrap();
     writeln!(out, "unset wr_vecnames").unwrap();
     writeln!(out, "destroy all").unwrap();
     writeln!(out, "end\nend\nend").unwrap();
 
     writeln!(out, "\n* DC SWEEPS").unwrap();
-    let mut saved = vec!["v(g)".to_string(), "v(d)".to_string(), "v(b)".to_string()];
-    for &(mos, length) in &devices {
-        saved.extend(DC_PARAMETERS.iter().map(|parameter| dc_vector(mos, length, parameter)));
+    writeln!(
+        out,
+        "* One save line per device, because ngspice drops a save of more than about 1000 vectors"
+    )
+    .unwrap();
+    writeln!(out, "save v(g) v(d) v(b)").unwrap();
+    for &(mos, finger) in &devices {
+        let saved: Vec<String> = DC_PARAMETERS.iter().map(|parameter| dc_vector(mos, finger, parameter)).collect();
+        writeln!(out, "save {}", saved.join(" ")).unwrap();
     }
-    writeln!(out, "save {}", saved.join(" ")).unwrap();
     writeln!(out, "set wr_vecnames").unwrap();
     for vsb in &grid.vsb {
         writeln!(out, "alter vsb dc = {}", decimal(*vsb)).unwrap();
@@ -325,13 +335,15 @@ mod tests {
     }
 
     #[test]
-    fn every_length_has_both_devices() {
+    fn every_length_and_width_has_both_devices() {
         let text = tt_27().text;
-        assert!(text.contains("\nxn500 dn500 g 0 b sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1\n"));
-        assert!(text.contains("\nxp150 dp150 gp 0 bp sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1\n"));
-        assert!(text.contains("\nvn4000 d dn4000 0\n"));
-        assert_eq!(text.matches("sky130_fd_pr__nfet_01v8 W=5").count(), 11);
-        assert_eq!(text.matches("sky130_fd_pr__pfet_01v8 W=5").count(), 11);
+        assert!(text.contains("\nxn500w2000 dn500w2000 g 0 b sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1\n"));
+        assert!(text.contains("\nxp150w420 dp150w420 gp 0 bp sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1\n"));
+        assert!(text.contains("\nvn4000w100000 d dn4000w100000 0\n"));
+        for width in ["W=0.42 ", "W=1 ", "W=2 ", "W=5 ", "W=100 "] {
+            assert_eq!(text.matches(&format!("sky130_fd_pr__nfet_01v8 {width}")).count(), 11, "{width}");
+            assert_eq!(text.matches(&format!("sky130_fd_pr__pfet_01v8 {width}")).count(), 11, "{width}");
+        }
     }
 
     #[test]
@@ -341,21 +353,37 @@ mod tests {
         assert!(text.contains("\n.temp 27\n"));
         assert_eq!(text.matches("\ndc vgs 0 1.95 0.025 vds 0 1.95 0.05\n").count(), 5);
         assert!(text.contains("\nalter vsb dc = 1.2\n"));
-        let save = text.lines().find(|line| line.starts_with("save ")).unwrap();
-        assert!(save.starts_with("save v(g) v(d) v(b) @m.xn150.msky130_fd_pr__nfet_01v8[id] "));
-        assert!(save.contains(" @m.xp4000.msky130_fd_pr__pfet_01v8[cgbo]"));
-        assert_eq!(save.split(' ').count(), 1 + 3 + 22 * DC_PARAMETERS.len());
+        let saves: Vec<&str> = text.lines().filter(|line| line.starts_with("save ")).collect();
+        assert_eq!(saves.len(), 1 + 110);
+        assert_eq!(saves[0], "save v(g) v(d) v(b)");
+        assert!(saves[1].starts_with("save @m.xn150w420.msky130_fd_pr__nfet_01v8[id] "));
+        assert!(saves[110].ends_with(" @m.xp4000w100000.msky130_fd_pr__pfet_01v8[cgbo]"));
+        assert!(saves[1..].iter().all(|line| line.split(' ').count() == 1 + DC_PARAMETERS.len()));
         assert!(text.contains("\nnoise v(out) vin lin 2 1 1001 1\n"));
         assert!(text.contains("\nforeach vds_value 0.3 0.9\n"));
-        assert!(text.contains(" onoise.m.xp700.msky130_fd_pr__pfet_01v8.1overf "));
+        assert!(text.contains("\nwrdata noise.txt all\n"));
     }
 
     #[test]
     fn noise_sum_chains_every_device() {
         let text = tt_27().text;
-        assert!(text.contains("\nhn150 sum1 0 vn150 1\n"));
-        assert!(text.contains("\nhp150 sum2 sum1 vp150 1\n"));
-        assert!(text.contains("\nhp4000 out sum21 vp4000 1\n"));
+        assert!(text.contains("\nhn150w420 sum1 0 vn150w420 1\n"));
+        assert!(text.contains("\nhp150w420 sum2 sum1 vp150w420 1\n"));
+        assert!(text.contains("\nhp4000w100000 out sum109 vp4000w100000 1\n"));
+    }
+
+    #[test]
+    fn vector_names_carry_the_finger() {
+        let finger = Finger {
+            width_um: 0.42,
+            length_um: 4.0,
+        };
+        assert_eq!(instance(Mos::P, finger), "xp4000w420");
+        assert_eq!(dc_vector(Mos::N, finger, "gm"), "@m.xn4000w420.msky130_fd_pr__nfet_01v8[gm]");
+        assert_eq!(
+            noise_vector(Mos::P, finger, "1overf"),
+            "onoise.m.xp4000w420.msky130_fd_pr__pfet_01v8.1overf"
+        );
     }
 
     #[test]

@@ -5,6 +5,8 @@ pub mod stamp;
 
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::Path;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Mos {
@@ -30,7 +32,9 @@ pub const PROCESSES: [Process; 3] = [Process::Tt, Process::Ss, Process::Ff];
 pub const PASSIVE_CORNERS: [PassiveCorner; 3] = [PassiveCorner::Typ, PassiveCorner::Low, PassiveCorner::High];
 pub const TEMPERATURES: [i32; 3] = [-40, 27, 125];
 pub const LENGTHS_UM: [f64; 11] = [0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0];
-pub const TABLE_WIDTH_UM: f64 = 5.0;
+/// Finger widths: the kit's least width, the bin edges at 1 and 5 um, 2 um between them, and the
+/// widest switch (sizing::switches::MAX_WIDTH_UM), which is drawn as one finger
+pub const WIDTHS_UM: [f64; 5] = [0.42, 1.0, 2.0, 5.0, 100.0];
 pub const BOLTZMANN: f64 = 1.380649e-23;
 
 // PASSIVE TEST STRUCTURES
@@ -109,10 +113,12 @@ pub fn decimal(value: f64) -> String {
 }
 
 // GRID
-/// Bias grid of a transistor deck. Sweeps start at 0 V and include their stop value.
+/// Bias grid of a transistor deck, which holds one device per length and finger width. Sweeps start
+/// at 0 V and include their stop value.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Grid {
     pub lengths_um: Vec<f64>,
+    pub widths_um: Vec<f64>,
     pub vgs_step: f64,
     pub vgs_stop: f64,
     pub vds_step: f64,
@@ -128,6 +134,7 @@ impl Grid {
     pub fn full() -> Grid {
         Grid {
             lengths_um: LENGTHS_UM.to_vec(),
+            widths_um: WIDTHS_UM.to_vec(),
             vgs_step: 0.025,
             vgs_stop: 1.95,
             vds_step: 0.05,
@@ -138,10 +145,12 @@ impl Grid {
         }
     }
 
-    /// Reduced grid of the committed test tables: one length, two body biases, a coarse V_DS step
+    /// Reduced grid of the committed test tables: one length, three widths, two body biases, a
+    /// coarse V_DS step
     pub fn slice() -> Grid {
         Grid {
             lengths_um: vec![0.5],
+            widths_um: vec![1.0, 2.0, 5.0],
             vgs_step: 0.025,
             vgs_stop: 1.95,
             vds_step: 0.45,
@@ -175,6 +184,7 @@ fn steps(step: f64, stop: f64) -> Vec<f64> {
 #[derive(Clone, Copy, Debug)]
 pub struct Point {
     pub length_um: f64,
+    pub width_um: f64, // of one finger
     pub vgs: f64,
     pub vds: f64,
     pub vsb: f64,
@@ -219,7 +229,8 @@ impl Point {
 // exponentials of the bias and the length, so they are interpolated as ln of the value along
 // every axis, which keeps the subthreshold current right between body-bias grid points. Voltages,
 // cgd (which can change sign in triode) and the flicker exponent are interpolated as values.
-// Length steps are taken in ln L. Where a neighbour is zero or negative the value is used as is.
+// Length and finger-width steps are taken in ln L and ln W, and every quantity is per um of width.
+// Where a neighbour is zero or negative the value is used as is.
 
 /// Interpolated quantities of the DC tables, in this order
 pub(crate) const DC_QUANTITIES: usize = 8;
@@ -349,12 +360,37 @@ impl<const N: usize> BiasGrid<N> {
     }
 }
 
-/// Tables of one device type at one length
+/// Tables of one device type at one length and finger width
 #[derive(Clone, Debug)]
 pub(crate) struct Device {
     pub length_um: f64,
+    pub width_um: f64,
     pub dc: BiasGrid<DC_QUANTITIES>,
     pub noise: BiasGrid<NOISE_QUANTITIES>,
+}
+
+/// Drawn width and length of one finger, in um
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Finger {
+    pub width_um: f64,
+    pub length_um: f64,
+}
+
+/// Grid values on either side of a value, as indices with the weight of each from the fraction of
+/// the way in ln of the value; none outside the grid
+fn bracket(values: &[f64], value: f64) -> Option<Vec<(usize, f64)>> {
+    let tolerance = 1e-9;
+    let (first, last) = (values[0], values[values.len() - 1]);
+    if !value.is_finite() || value < first - tolerance || value > last + tolerance {
+        return None;
+    }
+    if let Some(index) = values.iter().position(|grid| (grid - value).abs() <= tolerance) {
+        return Some(vec![(index, 1.0)]);
+    }
+    let upper = values.partition_point(|grid| *grid < value);
+    let lower = upper - 1;
+    let fraction = (value / values[lower]).ln() / (values[upper] / values[lower]).ln();
+    Some(vec![(lower, 1.0 - fraction), (upper, fraction)])
 }
 
 // TABLE EDGES
@@ -375,14 +411,14 @@ impl std::fmt::Display for OutsideTable {
 impl std::error::Error for OutsideTable {}
 
 // TRANSISTOR TABLES
-/// One process and temperature, both device types
+/// One process and temperature, both device types, each by finger width and then by length
 #[derive(Clone, Debug)]
 pub struct Table {
     pub(crate) name: String,
     pub(crate) process: Process,
     pub(crate) temp_c: i32,
-    pub(crate) nfet: Vec<Device>,
-    pub(crate) pfet: Vec<Device>,
+    pub(crate) nfet: Vec<Vec<Device>>,
+    pub(crate) pfet: Vec<Vec<Device>>,
     pub(crate) rows: usize,
 }
 
@@ -409,46 +445,53 @@ impl Table {
 
     /// Grid lengths of a device type, in um
     pub fn lengths_um(&self, mos: Mos) -> Vec<f64> {
-        self.devices(mos).iter().map(|device| device.length_um).collect()
+        self.devices(mos)[0].iter().map(|device| device.length_um).collect()
+    }
+
+    /// Grid finger widths of a device type, in um
+    pub fn widths_um(&self, mos: Mos) -> Vec<f64> {
+        self.devices(mos).iter().map(|lengths| lengths[0].width_um).collect()
     }
 
     pub fn load(dir: &Path, process: Process, temp_c: i32, grid: &Grid) -> Result<Table> {
         data::load_table(dir, process, temp_c, grid)
     }
 
-    fn devices(&self, mos: Mos) -> &[Device] {
+    fn devices(&self, mos: Mos) -> &[Vec<Device>] {
         match mos {
             Mos::N => &self.nfet,
             Mos::P => &self.pfet,
         }
     }
 
-    /// Grid lengths on either side of a length, with the fraction of the way in ln L
-    fn neighbours(&self, mos: Mos, length_um: f64) -> Result<Vec<(&Device, f64)>> {
-        let devices = self.devices(mos);
-        let first = devices[0].length_um;
-        let last = devices[devices.len() - 1].length_um;
-        let tolerance = 1e-9;
-        if !length_um.is_finite() || length_um < first - tolerance || length_um > last + tolerance {
-            return Err(self.outside(format!(
-                "{} {}: L = {} um is outside the table ({} to {} um)",
+    /// Grid devices around a finger and their weights, from the fractions of the way in ln W and ln L
+    fn blend(&self, mos: Mos, finger: Finger) -> Result<Blend<'_>> {
+        let families = self.devices(mos);
+        let range = |values: &[f64], label: &str, value: f64| {
+            self.outside(format!(
+                "{} {}: {label} = {} um is outside the table ({} to {} um)",
                 self.name,
                 mos.name(),
-                decimal(length_um),
-                decimal(first),
-                decimal(last)
-            )));
+                decimal(value),
+                decimal(values[0]),
+                decimal(values[values.len() - 1])
+            ))
+        };
+        let lengths = self.lengths_um(mos);
+        let Some(along_length) = bracket(&lengths, finger.length_um) else {
+            return Err(range(&lengths, "L", finger.length_um));
+        };
+        let widths = self.widths_um(mos);
+        let Some(along_width) = bracket(&widths, finger.width_um) else {
+            return Err(range(&widths, "W", finger.width_um));
+        };
+        let mut devices = Vec::new();
+        for &(width, width_weight) in &along_width {
+            for &(length, length_weight) in &along_length {
+                devices.push((&families[width][length], width_weight * length_weight));
+            }
         }
-        if let Some(device) = devices
-            .iter()
-            .find(|device| (device.length_um - length_um).abs() <= tolerance)
-        {
-            return Ok(vec![(device, 1.0)]);
-        }
-        let upper = devices.partition_point(|device| device.length_um < length_um);
-        let (lower, upper) = (&devices[upper - 1], &devices[upper]);
-        let fraction = (length_um / lower.length_um).ln() / (upper.length_um / lower.length_um).ln();
-        Ok(vec![(lower, 1.0 - fraction), (upper, fraction)])
+        Ok(Blend { finger, devices })
     }
 
     fn outside(&self, text: String) -> anyhow::Error {
@@ -459,40 +502,46 @@ impl Table {
         .into()
     }
 
-    fn context(&self, mos: Mos, device: &Device) -> String {
-        format!("{} {} L = {} um", self.name, mos.name(), decimal(device.length_um))
+    fn context(&self, mos: Mos, finger: Finger) -> String {
+        format!(
+            "{} {} W = {} um, L = {} um",
+            self.name,
+            mos.name(),
+            decimal(finger.width_um),
+            decimal(finger.length_um)
+        )
     }
 
-    fn check_bias(&self, mos: Mos, device: &Device, vgs: Option<f64>, vds: f64, vsb: f64) -> Result<()> {
+    fn check_bias(&self, mos: Mos, blend: &Blend, vgs: Option<f64>, vds: f64, vsb: f64) -> Result<()> {
         let [vgs_label, vds_label, vsb_label] = mos.labels();
-        let mut checks = vec![(vds_label, vds, &device.dc.vds), (vsb_label, vsb, &device.dc.vsb)];
-        checks.push((vsb_label, vsb, &device.noise.vsb));
-        if let Some(vgs) = vgs {
-            checks.insert(0, (vgs_label, vgs, &device.dc.vgs));
-            checks.push((vgs_label, vgs, &device.noise.vgs));
-        }
-        for (label, value, axis) in checks {
-            if !value.is_finite() || !axis.contains(value) {
-                return Err(self.outside(format!(
-                    "{}: {label} = {} V is outside the table ({} V)",
-                    self.context(mos, device),
-                    decimal(value),
-                    axis.range()
-                )));
+        for (device, _) in &blend.devices {
+            let mut checks = vec![(vds_label, vds, &device.dc.vds), (vsb_label, vsb, &device.dc.vsb)];
+            checks.push((vsb_label, vsb, &device.noise.vsb));
+            if let Some(vgs) = vgs {
+                checks.insert(0, (vgs_label, vgs, &device.dc.vgs));
+                checks.push((vgs_label, vgs, &device.noise.vgs));
+            }
+            for (label, value, axis) in checks {
+                if !value.is_finite() || !axis.contains(value) {
+                    return Err(self.outside(format!(
+                        "{}: {label} = {} V is outside the table ({} V)",
+                        self.context(mos, blend.finger),
+                        decimal(value),
+                        axis.range()
+                    )));
+                }
             }
         }
         Ok(())
     }
 
-    /// Operating point at a grid length
-    fn point_at(&self, device: &Device, vgs: f64, vds: f64, vsb: f64) -> Point {
-        let dc = device.dc.at(vgs, vds, vsb, &DC_LOG);
-        // Noise is characterised at V_DS = 0.3 and 0.9 V only. In saturation it hardly depends on
-        // V_DS, so the nearest end of that range is used outside it.
-        let noise_vds = device.noise.vds.clamp(vds);
-        let noise = device.noise.at(vgs, noise_vds, vsb, &NOISE_LOG);
+    /// Operating point at a finger
+    fn point_at(&self, blend: &Blend, vgs: f64, vds: f64, vsb: f64) -> Point {
+        let dc = blend.dc(vgs, vds, vsb);
+        let noise = blend.noise(vgs, vds, vsb);
         Point {
-            length_um: device.length_um,
+            length_um: blend.finger.length_um,
+            width_um: blend.finger.width_um,
             vgs,
             vds,
             vsb,
@@ -511,14 +560,12 @@ impl Table {
         }
     }
 
-    /// Current and gm/ID along the V_GS grid at one length, V_DS and V_SB
-    fn along_vgs(&self, device: &Device, vds: f64, vsb: f64) -> Vec<(f64, [f64; DC_QUANTITIES])> {
-        device
-            .dc
-            .vgs
-            .0
+    /// Current and gm/ID at a finger along the V_GS grid at one V_DS and V_SB
+    fn along_vgs(&self, blend: &Blend, vds: f64, vsb: f64) -> Vec<(f64, [f64; DC_QUANTITIES])> {
+        blend
+            .vgs_grid()
             .iter()
-            .map(|&vgs| (vgs, device.dc.at(vgs, vds, vsb, &DC_LOG)))
+            .map(|&vgs| (vgs, blend.dc(vgs, vds, vsb)))
             .collect()
     }
 
@@ -527,14 +574,14 @@ impl Table {
     /// or the other way round.
     fn solve_vgs(
         &self,
-        device: &Device,
+        blend: &Blend,
         (lower, upper): (f64, f64),
         vds: f64,
         vsb: f64,
         target: f64,
         quantity: impl Fn(&[f64; DC_QUANTITIES]) -> f64,
     ) -> f64 {
-        let value = |vgs: f64| quantity(&device.dc.at(vgs, vds, vsb, &DC_LOG)) - target;
+        let value = |vgs: f64| quantity(&blend.dc(vgs, vds, vsb)) - target;
         let rising = value(upper) >= value(lower);
         let (mut low, mut high) = (lower, upper);
         for _ in 0..BISECTION_STEPS {
@@ -548,159 +595,161 @@ impl Table {
         0.5 * (low + high)
     }
 
-    /// Blends the points found at the neighbouring grid lengths
-    fn blend(&self, length_um: f64, points: &[(Point, f64)]) -> Point {
-        let field = |get: fn(&Point) -> f64, log: bool| {
-            let pairs: Vec<(f64, f64)> = points.iter().map(|(point, weight)| (*weight, get(point))).collect();
-            mean(&pairs, log)
-        };
-        let first = points[0].0;
-        Point {
-            length_um,
-            vgs: field(|p| p.vgs, false),
-            vds: first.vds,
-            vsb: first.vsb,
-            temp_c: first.temp_c,
-            id: field(|p| p.id, true),
-            gm: field(|p| p.gm, true),
-            gds: field(|p| p.gds, true),
-            gmb: field(|p| p.gmb, true),
-            cgg: field(|p| p.cgg, true),
-            cgd: field(|p| p.cgd, false),
-            vth: field(|p| p.vth, false),
-            vdsat: field(|p| p.vdsat, false),
-            sth: field(|p| p.sth, true),
-            sfl: field(|p| p.sfl, true),
-            flicker_exponent: field(|p| p.flicker_exponent, false),
-        }
+    pub fn at_bias(&self, mos: Mos, finger: Finger, vgs: f64, vds: f64, vsb: f64) -> Result<Point> {
+        let blend = self.blend(mos, finger)?;
+        self.check_bias(mos, &blend, Some(vgs), vds, vsb)?;
+        Ok(self.point_at(&blend, vgs, vds, vsb))
     }
 
-    fn each_length(&self, mos: Mos, length_um: f64, find: impl Fn(&Device) -> Result<Point>) -> Result<Point> {
-        let mut points = Vec::new();
-        for (device, weight) in self.neighbours(mos, length_um)? {
-            points.push((find(device)?, weight));
-        }
-        Ok(self.blend(length_um, &points))
-    }
-
-    pub fn at_bias(&self, mos: Mos, length_um: f64, vgs: f64, vds: f64, vsb: f64) -> Result<Point> {
-        self.each_length(mos, length_um, |device| {
-            self.check_bias(mos, device, Some(vgs), vds, vsb)?;
-            Ok(self.point_at(device, vgs, vds, vsb))
-        })
-    }
-
-    pub fn at_gm_id(&self, mos: Mos, length_um: f64, gm_id: f64, vds: f64, vsb: f64) -> Result<Point> {
+    pub fn at_gm_id(&self, mos: Mos, finger: Finger, gm_id: f64, vds: f64, vsb: f64) -> Result<Point> {
         let [vgs_label, vds_label, vsb_label] = mos.labels();
-        self.each_length(mos, length_um, |device| {
-            self.check_bias(mos, device, None, vds, vsb)?;
-            let curve: Vec<(f64, f64)> = self
-                .along_vgs(device, vds, vsb)
-                .into_iter()
-                .map(|(vgs, values)| (vgs, ratio(&values)))
-                .collect();
-            let context = format!(
-                "{}, {vds_label} = {} V, {vsb_label} = {} V",
-                self.context(mos, device),
-                decimal(vds),
-                decimal(vsb)
+        let blend = self.blend(mos, finger)?;
+        self.check_bias(mos, &blend, None, vds, vsb)?;
+        let curve: Vec<(f64, f64)> = self
+            .along_vgs(&blend, vds, vsb)
+            .into_iter()
+            .map(|(vgs, values)| (vgs, ratio(&values)))
+            .collect();
+        let context = format!(
+            "{}, {vds_label} = {} V, {vsb_label} = {} V",
+            self.context(mos, finger),
+            decimal(vds),
+            decimal(vsb)
+        );
+        let peak = curve
+            .iter()
+            .enumerate()
+            .filter(|(_, (_, value))| value.is_finite())
+            .max_by(|a, b| a.1.1.total_cmp(&b.1.1))
+            .map(|(index, _)| index)
+            .ok_or_else(|| anyhow!("{context}: no V_GS with a drain current"))?;
+        if !gm_id.is_finite() || gm_id > curve[peak].1 {
+            bail!(
+                "{context}: gm/ID = {} /V is above the peak of {} /V (at {vgs_label} = {} V)",
+                decimal(gm_id),
+                decimal(curve[peak].1),
+                decimal(curve[peak].0)
             );
-            let peak = curve
-                .iter()
-                .enumerate()
-                .filter(|(_, (_, value))| value.is_finite())
-                .max_by(|a, b| a.1.1.total_cmp(&b.1.1))
-                .map(|(index, _)| index)
-                .ok_or_else(|| anyhow!("{context}: no V_GS with a drain current"))?;
-            if !gm_id.is_finite() || gm_id > curve[peak].1 {
-                bail!(
-                    "{context}: gm/ID = {} /V is above the peak of {} /V (at {vgs_label} = {} V)",
-                    decimal(gm_id),
-                    decimal(curve[peak].1),
-                    decimal(curve[peak].0)
-                );
-            }
-            // Strong-inversion side of the peak, searched from the top of the sweep
-            let segment = (peak..curve.len() - 1)
-                .rev()
-                .find(|&index| curve[index].1 >= gm_id && curve[index + 1].1 <= gm_id);
-            let Some(index) = segment.or((curve[peak].1 == gm_id).then_some(peak)) else {
-                bail!(
-                    "{context}: gm/ID = {} /V is below the table ({} /V at {vgs_label} = {} V)",
-                    decimal(gm_id),
-                    decimal(curve[curve.len() - 1].1),
-                    decimal(curve[curve.len() - 1].0)
-                );
-            };
-            let vgs = if index + 1 == curve.len() {
-                curve[index].0
-            } else {
-                self.solve_vgs(device, (curve[index].0, curve[index + 1].0), vds, vsb, gm_id, ratio)
-            };
-            Ok(self.point_at(device, vgs, vds, vsb))
-        })
+        }
+        // Strong-inversion side of the peak, searched from the top of the sweep
+        let segment = (peak..curve.len() - 1)
+            .rev()
+            .find(|&index| curve[index].1 >= gm_id && curve[index + 1].1 <= gm_id);
+        let Some(index) = segment.or((curve[peak].1 == gm_id).then_some(peak)) else {
+            bail!(
+                "{context}: gm/ID = {} /V is below the table ({} /V at {vgs_label} = {} V)",
+                decimal(gm_id),
+                decimal(curve[curve.len() - 1].1),
+                decimal(curve[curve.len() - 1].0)
+            );
+        };
+        let vgs = if index + 1 == curve.len() {
+            curve[index].0
+        } else {
+            self.solve_vgs(&blend, (curve[index].0, curve[index + 1].0), vds, vsb, gm_id, ratio)
+        };
+        Ok(self.point_at(&blend, vgs, vds, vsb))
     }
 
-    pub fn at_current(&self, mos: Mos, length_um: f64, id_per_um: f64, vds: f64, vsb: f64) -> Result<Point> {
+    pub fn at_current(&self, mos: Mos, finger: Finger, id_per_um: f64, vds: f64, vsb: f64) -> Result<Point> {
         let [_, vds_label, vsb_label] = mos.labels();
-        self.each_length(mos, length_um, |device| {
-            self.check_bias(mos, device, None, vds, vsb)?;
-            let curve = self.along_vgs(device, vds, vsb);
-            let context = format!(
-                "{}, {vds_label} = {} V, {vsb_label} = {} V",
-                self.context(mos, device),
-                decimal(vds),
-                decimal(vsb)
-            );
-            let segment = (0..curve.len() - 1)
-                .rev()
-                .find(|&index| curve[index].1[ID] <= id_per_um && curve[index + 1].1[ID] >= id_per_um);
-            let Some(index) = segment.filter(|_| id_per_um > 0.0) else {
-                return Err(self.outside(format!(
-                    "{context}: I_D = {id_per_um:.4e} A/um is outside the table ({:.4e} to {:.4e} A/um)",
-                    curve[0].1[ID],
-                    curve[curve.len() - 1].1[ID]
-                )));
-            };
-            let vgs = self.solve_vgs(
-                device,
-                (curve[index].0, curve[index + 1].0),
-                vds,
-                vsb,
-                id_per_um,
-                |values| values[ID],
-            );
-            Ok(self.point_at(device, vgs, vds, vsb))
-        })
+        let blend = self.blend(mos, finger)?;
+        self.check_bias(mos, &blend, None, vds, vsb)?;
+        let curve = self.along_vgs(&blend, vds, vsb);
+        let context = format!(
+            "{}, {vds_label} = {} V, {vsb_label} = {} V",
+            self.context(mos, finger),
+            decimal(vds),
+            decimal(vsb)
+        );
+        let segment = (0..curve.len() - 1)
+            .rev()
+            .find(|&index| curve[index].1[ID] <= id_per_um && curve[index + 1].1[ID] >= id_per_um);
+        let Some(index) = segment.filter(|_| id_per_um > 0.0) else {
+            return Err(self.outside(format!(
+                "{context}: I_D = {id_per_um:.4e} A/um is outside the table ({:.4e} to {:.4e} A/um)",
+                curve[0].1[ID],
+                curve[curve.len() - 1].1[ID]
+            )));
+        };
+        let vgs = self.solve_vgs(
+            &blend,
+            (curve[index].0, curve[index + 1].0),
+            vds,
+            vsb,
+            id_per_um,
+            |values| values[ID],
+        );
+        Ok(self.point_at(&blend, vgs, vds, vsb))
     }
 
     /// Diode-connected device, V_DS = V_GS
-    pub fn diode(&self, mos: Mos, length_um: f64, id_per_um: f64, vsb: f64) -> Result<Point> {
+    pub fn diode(&self, mos: Mos, finger: Finger, id_per_um: f64, vsb: f64) -> Result<Point> {
         let vsb_label = mos.labels()[2];
-        self.each_length(mos, length_um, |device| {
-            let top = device.dc.vgs.last().min(device.dc.vds.last());
-            self.check_bias(mos, device, Some(top), top, vsb)?;
-            let current = |vgs: f64| device.dc.at(vgs, vgs, vsb, &DC_LOG)[ID];
-            let highest = current(top);
-            if !(id_per_um > 0.0 && id_per_um <= highest) {
-                return Err(self.outside(format!(
-                    "{}, {vsb_label} = {} V: diode current {id_per_um:.4e} A/um is outside the table (up to {highest:.4e} A/um)",
-                    self.context(mos, device),
-                    decimal(vsb),
-                )));
+        let blend = self.blend(mos, finger)?;
+        let first = blend.devices[0].0;
+        let top = first.dc.vgs.last().min(first.dc.vds.last());
+        self.check_bias(mos, &blend, Some(top), top, vsb)?;
+        let current = |vgs: f64| blend.dc(vgs, vgs, vsb)[ID];
+        let highest = current(top);
+        if !(id_per_um > 0.0 && id_per_um <= highest) {
+            return Err(self.outside(format!(
+                "{}, {vsb_label} = {} V: diode current {id_per_um:.4e} A/um is outside the table (up to {highest:.4e} A/um)",
+                self.context(mos, finger),
+                decimal(vsb),
+            )));
+        }
+        let (mut low, mut high) = (0.0, top);
+        for _ in 0..BISECTION_STEPS {
+            let middle = 0.5 * (low + high);
+            if current(middle) < id_per_um {
+                low = middle;
+            } else {
+                high = middle;
             }
-            let (mut low, mut high) = (0.0, top);
-            for _ in 0..BISECTION_STEPS {
-                let middle = 0.5 * (low + high);
-                if current(middle) < id_per_um {
-                    low = middle;
-                } else {
-                    high = middle;
-                }
-            }
-            let vgs = 0.5 * (low + high);
-            Ok(self.point_at(device, vgs, vgs, vsb))
-        })
+        }
+        let vgs = 0.5 * (low + high);
+        Ok(self.point_at(&blend, vgs, vgs, vsb))
+    }
+}
+
+/// The grid devices around a finger with their weights. The tables at the finger are their
+/// weighted means at every bias, and every solve is made on those means, so that a point found
+/// by gm/ID or by current is the point that the same finger gives at that V_GS.
+struct Blend<'a> {
+    finger: Finger,
+    devices: Vec<(&'a Device, f64)>,
+}
+
+impl Blend<'_> {
+    fn vgs_grid(&self) -> &[f64] {
+        &self.devices[0].0.dc.vgs.0
+    }
+
+    fn dc(&self, vgs: f64, vds: f64, vsb: f64) -> [f64; DC_QUANTITIES] {
+        self.mean(|device| device.dc.at(vgs, vds, vsb, &DC_LOG), &DC_LOG)
+    }
+
+    /// Noise is characterised at V_DS = 0.3 and 0.9 V only. In saturation it hardly depends on
+    /// V_DS, so the nearest end of that range is used outside it.
+    fn noise(&self, vgs: f64, vds: f64, vsb: f64) -> [f64; NOISE_QUANTITIES] {
+        self.mean(
+            |device| device.noise.at(vgs, device.noise.vds.clamp(vds), vsb, &NOISE_LOG),
+            &NOISE_LOG,
+        )
+    }
+
+    fn mean<const N: usize>(&self, at: impl Fn(&Device) -> [f64; N], log: &[bool; N]) -> [f64; N] {
+        if let [(device, _)] = self.devices[..] {
+            return at(device);
+        }
+        let each: Vec<([f64; N], f64)> = self.devices.iter().map(|(device, weight)| (at(device), *weight)).collect();
+        let mut out = [0.0; N];
+        for (quantity, value) in out.iter_mut().enumerate() {
+            let pairs: Vec<(f64, f64)> = each.iter().map(|(values, weight)| (*weight, values[quantity])).collect();
+            *value = mean(&pairs, log[quantity]);
+        }
+        out
     }
 }
 
@@ -808,18 +857,31 @@ impl Tables {
         expected.extend(PASSIVE_CORNERS.map(|corner| (passives_name(corner), stamp::passives_stamp())));
         stamp::check(dir, &expected, &stamp::mend(dir, &grid))?;
 
+        // Each table is read whole before it is sorted into devices, so no more are read at once
+        // than there are cores, which bounds the memory at a few hundred MB per core
         let grid = &grid;
-        let loaded: Vec<Result<Table>> = std::thread::scope(|scope| {
-            let handles: Vec<_> = names
-                .iter()
-                .map(|&(process, temp_c)| scope.spawn(move || Table::load(dir, process, temp_c, grid)))
-                .collect();
-            handles
-                .into_iter()
-                .map(|handle| handle.join().unwrap_or_else(|_| Err(anyhow!("table reader panicked"))))
-                .collect()
+        let readers = std::thread::available_parallelism().map_or(1, |n| n.get()).min(names.len());
+        let next = AtomicUsize::new(0);
+        let slots: Vec<Mutex<Option<Result<Table>>>> = names.iter().map(|_| Mutex::new(None)).collect();
+        std::thread::scope(|scope| {
+            for _ in 0..readers {
+                scope.spawn(|| {
+                    loop {
+                        let index = next.fetch_add(1, Ordering::SeqCst);
+                        let Some(&(process, temp_c)) = names.get(index) else { break };
+                        *slots[index].lock().unwrap() = Some(Table::load(dir, process, temp_c, grid));
+                    }
+                });
+            }
         });
-        let tables = loaded.into_iter().collect::<Result<Vec<Table>>>()?;
+        let tables = slots
+            .into_iter()
+            .map(|slot| {
+                slot.into_inner()
+                    .unwrap_or_else(|_| Some(Err(anyhow!("table reader panicked"))))
+                    .unwrap_or_else(|| Err(anyhow!("table reader panicked")))
+            })
+            .collect::<Result<Vec<Table>>>()?;
         let passives = Passives::load(dir).with_context(|| format!("loading passives from {}", dir.display()))?;
         Ok(Tables { tables, passives })
     }
@@ -846,59 +908,69 @@ mod tests {
 
     const SLOPE: f64 = 0.04; // n kT/q
     const THRESHOLD: f64 = 0.5;
+    /// Power of the finger width in the current per um, so that ln W interpolation is exact
+    const WIDTH_POWER: f64 = -0.1;
 
-    /// EKV-shaped current per um of a device of length L, and its gm
-    fn ekv(length_um: f64, vgs: f64) -> (f64, f64) {
+    fn finger(width_um: f64, length_um: f64) -> Finger {
+        Finger { width_um, length_um }
+    }
+
+    /// EKV-shaped current per um of a device of a finger width and length, and its gm
+    fn ekv(finger: Finger, vgs: f64) -> (f64, f64) {
         let half = 0.5 * (vgs - THRESHOLD) / SLOPE;
         let soft = half.exp().ln_1p();
         let sigmoid = 1.0 / (1.0 + (-half).exp());
-        let scale = 1e-6 / length_um;
+        let scale = 1e-6 / finger.length_um * finger.width_um.powf(WIDTH_POWER);
         (scale * soft * soft, scale * soft * sigmoid / SLOPE)
     }
 
-    fn synthetic() -> Table {
+    fn synthetic_device(width_um: f64, length_um: f64) -> Device {
         let vgs = steps(0.025, 1.95);
-        let devices = LENGTHS_UM
+        let mut values = Vec::new();
+        for vsb in [0.0, 0.9] {
+            for vds in [0.0, 1.95] {
+                for &v in &vgs {
+                    let (id, gm) = ekv(finger(width_um, length_um), v - 0.1 * vsb);
+                    let scale = if vds > 0.0 { 1.0 } else { 0.5 };
+                    values.push([
+                        id * scale,
+                        gm * scale,
+                        id / 10.0,
+                        gm / 5.0,
+                        1e-15 * length_um,
+                        2e-16,
+                        THRESHOLD + 0.1 * vsb,
+                        0.1 + v / 2.0,
+                    ]);
+                }
+            }
+        }
+        let noise_vgs = steps(0.05, 1.95);
+        let flicker = 1e-18 / length_um * width_um.powf(WIDTH_POWER);
+        let noise = BiasGrid {
+            vgs: Axis(noise_vgs.clone()),
+            vds: Axis(vec![0.3, 0.9]),
+            vsb: Axis(vec![0.0, 0.9]),
+            values: vec![[1e-24, flicker, 1.0]; noise_vgs.len() * 4],
+        };
+        Device {
+            length_um,
+            width_um,
+            dc: BiasGrid {
+                vgs: Axis(vgs),
+                vds: Axis(vec![0.0, 1.95]),
+                vsb: Axis(vec![0.0, 0.9]),
+                values,
+            },
+            noise,
+        }
+    }
+
+    fn synthetic() -> Table {
+        let devices: Vec<Vec<Device>> = WIDTHS_UM
             .iter()
-            .map(|&length_um| {
-                let mut values = Vec::new();
-                for vsb in [0.0, 0.9] {
-                    for vds in [0.0, 1.95] {
-                        for &v in &vgs {
-                            let (id, gm) = ekv(length_um, v - 0.1 * vsb);
-                            let scale = if vds > 0.0 { 1.0 } else { 0.5 };
-                            values.push([
-                                id * scale,
-                                gm * scale,
-                                id / 10.0,
-                                gm / 5.0,
-                                1e-15 * length_um,
-                                2e-16,
-                                THRESHOLD + 0.1 * vsb,
-                                0.1 + v / 2.0,
-                            ]);
-                        }
-                    }
-                }
-                let noise_vgs = steps(0.05, 1.95);
-                let noise = BiasGrid {
-                    vgs: Axis(noise_vgs.clone()),
-                    vds: Axis(vec![0.3, 0.9]),
-                    vsb: Axis(vec![0.0, 0.9]),
-                    values: vec![[1e-24, 1e-18 / length_um, 1.0]; noise_vgs.len() * 4],
-                };
-                Device {
-                    length_um,
-                    dc: BiasGrid {
-                        vgs: Axis(vgs.clone()),
-                        vds: Axis(vec![0.0, 1.95]),
-                        vsb: Axis(vec![0.0, 0.9]),
-                        values,
-                    },
-                    noise,
-                }
-            })
-            .collect::<Vec<_>>();
+            .map(|&width| LENGTHS_UM.iter().map(|&length| synthetic_device(width, length)).collect())
+            .collect();
         Table {
             name: "tt_27".to_string(),
             process: Process::Tt,
@@ -931,58 +1003,92 @@ mod tests {
     }
 
     #[test]
-    fn lengths_interpolate_in_ln_l() {
+    fn lengths_and_widths_interpolate_in_ln() {
         let table = synthetic();
-        for length in [0.16, 0.6, 1.2, 3.5] {
-            let point = table.at_bias(Mos::N, length, 0.725, 1.95, 0.0).unwrap();
-            let (id, gm) = ekv(length, 0.725);
-            assert!(close(point.id, id, 1e-9), "L = {length}: {} != {id}", point.id);
-            assert!(close(point.gm, gm, 1e-9));
-            assert!(close(point.cgg, 1e-15 * length, 1e-9));
-            assert!(close(point.vth, THRESHOLD, 1e-12));
-            assert!(close(point.sfl, 1e-18 / length, 1e-9));
-            assert_eq!(point.length_um, length);
+        for width in [0.42, 0.7, 3.37, 5.0, 9.0] {
+            for length in [0.16, 0.6, 1.2, 3.5] {
+                let point = table.at_bias(Mos::N, finger(width, length), 0.725, 1.95, 0.0).unwrap();
+                let (id, gm) = ekv(finger(width, length), 0.725);
+                assert!(close(point.id, id, 1e-9), "{width}/{length}: {} != {id}", point.id);
+                assert!(close(point.gm, gm, 1e-9));
+                assert!(close(point.cgg, 1e-15 * length, 1e-9));
+                assert!(close(point.vth, THRESHOLD, 1e-12));
+                assert!(close(point.sfl, 1e-18 / length * width.powf(WIDTH_POWER), 1e-9));
+                assert_eq!((point.width_um, point.length_um), (width, length));
+            }
         }
+    }
+
+    #[test]
+    fn the_ln_bracket_weighs_both_neighbours() {
+        let grid = [1.0, 2.0, 5.0];
+        assert_eq!(bracket(&grid, 2.0), Some(vec![(1, 1.0)]));
+        let [(lower, low), (upper, high)] = bracket(&grid, 2f64.sqrt()).unwrap()[..] else {
+            panic!("two neighbours expected")
+        };
+        assert_eq!((lower, upper), (0, 1));
+        assert!((low - 0.5).abs() < 1e-12 && (high - 0.5).abs() < 1e-12);
+        assert_eq!(bracket(&grid, 5.0), Some(vec![(2, 1.0)]));
+        assert_eq!(bracket(&grid, 5.001), None);
+        assert_eq!(bracket(&grid, 0.999), None);
+        assert_eq!(bracket(&grid, f64::NAN), None);
     }
 
     #[test]
     fn lengths_outside_the_table_fail() {
         let table = synthetic();
-        let error = table.at_bias(Mos::N, 0.149, 0.7, 1.0, 0.0).unwrap_err().to_string();
+        let error = table.at_bias(Mos::N, finger(1.0, 0.149), 0.7, 1.0, 0.0).unwrap_err().to_string();
         assert_eq!(error, "tt_27 nfet: L = 0.149 um is outside the table (0.15 to 4 um)");
-        let error = table.at_gm_id(Mos::P, 4.01, 10.0, 1.0, 0.0).unwrap_err().to_string();
+        let error = table.at_gm_id(Mos::P, finger(1.0, 4.01), 10.0, 1.0, 0.0).unwrap_err().to_string();
         assert_eq!(error, "tt_27 pfet: L = 4.01 um is outside the table (0.15 to 4 um)");
-        table.at_bias(Mos::N, 0.15, 0.7, 1.0, 0.0).unwrap();
-        table.at_bias(Mos::N, 4.0, 0.7, 1.0, 0.0).unwrap();
-        assert!(table.at_bias(Mos::N, f64::NAN, 0.7, 1.0, 0.0).is_err());
+        table.at_bias(Mos::N, finger(1.0, 0.15), 0.7, 1.0, 0.0).unwrap();
+        table.at_bias(Mos::N, finger(1.0, 4.0), 0.7, 1.0, 0.0).unwrap();
+        assert!(table.at_bias(Mos::N, finger(1.0, f64::NAN), 0.7, 1.0, 0.0).is_err());
     }
 
     #[test]
-    fn gm_id_holds_between_lengths() {
+    fn widths_outside_the_table_fail() {
+        let table = synthetic();
+        let error = table.at_bias(Mos::N, finger(0.419, 0.5), 0.7, 1.0, 0.0).unwrap_err();
+        assert!(error.downcast_ref::<OutsideTable>().is_some());
+        assert_eq!(error.to_string(), "tt_27 nfet: W = 0.419 um is outside the table (0.42 to 100 um)");
+        let error = table.at_current(Mos::P, finger(100.01, 0.5), 1e-7, 1.0, 0.0).unwrap_err().to_string();
+        assert_eq!(error, "tt_27 pfet: W = 100.01 um is outside the table (0.42 to 100 um)");
+        table.at_bias(Mos::N, finger(0.42, 0.5), 0.7, 1.0, 0.0).unwrap();
+        table.at_bias(Mos::P, finger(100.0, 0.5), 0.7, 1.0, 0.0).unwrap();
+        assert!(table.diode(Mos::N, finger(f64::NAN, 0.5), 1e-7, 0.0).is_err());
+    }
+
+    #[test]
+    fn gm_id_holds_between_lengths_and_widths() {
         let table = synthetic();
         for target in [5.0, 12.0, 20.0] {
-            let point = table.at_gm_id(Mos::N, 0.6, target, 1.95, 0.0).unwrap();
+            let point = table.at_gm_id(Mos::N, finger(1.5, 0.6), target, 1.95, 0.0).unwrap();
             assert!(close(point.gm_id(), target, 1e-6), "{} != {target}", point.gm_id());
-            let (id, gm) = ekv(0.6, point.vgs);
+            let (id, gm) = ekv(finger(1.5, 0.6), point.vgs);
             assert!(close(point.id, id, 1e-2), "{} != {id}", point.id);
             assert!(close(point.gm, gm, 1e-2));
         }
-        let error = table.at_gm_id(Mos::N, 0.6, 26.0, 1.95, 0.0).unwrap_err().to_string();
-        assert!(error.contains("tt_27 nfet L = 0.5 um, V_DS = 1.95 V, V_SB = 0 V: gm/ID = 26 /V is above the peak"));
+        let error = table.at_gm_id(Mos::N, finger(1.0, 0.6), 26.0, 1.95, 0.0).unwrap_err().to_string();
+        let context = "tt_27 nfet W = 1 um, L = 0.6 um, V_DS = 1.95 V, V_SB = 0 V";
+        assert!(error.contains(&format!("{context}: gm/ID = 26 /V is above the peak")), "{error}");
     }
 
     #[test]
     fn current_and_diode_solve_for_the_gate() {
         let table = synthetic();
-        let point = table.at_current(Mos::N, 1.0, 2e-7, 1.95, 0.0).unwrap();
+        let unit = finger(2.0, 1.0);
+        let point = table.at_current(Mos::N, unit, 2e-7, 1.95, 0.0).unwrap();
         assert!(close(point.id, 2e-7, 1e-6));
-        let (id, _) = ekv(1.0, point.vgs);
+        let (id, _) = ekv(unit, point.vgs);
         assert!(close(id, 2e-7, 1e-2), "{id}");
-        let shifted = table.at_current(Mos::N, 1.0, 2e-7, 1.95, 0.45).unwrap();
+        let shifted = table.at_current(Mos::N, unit, 2e-7, 1.95, 0.45).unwrap();
         assert!(shifted.vgs > point.vgs);
-        let error = table.at_current(Mos::N, 1.0, 1.0, 1.95, 0.0).unwrap_err().to_string();
+        let narrow = table.at_current(Mos::N, finger(0.42, 1.0), 2e-7, 1.95, 0.0).unwrap();
+        assert!(narrow.vgs < point.vgs, "a narrower finger carries more per um");
+        let error = table.at_current(Mos::N, unit, 1.0, 1.95, 0.0).unwrap_err().to_string();
         assert!(error.contains("I_D = 1.0000e0 A/um is outside the table"), "{error}");
-        let diode = table.diode(Mos::P, 1.0, 2e-7, 0.0).unwrap();
+        let diode = table.diode(Mos::P, unit, 2e-7, 0.0).unwrap();
         assert!(close(diode.id, 2e-7, 1e-6));
         assert_eq!(diode.vgs, diode.vds);
     }
@@ -991,6 +1097,7 @@ mod tests {
     fn point_figures_of_merit() {
         let point = Point {
             length_um: 1.0,
+            width_um: 2.0,
             vgs: 0.7,
             vds: 0.9,
             vsb: 0.0,

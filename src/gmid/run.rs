@@ -234,9 +234,13 @@ fn run_deck(deck: &Deck, out: &Path) -> Result<()> {
     let stderr = stdout
         .try_clone()
         .with_context(|| format!("opening {}", log.display()))?;
+    // ngspice frees and takes back its vectors around every noise analysis, and glibc hands the top
+    // of the heap back to the kernel each time, which cost a table deck about a fifth of its time. A high
+    // trim threshold keeps that memory in the process.
     let status = Command::new(NGSPICE)
         .arg("-b")
         .arg("deck.sp")
+        .env("GLIBC_TUNABLES", "glibc.malloc.trim_threshold=268435456")
         .current_dir(&folder)
         .stdin(Stdio::null())
         .stdout(stdout)
@@ -278,8 +282,9 @@ fn run_deck(deck: &Deck, out: &Path) -> Result<()> {
 /// Lines of an ngspice log that report a failure, with their line numbers
 pub fn error_lines(log: &str) -> Vec<(usize, String)> {
     const STARTS: [&str; 3] = ["error", "fatal", "warning from checkvalid"];
-    const CONTAINS: [&str; 13] = [
+    const CONTAINS: [&str; 14] = [
         "fatal error",
+        "too many args",
         "aborted",
         "no such command",
         "no such vector",
@@ -311,9 +316,9 @@ mod tests {
     fn error_lines_are_found() {
         let log = "\nNote: Compatibility modes selected: hs a\nError: Could not find library file nokit/x\n\
                    doAnalyses: iteration limit reached\nfoo: no such command available in ngspice\n\
-                   ERROR: fatal error in ngspice, exit(1)\nNo. of Data Rows : 3160\n";
+                   ERROR: fatal error in ngspice, exit(1)\nNo. of Data Rows : 3160\nsave: too many args.\n";
         let lines: Vec<usize> = error_lines(log).into_iter().map(|(number, _)| number).collect();
-        assert_eq!(lines, vec![3, 4, 5, 6]);
+        assert_eq!(lines, vec![3, 4, 5, 6, 8]);
     }
 
     #[test]

@@ -1,6 +1,4 @@
-use super::{
-    Grid, MIM_SIDES_UM, NOISE_FREQUENCIES_HZ, RES_LENGTHS_UM, RES_WIDTHS_UM, TABLE_WIDTH_UM, TEMPERATURES, decimal,
-};
+use super::{Grid, MIM_SIDES_UM, NOISE_FREQUENCIES_HZ, RES_LENGTHS_UM, RES_WIDTHS_UM, TEMPERATURES, decimal};
 use anyhow::{Context, Result, bail};
 use std::fmt::Write;
 use std::path::Path;
@@ -29,6 +27,7 @@ pub fn grid_stamp(grid: &Grid) -> String {
     let out = &mut text;
     writeln!(out, "grid {}", grid_name(grid)).unwrap();
     writeln!(out, "lengths_um {}", list(&grid.lengths_um)).unwrap();
+    writeln!(out, "widths_um {}", list(&grid.widths_um)).unwrap();
     writeln!(
         out,
         "vgs_v 0 to {} by {}",
@@ -53,7 +52,6 @@ pub fn grid_stamp(grid: &Grid) -> String {
     .unwrap();
     writeln!(out, "noise_vds_v {}", list(&grid.noise_vds)).unwrap();
     writeln!(out, "noise_hz {}", list(&NOISE_FREQUENCIES_HZ)).unwrap();
-    writeln!(out, "width_um {}", decimal(TABLE_WIDTH_UM)).unwrap();
     text
 }
 
@@ -70,20 +68,23 @@ pub fn passives_stamp() -> String {
     text
 }
 
-/// A stamp in words, such as `the slice grid`
-fn label(stamp: &str) -> String {
+/// A stamp in words, such as `the slice grid`. A stamp of no known grid is named by its first line
+/// that the stamp the reader needs does not hold.
+fn label(stamp: &str, needed: &str) -> String {
     let known = [
         ("full", grid_stamp(&Grid::full())),
         ("slice", grid_stamp(&Grid::slice())),
         ("passive", passives_stamp()),
     ];
-    match known.iter().find(|(_, text)| text == stamp) {
-        Some((name, _)) => format!("the {name} grid"),
-        None => format!(
-            "a grid this brusize does not know ('{}')",
-            stamp.lines().next().unwrap_or_default()
-        ),
+    if let Some((name, _)) = known.iter().find(|(_, text)| text == stamp) {
+        return format!("the {name} grid");
     }
+    let differing = stamp
+        .lines()
+        .find(|line| !needed.lines().any(|own| own == *line))
+        .or_else(|| stamp.lines().next())
+        .unwrap_or_default();
+    format!("a grid this brusize does not know ('{differing}')")
 }
 
 /// The command that makes a tables folder
@@ -165,16 +166,16 @@ pub fn check(dir: &Path, expected: &[(String, String)], mend: &str) -> Result<()
         groups.sort_by_key(|(text, _)| *text == stamp);
         let sources: Vec<String> = groups
             .iter()
-            .map(|(text, names)| format!("{} from {}", names.join(", "), label(text)))
+            .map(|(text, names)| format!("{} from {}", names.join(", "), label(text, stamp)))
             .collect();
         let found = match groups.as_slice() {
-            [(text, names)] => format!("the tables of {} come from {}", names.join(", "), label(text)),
+            [(text, names)] => format!("the tables of {} come from {}", names.join(", "), label(text, stamp)),
             _ => format!("the tables come from different grids ({})", sources.join("; ")),
         };
         bail!(
             "{}: {found}, where the reader needs {}; {mend}",
             dir.display(),
-            label(stamp)
+            label(stamp, stamp)
         );
     }
     Ok(())
@@ -203,14 +204,30 @@ mod tests {
 
     #[test]
     fn stamps_name_their_grid() {
-        assert!(grid_stamp(&Grid::full()).starts_with("grid full\nlengths_um 0.15 0.18 0.25 "));
+        let full = grid_stamp(&Grid::full());
+        assert!(full.starts_with("grid full\nlengths_um 0.15 0.18 0.25 "));
+        assert!(full.contains("\nwidths_um 0.42 1 2 5 100\n"));
+        assert!(grid_stamp(&Grid::slice()).contains("\nwidths_um 1 2 5\nvgs_v 0 to 1.95 by 0.025\n"));
         assert!(grid_stamp(&Grid::slice()).contains("\nvds_v 0 to 1.8 by 0.45\nvsb_v 0 0.3\n"));
-        assert_eq!(label(&grid_stamp(&Grid::slice())), "the slice grid");
-        assert_eq!(label(&passives_stamp()), "the passive grid");
+        assert_eq!(label(&grid_stamp(&Grid::slice()), &full), "the slice grid");
+        assert_eq!(label(&passives_stamp(), &full), "the passive grid");
         assert_eq!(
-            label("grid full\nlengths_um 1\n"),
-            "a grid this brusize does not know ('grid full')"
+            label("grid full\nlengths_um 1\n", &full),
+            "a grid this brusize does not know ('lengths_um 1')"
         );
+        assert_eq!(label("", &full), "a grid this brusize does not know ('')");
+    }
+
+    #[test]
+    fn a_stamp_of_other_widths_is_named_by_its_widths() {
+        let full = grid_stamp(&Grid::full());
+        let other = full.replace("widths_um 0.42 1 2 5 100\n", "widths_um 0.42 1 2 4 100\n");
+        assert_eq!(
+            label(&other, &full),
+            "a grid this brusize does not know ('widths_um 0.42 1 2 4 100')"
+        );
+        let single = full.replace("widths_um 0.42 1 2 5 100\n", "") + "width_um 5\n";
+        assert_eq!(label(&single, &full), "a grid this brusize does not know ('width_um 5')");
     }
 
     #[test]

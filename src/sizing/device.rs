@@ -1,7 +1,7 @@
 // A sized transistor and a sized resistor, with the reason for each choice.
 
 use super::corners::Corner;
-use crate::gmid::{Mos, PassiveCorner, Passives, Point, Table};
+use crate::gmid::{Finger, Mos, PassiveCorner, Passives, Point, Table};
 use crate::pdk;
 use anyhow::{Context, Result, bail};
 
@@ -18,6 +18,9 @@ pub struct Choice {
 pub const MAX_FINGER_UM: f64 = 4.0;
 pub const MIN_WIDTH_UM: f64 = 0.42;
 
+/// Rounds of sizing in which a device takes the finger width that its own width splits into
+pub const FINGER_ROUNDS: usize = 8;
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: &'static str,
@@ -31,9 +34,18 @@ pub struct Device {
     pub reason: &'static str,
 }
 
+fn grid_um() -> f64 {
+    pdk::GRID as f64 / 1000.0
+}
+
+/// True when two widths in um lie no more than one 5 nm step apart
+pub fn within_one_step(a: f64, b: f64) -> bool {
+    (a - b).abs() <= grid_um() + 1e-9
+}
+
 /// Rounds a length or width in um up to the 5 nm grid
 pub fn snap_um(um: f64) -> f64 {
-    let grid = pdk::GRID as f64 / 1000.0;
+    let grid = grid_um();
     (um / grid - 1e-9).ceil() * grid
 }
 
@@ -52,10 +64,49 @@ impl Device {
         vds: f64,
         vsb: f64,
     ) -> Result<Device> {
-        let point = table
-            .at_gm_id(choice.mos, choice.length_um, choice.gm_id, vds, vsb)
-            .map_err(|e| e.context(format!("sizing {name} ({role})")))?;
-        Device::with_width(name, role, choice, current_a, current_a / point.id)
+        Device::sized_with(name, role, choice, table, current_a, (vds, vsb), |width_um| {
+            Device::with_width(name, role, choice, current_a, width_um)
+        })
+    }
+
+    /// Sizes a device from its choice of gm/ID at its own finger width, which `draw` gives for a
+    /// total width. The first round reads the table's widest finger, and every round after it the
+    /// finger of the round before, until the finger drawn is within one 5 nm step of the finger
+    /// read; rounding up to the grid can make it alternate between two neighbouring steps.
+    pub fn sized_with(
+        name: &'static str,
+        role: &'static str,
+        choice: Choice,
+        table: &Table,
+        current_a: f64,
+        (vds, vsb): (f64, f64),
+        draw: impl Fn(f64) -> Result<Device>,
+    ) -> Result<Device> {
+        let context = || format!("sizing {name} ({role})");
+        let widths = table.widths_um(choice.mos);
+        let mut finger_width_um = widths[widths.len() - 1];
+        let mut read = Vec::new();
+        for _ in 0..FINGER_ROUNDS {
+            let finger = Finger {
+                width_um: finger_width_um,
+                length_um: choice.length_um,
+            };
+            let point = table
+                .at_gm_id(choice.mos, finger, choice.gm_id, vds, vsb)
+                .map_err(|e| e.context(context()))?;
+            let device = draw(current_a / point.id)?;
+            if within_one_step(device.finger_width_um, finger_width_um) {
+                return Ok(device);
+            }
+            read.push(format!("{finger_width_um:.3}"));
+            finger_width_um = device.finger_width_um;
+        }
+        bail!(
+            "{}: the finger width does not settle in {FINGER_ROUNDS} rounds (read at {} um, then drawn at \
+             {finger_width_um:.3} um)",
+            context(),
+            read.join(", ")
+        )
     }
 
     /// A device of a given total width, split into equal fingers no wider than MAX_FINGER_UM
@@ -114,10 +165,25 @@ impl Device {
         )
     }
 
-    /// The same total width drawn in fingers of another device's width. The kit's models shift the
-    /// threshold with finger width (a 0.51 um pfet finger carries twice the current per um of a
-    /// 5 um one), so devices that copy each other's current share one finger width.
-    /// The current follows the width at the density the device was sized at.
+    /// A device that copies the current of a unit of its own gm/ID and length, drawn in the unit's
+    /// fingers, as many as carry its current at the unit's current per finger. The kit's models
+    /// shift the threshold with finger width (a 0.51 um pfet finger carries twice the current per um
+    /// of a 5 um one), so the copy shares the unit's finger width, and its count follows the
+    /// currents rather than the widths, which the finger width it was sized at no longer relates.
+    pub fn copying(&self, unit: &Device) -> Device {
+        let per_finger = unit.current_a / unit.fingers as f64;
+        let fingers = (self.current_a / per_finger).round().max(1.0) as usize;
+        Device {
+            finger_width_um: unit.finger_width_um,
+            fingers,
+            current_a: per_finger * fingers as f64,
+            ..self.clone()
+        }
+    }
+
+    /// The same total width drawn in fingers of another device's width, for a device that is not a
+    /// copy of the other's current, such as the wide device of the bias core. The current follows
+    /// the width at the density the device was sized at.
     pub fn on_fingers_of(&self, unit: &Device) -> Device {
         let fingers = (self.width_um() / unit.finger_width_um).round().max(1.0) as usize;
         let width = unit.finger_width_um * fingers as f64;
@@ -129,10 +195,18 @@ impl Device {
         }
     }
 
+    /// Drawn width and length of one finger
+    pub fn finger(&self) -> Finger {
+        Finger {
+            width_um: self.finger_width_um,
+            length_um: self.length_um,
+        }
+    }
+
     /// The device's bias point, scaled from per um to the whole device
     pub fn at(&self, table: &Table, vgs: f64, vds: f64, vsb: f64) -> Result<Biased> {
         let point = table
-            .at_bias(self.mos, self.length_um, vgs, vds, vsb)
+            .at_bias(self.mos, self.finger(), vgs, vds, vsb)
             .map_err(|e| e.context(format!("{} ({})", self.name, self.role)))?;
         Ok(Biased {
             point,
@@ -143,7 +217,7 @@ impl Device {
     /// The bias point that carries a current, with V_GS found from the table
     pub fn carrying(&self, table: &Table, current_a: f64, vds: f64, vsb: f64) -> Result<Biased> {
         let point = table
-            .at_current(self.mos, self.length_um, current_a / self.width_um(), vds, vsb)
+            .at_current(self.mos, self.finger(), current_a / self.width_um(), vds, vsb)
             .map_err(|e| e.context(format!("{} ({})", self.name, self.role)))?;
         Ok(Biased {
             point,
@@ -154,7 +228,7 @@ impl Device {
     /// A diode-connected device carrying a current
     pub fn diode(&self, table: &Table, current_a: f64, vsb: f64) -> Result<Biased> {
         let point = table
-            .diode(self.mos, self.length_um, current_a / self.width_um(), vsb)
+            .diode(self.mos, self.finger(), current_a / self.width_um(), vsb)
             .map_err(|e| e.context(format!("{} ({})", self.name, self.role)))?;
         Ok(Biased {
             point,
@@ -263,6 +337,85 @@ pub fn resistor_length(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::gmid::{Grid, Process};
+    use std::cell::Cell;
+    use std::path::Path;
+
+    fn slice() -> Table {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gmid_slice");
+        Table::load(&dir, Process::Tt, 27, &Grid::slice()).unwrap()
+    }
+
+    fn choice(mos: Mos) -> Choice {
+        Choice {
+            mos,
+            gm_id: 15.0,
+            length_um: 0.5,
+            reason: "test",
+        }
+    }
+
+    #[test]
+    fn a_sized_device_settles_on_its_own_finger_width() {
+        let table = slice();
+        // About 7 um of nfet and 17 um of pfet, two and five fingers between the slice's widths
+        for (mos, current) in [(Mos::N, 20e-6), (Mos::P, 8e-6)] {
+            let device = Device::sized("M", "test", choice(mos), &table, current, 0.9, 0.0).unwrap();
+            assert!(device.finger_width_um > 1.0 && device.finger_width_um < 5.0, "{device:?}");
+            let point = table.at_gm_id(mos, device.finger(), 15.0, 0.9, 0.0).unwrap();
+            let again = Device::with_width("M", "test", choice(mos), current, current / point.id).unwrap();
+            assert_eq!(again.fingers, device.fingers);
+            assert!((again.finger_width_um - device.finger_width_um).abs() <= 0.005 + 1e-9, "{again:?}");
+            let widest = Finger {
+                width_um: 5.0,
+                length_um: 0.5,
+            };
+            let at_widest = table.at_gm_id(mos, widest, 15.0, 0.9, 0.0).unwrap();
+            assert!((at_widest.id / point.id - 1.0).abs() > 0.01, "{mos:?}: {} and {}", at_widest.id, point.id);
+        }
+    }
+
+    #[test]
+    fn a_copy_counts_its_fingers_by_current() {
+        let unit = Device::with_width("MB", "unit", choice(Mos::N), 2e-6, 4.9).unwrap();
+        assert_eq!((unit.fingers, unit.finger_width_um), (2, 2.45));
+        // Sized at wider fingers, where the same current needed less width per uA
+        let copy = Device::with_width("M", "copy", choice(Mos::N), 13.6e-6, 28.0).unwrap().copying(&unit);
+        assert_eq!((copy.fingers, copy.finger_width_um), (14, 2.45));
+        assert!((copy.current_a - 14e-6).abs() < 1e-15);
+        let small = Device::with_width("M", "copy", choice(Mos::N), 0.3e-6, 0.6).unwrap().copying(&unit);
+        assert_eq!(small.fingers, 1);
+        assert!((small.current_a - 1e-6).abs() < 1e-15);
+    }
+
+    #[test]
+    fn a_finger_width_that_never_settles_is_refused() {
+        let table = slice();
+        let flip = Cell::new(false);
+        let error = Device::sized_with("M", "test", choice(Mos::N), &table, 20e-6, (0.9, 0.0), |width_um| {
+            flip.set(!flip.get());
+            let fingers = if flip.get() { 2 } else { 3 };
+            Ok(Device {
+                finger_width_um: snap_um(width_um / fingers as f64),
+                fingers,
+                ..Device::with_width("M", "test", choice(Mos::N), 20e-6, width_um)?
+            })
+        })
+        .unwrap_err();
+        let message = format!("{error:#}");
+        let start = "sizing M (test): the finger width does not settle in 8 rounds (read at 5.000, ";
+        assert!(message.starts_with(start), "{message}");
+    }
+
+    #[test]
+    fn a_finger_narrower_than_the_tables_is_refused() {
+        let table = slice();
+        // About 0.7 um, one finger between the kit's least width and the slice's narrowest
+        let error = Device::sized("M", "test", choice(Mos::N), &table, 2.2e-6, 0.9, 0.0).unwrap_err();
+        let message = format!("{error:#}");
+        assert!(message.starts_with("sizing M (test): tt_27 nfet: W = 0."), "{message}");
+        assert!(message.ends_with(" um is outside the table (1 to 5 um)"), "{message}");
+    }
 
     #[test]
     fn widths_snap_up_to_the_grid() {

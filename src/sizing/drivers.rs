@@ -2,9 +2,9 @@
 
 use super::Design;
 use super::corners::SWITCH_CORNER;
-use super::device::{MIN_WIDTH_UM, snap_um};
+use super::device::{FINGER_ROUNDS, MIN_WIDTH_UM, snap_um, within_one_step};
 use super::switches::SWITCH_LENGTH_UM;
-use crate::gmid::{Mos, Tables};
+use crate::gmid::{Finger, Mos, Tables};
 use anyhow::{Result, bail};
 
 /// Longest edge of a switch gate, a tenth of the 50 ns non-overlap, so that one switch is off before the next one turns on
@@ -72,13 +72,16 @@ pub struct Driver {
     pub edge_s: f64,
 }
 
-/// Width of one device of an inverter whose edge across 80 % of vdd takes EDGE_S, with the
-/// device at V_GS = vdd and V_DS = vdd / 2 as its mean current
-fn width_for(tables: &Tables, mos: Mos, load_f: f64) -> Result<f64> {
+/// Current per um of an inverter device of a width at V_GS = vdd and V_DS = vdd / 2, its mean
+/// current over an edge, at ss, -40 C and 1.62 V
+fn current_per_um(tables: &Tables, mos: Mos, width_um: f64) -> Result<f64> {
     let corner = SWITCH_CORNER;
     let table = tables.get(corner.process, corner.temp_c)?;
-    let point = table.at_bias(mos, SWITCH_LENGTH_UM, corner.vdd, corner.vdd / 2.0, 0.0)?;
-    Ok(0.8 * corner.vdd * load_f / (EDGE_S * point.id))
+    let finger = Finger {
+        width_um,
+        length_um: SWITCH_LENGTH_UM,
+    };
+    Ok(table.at_bias(mos, finger, corner.vdd, corner.vdd / 2.0, 0.0)?.id)
 }
 
 /// Every driver, sized at ss, -40 C and 1.62 V for the gates of the switches that it turns
@@ -86,9 +89,39 @@ pub fn size(design: &Design, tables: &Tables) -> Result<Vec<Driver>> {
     size_roles(design, tables, &ROLES)
 }
 
-/// The edge of an inverter device of a width into a load, at ss, -40 C and 1.62 V
+/// The edge across 80 % of vdd of an inverter device of a width into a load, at ss, -40 C and 1.62 V
 pub fn edge_s(tables: &Tables, mos: Mos, width_um: f64, load_f: f64) -> Result<f64> {
-    Ok(EDGE_S * width_for(tables, mos, load_f)? / width_um)
+    let vdd = SWITCH_CORNER.vdd;
+    Ok(0.8 * vdd * load_f / (current_per_um(tables, mos, width_um)? * width_um))
+}
+
+/// The width that an inverter device needs for EDGE_S into a load, read at the width it is drawn
+/// at, and that drawn width, no less than MIN_WIDTH_UM. The first round reads the tables' widest
+/// device, and every round after it the width of the round before, until the width drawn is within
+/// one 5 nm step of the width read, and then the wider of the two is drawn.
+fn widths_for(tables: &Tables, mos: Mos, load_f: f64) -> Result<(f64, f64)> {
+    let table = tables.get(SWITCH_CORNER.process, SWITCH_CORNER.temp_c)?;
+    let widths = table.widths_um(mos);
+    let mut drawn = widths[widths.len() - 1];
+    for _ in 0..FINGER_ROUNDS {
+        let needed = drawn * edge_s(tables, mos, drawn, load_f)? / EDGE_S;
+        // A width past the widest driver is refused by the caller, before it leaves the tables
+        if needed > MAX_WIDTH_UM {
+            return Ok((needed, drawn));
+        }
+        let next = snap_um(needed.max(MIN_WIDTH_UM));
+        if within_one_step(next, drawn) {
+            let drawn = next.max(drawn);
+            return Ok((drawn * edge_s(tables, mos, drawn, load_f)? / EDGE_S, drawn));
+        }
+        drawn = next;
+    }
+    bail!(
+        "{}: the {} of a driver into {:.0} fF does not settle on a width in {FINGER_ROUNDS} rounds",
+        SWITCH_CORNER.name,
+        mos.name(),
+        load_f * 1e15
+    )
 }
 
 pub fn size_roles(design: &Design, tables: &Tables, roles: &[Role]) -> Result<Vec<Driver>> {
@@ -101,8 +134,8 @@ pub fn size_roles(design: &Design, tables: &Tables, roles: &[Role]) -> Result<Ve
             for &(switch, gates) in role.loads {
                 load_f += gates as f64 * design.switch(switch)?.gate_cap(table, corner.vdd)?;
             }
-            let nfet = width_for(tables, Mos::N, load_f)?;
-            let pfet = width_for(tables, Mos::P, load_f)?;
+            let (nfet, nfet_width_um) = widths_for(tables, Mos::N, load_f)?;
+            let (pfet, pfet_width_um) = widths_for(tables, Mos::P, load_f)?;
             if nfet.max(pfet) > MAX_WIDTH_UM {
                 bail!(
                     "{}: {} needs {:.1} um to drive {:.0} fF in {:.0} ns, wider than {} um",
@@ -114,8 +147,6 @@ pub fn size_roles(design: &Design, tables: &Tables, roles: &[Role]) -> Result<Ve
                     MAX_WIDTH_UM
                 );
             }
-            let nfet_width_um = snap_um(nfet.max(MIN_WIDTH_UM));
-            let pfet_width_um = snap_um(pfet.max(MIN_WIDTH_UM));
             Ok(Driver {
                 role: *role,
                 nfet_width_um,

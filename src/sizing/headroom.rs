@@ -90,7 +90,7 @@ fn switch_bodies(spec: &Spec, tables: &Tables, node: Node) -> Result<Vec<String>
     let key = node.key().unwrap_or("no key");
     let names = roles_at(node);
     let table = tables.get(SWITCH_CORNER.process, SWITCH_CORNER.temp_c)?;
-    let mos = match switches::better_kind(table, SWITCH_CORNER.vdd, level) {
+    let mos = match switches::better_kind(table, switches::DRAFT_WIDTH_UM, SWITCH_CORNER.vdd, level) {
         Ok((mos, _)) => mos,
         Err(error) => {
             return Ok(vec![format!(

@@ -426,7 +426,7 @@ fn size_design(spec: &Spec, tables: &Tables) -> Result<Sized> {
     let pair_gm = table
         .at_current(
             first.pair.mos,
-            first.pair.length_um,
+            first.pair.finger(),
             pair_current / first.pair.width_um(),
             1.0,
             0.4,
@@ -546,7 +546,7 @@ fn placeholder_switches(spec: &Spec, tables: &Tables) -> Result<Vec<Switch>> {
         .iter()
         .map(|role| {
             let mos = match (role.node, headroom::level(spec, role.node)) {
-                (_, Some(level)) => switches::better_kind(table, SWITCH_CORNER.vdd, level)?.0,
+                (_, Some(level)) => switches::better_kind(table, switches::DRAFT_WIDTH_UM, SWITCH_CORNER.vdd, level)?.0,
                 (switches::Node::SinkDrain | switches::Node::BiasP, None) => crate::gmid::Mos::N,
                 (_, None) => crate::gmid::Mos::P,
             };
@@ -672,7 +672,8 @@ fn size_switches(design: &Design, tables: &Tables, chopper_ohms: f64, results: &
     let mut sized = Vec::new();
     for role in switches::ROLES {
         let levels = &sizing.operating.levels;
-        let (mos, _) = switches::better_kind(sizing_table, SWITCH_CORNER.vdd, levels.of(role.node))
+        let drawn = design.switch(role.name)?.width_um;
+        let (mos, _) = switches::better_kind(sizing_table, drawn, SWITCH_CORNER.vdd, levels.of(role.node))
             .with_context(|| format!("{}: choosing the kind of {}", SWITCH_CORNER.name, role.name))?;
         let draft = Switch {
             role,
@@ -688,7 +689,7 @@ fn size_switches(design: &Design, tables: &Tables, chopper_ohms: f64, results: &
             let corner = &result.operating.corner;
             let table = tables.get(corner.process, corner.temp_c)?;
             let levels = &result.operating.levels;
-            let per_um = switches::conductance_per_um(table, mos, corner.vdd, levels.of(role.node))?;
+            let per_um = switches::conductance_per_um(table, mos, drawn, corner.vdd, levels.of(role.node))?;
             let load = design.switch_load(&draft, result)?;
             let mut max_ohms = match role.duty {
                 Duty::Settles => switches::settling_limit(load, phase),

@@ -3,9 +3,10 @@
 
 use super::choices::{self, DRIVER, FOLD_RATIO, INPUT_PAIR, LOAD, NMOS_CASCODE, PMOS_CASCODE, SINK, SOURCE, TAIL};
 use super::device::{Device, Resistor};
-use crate::gmid::{BOLTZMANN, Table};
+use crate::gmid::{BOLTZMANN, Finger, Table};
 use crate::spec::InputPairSpec;
 use anyhow::{Context, Result, bail};
+use std::cell::Cell;
 
 /// Widest input-pair finger; wider fingers make the pair's rows long against the guard ring's reach
 pub const PAIR_MAX_FINGER_UM: f64 = 4.0;
@@ -120,14 +121,20 @@ pub fn first_stage(table: &Table, pair_current: f64) -> Result<FirstStage> {
     let ic = FOLD_RATIO * pair_current;
     let i3 = pair_current + ic;
 
-    let sized_pair = Device::sized("M1", "input pair", INPUT_PAIR, table, pair_current, 1.0, 0.4)?;
-    let layout = pair_layout(sized_pair.width_um(), INPUT_PAIR.length_um)?;
-    let pair = Device {
-        finger_width_um: layout.finger_width_nm as f64 / 1000.0,
-        fingers: layout.fingers,
-        length_um: layout.length_nm as f64 / 1000.0,
-        ..sized_pair
-    };
+    // The pair is sized at the finger width of its common-centroid array
+    let layout = Cell::new(None);
+    let (name, role) = ("M1", "input pair");
+    let pair = Device::sized_with(name, role, INPUT_PAIR, table, pair_current, (1.0, 0.4), |width_um| {
+        let array = pair_layout(width_um, INPUT_PAIR.length_um)?;
+        layout.set(Some(array));
+        Ok(Device {
+            finger_width_um: array.finger_width_nm as f64 / 1000.0,
+            fingers: array.fingers,
+            length_um: array.length_nm as f64 / 1000.0,
+            ..Device::with_width(name, role, INPUT_PAIR, pair_current, width_um)?
+        })
+    })?;
+    let layout = layout.get().context("the input pair has no array")?;
     let tail = Device::sized("M0", "tail", TAIL, table, 2.0 * pair_current, 0.35, 0.0)?;
     let source = Device::sized("M3", "folding source", SOURCE, table, i3, 0.35, 0.0)?;
     let pmos_cascode = Device::sized("M4", "pfet cascode", PMOS_CASCODE, table, ic, 0.4, 0.25)?;
@@ -155,7 +162,7 @@ pub fn second_stage(first: &FirstStage, driver_current: f64) -> Result<(Device, 
         driver_current,
         first.source.width_um() * driver_current / first.source.current_a,
     )?
-    .on_fingers_of(&first.source);
+    .copying(&first.source);
     let sink = &first.sink_half;
     let driver_width = sink.width_um() * load.current_a / sink.current_a;
     let fingers = (driver_width / sink.finger_width_um).round().max(1.0) as usize;
@@ -184,14 +191,14 @@ impl FirstStage {
     /// The whole finger counts of the tail and the sources move the currents a little, and the
     /// cascodes and sinks carry what the sources leave over from the pair.
     pub fn on_bias_fingers(self, bias: &super::bias::Bias) -> FirstStage {
-        let tail = self.tail.on_fingers_of(&bias.core_n);
-        let source = self.source.on_fingers_of(&bias.core_p);
+        let tail = self.tail.copying(&bias.core_n);
+        let source = self.source.copying(&bias.core_p);
         let pair_current = tail.current_a / 2.0;
         let cascode_current = source.current_a - pair_current;
         let carrying = |device: Device, current_a: f64| Device { current_a, ..device };
         FirstStage {
             pair: carrying(self.pair, pair_current),
-            nmos_cascode: carrying(self.nmos_cascode.on_fingers_of(&bias.cascode_n.diode), cascode_current),
+            nmos_cascode: carrying(self.nmos_cascode.copying(&bias.cascode_n.diode), cascode_current),
             pmos_cascode: carrying(self.pmos_cascode.in_one_finger(), cascode_current),
             sink_half: carrying(self.sink_half, cascode_current / 2.0),
             tail,
@@ -246,11 +253,17 @@ impl Opamp {
     }
 }
 
-/// Noise per unit current of the three first-stage roles at the design corner
+/// Noise per unit current of the three first-stage roles at the design corner. It is read before
+/// the devices have widths, at the widest finger that the generators draw; at a given gm/ID it
+/// hardly moves with the finger width.
 pub fn noise_per_current(table: &Table) -> Result<NoisePerCurrent> {
     let per = |choice: super::device::Choice, vds: f64, vsb: f64| -> Result<f64> {
+        let finger = Finger {
+            width_um: super::device::MAX_FINGER_UM,
+            length_um: choice.length_um,
+        };
         let point = table
-            .at_gm_id(choice.mos, choice.length_um, choice.gm_id, vds, vsb)
+            .at_gm_id(choice.mos, finger, choice.gm_id, vds, vsb)
             .context("noise per unit current")?;
         Ok(point.sth / point.id)
     };

@@ -1,10 +1,22 @@
 // Every switch of the front end, sized from its on-resistance at its own node voltage.
 
 use super::checks;
-use crate::gmid::{Mos, Table};
+use crate::gmid::{Finger, Mos, Table};
 use anyhow::{Result, bail};
 
 pub const SWITCH_LENGTH_UM: f64 = 0.15;
+
+/// Width of a switch whose kind is chosen before it is sized; the first pass of the sizing draws
+/// every switch at it
+pub const DRAFT_WIDTH_UM: f64 = 4.0;
+
+/// One finger of a switch of a width, which is drawn as a single finger
+pub fn finger(width_um: f64) -> Finger {
+    Finger {
+        width_um,
+        length_um: SWITCH_LENGTH_UM,
+    }
+}
 
 /// Widest switch; beyond it the charge that it injects and the clock load that it adds outgrow
 /// what the node gains, and a switch at a node voltage that suits neither kind is caught here
@@ -209,9 +221,9 @@ impl Levels {
     }
 }
 
-/// On-conductance per um of a switch of either kind at a node, gate at the far rail and body at
-/// its own rail (vdd for a pfet, vss for an nfet)
-pub fn conductance_per_um(table: &Table, mos: Mos, vdd: f64, node_v: f64) -> Result<f64> {
+/// On-conductance per um of a switch of either kind and a width at a node, gate at the far rail
+/// and body at its own rail (vdd for a pfet, vss for an nfet)
+pub fn conductance_per_um(table: &Table, mos: Mos, width_um: f64, vdd: f64, node_v: f64) -> Result<f64> {
     let (vgs, vsb) = match mos {
         Mos::N => (vdd - node_v, node_v),
         Mos::P => (node_v, vdd - node_v),
@@ -219,17 +231,17 @@ pub fn conductance_per_um(table: &Table, mos: Mos, vdd: f64, node_v: f64) -> Res
     if vgs <= 0.0 {
         return Ok(0.0);
     }
-    let point = table.at_bias(mos, SWITCH_LENGTH_UM, vgs.min(1.95), 0.0, vsb.max(0.0))?;
+    let point = table.at_bias(mos, finger(width_um), vgs.min(1.95), 0.0, vsb.max(0.0))?;
     Ok(point.gds)
 }
 
 /// Highest body bias in the tables
 pub const TABLE_VSB_V: f64 = 1.2;
 
-/// The kind that conducts better at the node: a pfet above mid-rail, an nfet below. A kind whose
-/// body bias lies beyond the tables is read with the body bias at the tables' edge, which
-/// overstates its conductance, so it can lose the choice but is refused if it wins.
-pub fn better_kind(table: &Table, vdd: f64, node_v: f64) -> Result<(Mos, f64)> {
+/// The kind that conducts better at the node at a width: a pfet above mid-rail, an nfet below. A
+/// kind whose body bias lies beyond the tables is read with the body bias at the tables' edge,
+/// which overstates its conductance, so it can lose the choice but is refused if it wins.
+pub fn better_kind(table: &Table, width_um: f64, vdd: f64, node_v: f64) -> Result<(Mos, f64)> {
     let read = |mos: Mos| -> Result<(f64, bool)> {
         let (vgs, vsb) = match mos {
             Mos::N => (vdd - node_v, node_v),
@@ -238,7 +250,7 @@ pub fn better_kind(table: &Table, vdd: f64, node_v: f64) -> Result<(Mos, f64)> {
         if vgs <= 0.0 {
             return Ok((0.0, false));
         }
-        let point = table.at_bias(mos, SWITCH_LENGTH_UM, vgs.min(1.95), 0.0, vsb.clamp(0.0, TABLE_VSB_V))?;
+        let point = table.at_bias(mos, finger(width_um), vgs.min(1.95), 0.0, vsb.clamp(0.0, TABLE_VSB_V))?;
         Ok((point.gds, vsb > TABLE_VSB_V))
     };
     let (n, n_edge) = read(Mos::N)?;
@@ -256,13 +268,17 @@ pub fn better_kind(table: &Table, vdd: f64, node_v: f64) -> Result<(Mos, f64)> {
 
 impl Switch {
     pub fn resistance(&self, table: &Table, vdd: f64, levels: &Levels) -> Result<f64> {
-        let per_um = conductance_per_um(table, self.mos, vdd, levels.of(self.role.node))?;
+        let per_um = conductance_per_um(table, self.mos, self.width_um, vdd, levels.of(self.role.node))?;
         Ok(1.0 / (per_um * self.width_um))
     }
 
     /// Gate capacitance that the clock drivers charge, per switch
     pub fn gate_cap(&self, table: &Table, vdd: f64) -> Result<f64> {
-        let point = table.at_bias(self.mos, self.length_um, vdd.min(1.95), 0.0, 0.0)?;
+        let finger = Finger {
+            width_um: self.width_um,
+            length_um: self.length_um,
+        };
+        let point = table.at_bias(self.mos, finger, vdd.min(1.95), 0.0, 0.0)?;
         Ok(point.cgg * self.width_um)
     }
 

@@ -13,15 +13,27 @@ edp dp 0 d 0 -1
 ebp bp 0 b 0 -1
 
 * DEVICES
-vn500 d dn500 0
-xn500 dn500 g 0 b sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1
-vp500 dp dp500 0
-xp500 dp500 gp 0 bp sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1
+vn500w1000 d dn500w1000 0
+xn500w1000 dn500w1000 g 0 b sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
+vp500w1000 dp dp500w1000 0
+xp500w1000 dp500w1000 gp 0 bp sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
+vn500w2000 d dn500w2000 0
+xn500w2000 dn500w2000 g 0 b sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1
+vp500w2000 dp dp500w2000 0
+xp500w2000 dp500w2000 gp 0 bp sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1
+vn500w5000 d dn500w5000 0
+xn500w5000 dn500w5000 g 0 b sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1
+vp500w5000 dp dp500w5000 0
+xp500w5000 dp500w5000 gp 0 bp sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1
 
 * NOISE SUM
 * out is the sum of every drain current at 1 V/A, so each device's noise at out is its drain-current noise
-hn500 sum1 0 vn500 1
-hp500 out sum1 vp500 1
+hn500w1000 sum1 0 vn500w1000 1
+hp500w1000 sum2 sum1 vp500w1000 1
+hn500w2000 sum3 sum2 vn500w2000 1
+hp500w2000 sum4 sum3 vp500w2000 1
+hn500w5000 sum5 sum4 vn500w5000 1
+hp500w5000 out sum5 vp500w5000 1
 
 .control
 set wr_singlescale
@@ -30,7 +42,8 @@ set numdgt=6
 set appendwrite
 
 * NOISE
-* Noise runs first, because a save list would also drop the noise contributions
+* Noise runs first, because a save list would also drop the noise contributions. wrdata writes
+* the whole plot, because naming each contribution costs time with the square of the devices.
 foreach vsb_value 0 0.3
 alter vsb dc = $vsb_value
 foreach vds_value 0.3 0.9
@@ -42,7 +55,7 @@ setplot noise1
 let bias_vgs = 0 * frequency + $vgs_value
 let bias_vds = 0 * frequency + $vds_value
 let bias_vsb = 0 * frequency + $vsb_value
-wrdata noise.txt bias_vgs bias_vds bias_vsb onoise.m.xn500.msky130_fd_pr__nfet_01v8.id onoise.m.xn500.msky130_fd_pr__nfet_01v8.1overf onoise.m.xp500.msky130_fd_pr__pfet_01v8.id onoise.m.xp500.msky130_fd_pr__pfet_01v8.1overf
+wrdata noise.txt all
 unset wr_vecnames
 destroy all
 end
@@ -50,7 +63,14 @@ end
 end
 
 * DC SWEEPS
-save v(g) v(d) v(b) @m.xn500.msky130_fd_pr__nfet_01v8[id] @m.xn500.msky130_fd_pr__nfet_01v8[gm] @m.xn500.msky130_fd_pr__nfet_01v8[gds] @m.xn500.msky130_fd_pr__nfet_01v8[gmbs] @m.xn500.msky130_fd_pr__nfet_01v8[vth] @m.xn500.msky130_fd_pr__nfet_01v8[vdsat] @m.xn500.msky130_fd_pr__nfet_01v8[cgg] @m.xn500.msky130_fd_pr__nfet_01v8[cgd] @m.xn500.msky130_fd_pr__nfet_01v8[cgso] @m.xn500.msky130_fd_pr__nfet_01v8[cgdo] @m.xn500.msky130_fd_pr__nfet_01v8[cgbo] @m.xp500.msky130_fd_pr__pfet_01v8[id] @m.xp500.msky130_fd_pr__pfet_01v8[gm] @m.xp500.msky130_fd_pr__pfet_01v8[gds] @m.xp500.msky130_fd_pr__pfet_01v8[gmbs] @m.xp500.msky130_fd_pr__pfet_01v8[vth] @m.xp500.msky130_fd_pr__pfet_01v8[vdsat] @m.xp500.msky130_fd_pr__pfet_01v8[cgg] @m.xp500.msky130_fd_pr__pfet_01v8[cgd] @m.xp500.msky130_fd_pr__pfet_01v8[cgso] @m.xp500.msky130_fd_pr__pfet_01v8[cgdo] @m.xp500.msky130_fd_pr__pfet_01v8[cgbo]
+* One save line per device, because ngspice drops a save of more than about 1000 vectors
+save v(g) v(d) v(b)
+save @m.xn500w1000.msky130_fd_pr__nfet_01v8[id] @m.xn500w1000.msky130_fd_pr__nfet_01v8[gm] @m.xn500w1000.msky130_fd_pr__nfet_01v8[gds] @m.xn500w1000.msky130_fd_pr__nfet_01v8[gmbs] @m.xn500w1000.msky130_fd_pr__nfet_01v8[vth] @m.xn500w1000.msky130_fd_pr__nfet_01v8[vdsat] @m.xn500w1000.msky130_fd_pr__nfet_01v8[cgg] @m.xn500w1000.msky130_fd_pr__nfet_01v8[cgd] @m.xn500w1000.msky130_fd_pr__nfet_01v8[cgso] @m.xn500w1000.msky130_fd_pr__nfet_01v8[cgdo] @m.xn500w1000.msky130_fd_pr__nfet_01v8[cgbo]
+save @m.xp500w1000.msky130_fd_pr__pfet_01v8[id] @m.xp500w1000.msky130_fd_pr__pfet_01v8[gm] @m.xp500w1000.msky130_fd_pr__pfet_01v8[gds] @m.xp500w1000.msky130_fd_pr__pfet_01v8[gmbs] @m.xp500w1000.msky130_fd_pr__pfet_01v8[vth] @m.xp500w1000.msky130_fd_pr__pfet_01v8[vdsat] @m.xp500w1000.msky130_fd_pr__pfet_01v8[cgg] @m.xp500w1000.msky130_fd_pr__pfet_01v8[cgd] @m.xp500w1000.msky130_fd_pr__pfet_01v8[cgso] @m.xp500w1000.msky130_fd_pr__pfet_01v8[cgdo] @m.xp500w1000.msky130_fd_pr__pfet_01v8[cgbo]
+save @m.xn500w2000.msky130_fd_pr__nfet_01v8[id] @m.xn500w2000.msky130_fd_pr__nfet_01v8[gm] @m.xn500w2000.msky130_fd_pr__nfet_01v8[gds] @m.xn500w2000.msky130_fd_pr__nfet_01v8[gmbs] @m.xn500w2000.msky130_fd_pr__nfet_01v8[vth] @m.xn500w2000.msky130_fd_pr__nfet_01v8[vdsat] @m.xn500w2000.msky130_fd_pr__nfet_01v8[cgg] @m.xn500w2000.msky130_fd_pr__nfet_01v8[cgd] @m.xn500w2000.msky130_fd_pr__nfet_01v8[cgso] @m.xn500w2000.msky130_fd_pr__nfet_01v8[cgdo] @m.xn500w2000.msky130_fd_pr__nfet_01v8[cgbo]
+save @m.xp500w2000.msky130_fd_pr__pfet_01v8[id] @m.xp500w2000.msky130_fd_pr__pfet_01v8[gm] @m.xp500w2000.msky130_fd_pr__pfet_01v8[gds] @m.xp500w2000.msky130_fd_pr__pfet_01v8[gmbs] @m.xp500w2000.msky130_fd_pr__pfet_01v8[vth] @m.xp500w2000.msky130_fd_pr__pfet_01v8[vdsat] @m.xp500w2000.msky130_fd_pr__pfet_01v8[cgg] @m.xp500w2000.msky130_fd_pr__pfet_01v8[cgd] @m.xp500w2000.msky130_fd_pr__pfet_01v8[cgso] @m.xp500w2000.msky130_fd_pr__pfet_01v8[cgdo] @m.xp500w2000.msky130_fd_pr__pfet_01v8[cgbo]
+save @m.xn500w5000.msky130_fd_pr__nfet_01v8[id] @m.xn500w5000.msky130_fd_pr__nfet_01v8[gm] @m.xn500w5000.msky130_fd_pr__nfet_01v8[gds] @m.xn500w5000.msky130_fd_pr__nfet_01v8[gmbs] @m.xn500w5000.msky130_fd_pr__nfet_01v8[vth] @m.xn500w5000.msky130_fd_pr__nfet_01v8[vdsat] @m.xn500w5000.msky130_fd_pr__nfet_01v8[cgg] @m.xn500w5000.msky130_fd_pr__nfet_01v8[cgd] @m.xn500w5000.msky130_fd_pr__nfet_01v8[cgso] @m.xn500w5000.msky130_fd_pr__nfet_01v8[cgdo] @m.xn500w5000.msky130_fd_pr__nfet_01v8[cgbo]
+save @m.xp500w5000.msky130_fd_pr__pfet_01v8[id] @m.xp500w5000.msky130_fd_pr__pfet_01v8[gm] @m.xp500w5000.msky130_fd_pr__pfet_01v8[gds] @m.xp500w5000.msky130_fd_pr__pfet_01v8[gmbs] @m.xp500w5000.msky130_fd_pr__pfet_01v8[vth] @m.xp500w5000.msky130_fd_pr__pfet_01v8[vdsat] @m.xp500w5000.msky130_fd_pr__pfet_01v8[cgg] @m.xp500w5000.msky130_fd_pr__pfet_01v8[cgd] @m.xp500w5000.msky130_fd_pr__pfet_01v8[cgso] @m.xp500w5000.msky130_fd_pr__pfet_01v8[cgdo] @m.xp500w5000.msky130_fd_pr__pfet_01v8[cgbo]
 set wr_vecnames
 alter vsb dc = 0
 dc vgs 0 1.95 0.025 vds 0 1.8 0.45

@@ -108,7 +108,7 @@ The planted patch `tests/faults/cmfb_on_first_stage.patch` moves the SC CMFB ont
 ## Open points
 
 - The noise model leaves out flicker noise, and the pair's flicker at the chopping frequency is three to four times its thermal noise (above).
-- The gm/ID tables are taken with 5 um fingers. Narrow devices sit at other voltages than the tables say, and ngspice puts `bias_p` about 100 mV higher than the tables at tt and 27 C. The currents still track, because every mirror shares its finger width.
+- The gm/ID tables hold five finger widths, and every device is read at its own. In an ngspice operating point of the loop bench on 2026-12-21, `bias_p` and `bias_n` lie within 1.3 mV of the sizing at tt_27, ss_cold and ff_hot, where the 5 um tables left them 4 to 10 mV off (`doc/sizing.md`). The cascode lines are still 12.0 and -10.6 mV off at ff_hot, from the drops across RCN and RCP.
 - The latch and the CMFB's inverters and refresh switches use fixed minimum sizes rather than sized roles.
 - The bench's DC paths and the CMFB's DC equivalent are ideal. The switched refresh is simulated only in the transient benches of step 5.
 - The one-sided first-stage current-source mismatch of design review 13 has not been run on this schematic yet.

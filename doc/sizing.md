@@ -124,11 +124,25 @@ With the first stage of this revision every corner is refused by the cascode ter
 
 ## What the model leaves out
 
-- The tables are taken with 5 um fingers, and the narrow-width shift of the threshold is not modelled. Mirrors hold their ratios, because each family shares one finger width, but absolute voltages of narrow devices differ: ngspice puts V_BP about 100 mV higher than the tables at tt and 27 C, because MB3 is a 0.51 um finger.
+- The tables hold five finger widths (0.42, 1, 2, 5 and 100 um), and a finger between two of them is interpolated in ln W. For analog fingers of 1 to 4 um this keeps V_GS at a given current density within 5.4 mV of ngspice sweeps of single fingers at tt, ss and ff, and switch conductance within 4 % above 1 um. Between 0.42 and 1 um the kit's bin edge at 0.55 um leaves up to 27 mV, and no analog finger of this sizing lies there. The loop bench's operating point against the sizing is in the table below.
 - Junction capacitance is estimated at 0.9 fF per um of width, because the tables are taken without diffusion areas. The extract of the sized pair (`doc/input_pair.md`) gives each inner source or drain region 0.145 um2 of area and 1.15 um of perimeter per um of width. The estimate has not been compared with the kit's junction model yet.
 - Both chopper states are taken as equal, because each state's switches are the same size at the same node.
 - The SC CMFB is taken as ideal: its capacitors load the outputs, and its refresh holds the control node at the bias line plus the output error.
 - The clock drivers are taken to draw twice the charge of the switch gates each period.
 - The split sinks are taken as matched. A mismatch between the halves of a sink turns part of their gm into a conductance across the first-stage outputs, which lowers the first stage's differential gain. The DC gain above is for matched halves. The loop bench's Monte Carlo will show the spread.
+
+An ngspice operating point of the loop bench (the circuit of `benches/loop.sp` with the corner's model sections and an `op` alone) was run on 2026-12-21 at tt_27, ss_cold and ff_hot with the netlists of commit cc8d591, whose tables held only 5 um fingers, and with those of the sizing that reads every device at its own finger width. The table gives ngspice minus `nodes_v` of `build/predictions.json`, in mV.
+
+| node | tt_27, 5 um | tt_27 | ss_cold, 5 um | ss_cold | ff_hot, 5 um | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| `bias_p` | +6.7 | -0.7 | +5.0 | -1.3 | +9.9 | +0.5 |
+| `bias_n` | +7.2 | +1.1 | +9.3 | +0.8 | +4.3 | +1.1 |
+| `cascode_n` | +16.6 | -0.5 | +17.0 | -6.5 | +20.9 | +12.0 |
+| `cascode_p` | -1.2 | -1.5 | -1.5 | +1.8 | -5.3 | -10.6 |
+| `tail` | +13.4 | +16.7 | +12.2 | +16.3 | +15.0 | +17.4 |
+| `fold` | +10.7 | +2.9 | +10.3 | +5.2 | +6.1 | -5.8 |
+| pair V_GS | +7.1 | +4.0 | +8.0 | +4.0 | +5.8 | +3.7 |
+
+The bias lines now agree within 1.3 mV. The tail sits 16 to 17 mV higher in ngspice, because the sizing takes the summing nodes 20 mV below V_AGND and the operating point holds them at V_AGND. The pair's V_GS, the gate less the tail, is what the tables set, and it differs by 4 mV. At ff_hot the cascode lines are 12.0 and -10.6 mV off. That error is in the drops across RCN and RCP (539.5 mV against 529.1 mV, and 431.4 mV against 422.7 mV), while the diodes' V_GS agree within 2 mV.
 
 `brusize predict` compares the current, unity-gain frequency and input noise with the loop bench on the op-amp's schematic at the six corners of the specification (`doc/opamp.md`). The tests also check them against hand calculations at tt and 27 C (`tests/sizing.rs`), and check the loop model against an ngspice AC run of the same small-signal circuit (`tests/loop_model.rs`).
