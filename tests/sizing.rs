@@ -371,14 +371,17 @@ fn a_driver_just_past_its_widest_is_refused_by_name() {
     }
     let load = |gates: usize| drivers::size_roles(design, tables(), &[role(gates)]).unwrap()[0].load_f;
     let (one, per_gate) = (load(1), load(2) - load(1));
+    // the width needed, read at the 40 um that the widest driver is drawn at, since the current per
+    // um changes with the finger width
+    let widest = 40.0;
     let width = |gates: usize| {
         let load = one + per_gate * (gates - 1) as f64;
         [Mos::N, Mos::P]
-            .map(|mos| drivers::edge_s(tables(), mos, 1.0, load).unwrap() / EDGE_S)
+            .map(|mos| widest * drivers::edge_s(tables(), mos, widest, load).unwrap() / EDGE_S)
             .into_iter()
             .fold(0.0, f64::max)
     };
-    let last = (2..2000).take_while(|&gates| width(gates) <= 40.0).last().unwrap();
+    let last = (2..2000).take_while(|&gates| width(gates) <= widest).last().unwrap();
     assert!(
         drivers::size_roles(design, tables(), &[role(last)]).is_ok(),
         "{last} gates"
@@ -388,8 +391,9 @@ fn a_driver_just_past_its_widest_is_refused_by_name() {
 }
 
 // Finding 17: the pole rule of the switches in the loop holds at the crossings too. The plate switches
-// sized for it pass at ss, -40 C and 1.98 V, and the same switches at a fifth less width fail there
-// with a line that names the crossing.
+// sized for it pass at ss, -40 C and 1.98 V, and the same switches at three quarters of their width fail
+// there with a line that names the crossing. The sizing keeps a factor of 0.8 in hand, and a narrower
+// finger conducts a little more per um, so 0.8 of the width still passes.
 #[test]
 fn the_switch_pole_rule_holds_at_the_crossing_and_fails_just_past_it() {
     use brusize::sizing::corners;
@@ -401,7 +405,7 @@ fn the_switch_pole_rule_holds_at_the_crossing_and_fails_just_past_it() {
 
     let mut narrow = design.clone();
     for switch in narrow.switches.iter_mut().filter(|s| s.role.name == "plate steering") {
-        switch.width_um *= 0.8;
+        switch.width_um *= 0.75;
     }
     let result = narrow.evaluate(tables(), kind, &crossing).unwrap();
     let refused = narrow.check(tables(), &result).join("\n");
