@@ -30,7 +30,7 @@ $(BRUSIZE): $(SOURCES)
 	$(CARGO) build --locked
 	@touch $@
 
-# The sweeps take one to three minutes, so they rerun only when the deck code or the kit changes.
+# The sweeps take about four minutes on 8 cores and eight on 2, so they rerun only when the deck code or the kit changes.
 # The kit stamp is rewritten only when the spec names another kit or PDK_ROOT moves, so other edits
 # of the spec leave the tables alone. Its rule runs every time because PDK_ROOT is no file, and the
 # + lets make -n run it too.

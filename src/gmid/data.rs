@@ -22,11 +22,17 @@ pub struct WrData {
 }
 
 impl WrData {
-    /// Reads a file line by line, so that a table of some 300 MB is never held as text
+    /// Reads a file line by line, so that a table of some 300 MB is never held as text; a name ending in
+    /// .gz is read through gzip
     pub fn read(path: &Path) -> Result<WrData> {
         let file = std::fs::File::open(path).with_context(|| format!("reading {}", path.display()))?;
+        let reader: Box<dyn BufRead> = if path.extension().is_some_and(|ext| ext == "gz") {
+            Box::new(std::io::BufReader::new(flate2::read::GzDecoder::new(file)))
+        } else {
+            Box::new(std::io::BufReader::new(file))
+        };
         let mut failure = None;
-        let lines = std::io::BufReader::new(file)
+        let lines = reader
             .lines()
             .map_while(|line| line.map_err(|error| failure = Some(error)).ok());
         let data = WrData::from_lines(path, lines);
@@ -282,12 +288,20 @@ fn noise_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, Finger, BiasGrid<
     Ok(out)
 }
 
-/// A table file of a stamped deck folder, which a failed or interrupted run can leave out
-fn read_table(path: &Path, mend: &str) -> Result<WrData> {
-    if !path.is_file() {
-        bail!("{}: missing table file; {mend}", path.display());
+/// A table file of a stamped deck folder, plain or as its gzip file, which a failed or interrupted run
+/// can leave out
+pub fn read_table(path: &Path, mend: &str) -> Result<WrData> {
+    let compressed = super::run::compressed_path(path);
+    match (path.is_file(), compressed.is_file()) {
+        (true, true) => bail!(
+            "{} and {} are both there, so the folder holds two runs; {mend}",
+            path.display(),
+            compressed.display()
+        ),
+        (true, false) => WrData::read(path),
+        (false, true) => WrData::read(&compressed),
+        (false, false) => bail!("{}: missing table file; {mend}", path.display()),
     }
-    WrData::read(path)
 }
 
 pub fn load_table(dir: &Path, process: Process, temp_c: i32, grid: &Grid) -> Result<Table> {
@@ -413,4 +427,51 @@ pub fn load_passives(dir: &Path) -> Result<Passives> {
     Ok(Passives {
         corners: [typ?, low?, high?],
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::gmid::run::{compress, compressed_path};
+
+    const TEXT: &str = " v-sweep  @m.x[id]  @m.x[gm]\n 0.0  1.5e-6  2.0e-5\n 0.1  3.5e-6  4.0e-5\n";
+
+    fn scratch(test: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("brusize-tables-{}-{test}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    #[test]
+    fn a_compressed_table_reads_as_the_plain_one() {
+        let dir = scratch("compressed");
+        let path = dir.join("dc.txt");
+        std::fs::write(&path, TEXT).unwrap();
+        let plain = read_table(&path, "mend").unwrap();
+        compress(&path).unwrap();
+        assert!(!path.exists() && compressed_path(&path).is_file());
+        let unpacked = read_table(&path, "mend").unwrap();
+        assert_eq!(unpacked.names, plain.names);
+        assert_eq!(unpacked.values, plain.values);
+        assert_eq!(unpacked.values, [0.0, 1.5e-6, 2.0e-5, 0.1, 3.5e-6, 4.0e-5]);
+    }
+
+    #[test]
+    fn two_copies_a_garbled_gzip_or_none_fail() {
+        let dir = scratch("refused");
+        let path = dir.join("dc.txt");
+        std::fs::write(&path, TEXT).unwrap();
+        std::fs::write(compressed_path(&path), b"not gzip at all").unwrap();
+        let both = format!("{:#}", read_table(&path, "mend").unwrap_err());
+        assert!(both.contains("are both there") && both.ends_with("mend"), "{both}");
+
+        std::fs::remove_file(&path).unwrap();
+        let garbled = format!("{:#}", read_table(&path, "mend").unwrap_err());
+        assert!(garbled.contains("dc.txt.gz"), "{garbled}");
+
+        std::fs::remove_file(compressed_path(&path)).unwrap();
+        let missing = format!("{:#}", read_table(&path, "mend").unwrap_err());
+        assert!(missing.contains("missing table file; mend"), "{missing}");
+    }
 }

@@ -64,7 +64,7 @@ pub fn run_tables(kit_dir: &Path, out: &Path, jobs: usize) -> Result<RunSummary>
             corners.push((process, temp_c));
         }
     }
-    sweep(&kit, &grid, &corners, out, jobs)?;
+    sweep(&kit, &grid, &corners, out, jobs, Storage::Compressed)?;
     let tables = Tables::load(out)?;
     let mut rows: Vec<DeckRows> = tables
         .tables()
@@ -88,7 +88,7 @@ pub fn run_slice(kit_dir: &Path, out: &Path, jobs: usize) -> Result<RunSummary> 
     let start = Instant::now();
     let kit = check_kit(kit_dir)?;
     let grid = Grid::slice();
-    sweep(&kit, &grid, &[(Process::Tt, 27)], out, jobs)?;
+    sweep(&kit, &grid, &[(Process::Tt, 27)], out, jobs, Storage::Plain)?;
     let table = Table::load(out, Process::Tt, 27, &grid)?;
     let passives = Passives::load(out)?;
     let mut rows = vec![DeckRows {
@@ -102,10 +102,18 @@ pub fn run_slice(kit_dir: &Path, out: &Path, jobs: usize) -> Result<RunSummary> 
     })
 }
 
+/// How the transistor decks' tables are kept once ngspice has written them
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Storage {
+    Plain,
+    /// gzip, because the full tables at five finger widths are some 2.5 GB of text
+    Compressed,
+}
+
 /// Runs the transistor decks of a grid and the passive decks, the long transistor decks first.
 /// Each deck is reported on stderr as it ends, and its folder is stamped with its grid once it
 /// has run.
-fn sweep(kit: &Path, grid: &Grid, corners: &[(Process, i32)], out: &Path, jobs: usize) -> Result<()> {
+fn sweep(kit: &Path, grid: &Grid, corners: &[(Process, i32)], out: &Path, jobs: usize, storage: Storage) -> Result<()> {
     let mut decks = Vec::new();
     let mut stamps = Vec::new();
     for &(process, temp_c) in corners {
@@ -124,7 +132,13 @@ fn sweep(kit: &Path, grid: &Grid, corners: &[(Process, i32)], out: &Path, jobs: 
     let done = Mutex::new(0);
     run_each(&decks, out, jobs, |index, seconds, result| {
         let deck = &decks[index];
+        let transistors = index < corners.len();
         let result = result.and_then(|()| {
+            if transistors && storage == Storage::Compressed {
+                for name in &deck.outputs {
+                    compress(&out.join(&deck.name).join(name))?;
+                }
+            }
             let path = out.join(&deck.name).join(stamp::STAMP_FILE);
             std::fs::write(&path, &stamps[index]).with_context(|| format!("writing {}", path.display()))
         });
@@ -143,6 +157,28 @@ fn progress(deck: &Deck, seconds: f64, count: usize, total: usize, passed: bool)
         deck::devices(&deck.text).join(" "),
         if passed { "" } else { ", failed" }
     )
+}
+
+/// The gzip file that stands for a table file
+pub fn compressed_path(path: &Path) -> PathBuf {
+    let mut name = path.as_os_str().to_owned();
+    name.push(".gz");
+    PathBuf::from(name)
+}
+
+/// Replaces a file by its gzip file
+pub fn compress(path: &Path) -> Result<()> {
+    let target = compressed_path(path);
+    let write = || -> std::io::Result<()> {
+        let mut input = std::io::BufReader::new(File::open(path)?);
+        let output = std::io::BufWriter::new(File::create(&target)?);
+        let mut encoder = flate2::write::GzEncoder::new(output, flate2::Compression::fast());
+        std::io::copy(&mut input, &mut encoder)?;
+        use std::io::Write;
+        encoder.finish()?.flush()
+    };
+    write().with_context(|| format!("compressing {} into {}", path.display(), target.display()))?;
+    std::fs::remove_file(path).with_context(|| format!("removing {}", path.display()))
 }
 
 fn remove_if_present(path: &Path) -> Result<()> {
@@ -221,9 +257,11 @@ fn run_deck(deck: &Deck, out: &Path) -> Result<()> {
     std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
     let log = folder.join("ngspice.log");
 
-    // Old outputs go first, because the decks append to their files, and the old stamp with them
+    // Old outputs go first, plain or compressed, because the decks append to their files, and the old
+    // stamp with them
     for name in deck.outputs.iter().chain(&["ngspice.log", stamp::STAMP_FILE]) {
         remove_if_present(&folder.join(name))?;
+        remove_if_present(&compressed_path(&folder.join(name)))?;
     }
     for (name, text) in [(".spiceinit", SPICEINIT), ("deck.sp", deck.text.as_str())] {
         let path = folder.join(name);

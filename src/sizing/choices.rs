@@ -38,7 +38,7 @@ pub const PMOS_CASCODE: Choice = Choice {
     length_um: 2.0,
     reason: "high gm/ID for a small V_DSAT and a low V_SG, because at 1.62 V and 125 C the pfet cascode \
              bias must fit the folding sources' drop, its own V_SG and its feed's V_DSAT under the supply; the \
-             cascodes lie behind the upper demodulating chopper, so each is one 2 um finger of about 44 um^2, \
+             cascodes lie behind the upper demodulating chopper, so each is one 2 um finger of about 50 um^2, \
              which keeps its threshold mismatch at the input below the offset-term limit",
 };
 
