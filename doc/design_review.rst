@@ -17,10 +17,13 @@ bench, and rows 1, 3, 8 and 16 in part by the equation module, the charge
 model and the noise model of step 4. Rows 1, 3, 5, 9, 12, 17, 18 and 22 are
 covered in part by the transfer and supply benches of the front-end
 schematic (step 5a), their tests and ``brusize charge-check``, and rows 6
-and 24 in part by the CI budget note. Rows 10, 11, 13 to 15, 19 to 21, 23
-and 25 are covered by no test yet. The bench and fault figures of step 5a come
-from the ``signoff run`` of 2026-12-21 on the schematic, apart from the
-chopper runs of row 18. The front end has no layout yet, so no row is judged
+and 24 in part by the CI budget note. Rows 16, 17, 20 and 25 are covered in
+part by the resize of step 5b: the noise bench, the sizing's offset terms,
+the pole rule at the crossings and the headroom check at the settled
+summing-node level, with their tests. Rows 10, 11, 13 to 15, 19, 21 and 23
+are covered by no test yet. The bench and fault figures come from the
+``signoff run`` of 2026-12-21 at commit 063e6cd on the schematic, apart from the chopper runs
+of row 18 and the study runs that a row names. The front end has no layout yet, so no row is judged
 after extraction. Later work that changes the architecture gets the same
 review and adds its findings here.
 
@@ -342,8 +345,15 @@ layout and its layout check.
        harmonics of fs (``opamp_excess``). ``brusize noise`` on the schematic
        puts it at 83 to 90 aF, 1.0 to 1.3 times the sampled floor, and the
        total at 118.6 to 134.0 aF against the 150 aF row
-       (``doc/noise.md``). The resize of the input pair and the noise bench
-       come in step 5b and do not exist yet.
+       (``doc/noise.md``). In step 5b the pair became 24 fingers of 3.7 by
+       3 um per device (266 um^2), whose 1/f density at 64 kHz lies below
+       its thermal floor at every corner in the tables, and the sinks and
+       folding sources got 4 um. The noise bench (``brusize noise-bench``)
+       judges the ``noise`` row at all six corners in ``signoff run``:
+       52.0 to 67.9 aF on the schematic, with 60.35 to 62.67 dB of dynamic
+       range (``signoff run`` of 2026-12-21 at commit 063e6cd). ``scripts/noise_study.sh`` records the
+       candidates, among them the 0.5 um pair at 114.0 to 131.9 aF. The
+       six noise prediction rows of use case 4 are closed.
    * - 17
      - With V_AGND at 1.05 V the pfet switches get 1.05 V of V_SG, while
        their threshold at ss and -40 C is about -1.08 V. They conduct in
@@ -358,12 +368,16 @@ layout and its layout check.
        specification's ranges. V_AGND is revisited once the larger input
        pair frees about 80 to 95 mV of V_GS at ss and -40 C, with V_R -
        V_AGND kept at 0.5 V and V_R below the lowest vdd.
-     - The loop bench carries the sized switches and meets the
-       ``phase_margin`` row at ss_cold with 93.7 degrees (row 7). The
-       transfer bench reads 1.762 mV/fF at ss_cold, close to the 1.77 mV/fF
-       that the MIM corner alone gives. ``brusize size`` checks the
-       switch-pole rule at the corners only, and no check at the crossings
-       exists yet. V_AGND is revisited in step 5b.
+     - In step 5b V_AGND moved to 1.10 V and V_R to 1.60 V, 20 mV below the
+       lowest vdd. ``brusize size`` now sizes the switches in the loop for
+       the pole rule at the crossings too and refuses a design that breaks
+       it there; ``the_switch_pole_rule_holds_at_the_crossing_and_fails_just_past_it``
+       holds the plate switches at ss, -40 C and 1.98 V and refuses them at
+       a fifth less width. With the rule at the crossings, V_AGND = 1.05 V
+       needs 30.2 um plate switches where 1.10 V needs 12.0 um (noise
+       study of 2026-12-21 at commit cc8d591), and the 1.05 V candidate of ``scripts/noise_study.sh`` reads a nonlinearity
+       of 0.044 % FS at ff_hot against 0.014 % at 1.10 V. The loop bench
+       meets the ``phase_margin`` row at ss_cold with 97.2 degrees.
    * - 18
      - The chopper state is held by a NOR latch, whose two outputs are both
        low for a moment at every ``phi1d`` and ``phi2d`` edge. All four
@@ -419,11 +433,20 @@ layout and its layout check.
        this one, and that of the nfet cascodes with the sinks, below
        0.02 mV at the input, with long pair and folding devices and more
        area per cascode finger (step 5b). A characterisation run puts 5 mV
-       in series with one cascode gate and expects about 5 x 0.019 x 41.4 =
-       4 mV at the output for the sizing before the resize.
-     - The sizing's offset prediction (step 5b), and the offset row with its
-       Monte Carlo and the cascode run among the characterisation runs
-       (step 5c). None of them exists yet.
+       in series with one cascode gate. For the sizing before the resize the
+       review expected 5 x 0.019 x 41.4 = 4 mV at the output; with the
+       source's body effect (a share of about 0.82) the sizing's model and a
+       DC run of the op-amp give about 3.2 mV.
+     - ``src/sizing/offset.rs`` predicts the pfet-cascode, nfet-cascode and
+       second-stage terms at every corner and crossing from the kit's
+       mismatch (``scripts/mismatch_study.sh``: 8.13 and 8.20 mV um for an
+       nfet and a pfet pair), and ``brusize size`` refuses any above
+       0.02 mV. Its tests hold 5 mV on each gate against a DC ngspice run
+       within 0.5 %. The sizing of step 5b gives at most 17.1 uV
+       (the pfet cascode at ss, -40 C with low passives), with each pfet
+       cascode one 2 um finger of about 50 um^2, the pair at 3 um and the folding sources at
+       4 um. The offset row with its Monte Carlo and the cascode run come in
+       step 5c.
    * - 21
      - The start-up bench had been given the transient rules of the other
        benches, a start from the ``.ic`` of equation (7) and a void when the
@@ -505,12 +528,17 @@ layout and its layout check.
        headroom check of the input pair takes the inputs at V_AGND, so at
        ss_cold it overstates its 50 mV margin by 14 mV.
      - Low
-     - None yet. The headroom check is to take the settled input common
-       mode when V_AGND is revisited in step 5b. The start-up bench of step
-       5c shows the level after a start from 0 V.
+     - The headroom check takes the pair's gates 20 mV below V_AGND, and
+       the operating point of the sizing does the same. The start-up bench
+       of step 5c shows the level after a start from 0 V.
      - Found in step 5a by a copy of the supply bench's balanced point run
-       for 200 periods at ss_cold and tt_hot on 2026-12-21, outside CI. The
-       copy is not kept, and no test covers the row yet.
+       for 200 periods at ss_cold and tt_hot on 2026-12-21, outside CI.
+       ``scripts/summing_node_cm.sh`` now makes that run at the six
+       corners: on the sizing of step 5b the summing nodes settle between
+       3.1 mV below and 0.05 mV above V_AGND (run of 2026-12-21 on the
+       netlists of commit 063e6cd). The refusal of a short V_AGND names the 20 mV, and
+       ``a_v_agnd_without_headroom_for_the_pair_is_refused_by_name`` checks
+       that the printed need holds it.
 
 No requirement is eased to close these findings. The narrowing of the
 Monte Carlo to tt and 125 C in the first fix of row 6 eased the offset row

@@ -26,7 +26,7 @@ The binary has one subcommand per step:
 
 | command | does |
 | --- | --- |
-| `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/` unless `--out` is given, and prints a line on stderr as each deck finishes; with `--slice`, only the reduced grid at tt and 27 C and the passives, into the test slice `tests/cases/gmid_slice/` unless `--out` is given |
+| `brusize tables` | writes and runs the ngspice sweeps of `nfet_01v8` and `pfet_01v8` (tt, ss and ff at -40, 27 and 125 C) and of `res_high_po` and `cap_mim_m3_1` at their corners, into `build/gmid/` unless `--out` is given, keeps the transistor tables as gzip files (`dc.txt.gz`, `noise.txt.gz`, about 1 GB in all), and prints a line on stderr as each deck finishes; with `--slice`, only the reduced grid at tt and 27 C and the passives, into the test slice `tests/cases/gmid_slice/` unless `--out` is given |
 | `brusize kit-stamp` | writes `build/kit.txt`, the kit's name and folder, only when they change, so that `make` sweeps the tables again only when the kit changes |
 | `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json` together or not at all; it refuses a design that breaks a limit, naming the corner and device, and where `references.v_agnd` or `references.v_r` leaves the input pair without headroom or a switch body outside the tables, it names the key and the millivolts missing |
 | `brusize netlist --cell input_pair\|opamp\|bias\|frontend --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
@@ -42,7 +42,7 @@ Each transistor table is one ngspice deck with one device per channel length (0.
 
 `cargo test` on its own needs the full tables in `build/gmid/`, so run `make tables` first (`make test` does both).
 
-`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners, and `scripts/chopper_drive.sh` runs the transfer bench with three drives of the input chopper. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst`, `doc/opamp.md` and `doc/frontend.md` record their last runs.
+`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range and at the sized array, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners, and `scripts/chopper_drive.sh` runs the transfer bench with three drives of the input chopper. `scripts/noise_study.sh` runs the first-stage candidates of `scripts/noise_study/` and the committed sizing on the loop, transfer and supply benches and the noise model, `scripts/mismatch_study.sh` measures the kit's threshold mismatch of single-finger pairs, and `scripts/summing_node_cm.sh` runs the supply bench's balanced point for 200 periods for the settled common mode of the summing nodes. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst`, `doc/opamp.md`, `doc/frontend.md`, `doc/noise.md` and `doc/sizing.md` record their last runs.
 
 `make netlists` and `make benches` copy the netlists and benches just built over the committed ones in `netlists/` and `benches/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build. `make test` runs `brusize charge-check`, `brusize predict` and `brusize noise` after `signoff run`.
 
@@ -52,7 +52,7 @@ Each transistor table is one ngspice deck with one device per channel length (0.
 | --- | --- |
 | `signoff` | the project's sign-off: DRC (Magic and KLayout), LVS (netgen), extraction, benches, rebuilt views and planted faults |
 | Magic, netgen, KLayout, ngspice | called by `signoff` |
-| Rust (cargo) | builds `brusize`; crates `gds21`, `serde`, `serde_json`, `toml`, `clap`, `anyhow`, all served by the registry as named |
+| Rust (cargo) | builds `brusize`; crates `gds21`, `serde`, `serde_json`, `toml`, `clap`, `anyhow`, `flate2`, all served by the registry as named |
 | SKY130 PDK | `$PDK_ROOT/sky130A` |
 
 `.ci/run` installs the Debian packages it needs when they are missing, runs `make test` with an empty `HOME`, and fails when `signoff run` fails.

@@ -35,6 +35,10 @@ The per-period figure holds the `reset` of each point. The benches take steps of
 
 It ended with SIGNOFF OPEN and 249 cargo tests passed.
 
+## Step 5b
+
+Step 5b added the noise bench, about 3 s a corner, and took the gm/ID tables at five finger widths. On two cores the sweep of the tables grew from 114 s to 458 s (a measurement on 2026-12-21 on cores 6 and 7, before the tables were kept compressed). The tables are kept as gzip files of about 1 GB, because at 2.5 GB of text they and the build took the project past 3 GB, and signoff then copies the project for each planted fault without its built files over 1 MB. Five of the six fault entries then stopped on a missing table in the `signoff run` of 2026-12-21 at commit 063e6cd. The dev profile also builds without debug information, which keeps `target` near 360 MB after `cargo test` instead of 2.7 GB. In the `signoff run` of 2026-12-21 at commit 11a858a on six cores of this machine the six faults took 561 s, most of it the cargo build of each copy and the six transfer runs of `cfb_half` on one core. The whole `.ci/run` after step 5b had not been timed on two cores when this note was written.
+
 ## Step 5c
 
 The offset row runs 30 fixed-seed samples at each of the six corners, 180 runs of one point each, and the systematic offset row 6 more. At the rates above one offset run costs its fixed cost and one point, 11.7 s at ff_cold to 17.6 s at tt_cold, so the 186 runs take about 43 minutes of one core, 21 minutes on two. With the start-up bench (about 5 minutes on two cores) and the chopper fault against `offset_systematic` (a cargo build and six runs, about 6 minutes), CI would end near 55 minutes before the layouts of steps 6 and 7 add their checks and the extracted netlist slows every bench. The offset bench must therefore be made faster in step 5c, never given fewer samples or corners. Three places to look are the fixed cost of a run (up to 9.9 s at tt_cold), the settling periods, since the drift after 10 periods is at most 0.0054 % of full scale here, a tenth of its row, and the tolerance. Reltol 1e-3 took two thirds of the time in the tolerance study and stayed as close to its reference at tt, but it is not yet run at ss and ff (`doc/frontend.md`).

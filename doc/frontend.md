@@ -24,22 +24,22 @@ The phases enter as pins. `phi1d` and `phi2d` are `phi1` and `phi2` delayed by 5
 | `phi2d` | `phi2`, 50 ns later | half b to the outputs, mass to V_AGND, C_c to V_R, chopper state 2 |
 | `rst` | power-up, until 4 clocked periods after vdd, V_AGND, V_R and the bias are valid | summing nodes, plates and outputs to V_AGND, C_f shorted |
 
-The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straight from the pins. Five gate drivers, one inverter per phase pin and one for `rst`, turn each pin into the gate level of its switches (`phi1_b` and so on). The sizing step sizes them at ss, -40 C and 1.62 V for an edge of 5 ns into the gates that each one drives plus 30 fF of wiring. All five come out at the least width (0.42/0.42 to 0.42/0.435 um), because the heaviest load, the 142 fF of the phase 1 driver, needs only 0.42 um of nfet and 0.435 um of pfet. `build/sizing.json` gives each driver's slower edge at its sized width next to the 5 ns limit. The `brusize size` run of 2026-12-21 gives 4.95 ns for the two phase drivers and 2.05 to 2.27 ns for the delayed-phase and reset drivers.
+The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straight from the pins. Five gate drivers, one inverter per phase pin and one for `rst`, turn each pin into the gate level of its switches (`phi1_b` and so on). The sizing step sizes them at ss, -40 C and 1.62 V for an edge of 5 ns into the gates that each one drives plus 30 fF of wiring. All five come out at the least width (0.42/0.42 um), because even the heaviest load, the 74.2 fF of each phase driver, needs no more. `build/sizing.json` gives each driver's slower edge at its sized width next to the 5 ns limit. The `brusize size` run of 2026-12-21 at commit 063e6cd gives 2.99 ns for the two phase drivers and 1.60 to 1.65 ns for the delayed-phase and reset drivers.
 
 | pin | direction | function |
 | --- | --- | --- |
 | `sense_a`, `sense_b` | input | fixed plates of C_S1 and C_S2 |
 | `exc` | output | drives the proof mass |
 | `outp`, `outn` | output | V_o1 = V(outp) - V(outn) |
-| `v_agnd` | input | analog ground, 1.05 V |
-| `v_r` | input | excitation reference, 1.55 V |
+| `v_agnd` | input | analog ground, 1.10 V |
+| `v_r` | input | excitation reference, 1.60 V |
 | `phi1`, `phi1d`, `phi2`, `phi2d` | input | clock phases, 0 to vdd |
 | `rst` | input | holds the summing nodes, plates and outputs at V_AGND and shorts C_f |
 | `vdd`, `vss` | supply | 1.8 V +/- 10 % and ground |
 
 ## Chopper drive
 
-The op-amp's chopper state is held by a NOR latch set by `phi1d` and `phi2d`. During each change of state both latch outputs are low for a few ns. With the pfet input chopper on those lines, all four input switches then conduct and join the two summing nodes at the moment when the mass steps and a C_FB half joins. `scripts/chopper_drive.sh` runs points 4, 5 and 7 of the transfer bench at tt_hot (C_S1 - C_S2 = 0, +33.3 and +100 fF) with three drives of the committed op-amp. Its run of 2026-12-21 gave:
+The op-amp's chopper state is held by a NOR latch set by `phi1d` and `phi2d`. During each change of state both latch outputs are low for a few ns. With the pfet input chopper on those lines, all four input switches then conduct and join the two summing nodes at the moment when the mass steps and a C_FB half joins. `scripts/chopper_drive.sh` runs points 4, 5 and 7 of the transfer bench at tt_hot (C_S1 - C_S2 = 0, +33.3 and +100 fF) with three drives of the op-amp. Its run of 2026-12-21 was made on the sizing before step 5b (a 0.5 um pair, V_AGND 1.05 V and V_R 1.55 V) and gave:
 
 | input chopper drive | V_o1 at +33.3 fF (mV) | V_o1 at +100 fF (mV) |
 | --- | --- | --- |
@@ -47,7 +47,7 @@ The op-amp's chopper state is held by a NOR latch set by `phi1d` and `phi2d`. Du
 | inverted latch outputs, break before make | -33.235 | -99.686 |
 | all three choppers frozen in state 1 (no chopping) | -33.240 | -99.720 |
 
-The overlap cost 0.11 % of gain and no linearity that the bench can resolve. The input chopper now takes the latch outputs through two minimum inverters (`state1_b`, `state2_b`), so that it breaks before it makes, and is within 0.04 % of the frozen chopper. The demodulating choppers keep the latch outputs. Their pfets still overlap and their nfets still break for a moment, which moves current inside the op-amp only and is settled by the loop.
+On that sizing the overlap cost 0.11 % of gain and no linearity that the bench can resolve. The input chopper now takes the latch outputs through two minimum inverters (`state1_b`, `state2_b`), so that it breaks before it makes, and it came within 0.04 % of the frozen chopper. The script has not been run on the resized stage. The demodulating choppers keep the latch outputs. Their pfets still overlap and their nfets still break for a moment, which moves current inside the op-amp only and is settled by the loop.
 
 ## Benches
 
@@ -59,7 +59,7 @@ The overlap cost 0.11 % of gain and no linearity that the bench can resolve. The
 - V_o1 and the vdd current are averaged over periods 11 and 12. The difference of the two V_o1 averages is the drift, printed as `drift_pct` (the largest of the points, in per cent of the 100 mV full scale) and held by the project rows `transfer_drift` and `supply_drift` at 0.05 %. It never voids gain or linearity.
 - Each run sets reltol to 1e-4 after every `reset`, because `reset` drops the options, and takes steps of at most 250 ns between the clock edges. The accuracy of these settings is given below.
 
-`scripts/tolerance_study.sh` runs the transfer bench at tt, 1.8 V, -40 C and 125 C with ngspice's default reltol, with the committed settings, and with reltol 1e-5 and 20 ns steps as the reference. Its run of 2026-12-21, six runs at a time on six cores, gave:
+`scripts/tolerance_study.sh` runs the transfer bench at tt, 1.8 V, -40 C and 125 C with ngspice's default reltol, with the committed settings, and with reltol 1e-5 and 20 ns steps as the reference. Its run of 2026-12-21 was made on the sizing before step 5b, six runs at a time on six cores, and gave:
 
 | temperature | reltol | step | V_o1 at +100 fF (mV) | gain (mV/fF) | nonlinearity (% FS) | run time (s) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -70,7 +70,7 @@ The overlap cost 0.11 % of gain and no linearity that the bench can resolve. The
 | 125 C | 1e-4 (committed) | 250 ns | -99.686 | 1.9938 | 0.0056 | 58 |
 | 125 C | 1e-5 | 20 ns | -99.681 | 1.9937 | 0.0093 | 156 |
 
-The committed settings lie 44 uV and 5 uV from the reference at full scale and within 0.005 % FS of its nonlinearity, so the bench resolves nonlinearity to about 0.005 % FS. Against the 0.1 % FS row that is a fiftieth. Reltol 1e-3 is as close to the reference here at two thirds of the time. An earlier run at reltol 1e-3, whose deck was not kept, read V_o1 at full scale 0.65 mV off and a false 0.13 % nonlinearity. This study does not reproduce it, so reltol 1e-3 is a candidate for the faster offset bench of step 5c once it is run at ss and ff too.
+The committed settings lie 44 uV and 5 uV from the reference at full scale and within 0.005 % FS of its nonlinearity, so on that sizing the bench resolves nonlinearity to about 0.005 % FS. Against the 0.1 % FS row that is a fiftieth. Reltol 1e-3 is as close to the reference here at two thirds of the time. An earlier run at reltol 1e-3, whose deck was not kept, read V_o1 at full scale 0.65 mV off and a false 0.13 % nonlinearity. This study does not reproduce it, so reltol 1e-3 is a candidate for the faster offset bench of step 5c once it is run at ss and ff too.
 
 The transfer bench runs seven points from -100 to +100 fF of C_S1 - C_S2 and prints `gain_mv_per_ff` (minus the slope of the least-squares line, so the correct sense reads +2), `nonlinearity_pct` (the largest deviation from that line over 100 mV, in per cent), `drift_pct` and `vo1_plus_full_scale_mv` (V_o1 at +100 fF). The supply bench runs dC = 0 and full scale and prints the larger average vdd current as `current_ua`, with its own `drift_pct`.
 
@@ -78,25 +78,29 @@ The transfer bench runs seven points from -100 to +100 fF of C_S1 - C_S2 and pri
 
 ## Results on the schematic
 
-From `signoff run signoff/frontend.toml` of 2026-12-21 (schematic, no mismatch):
+The `signoff run` of 2026-12-21 at commit 063e6cd gives the figures below on the schematic, without mismatch.
 
 | corner | gain (mV/fF) | nonlinearity (% FS) | V_o1 at +100 fF (mV) | transfer drift (% FS) | supply (uA) | supply drift (% FS) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_cold | 1.989 | 0.0027 | -99.46 | +0.0041 | 31.24 | -0.0041 |
-| tt_hot | 1.994 | 0.0056 | -99.69 | +0.0027 | 46.20 | -0.0027 |
-| ss_cold | 1.762 | 0.0008 | -88.11 | -0.0028 | 26.68 | +0.0028 |
-| ss_hot | 1.767 | 0.0032 | -88.37 | +0.0020 | 39.94 | -0.0017 |
-| ff_cold | 2.264 | 0.0013 | -113.21 | +0.0046 | 37.71 | -0.0046 |
-| ff_hot | 2.265 | 0.0039 | -113.26 | +0.0054 | 55.49 | -0.0054 |
+| tt_cold | 1.986 | 0.0021 | -99.32 | +0.0092 | 31.88 | -0.0092 |
+| tt_hot | 1.986 | 0.0091 | -99.29 | +0.0047 | 46.34 | -0.0047 |
+| ss_cold | 1.762 | 0.0015 | -88.10 | +0.0049 | 27.12 | -0.0049 |
+| ss_hot | 1.761 | 0.0065 | -88.04 | +0.0044 | 39.99 | -0.0044 |
+| ff_cold | 2.258 | 0.0017 | -112.89 | +0.0104 | 38.64 | -0.0104 |
+| ff_hot | 2.257 | 0.0136 | -112.84 | +0.0058 | 55.76 | -0.0058 |
 
-The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 7.6 to 19.3 mV below V_AGND. The nonlinearity lies within the 0.005 % FS that the bench resolves. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
+The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 0.3 to 14.1 mV below V_AGND. At -40 C the nonlinearity lies within the 0.005 % FS that the bench resolved in the tolerance study of the sizing before step 5b. At 125 C it is 0.0065 to 0.0136 % FS, above that resolution and at most a seventh of the row. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
 
-The summing nodes' common mode is held only by charge. The switches inject charge into it and the cleared C_FB halves pull it back toward V_AGND, so from the `.ic` at V_AGND it settles with a time constant of about 12 periods to 13.6 mV below V_AGND at ss_cold and 17.2 mV below at tt_hot. These levels come from a copy of the supply bench's balanced point run for 200 periods on 2026-12-21, outside CI, and the copy is not kept. V_o1 moves by a few uV only while it settles. The sizing's headroom check of the input pair (V_AGND at least V_GS + V_DSAT + 50 mV) takes the inputs at V_AGND, so at ss_cold 14 mV of its 50 mV margin are spent here.
+The schematic is symmetric, so the drift at -100 fF and at +100 fF is equal and opposite. The transfer bench keeps the first of its points with the largest drift, the -100 fF end, and the supply bench, which runs 0 and +100 fF, prints the other end. The two drift columns therefore carry one figure with both signs.
+
+The sizing before step 5b, in the `signoff run` of 2026-12-21 before the resize, gave 1.762 to 2.265 mV/fF, at most 0.0056 % FS of nonlinearity, -0.0054 to +0.0054 % FS of drift and 26.7 to 55.5 uA.
+
+The summing nodes' common mode is held only by charge. The switches inject charge into it and the cleared C_FB halves pull it back toward V_AGND, so from the `.ic` at V_AGND it settles below V_AGND. On the sizing before step 5b it settled with a time constant of about 12 periods to 13.6 mV below V_AGND at ss_cold and 17.2 mV below at tt_hot, in a copy of the supply bench's balanced point run for 200 periods on 2026-12-21, outside CI, whose deck is not kept. V_o1 moved by a few uV only while it settled. Since step 5b the sizing's headroom check of the input pair takes the summing nodes 20 mV below V_AGND, and `scripts/summing_node_cm.sh` makes the 200-period run at the six corners.
 
 ## Checks of the figures
 
-`brusize charge-check`, run by `make test` after `signoff run`, compares the transfer bench at tt_hot with the charge model of `src/charge.rs` run with the sized capacitors (C_f 1000.39 fF, C_FB 1000.46 fF, C_c 100.11 fF). On the run above the bench reads 1.9938 mV/fF against 1.9991 mV/fF (-0.27 %), V_o1 at +100 fF is -99.69 mV against -99.96 mV, and the model's nonlinearity is below 0.0001 %. The check fails when the gains differ by more than 3 %, when any point lies more than 3 mV from the model, or when V_o1 at +100 fF is not negative in both. It runs at tt only, because the model takes the capacitors at their typical values.
+`brusize charge-check`, run by `make test` after `signoff run`, compares the transfer bench at tt_hot with the charge model of `src/charge.rs` run with the sized capacitors (C_f 1000.39 fF, C_FB 1000.46 fF, C_c 100.11 fF). On the run above the bench reads 1.9859 mV/fF against 1.9991 mV/fF (-0.66 %), V_o1 at +100 fF is -99.29 mV against -99.96 mV, the largest difference is 0.67 mV at either end, and the model's nonlinearity is below 0.0001 %. On the sizing before step 5b the bench read 1.9938 mV/fF (-0.27 %). The check fails when the gains differ by more than 3 %, when any point lies more than 3 mV from the model, or when V_o1 at +100 fF is not negative in both. It runs at tt only, because the model takes the capacitors at their typical values.
 
 ## C_FB fault
 
-`tests/faults/cfb_half.patch` sizes each C_FB half at a quarter of C_FB, so the netlist carries C_FB at half size. Its entry rebuilds the netlists and benches and expects the gain row to fail. On the schematic the gain reads 3.517 to 4.551 mV/fF at the six corners. The integrator's pole moves from 0.5 to 2/3 a period, and the drift reaches 0.10 % at ff_hot, which lies past the drift row's 0.05 % too but voids nothing. `signoff run` of 2026-12-21 reports the fault caught by the gain row.
+`tests/faults/cfb_half.patch` sizes each C_FB half at a quarter of C_FB, so the netlist carries C_FB at half size. Its entry rebuilds the netlists and benches and expects the gain row to fail. On the schematic of the sizing before step 5b the gain read 3.517 to 4.551 mV/fF at the six corners. The integrator's pole moves from 0.5 to 2/3 a period, and the drift reached 0.10 % at ff_hot, which lies past the drift row's 0.05 % too but voids nothing. The `signoff run` of 2026-12-21 on that sizing reported the fault caught by the gain row. On the resized stage, in the `signoff run` of 2026-12-21 at commit 11a858a, the patched schematic reads 3.516 to 4.544 mV/fF and the gain row catches it, with a drift of up to 0.098 % FS at ff_hot. An earlier run at commit 063e6cd could not judge it, because the project then exceeded the 3 GB that signoff copies whole for a fault and the copy lacked the gm/ID tables (`doc/ci_budget.md`).

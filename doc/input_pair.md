@@ -19,10 +19,11 @@ The input pair is the NMOS differential pair of the op-amp's first stage. Both d
 
 ## Sizes
 
-`brusize size` sets the sizes from the op-amp's noise target (`doc/sizing.md`): 4 fingers of 1.9 um by 0.5 um per device, at 5.5 uA and gm/ID 20 at tt and 27 C. The generator draws any size in its range, and `scripts/sweep_input_pair.sh` builds the cell at the corners of the generator's range and runs DRC and LVS through `signoff run --only drc,lvs`, then the layout check. Its run of 2026-12-20 passed at every size:
+`brusize size` sets the sizes from the op-amp's noise target and from the pair's 1/f density at fs (`doc/sizing.md`): 24 fingers of 3.7 um by 3 um per device, 88.8 um of width and 266 um^2 of gate, at 7.0 uA and gm/ID 22 at tt and 27 C. The cell drawn at that size covers 1173.7 um^2 (signoff's `input_pair.area_um2`), with 24 A and 24 B gates and 4 dummies in two rows of 26 fingers. The generator draws any size in its range, and `scripts/sweep_input_pair.sh` builds the cell at the corners of the generator's range and at the sized array, and runs DRC and LVS through `signoff run --only drc,lvs`, then the layout check. Its run of 2026-12-21, with the sized array of commit 063e6cd, passed at every size. Each size printed `SIGNOFF PARTIAL` with DRC and LVS passed, and the layout check printed `common-centroid pair passes`.
 
 | W (um) | L (um) | fingers per device | DRC, LVS and layout check |
 | --- | --- | --- | --- |
+| 3.7 | 3.0 | 24 | pass (sized array) |
 | 2.0 | 0.5 | 8 | pass |
 | 1.24 | 0.15 | 4 | pass |
 | 1.24 | 0.5 | 64 | pass |
@@ -34,7 +35,7 @@ The last two rows sit at the LU.2 limit in y and in x. One size step beyond each
 
 ## Parasitics
 
-`signoff extract signoff/frontend.toml input_pair` on the sized pair, run on 2026-12-20 at the revision that added the sizing step, gives the wiring capacitances below. The routing is not mirrored, so `gate_a`, which runs to the right-hand trunk, carries about 1.2 fF more to `vss` than `gate_b`. At the op-amp inputs this is small against the 12 pF that each summing node carries, and we keep it as it is until the op-amp layout fixes the routing.
+`signoff extract signoff/frontend.toml input_pair` on the pair of the sizing before step 5b (4 x 1.9 / 0.5 um per device), run on 2026-12-20 at the revision that added the sizing step, gives the wiring capacitances below. It has not been run on the resized pair. The routing is not mirrored, so `gate_a`, which runs to the right-hand trunk, carries about 1.2 fF more to `vss` than `gate_b`. At the op-amp inputs this is small against the 12 pF that each summing node carries, and we keep it as it is until the op-amp layout fixes the routing.
 
 | between | A side (fF) | B side (fF) |
 | --- | --- | --- |

@@ -56,22 +56,53 @@ The command prints every input and term as `name = value`, that is the densities
 
 `make noise` and `make test` run `brusize noise --bench-runs build/signoff/frontend/spec/noise`. It reads the bench's total at tt_hot from `tt_hot/command.log`, where signoff keeps what the command printed, and fails when it lies more than 5 % from the model on the loop bench. A unit test checks the C_FB halves' term at 125 C by hand with the capacitors that the reader returns for a committed netlist (8.29 aF).
 
+## Design study
+
+The first op-amp had a 0.5 um input pair of 3.8 um^2 per device and a closed loop 490 to 720 kHz wide. Its 1/f corner lay near 1 MHz, so the chopper folded as much 1/f noise into the band as the sampled white floor (design review 16), and the noise model gave 118.6 to 134.0 aF. We chose the first stage again against the `noise` row with `scripts/noise_study.sh`. The script sizes each candidate with `brusize size`, writes its netlists and benches, runs the loop, transfer and supply benches at the six corners through `signoff sim`, and evaluates the noise model on the loop bench. The committed sizing is the candidate `chosen`, and each other candidate is a patch of `src/sizing/choices.rs` or `specs/frontend.toml` in `scripts/noise_study/`.
+
+Every candidate of the script shares what the resize needed apart from the noise:
+
+- The folding sources, the second-stage loads and the bias mirror MB3 have one density and one length (gm/ID 10, 4 um). With the loads or MB3 at another length than the sources the SC CMFB settles the outputs 30 to 115 mV off V_AGND, because the loads no longer copy the sources' current at `bias_p`.
+- The sinks and the drivers run at gm/ID 8 and 4 um. The sinks lie between the choppers, so their 1/f noise folds like the pair's.
+- The nfet cascodes run at gm/ID 18 and 2 um, for the headroom of the sinks at ff and 125 C with high passives.
+- Each pfet cascode is one finger of about 25 by 2 um, so that its threshold mismatch stays under the 0.02 mV limit of the offset terms behind the choppers (`doc/sizing.md`).
+- The drivers carry at least the pair's current. With a narrow loop the least current that meets the phase margin falls to about 1 uA, which slews the outputs slowly. In a trial on a scratch copy on 2026-12-21 (V_AGND 1.05 V, deck not kept) that second stage gave 0.045 % FS of nonlinearity at ff_hot against 0.031 % with the drivers at the pair's current.
+- The switch-pole rule holds at the crossings as well as at the corners (design review 17).
+
+| candidate | pair per device | pair current (uA) | Miller C (pF) | V_AGND (V) | f_cl at tt_hot (kHz) | op-amp floor / excess at tt_hot (aF) | total (aF) | DR (dB) | worst offset term behind the choppers (uV) | least PM (deg) | gain (mV/fF) | greatest nonlinearity (% FS) | greatest supply (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| first front end, before this step (`signoff run` and `brusize noise` of 2026-12-21) | 4 x 1.9 / 0.5 um | 5.5 | 3.53 | 1.05 | 599 | 84.2 / 87.7 | 118.6 to 134.0 | 54.4 to 55.5 | 232 (M4, refused by today's sizing) | 87.7 | 1.762 to 2.265 | 0.0056 | 55.5 |
+| `short_pair`: the 0.5 um pair at gm/ID 20, 3 um pfet cascodes, a 5 MHz loop and a 30 nV/rtHz target | 4 x 1.82 / 0.5 um | 5.5 | 3.39 | 1.10 | 625 | 83.0 / 84.8 | 114.0 to 131.9 | 54.6 to 55.9 | 14.8 | 79.1 | 1.764 to 2.264 | 0.0078 | 55.2 |
+| `wide_loop`: the 3 um pair with a 5 MHz loop and a 30 nV/rtHz target | 16 x 3.68 / 3 um | 5.0 | 3.36 | 1.10 | 585 | 61.2 / 16.6 | 63.7 to 83.1 | 58.6 to 60.9 | 17.2 | 86.8 | 1.764 to 2.264 | 0.027 | 48.9 |
+| `agnd_1v05`: `chosen` at V_AGND 1.05 V and V_R 1.55 V | 24 x 3.53 / 3 um | 7.0 | 9.67 | 1.05 | 276 | 38.6 / 13.7 | 52.2 to 67.6 | 60.4 to 62.6 | 15.0 | 91.6 | 1.764 to 2.265 | 0.044 | 57.7 |
+| `chosen`: the 3 um pair with a 2.5 MHz loop and a 25 nV/rtHz target | 24 x 3.53 / 3 um | 7.0 | 9.67 | 1.10 | 279 | 39.0 / 13.6 | 52.2 to 67.8 | 60.4 to 62.6 | 14.9 | 91.7 | 1.761 to 2.260 | 0.014 | 57.6 |
+
+The candidates' figures come from the run of `scripts/noise_study.sh` on 2026-12-21 at commit cc8d591, six simulations at a time. That commit still read every device from tables taken with 5 um fingers. The gm/ID tables at five finger widths came after it and move the committed sizing a little (the pair's fingers from 3.53 to 3.7 um, the Miller capacitor from 9.67 to 9.64 pF); the figures of the committed design are those of the next section, and the study has not been run again on it. Noise and dynamic range are the model on the loop bench at the six corners, and the offset term is the sizing's largest over the corners and crossings, which is the pfet cascode at ss, -40 C with low passives for every candidate of the script. The gain, nonlinearity and supply current come from the transfer and supply benches.
+
+We chose `chosen` for these reasons:
+
+- The long pair removes the folded 1/f noise. With the 0.5 um pair the excess at the odd harmonics of fs is as large as the sampled floor (84.8 against 83.0 aF at tt_hot), and with the 3 um pair it falls to 13.6 aF. The sizing's prediction (`first_stage_at_fs_nv_per_rthz` in `build/predictions.json`) puts the committed pair's 1/f density at fs at 12.4 to 15.7 nV/rtHz against 14.0 to 24.2 nV/rtHz of its thermal noise over the six corners, differential and at the input, and `brusize size` now refuses a pair whose 1/f density at fs lies above its thermal floor at any corner or crossing.
+- The loop at 2.5 MHz samples half the bandwidth of the 5 MHz loop (279 against 585 kHz at tt_hot), so the sampled floor falls from 61.2 to 39.0 aF. It still settles a small step to 0.01 % in about 9 time constants of 0.65 us at ss_cold, inside the 7.7 us between the edges. The 25 nV/rtHz target raises the pair current from 5.0 to 7.0 uA, and the sizing's current at tt and 27 C stays under its 40 uA budget (38.1 uA in the committed sizing).
+- V_AGND at 1.10 V instead of 1.05 V gives the same noise with plate switches of 12.0 um instead of 30.2 um. The larger switches of the 1.05 V candidate triple the nonlinearity at 125 C (0.044 against 0.014 % FS).
+
+Only `chosen` and `agnd_1v05` meet the 60 dB stretch row at every corner. The least margin is 0.4 dB at 125 C, where the plates' kT/C alone (52.7 aF) gives 62.6 dB, and the op-amp may add only about 47 aF. What limits the op-amp's share is its sampled white floor, 39 aF at 125 C, which falls only with the square root of the closed-loop bandwidth or of the current. A loop of half the width would need about 12 us to settle a step to 0.01 % at ss_cold, more than the 7.7 us between the edges, and the current at tt and 27 C has 1.9 uA left under its 40 uA budget. The folded excess that remains (about 14 aF) comes mostly from the sinks, whose 1/f density at fs is 12.7 to 14.5 nV/rtHz against 7.1 to 11.8 nV/rtHz of their thermal noise in the same prediction. Longer sinks need tables beyond their 4 um.
+
 ## Results on the schematic
 
-`brusize noise` on the loop bench of `signoff run signoff/frontend.toml`, both run on 2026-12-20 at the revision that closed step 4, gives the following. Figures are aF rms in 100 Hz, and the dynamic range is for a 100 fF peak sine. `brusize noise` on the `signoff run` of 2026-12-21, after step 5a gave the input chopper its break-before-make drive, prints the same table to the digit.
+The noise bench of the `signoff run` of 2026-12-21 at commit 063e6cd gives the following on the schematic. Figures are aF rms in 100 Hz, the dynamic range is for a 100 fF peak sine, and C_FB is the sum of the two halves that the bench reads from the netlist at each corner's cap corner. `brusize noise` on the loop bench of the same run, with nominal capacitors, gives 67.6 aF at tt_hot, the same as the bench to 0.01 %.
 
-| corner | density at fs (nV/rtHz) | floor (nV/rtHz) | f_cl (kHz) | plates | C_FB halves | C_c | op-amp floor | op-amp excess | op-amp output | total | DR (dB) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_cold | 124.4 | 45.6 | 582 | 40.3 | 6.3 | 2.0 | 71.4 | 85.8 | 9.1 | 119.2 | 55.5 |
-| tt_hot | 130.7 | 53.0 | 599 | 52.7 | 8.3 | 2.6 | 84.2 | 87.7 | 9.5 | 133.1 | 54.5 |
-| ss_cold | 127.0 | 51.4 | 486 | 40.3 | 6.3 | 2.0 | 73.5 | 83.1 | 9.3 | 118.6 | 55.5 |
-| ss_hot | 133.2 | 58.2 | 507 | 52.7 | 8.3 | 2.6 | 85.0 | 85.0 | 9.7 | 131.9 | 54.6 |
-| ff_cold | 121.8 | 40.0 | 710 | 40.3 | 6.3 | 2.0 | 69.1 | 88.4 | 8.9 | 119.7 | 55.4 |
-| ff_hot | 128.1 | 47.6 | 720 | 52.7 | 8.3 | 2.6 | 82.9 | 90.2 | 9.3 | 134.0 | 54.4 |
+| corner | density at fs (nV/rtHz) | floor (nV/rtHz) | f_cl (kHz) | C_FB (fF) | plates | C_FB halves | C_c | op-amp floor | op-amp excess | op-amp output | total | DR (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_cold | 33.6 | 28.3 | 280 | 1000 | 40.3 | 6.3 | 2.0 | 30.8 | 11.7 | 2.6 | 52.5 | 62.58 |
+| tt_hot | 41.1 | 36.2 | 276 | 1000 | 52.7 | 8.3 | 2.6 | 39.0 | 13.4 | 3.1 | 67.6 | 60.40 |
+| ss_cold | 35.9 | 31.3 | 238 | 1129 | 40.3 | 6.7 | 2.1 | 31.4 | 11.9 | 2.8 | 53.0 | 62.50 |
+| ss_hot | 43.3 | 39.0 | 239 | 1129 | 52.7 | 8.8 | 2.8 | 39.2 | 14.1 | 3.4 | 67.9 | 60.35 |
+| ff_cold | 31.2 | 25.2 | 338 | 880 | 40.3 | 5.9 | 1.9 | 30.0 | 11.7 | 2.3 | 52.0 | 62.67 |
+| ff_hot | 38.7 | 33.1 | 328 | 880 | 52.7 | 7.8 | 2.4 | 38.8 | 13.1 | 2.9 | 67.3 | 60.43 |
 
-The total lies between 118.6 and 134.0 aF against the 150 aF of the `noise` row, and the dynamic range between 54.4 and 55.5 dB against the 60 dB stretch row. The `noise` row itself stays open until the noise bench of step 5 evaluates the model on the front end.
+The total lies between 52.0 and 67.9 aF against the 150 aF of the `noise` row, 55 % below it at the worst corner where step 5b aimed for 30 % (105 aF), and the dynamic range between 60.35 and 62.67 dB against the 60 dB stretch row. Both rows are judged on the schematic only until the front end is laid out (step 7).
 
-The plan's budget of about 56 aF (62 aF at 125 C) assumed 25 nV/rtHz of white op-amp noise, a 630 kHz noise bandwidth and chopped low-frequency noise below 1 aF. With the same assumptions the model gives 56.6 aF (a unit test). On the schematic the three op-amp terms together come to 111 to 123 aF, 3.4 to 3.8 times the 32.5 aF that the model gives for the plan's op-amp. The floor of the input spectrum is 40 to 58 nV/rtHz, not 25, and the closed loop is 490 to 720 kHz wide. The input pair's 1/f noise at fs and its first odd harmonics (design review 16) adds a term 1.0 to 1.3 times the floor's. The plates' kT/C is 40 to 53 aF, as planned.
+The plan's budget of about 56 aF (62 aF at 125 C) assumed 25 nV/rtHz of white op-amp noise, a 630 kHz noise bandwidth and chopped low-frequency noise below 1 aF. With the same assumptions the model gives 56.6 aF (a unit test). The resized op-amp has a floor of 25 to 39 nV/rtHz but a closed loop of only 238 to 338 kHz, and its folded excess is a third of its sampled floor. The first op-amp, with the 0.5 um pair, gave 118.6 to 134.0 aF on the loop bench of the `signoff run` of 2026-12-21 before step 5b (`brusize noise`), with a floor of 40 to 58 nV/rtHz, a 490 to 720 kHz loop and a folded excess 1.0 to 1.3 times its sampled floor.
 
 ## Checks of the model
 
@@ -81,7 +112,7 @@ The plan's budget of about 56 aF (62 aF at 125 C) assumed 25 nV/rtHz of white op
 
 ## Left out
 
-- The capacitors sit at their nominal values at every corner. The MIM corner moves C_FB by about 12 %, which moves only the C_FB and output terms, by at most 6 %.
-- The op-amp's input capacitance is taken as zero in the noise gain of the output term, which is below 10 aF at every corner.
-- Above 15 fs the density is taken at the floor, although the input-referred density of the loop bench rises past about 2 MHz. A rough integration of the tt_hot spectrum puts the missing part near 5 % of the op-amp's sampled power.
+- `brusize noise` takes the capacitors at their nominal values at every corner, while the noise bench reads them at each corner's cap corner. The MIM corner moves C_FB by about 12 %, which moves only the C_FB and output terms.
+- The op-amp's input capacitance is taken as zero in the noise gain of the output term. The resized pair puts about 1 pF of gate on each summing node, which raises that gain by about a tenth, and the term is 2 to 3.4 aF.
+- Above 15 fs the density is taken at the floor, although the input-referred density of the loop bench rises past about 1 MHz, where the second stage's noise comes through the Miller capacitor. A rough integration of the first op-amp's tt_hot spectrum put the missing part near 5 % of the op-amp's sampled power. It has not been estimated again for the resized op-amp, whose 280 kHz loop weights the harmonics above 15 fs less.
 - The excitation switch's kT/C reaches the summing nodes only through C_S1 - C_S2 and is left out.

@@ -23,9 +23,9 @@ The op-amp is the fully differential, chopper-stabilised two-stage amplifier siz
 
 ## Bias
 
-The bias cell is a constant-gm core. MB1 sets the gm against RB (`res_high_po`, 54.9 kOhm), MB2 is four fingers of MB1, and the pfet mirror MB3A/MB3B makes `bias_p`. Each cascode gate comes from a diode at its cascode's density on a `res_high_po` resistor, fed by a copy of the core current. The start-up branch is a stack of 17 long pfets on `bias_n` that pulls `startup` high while the core is off. MSD then holds it low once the core runs, and MSK pulls `bias_p` down while `startup` is high. The sizing refuses a stack that leaks more than 0.1 uA once released.
+The bias cell is a constant-gm core. MB1 sets the gm against RB (`res_high_po`, 55.2 kOhm), MB2 is four fingers of MB1, and the pfet mirror MB3A/MB3B makes `bias_p`. Each cascode gate comes from a diode at its cascode's density on a `res_high_po` resistor, fed by a copy of the core current. The start-up branch is a stack of 27 long pfets on `bias_n` that pulls `startup` high while the core is off. MSD then holds it low once the core runs, and MSK pulls `bias_p` down while `startup` is high. The sizing refuses a stack that leaks more than 0.1 uA once released.
 
-`scripts/bias_startup.sh` ramps vdd of the bias cell alone from 0 V in 1 ms at the six corners of the specification and reads the cell 2 ms after the ramp. It runs outside CI. Its run of 2026-12-20 on the committed netlist gives the figures below. The core starts at every corner, and the stack leaks at most 66 nA once released. The front end's own start-up row waits for the start-up bench of step 5.
+`scripts/bias_startup.sh` ramps vdd of the bias cell alone from 0 V in 1 ms at the six corners of the specification and reads the cell 2 ms after the ramp. It runs outside CI. Its run of 2026-12-20 was made on the bias cell of the sizing before step 5b, whose mirror MB3 was 0.51 by 1 um (now 3.635 by 4 um) and whose stack held 17 pfets, and gives the figures below. The core started at every corner, and the stack leaked at most 66 nA once released. The script has not been run on the resized cell yet. The front end's own start-up row waits for the start-up bench of step 5.
 
 | corner | `bias_n` passes 0.3 V (ms) | `bias_n` (V) | `bias_p` (V) | `startup` (mV) | supply (uA) | stack leak (nA) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -50,22 +50,28 @@ The bench runs four states: plates connected (with C_FB half a feeding back) and
 
 ## Results on the schematic
 
-`signoff run signoff/frontend.toml`, run on 2026-12-20 at the revision that closed step 3, gives the figures below on the schematic. Both chopper states give the same figures to the printed digits, and the plates-connected state is the worst at every corner. The `signoff run` of 2026-12-21, after step 5a gave the input chopper its break-before-make drive, gives the same phase margins, common-mode phase margins and DC gains to the printed digit. Its other columns were not compared.
+The `signoff run` of 2026-12-21 at commit 063e6cd gives the figures below on the schematic of the resized first stage. Both chopper states give the same figures to the digits of the table. The differential margin and the DC gain are worst with the plates connected, and the common-mode margin is worst with the plates open, at every corner.
 
-| corner | current (uA) | phase margin (deg) | CM phase margin (deg) | DC gain (dB) | UGBW (MHz) | noise at 1 MHz (nV/rtHz) | noise floor (nV/rtHz) | output CM error (mV) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_cold | 31.2 | 92.5 | 132.1 | 114.6 | 4.17 | 49.2 | 45.6 | -9.2 |
-| tt_hot | 46.1 | 88.3 | 134.8 | 108.1 | 4.28 | 55.1 | 53.0 | -12.8 |
-| ss_cold | 26.6 | 93.7 | 133.1 | 111.2 | 3.15 | 53.1 | 51.4 | -11.9 |
-| ss_hot | 39.9 | 88.6 | 135.6 | 104.6 | 3.36 | 59.0 | 58.2 | -17.7 |
-| ff_cold | 37.7 | 90.9 | 130.8 | 117.5 | 5.62 | 45.9 | 40.0 | -6.0 |
-| ff_hot | 55.1 | 87.7 | 133.3 | 109.8 | 5.56 | 51.7 | 47.6 | -8.3 |
+| corner | current (uA) | phase margin (deg) | CM phase margin (deg) | DC gain (dB) | UGBW (MHz) | noise at 1 MHz (nV/rtHz) | noise at fs (nV/rtHz) | noise floor (nV/rtHz) | output CM error (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_cold | 31.9 | 96.7 | 102.2 | 142.0 | 3.41 | 32.7 | 33.6 | 28.3 | -3.4 |
+| tt_hot | 46.3 | 94.0 | 103.1 | 136.5 | 3.38 | 43.6 | 41.1 | 36.2 | +0.4 |
+| ss_cold | 27.1 | 97.2 | 104.6 | 139.2 | 2.57 | 38.7 | 35.9 | 31.3 | -3.2 |
+| ss_hot | 40.0 | 95.0 | 105.8 | 134.6 | 2.81 | 50.5 | 43.3 | 39.0 | +0.1 |
+| ff_cold | 38.6 | 95.4 | 99.8 | 143.6 | 4.45 | 27.4 | 31.2 | 25.2 | -3.4 |
+| ff_hot | 55.6 | 92.4 | 100.6 | 135.4 | 4.02 | 37.2 | 38.7 | 33.1 | +0.5 |
 
-The `phase_margin` and `cm_phase_margin` rows (at least 55 and 45 degrees) are met at every corner, and so is the stretch row `dc_gain` (90 dB). The two binding rows stay open in `signoff/pending` until the op-amp and bias are laid out and the rows are judged after extraction (step 6). In the non-overlap states the margins are 98.7 to 106 degrees and the common-mode margins 142 to 150 degrees. At tt_hot the differential loop crosses unity at 599 kHz with the plates connected and at 4.38 MHz with them open. The common-mode loop crosses at 974 kHz and 1.37 MHz.
+The `phase_margin` and `cm_phase_margin` rows (at least 55 and 45 degrees) are met at every corner, and so is the stretch row `dc_gain` (90 dB). The two binding rows stay open in `signoff/pending` until the op-amp and bias are laid out and the rows are judged after extraction (step 6). With the plates open the differential margins are 98.6 to 106.2 degrees, and with them connected the common-mode margins are 102.1 to 107.0 degrees. At tt_hot the differential loop crosses unity at 276 kHz with the plates connected and at 1.06 MHz with them open. The common-mode loop crosses at 76 kHz and 79 kHz.
+
+The sizing before step 5b (a 0.5 um pair at gm/ID 20 and a 3.53 pF Miller capacitor) gave 87.7 to 93.7 degrees of phase margin, 104.6 to 117.5 dB of DC gain, 3.15 to 5.62 MHz of UGBW and 45.9 to 59.0 nV/rtHz at 1 MHz in the `signoff run` of 2026-12-20. Every device of the op-amp but the tail is now longer, and the DC gain is 26 to 30 dB higher. The ratio gm1/C_M is about half of what it was (154 uS over 9.64 pF against 110 uS over 3.53 pF), and the loop with the plates connected crossed unity at 599 kHz at tt_hot before.
 
 ## Hand calculations
 
-The figures that the bench reports but signoff does not re-simulate are the unity-gain frequency and the common-mode phase margin. We compare each with a hand calculation from the sizing file at tt and 27 C, where the sizing is made, against the loop bench run at the same point. That run is the tt_hot deck that `signoff run` writes, with `.temp 27` and a print of the operating point of M1, M6 and M7 added, run with ngspice on 2026-12-20. It gives a UGBW of 4.33 MHz, a common-mode crossover of 955 kHz and a common-mode margin of 132.9 degrees. M1 there carries 5.51 uA at 110.5 uS, against 5.50 uA and 110.0 uS in the sizing.
+The figures that the bench reports but signoff does not re-simulate are the unity-gain frequency and the common-mode phase margin. We compare each with a hand calculation from the sizing file at tt and 27 C, where the sizing is made, against the loop bench run at the same point. For the resized first stage only the one-pole figure and the zero have been redone.
+
+On the resized stage, gm1 = 22 x 7.0 uA = 154 uS and C_M = 9.641 pF give a one-pole unity-gain frequency of 2.54 MHz. The nulling zero, with gm6 = 8 x 7.0 uA = 56 uS and R_Z = 21.27 kOhm, lies at 4.84 MHz. The sizing's loop model gives 3.02 MHz at tt and 27 C, and 2.95 MHz at tt_hot against 3.38 MHz on the bench. The second pole and the common-mode loop need the capacitance that the 3 um pair adds to the summing nodes, which we have not estimated by hand yet.
+
+The rest of this section is of the sizing before step 5b, both the hand figures and the ngspice figures that they are compared with. The comparison run was the tt_hot deck that `signoff run` wrote, with `.temp 27` and a print of the operating point of M1, M6 and M7 added, run with ngspice on 2026-12-20. It gives a UGBW of 4.33 MHz, a common-mode crossover of 955 kHz and a common-mode margin of 132.9 degrees. M1 there carries 5.51 uA at 110.5 uS, against 5.50 uA and 110.0 uS in the sizing.
 
 The load of each output with the plates connected is C_f and the C_FB half (1.50 pF) in series with the summing node (10.1 pF of plate, 0.10 pF of C_c and about 30 fF of op-amp input), plus C_S (0.15 pF) and about 30 fF of drains, 1.49 pF in all. The first-stage output carries about 55 fF (the gate of M6 and two sink gates, 42 fF, and junctions).
 
@@ -86,28 +92,32 @@ It crosses unity at 804 kHz with 51.9 degrees of lag, a margin of 128.1 degrees.
 
 ## Predictions against ngspice
 
-`brusize predict` compares the sizing's predicted current, unity-gain frequency and input noise (`build/predictions.json`) with the loop bench of the last `signoff run` at the six corners, and `make test` runs it. A figure more than 25 % off must stand in `signoff/pending` as `brusize:predict:frontend:CORNER.FIGURE` with both figures. In the run above the current is within 6 % and the unity-gain frequency within 4 % at every corner. The input noise at 1 MHz is 34 to 45 % above the prediction at every corner, so six rows stand.
+`brusize predict` compares four figures of the sizing (`build/predictions.json`) with the loop bench of the last `signoff run` at the six corners: the current, the unity-gain frequency, the input noise at 1 MHz (`input_noise_nv`) and the input noise at fs (`input_noise_h1_nv`). `make test` runs it. A figure more than 25 % off must stand in `signoff/pending` as `brusize:predict:frontend:CORNER.FIGURE` with both figures. On the `signoff run` of 2026-12-21 at commit 063e6cd all 24 figures lie within 25 %, so no such row may stand. The current lies within 2.5 % of the bench. The unity-gain frequency is 8.5 to 14.1 % below the bench, the noise at 1 MHz 15.6 to 18.0 % below and the noise at fs 11.0 to 14.4 % below.
 
-The prediction is the thermal density. We split the bench's noise by device with an ngspice noise summary of the loop decks of the same signoff run, referred to the input and summed by group. That study run was made on 2026-12-20 and its script is not in the repository. At 63 kHz, where the thermal part is flat, it matches the prediction within 2 % at every corner. At 1 MHz the input pair's flicker noise is still 35 to 37 nV/rtHz, as much as the thermal part.
+The noise prediction adds the flicker noise of the pair, the folding sources and the sinks from the tables' flicker data, and the second stage, at the frequency that the bench prints. The last two columns give the pair's own thermal and flicker density at fs, referred to the input, from the same file.
 
-| corner | bench at 1 MHz | predicted | thermal at 63 kHz | flicker at 63 kHz | flicker of M1 at 1 MHz |
-| --- | --- | --- | --- | --- | --- |
-| tt_cold | 49.2 | 29.2 | 29.3 | 121.6 | 35.2 |
-| tt_hot | 55.1 | 35.9 | 35.9 | 126.4 | 36.7 |
-| ss_cold | 53.1 | 33.4 | 33.0 | 123.3 | 35.4 |
-| ss_hot | 59.0 | 38.8 | 38.8 | 128.2 | 37.0 |
-| ff_cold | 45.9 | 25.1 | 25.5 | 119.9 | 35.0 |
-| ff_hot | 51.7 | 32.5 | 32.8 | 124.5 | 36.4 |
+| corner | bench at 1 MHz | predicted | bench at fs | predicted | pair thermal at fs | pair flicker at fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_cold | 32.7 | 26.8 | 33.6 | 29.4 | 15.5 | 12.8 |
+| tt_hot | 43.6 | 36.3 | 41.1 | 36.1 | 22.8 | 15.6 |
+| ss_cold | 38.7 | 32.0 | 35.9 | 31.9 | 16.9 | 13.2 |
+| ss_hot | 50.5 | 42.6 | 43.3 | 38.4 | 24.2 | 15.7 |
+| ff_cold | 27.4 | 22.5 | 31.2 | 26.8 | 14.0 | 12.4 |
+| ff_hot | 37.2 | 31.0 | 38.7 | 33.5 | 21.0 | 15.2 |
 
-All figures are in nV/rtHz. The flicker corner of the 0.5 um input pair lies near 1 MHz, far above the 64 kHz chopping frequency. The chopper therefore does not clear the pair's flicker noise. It moves it, and the noise around 64 kHz and its odd harmonics folds back into the signal band. For 1/f noise and a square-wave chopper the folded density is 0.92 times the density at 64 kHz, 111 to 118 nV/rtHz over the six corners, three to four times the thermal part. The noise model of step 4 must carry this term, and the input pair's length and area must be revisited against the `noise` row before layout.
+All figures are in nV/rtHz. The chopper folds the pair's density at fs and its odd harmonics back into the signal band, so the pair is now 3 um long with 266 um^2 of gate per device, and the sizing refuses a pair whose 1/f density at fs lies above its thermal density at any corner or crossing. In the sizing its flicker density at fs is 0.65 to 0.88 times its thermal density at the six corners, and 0.90 times at the crossing of ss, -40 C and low passives, which comes closest to the limit. The sinks lie between the choppers too, and in the same file their flicker density at fs (12.7 to 14.5 nV/rtHz) lies above their thermal density (7.1 to 11.8 nV/rtHz) at every corner. No refusal covers them. The noise model of `doc/noise.md` reads the bench's density at the odd harmonics, so the folded part is carried either way.
+
+On the sizing before step 5b the pair was 0.5 um long with 3.8 um^2 of gate per device, and its flicker corner lay near 1 MHz. The noise at 1 MHz was then 34 to 45 % above a thermal-only prediction, and the folded flicker density was three to four times the thermal part (the `signoff run` of 2026-12-20 and an ngspice noise summary of its loop decks).
 
 ## Common-mode loop sign
 
-The planted patch `tests/faults/cmfb_on_first_stage.patch` moves the SC CMFB onto the folding sources and ties the second-stage loads to `bias_p`. The common-mode loop then has two inversions after the sense node and is positive. `signoff run` builds the patched netlists and must see `spec:cm_phase_margin` fail. In its run the patched op-amp latches at its DC point, its common-mode loop gain stays below unity and the margin prints 0 at all six corners. The branch of the probe that reports a positive loop with gain above unity is tested on its own in `tests/loop_probe.rs`. `tests/netlists.rs` also checks that `cmfb` and `load_gate` reach only the second-stage loads and the CMFB.
+The planted patch `tests/faults/cmfb_on_first_stage.patch` moves the SC CMFB onto the folding sources and ties the second-stage loads to `bias_p`. The common-mode loop then has two inversions after the sense node and is positive. `signoff run` builds the patched netlists and must see `spec:cm_phase_margin` fail. In its run on the sizing before step 5b the patched op-amp latched at its DC point, its common-mode loop gain stayed below unity and the margin printed 0 at all six corners. On the resized stage, in the `signoff run` of 2026-12-21 at commit 11a858a, it does the same: the margin prints 0 at all six corners and the row catches the fault. The branch of the probe that reports a positive loop with gain above unity is tested on its own in `tests/loop_probe.rs`. `tests/netlists.rs` also checks that `cmfb` and `load_gate` reach only the second-stage loads and the CMFB.
 
 ## Open points
 
-- The noise model leaves out flicker noise, and the pair's flicker at the chopping frequency is three to four times its thermal noise (above).
+- The sizing reads low against the bench at every corner: the unity-gain frequency by 8.5 to 14.1 % and the input noise by 11.0 to 18.0 %. Both lie within the 25 % rule, but on the same side at every corner.
+- The sinks' 1/f density at fs lies above their thermal density at every corner, and only the pair is held by a refusal (above).
+- The hand calculations have not been redone in full for the resized first stage, and `scripts/bias_startup.sh` has not been run on the resized bias cell.
 - The gm/ID tables hold five finger widths, and every device is read at its own. In an ngspice operating point of the loop bench on 2026-12-21, `bias_p` and `bias_n` lie within 1.3 mV of the sizing at tt_27, ss_cold and ff_hot, where the 5 um tables left them 4 to 10 mV off (`doc/sizing.md`). The cascode lines are still 12.0 and -10.6 mV off at ff_hot, from the drops across RCN and RCP.
 - The latch and the CMFB's inverters and refresh switches use fixed minimum sizes rather than sized roles.
 - The bench's DC paths and the CMFB's DC equivalent are ideal. The switched refresh is simulated only in the transient benches of step 5.

@@ -14,13 +14,13 @@ The choices of gm/ID and length, each with its reason, are in `src/sizing/choice
 
 ## Sizing steps
 
-1. The pair current comes from the noise target. The thermal noise per unit current of the pair, the folding sources and the sinks is read from the tables, and the pair runs at gm/ID 20. A tenth of the noise power is left to the input chopper's resistance.
+1. The pair current comes from the noise target. The thermal noise per unit current of the pair, the folding sources and the sinks is read from the tables, and the pair runs at gm/ID 22 with 3 um channels. A tenth of the noise power is left to the input chopper's resistance. The length gives the pair the gate area that puts its 1/f density at fs below its thermal floor, because the chopper folds the density at fs and its odd harmonics into the band (`doc/noise.md`).
 2. The first-stage devices are sized from their gm/ID and the current at tt and 27 C. The pair is split into an even number of fingers no wider than 4 um, and that is the array that `brusize layout` draws.
-3. Every device that copies a bias device's current is drawn in that device's finger width, with a whole number of fingers: the tail in the fingers of MB1, the folding sources and second-stage loads in those of MB3, the cascodes in those of their bias diodes. The kit's models move the threshold with finger width. A 0.51 um pfet finger carries about twice the current per um of a 5 um finger at the same V_SG, so a mirror drawn in other widths would be off by that much. The whole finger counts move the currents by a few per cent, and the cascodes and sinks then carry what the sources leave over from the pair. The second-stage drivers carry the loads' current at the sinks' density, in fingers within 10 % of the sinks' width.
+3. Every device that copies a bias device's current is drawn in that device's finger width, with a whole number of fingers: the tail in the fingers of MB1, the folding sources and second-stage loads in those of MB3, the nfet cascodes in those of their bias diode. Each pfet cascode is one finger of its whole width, because the kit draws one threshold per instance whatever its `m`, and only the area of one finger lowers the offset term that it leaves behind the choppers. The kit's models move the threshold with finger width. A 0.51 um pfet finger carries about twice the current per um of a 5 um finger at the same V_SG, so a mirror drawn in other widths would be off by that much. The whole finger counts move the currents by a few per cent, and the cascodes and sinks then carry what the sources leave over from the pair. The second-stage drivers carry the loads' current at the sinks' density, in fingers within 10 % of the sinks' width.
 4. The cascode biases are sized so that the sinks' drain sits low in its window and the folding sources keep V_DSAT, the margin and 0.1 V at tt. The pfet side cannot go higher, because at 1.62 V and 125 C the pfet cascode bias must still fit under the supply.
 5. The Miller capacitor is gm1 over 2 pi times the unity-gain target.
-6. The second-stage current is the least that gives the phase-margin target in every feedback state at tt with the Miller zero at infinity. It must also keep the unity-gain frequency under the plates' load at 80 % of the target or more. The nulling resistor then puts the zero in the left half-plane at three times the highest crossover.
-7. Each switch takes the kind that conducts better at its node at ss, -40 C and 1.62 V. Its width then meets, at every corner of the specification, its own limit at its own node voltage and body bias, with a factor of 0.8 in hand. Switches inside the loop keep their pole 8 times above the crossover of the states they conduct in, and switches outside it settle their load to 0.1 % in 40 % of a phase. The demodulating choppers also keep their IR drop below 10 mV. At the crossings the stack, the current, the output common mode and the start-up are held, but not the switch rules, which are set at ss, -40 C and 1.62 V.
+6. The second-stage current is the least, from the pair's current upward, that gives the phase-margin target in every feedback state at tt with the Miller zero at infinity. The floor at the pair's current keeps the outputs slewing with the plates' charge once the loop is narrow, where the phase margin alone would allow about 1 uA. It must also keep the unity-gain frequency under the plates' load at 80 % of the target or more. The nulling resistor then puts the zero in the left half-plane at three times the highest crossover.
+7. Each switch takes the kind that conducts better at its node at ss, -40 C and 1.62 V. Its width then meets, at every corner of the specification, its own limit at its own node voltage and body bias, with a factor of 0.8 in hand. Switches inside the loop keep their pole 8 times above the crossover of the states they conduct in, and switches outside it settle their load to 0.1 % in 40 % of a phase. The demodulating choppers also keep their IR drop below 10 mV. The pole rule of the switches inside the loop also holds at the crossings, where ss, -40 C and 1.98 V give the pfets 0.93 V of body bias (design review 17). The settling rule is held at the corners only.
 8. Steps 6 and 7 repeat until the switches stop changing, because the crossovers depend on the switches.
 
 ## Refusals
@@ -31,36 +31,38 @@ The choices of gm/ID and length, each with its reason, are in `src/sizing/choice
 | supply current | 72 uA; 40 uA at tt and 27 C | every corner and crossing |
 | output common mode set by the SC CMFB | within 50 mV of V_AGND | every corner and crossing |
 | phase margin, worst feedback state | 55 degrees | design corner and every corner |
-| pole of a switch inside the loop | 8 times the crossover | design corner and every corner |
+| pole of a switch inside the loop | 8 times the crossover | design corner, every corner and crossing |
 | settling of a switch outside the loop | 0.1 % in 40 % of a phase | design corner and every corner |
 | start-up leak, release and kick | 0.1 uA; the detector sinks 10 times the leak; the kick passes less than 1 % of the core current once released | every corner and crossing |
 | switch width | 100 um | sizing |
-| V_AGND over the pair's V_GS and the tail's V_DSAT + 50 mV | no shortfall | design corner, every corner and crossing |
+| offset term behind the choppers (pfet cascode, nfet cascode, second stage) | 0.02 mV sigma at the input | design corner, every corner and crossing |
+| the pair's 1/f density at fs | at or below its thermal density | design corner, every corner and crossing |
+| V_AGND over the pair's V_GS and the tail's V_DSAT + 50 mV, with the summing nodes 20 mV below V_AGND | no shortfall | design corner, every corner and crossing |
 | body bias of the switches at V_AGND, V_R and the lowest output | inside the tables (0 to 1.2 V) | every corner and crossing |
 
 The last two are checked before the operating points are solved, because a reference without room leaves the tail or a switch body outside the tables. Their lines name the key (`references.v_agnd` or `references.v_r`) and the millivolts missing. A lookup that still falls outside a table is refused with the corners that read that table.
 
 ## Predicted figures
 
-`brusize size specs/frontend.toml`, run on 2026-12-20 at the revision that drew the op-amp schematic (step 3), gives the figures below. The unity-gain frequency is that of the open-loop differential gain with the plates connected. The phase margin is that of the worst of the three feedback states, with the switch resistances in the loop. The noise is the thermal density referred to the differential input.
+`brusize size specs/frontend.toml`, run on 2026-12-21 at commit 063e6cd, gives the figures below. The unity-gain frequency is that of the open-loop differential gain with the plates connected. The phase margin is that of the worst of the three feedback states, with the switch resistances in the loop. The noise is the thermal density referred to the differential input. `build/predictions.json` also gives the density at 1 MHz and at fs with the flicker noise and the second stage, which `brusize predict` compares with the loop bench.
 
 | corner | current (uA) | UGBW (MHz) | DC gain (dB) | phase margin (deg) | noise (nV/rtHz) | output CM error (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, 27 C | 36.4 | 4.39 | 116.2 | 89.2 | 30.6 | -11.0 |
-| tt_cold | 30.3 | 4.26 | 117.4 | 91.7 | 29.2 | -10.3 |
-| tt_hot | 45.1 | 4.28 | 111.8 | 88.2 | 35.9 | -12.8 |
-| ss_cold | 25.2 | 3.28 | 115.4 | 92.5 | 33.4 | -10.1 |
-| ss_hot | 38.2 | 3.43 | 109.3 | 88.9 | 38.8 | -13.2 |
-| ff_cold | 37.2 | 5.65 | 118.0 | 90.3 | 25.1 | -10.7 |
-| ff_hot | 55.0 | 5.45 | 111.8 | 87.2 | 32.5 | -12.7 |
-| ss, -40 C, 1.98 V | 26.9 | 3.57 | 120.4 | 95.9 | 36.5 | -11.0 |
-| ff, 125 C, 1.62 V | 52.7 | 5.26 | 104.2 | 86.9 | 33.0 | -12.9 |
-| ss, -40 C, low passives | 34.7 | 5.12 | 112.1 | 92.7 | 29.7 | -9.9 |
-| ss, 125 C, low passives | 52.1 | 5.11 | 103.0 | 86.8 | 33.5 | -10.4 |
-| ff, -40 C, high passives | 27.0 | 3.74 | 119.8 | 91.5 | 28.9 | -9.7 |
-| ff, 125 C, high passives | 39.7 | 3.70 | 114.7 | 89.4 | 37.7 | -11.3 |
+| tt, 27 C | 38.1 | 3.02 | 140.8 | 91.8 | 24.6 | -2.7 |
+| tt_cold | 32.2 | 3.11 | 141.2 | 92.8 | 22.3 | -4.1 |
+| tt_hot | 46.4 | 2.95 | 135.7 | 91.6 | 29.2 | -1.0 |
+| ss_cold | 26.8 | 2.35 | 138.8 | 93.1 | 24.9 | -3.9 |
+| ss_hot | 39.4 | 2.41 | 133.8 | 92.2 | 31.4 | -0.9 |
+| ff_cold | 39.6 | 4.06 | 142.4 | 91.9 | 19.6 | -4.3 |
+| ff_hot | 56.5 | 3.59 | 134.9 | 90.5 | 26.6 | -1.1 |
+| ss, -40 C, 1.98 V | 28.5 | 2.74 | 143.0 | 94.6 | 26.1 | -4.5 |
+| ff, 125 C, 1.62 V | 54.4 | 3.39 | 130.4 | 90.1 | 26.9 | -0.8 |
+| ss, -40 C, low passives | 37.4 | 3.24 | 136.4 | 90.4 | 22.0 | -3.4 |
+| ss, 125 C, low passives | 54.8 | 3.08 | 129.9 | 89.3 | 27.1 | -1.1 |
+| ff, -40 C, high passives | 28.5 | 3.29 | 143.5 | 93.8 | 22.5 | -4.1 |
+| ff, 125 C, high passives | 40.6 | 3.07 | 136.2 | 93.2 | 30.6 | -0.4 |
 
-The current at tt and 27 C splits into 17.3 uA in the first stage, 15.1 uA in the second, 4.0 uA in the bias and 0.1 uA in the clock drivers. The least saturation margin is 57 mV above V_DSAT, on the folding sources at ss, -40 C with low passives. `doc/opamp.md` compares these figures with ngspice on the schematic. The phase margins exceed 85 degrees because the second stage is sized for the target with the zero at infinity and the zero then adds its lead.
+The current at tt and 27 C splits into 19.7 uA in the first stage, 14.3 uA in the second, 4.0 uA in the bias and 0.05 uA in the clock drivers. The least saturation margin is 66 mV above V_DSAT, on MCPF, the feed of the pfet cascode bias, at ss, 125 C with low passives. `doc/opamp.md` compares these figures with ngspice on the schematic. The phase margins exceed 89 degrees because the second stage carries at least the pair's current, more than the margin alone needs, and the zero then adds its lead.
 
 ## Offset behind the choppers
 
@@ -72,7 +74,7 @@ The cascodes M4 and M5 and the second stage lie behind both demodulating chopper
 
 Each sigma of a threshold difference is A_dVT / sqrt(W L) of one finger. The netlist writes a device's fingers as `m=` on one instance, and the kit draws one threshold per instance, so the fingers of a device give no averaging. Only the area of one finger lowers the mismatch.
 
-We checked the terms against ngspice on the committed op-amp netlist at tt and 27 C on 2026-12-21. The op-amp ran at its DC point in unity differential feedback, with the SC CMFB replaced by its DC equivalent as in the loop bench, and a 5 mV source was placed in series with one gate at a time. The input offset moved by the same amount in both chopper states. The formulas, fed with ngspice's own gm and g_ds, agree within 2 %. Without the body-effect share the cascode terms would be 22 % and 20 % high.
+We checked the terms against ngspice on the op-amp netlist of the sizing before step 5b at tt and 27 C on 2026-12-21. The op-amp ran at its DC point in unity differential feedback, with the SC CMFB replaced by its DC equivalent as in the loop bench, and a 5 mV source was placed in series with one gate at a time. The input offset moved by the same amount in both chopper states. The formulas, fed with ngspice's own gm and g_ds, agree within 2 %. Without the body-effect share the cascode terms would be 22 % and 20 % high.
 
 | gate with 5 mV | ngspice (uV) | formula (uV) |
 | --- | --- | --- |
@@ -100,32 +102,36 @@ We checked the terms against ngspice on the committed op-amp netlist at tt and 2
 | pfet | 5 x 2 | 2.63 | 8.31 |
 | pfet | 2 x 1, m = 3 | 5.76 | 8.15 |
 
-The fits are A_dVT = 8.20 mV um for the pfet and 8.13 mV um for the nfet, and `src/sizing/choices.rs` carries them. The pfet follows 1/sqrt(WL) within 2 % at every size, as the kit's constant of 5.856 mV um per instance (8.28 mV um for a pair) says. The nfet does not. The kit multiplies its nfet mismatch by factors that grow for narrow and short devices, so sigma sqrt(WL) falls from 9.4 to 5.0 mV um between the smallest and the largest size. The single coefficient is 14 % low at 0.5 x 0.5 um, 12 % high at the 0.66 x 1 um finger of the nfet cascode, and up to 62 % high for wide, long fingers. The kit's mismatch is a pure threshold shift that does not depend on corner or temperature, so the coefficients serve every corner. The m = 3 rows match the m = 1 rows, which confirms that the multiplier gives no averaging.
+The fits are A_dVT = 8.20 mV um for the pfet and 8.13 mV um for the nfet, and `src/sizing/choices.rs` carries them. The pfet follows 1/sqrt(WL) within 2 % at every size, as the kit's constant of 5.856 mV um per instance (8.28 mV um for a pair) says. The nfet does not. The kit multiplies its nfet mismatch by factors that grow for narrow and short devices, so sigma sqrt(WL) falls from 9.4 to 5.0 mV um between the smallest and the largest size. The single coefficient is 14 % low at 0.5 x 0.5 um, 12 % high at a 0.66 x 1 um finger (the nfet cascode before step 5b), and up to 62 % high for wide, long fingers. The kit's mismatch is a pure threshold shift that does not depend on corner or temperature, so the coefficients serve every corner. The m = 3 rows match the m = 1 rows, which confirms that the multiplier gives no averaging.
 
 ### Today's sizing
 
-With the first stage of this revision every corner is refused by the cascode terms. At tt and 27 C the pfet cascode term is 0.137 mV from g_ds1 = 0.76 uS, g_ds3 = 1.40 uS, gm1 = 107.6 uS, a share of 0.81 at the source and 8.40 mV for dV_T4 (1.905 x 0.5 um fingers). The largest term is 0.232 mV, from M4 at ss, -40 C with low passives, where the folding sources have the least V_SD and g_ds3 rises to 3.25 uS. The nfet cascode term is 0.034 to 0.048 mV (9.97 mV for dV_T5, 0.665 x 1 um fingers), and the second stage gives 1.5 to 5.0 uV.
+On the sizing before step 5b every corner was refused by the cascode terms. At tt and 27 C the pfet cascode term was 0.137 mV, from g_ds1 = 0.76 uS, g_ds3 = 1.40 uS, gm1 = 107.6 uS, a share of 0.81 at the source and 8.40 mV for dV_T4 (1.905 x 0.5 um fingers). Over the corners and crossings M4 gave 0.115 to 0.232 mV, M5 0.034 to 0.048 mV (9.97 mV for dV_T5, 0.665 x 1 um fingers) and the second stage 1.5 to 5.0 uV.
 
-| corner | M4 (mV) | M5 (mV) | M6 and M7 (mV) |
+The resized first stage passes at every corner and crossing. `brusize size`, run on 2026-12-21 at commit 063e6cd, gives the terms below as sigmas at the input.
+
+| corner | M4 (uV) | M5 (uV) | M6 and M7 (uV) |
 | --- | --- | --- | --- |
-| tt, 27 C | 0.137 | 0.039 | 0.0020 |
-| tt_cold | 0.159 | 0.042 | 0.0020 |
-| tt_hot | 0.125 | 0.039 | 0.0028 |
-| ss_cold | 0.181 | 0.043 | 0.0023 |
-| ss_hot | 0.134 | 0.039 | 0.0030 |
-| ff_cold | 0.151 | 0.041 | 0.0019 |
-| ff_hot | 0.127 | 0.040 | 0.0029 |
-| ss, -40 C, 1.98 V | 0.134 | 0.040 | 0.0015 |
-| ff, 125 C, 1.62 V | 0.166 | 0.046 | 0.0044 |
-| ss, -40 C, low passives | 0.232 | 0.047 | 0.0030 |
-| ss, 125 C, low passives | 0.213 | 0.048 | 0.0050 |
-| ff, -40 C, high passives | 0.136 | 0.038 | 0.0017 |
-| ff, 125 C, high passives | 0.115 | 0.034 | 0.0024 |
+| tt, 27 C | 9.2 | 4.8 | 0.090 |
+| tt_cold | 11.6 | 5.3 | 0.091 |
+| tt_hot | 7.6 | 4.5 | 0.142 |
+| ss_cold | 13.9 | 5.5 | 0.112 |
+| ss_hot | 8.3 | 4.7 | 0.153 |
+| ff_cold | 10.3 | 5.1 | 0.080 |
+| ff_hot | 7.3 | 4.5 | 0.159 |
+| ss, -40 C, 1.98 V | 10.0 | 5.2 | 0.078 |
+| ff, 125 C, 1.62 V | 9.1 | 4.8 | 0.198 |
+| ss, -40 C, low passives | 17.1 | 5.8 | 0.138 |
+| ss, 125 C, low passives | 9.9 | 5.2 | 0.202 |
+| ff, -40 C, high passives | 9.5 | 4.9 | 0.074 |
+| ff, 125 C, high passives | 6.9 | 4.1 | 0.153 |
+
+Each pfet cascode is now one finger of 24.815 x 2 um (49.6 um^2), so dV_T4 has a sigma of 1.16 mV instead of 8.40 mV. The pair is 3 um long and the folding sources 4 um, which lowers g_ds1 and g_ds3, and gm1 rises to about 154 uS at 7.0 uA. At tt and 27 C the M4 term falls 15 times, to 9.2 uV. The threshold gives a factor of 7.2 and the rest, about 2, comes from (g_ds1 + g_ds3) / gm1 and the share at the source. The largest term is 17.1 uV, from M4 at ss, -40 C with low passives, 86 % of the limit. The nfet cascodes, in 2.295 x 2 um fingers, see 3.80 mV for dV_T5.
 
 ## What the model leaves out
 
 - The tables hold five finger widths (0.42, 1, 2, 5 and 100 um), and a finger between two of them is interpolated in ln W. For analog fingers of 1 to 4 um this keeps V_GS at a given current density within 5.4 mV of ngspice sweeps of single fingers at tt, ss and ff, and switch conductance within 4 % above 1 um. Between 0.42 and 1 um the kit's bin edge at 0.55 um leaves up to 27 mV, and no analog finger of this sizing lies there. The loop bench's operating point against the sizing is in the table below.
-- Junction capacitance is estimated at 0.9 fF per um of width, because the tables are taken without diffusion areas. The extract of the sized pair (`doc/input_pair.md`) gives each inner source or drain region 0.145 um2 of area and 1.15 um of perimeter per um of width. The estimate has not been compared with the kit's junction model yet.
+- Junction capacitance is estimated at 0.9 fF per um of width, because the tables are taken without diffusion areas. The extract of the pair of the sizing before step 5b (`doc/input_pair.md`) gave each inner source or drain region 0.145 um2 of area and 1.15 um of perimeter per um of width. The estimate has not been compared with the kit's junction model yet.
 - Both chopper states are taken as equal, because each state's switches are the same size at the same node.
 - The SC CMFB is taken as ideal: its capacitors load the outputs, and its refresh holds the control node at the bias line plus the output error.
 - The clock drivers are taken to draw twice the charge of the switch gates each period.
