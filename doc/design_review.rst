@@ -373,7 +373,7 @@ layout and its layout check.
        the pole rule at the crossings too and refuses a design that breaks
        it there; ``the_switch_pole_rule_holds_at_the_crossing_and_fails_just_past_it``
        holds the plate switches at ss, -40 C and 1.98 V and refuses them at
-       a fifth less width. With the rule at the crossings, V_AGND = 1.05 V
+       a quarter less width. With the rule at the crossings, V_AGND = 1.05 V
        needs 30.2 um plate switches where 1.10 V needs 12.0 um (noise
        study of 2026-12-21 at commit cc8d591), and the 1.05 V candidate of ``scripts/noise_study.sh`` reads a nonlinearity
        of 0.044 % FS at ff_hot against 0.014 % at 1.10 V. The loop bench
@@ -442,7 +442,7 @@ layout and its layout check.
        mismatch (``scripts/mismatch_study.sh``: 8.13 and 8.20 mV um for an
        nfet and a pfet pair), and ``brusize size`` refuses any above
        0.02 mV. Its tests hold 5 mV on each gate against a DC ngspice run
-       within 0.5 %. The sizing of step 5b gives at most 17.1 uV
+       within 2 %. The sizing of step 5b gives at most 17.1 uV
        (the pfet cascode at ss, -40 C with low passives), with each pfet
        cascode one 2 um finger of about 50 um^2, the pair at 3 um and the folding sources at
        4 um. The offset row with its Monte Carlo and the cascode run come in

@@ -94,18 +94,35 @@ fn supply_current_holds_at_every_corner_and_crossing() {
 fn unity_gain_frequency_agrees_with_gm_over_the_miller_capacitor() {
     let result = design_corner();
     let design = &plan().design;
-    let hand = design.opamp.pair.gm_id * design.opamp.pair.current_a
-        / (2.0 * std::f64::consts::PI * design.capacitors.miller.farads);
+    let circuit = &result.circuit;
+    let two_pi = 2.0 * std::f64::consts::PI;
+    let one_pole = design.opamp.pair.gm_id * design.opamp.pair.current_a / (two_pi * design.capacitors.miller.farads);
+    // A narrow loop puts the nulling resistor's zero and the second pole near the unity-gain frequency,
+    // so both enter the hand form: the zero at 1 / 2 pi C_M (R_z - 1/gm6), the pole at gm6 over the output
+    // node and the feedback network in series with the summing node
+    let zero = 1.0 / (two_pi * circuit.miller * (circuit.nulling - 1.0 / circuit.gm6));
+    let summing = circuit.c_plate + circuit.c_summing + circuit.c_in;
+    let feedback = circuit.c_f + circuit.c_fb_half;
+    let output = circuit.c2 + feedback * summing / (feedback + summing);
+    let pole = circuit.gm6 / (two_pi * output);
+    let gain = |f: f64| one_pole / f * (1.0 + (f / zero).powi(2)).sqrt() / (1.0 + (f / pole).powi(2)).sqrt();
+    let (mut low, mut high) = (0.1 * one_pole, 10.0 * one_pole);
+    for _ in 0..60 {
+        let middle = (low * high).sqrt();
+        if gain(middle) > 1.0 { low = middle } else { high = middle }
+    }
+    let hand = low;
     let ratio = result.ugbw_hz / hand;
     println!(
-        "UGBW {:.3} MHz, gm1 / 2 pi C_c {:.3} MHz",
+        "UGBW {:.3} MHz, gm1 / 2 pi C_c {:.3} MHz, with the zero at {:.2} MHz and the pole at {:.2} MHz {:.3} MHz",
         result.ugbw_hz / 1e6,
+        one_pole / 1e6,
+        zero / 1e6,
+        pole / 1e6,
         hand / 1e6
     );
-    // The second pole under the plates' load takes some of it, and the nulling resistor's zero, which
-    // lies a few times above the closed loop's crossover and so near the unity-gain frequency of a
-    // narrow loop, adds up to sqrt(2) (1.17 on the sizing of 2026-12-21)
-    assert!((0.75..=1.3).contains(&ratio), "{ratio}");
+    // The rest of the loop, the fold nodes and the switch poles take some of it
+    assert!((0.75..=1.1).contains(&ratio), "{ratio}");
 }
 
 #[test]

@@ -62,7 +62,7 @@ The first op-amp had a 0.5 um input pair of 3.8 um^2 per device and a closed loo
 
 Every candidate of the script shares what the resize needed apart from the noise:
 
-- The folding sources, the second-stage loads and the bias mirror MB3 have one density and one length (gm/ID 10, 4 um). With the loads or MB3 at another length than the sources the SC CMFB settles the outputs 30 to 115 mV off V_AGND, because the loads no longer copy the sources' current at `bias_p`.
+- The folding sources, the second-stage loads and the bias mirror MB3 have one density and one length (gm/ID 10, 4 um). With the loads or MB3 at another length than the sources, trial sizings on a scratch copy on 2026-12-21 predicted the SC CMFB to settle the outputs 30 to 115 mV off V_AGND, because the loads no longer copy the sources' current at `bias_p`.
 - The sinks and the drivers run at gm/ID 8 and 4 um. The sinks lie between the choppers, so their 1/f noise folds like the pair's.
 - The nfet cascodes run at gm/ID 18 and 2 um, for the headroom of the sinks at ff and 125 C with high passives.
 - Each pfet cascode is one finger of about 25 by 2 um, so that its threshold mismatch stays under the 0.02 mV limit of the offset terms behind the choppers (`doc/sizing.md`).
@@ -85,7 +85,7 @@ We chose `chosen` for these reasons:
 - The loop at 2.5 MHz samples half the bandwidth of the 5 MHz loop (279 against 585 kHz at tt_hot), so the sampled floor falls from 61.2 to 39.0 aF. It still settles a small step to 0.01 % in about 9 time constants of 0.65 us at ss_cold, inside the 7.7 us between the edges. The 25 nV/rtHz target raises the pair current from 5.0 to 7.0 uA, and the sizing's current at tt and 27 C stays under its 40 uA budget (38.1 uA in the committed sizing).
 - V_AGND at 1.10 V instead of 1.05 V gives the same noise with plate switches of 12.0 um instead of 30.2 um. The larger switches of the 1.05 V candidate triple the nonlinearity at 125 C (0.044 against 0.014 % FS).
 
-Only `chosen` and `agnd_1v05` meet the 60 dB stretch row at every corner. The least margin is 0.4 dB at 125 C, where the plates' kT/C alone (52.7 aF) gives 62.6 dB, and the op-amp may add only about 47 aF. What limits the op-amp's share is its sampled white floor, 39 aF at 125 C, which falls only with the square root of the closed-loop bandwidth or of the current. A loop of half the width would need about 12 us to settle a step to 0.01 % at ss_cold, more than the 7.7 us between the edges, and the current at tt and 27 C has 1.9 uA left under its 40 uA budget. The folded excess that remains (about 14 aF) comes mostly from the sinks, whose 1/f density at fs is 12.7 to 14.5 nV/rtHz against 7.1 to 11.8 nV/rtHz of their thermal noise in the same prediction. Longer sinks need tables beyond their 4 um.
+Only `chosen` and `agnd_1v05` meet the 60 dB stretch row at every corner. The least margin is about 0.4 dB at 125 C, where the plates' kT/C alone (52.7 aF) gives 62.6 dB, and the op-amp may add only about 47 aF. What limits the op-amp's share is its sampled white floor, 39 aF at 125 C, which falls only with the square root of the closed-loop bandwidth or of the current. A loop of half the width would need about 12 us to settle a step to 0.01 % at ss_cold, more than the 7.7 us between the edges, and the current at tt and 27 C has 1.9 uA left under its 40 uA budget. The folded excess that remains (about 14 aF) comes mostly from the sinks, whose 1/f density at fs is 12.7 to 14.5 nV/rtHz against 7.1 to 11.8 nV/rtHz of their thermal noise in the same prediction. Longer sinks need tables beyond their 4 um.
 
 ## Results on the schematic
 
