@@ -47,7 +47,17 @@ The op-amp's chopper state is held by a NOR latch set by `phi1d` and `phi2d`. Du
 | inverted latch outputs, break before make | -33.235 | -99.686 |
 | all three choppers frozen in state 1 (no chopping) | -33.240 | -99.720 |
 
-On that sizing the overlap cost 0.11 % of gain and no linearity that the bench can resolve. The input chopper now takes the latch outputs through two minimum inverters (`state1_b`, `state2_b`), so that it breaks before it makes, and it came within 0.04 % of the frozen chopper. The script has not been run on the resized stage. The demodulating choppers keep the latch outputs. Their pfets still overlap and their nfets still break for a moment, which moves current inside the op-amp only and is settled by the loop.
+On that sizing the overlap cost 0.11 % of gain and no linearity that the bench can resolve. The input chopper now takes the latch outputs through two minimum inverters (`state1_b`, `state2_b`), so that it breaks before it makes, and it came within 0.04 % of the frozen chopper.
+
+The run of 2026-12-21 on the resized stage (the netlists of commit 063e6cd, V_AGND 1.10 V) reverses the order:
+
+| input chopper drive | V_o1 at +33.3 fF (mV) | V_o1 at +100 fF (mV) |
+| --- | --- | --- |
+| latch outputs, both low while switching | -33.228 | -99.669 |
+| inverted latch outputs, break before make (committed) | -33.107 | -99.289 |
+| all three choppers frozen in state 1 (no chopping) | -33.193 | -99.574 |
+
+The committed drive now reads 0.29 % below the frozen chopper and 0.38 % below the latch drive. The pair's gates now carry about 1 pF each, and for the moment that the input chopper is open they are left floating, where before they carried 20 fF. The cause has not been studied further, and the difference lies far inside the gain row. The demodulating choppers keep the latch outputs. Their pfets still overlap and their nfets still break for a moment, which moves current inside the op-amp only and is settled by the loop.
 
 ## Benches
 

@@ -25,16 +25,16 @@ The op-amp is the fully differential, chopper-stabilised two-stage amplifier siz
 
 The bias cell is a constant-gm core. MB1 sets the gm against RB (`res_high_po`, 55.2 kOhm), MB2 is four fingers of MB1, and the pfet mirror MB3A/MB3B makes `bias_p`. Each cascode gate comes from a diode at its cascode's density on a `res_high_po` resistor, fed by a copy of the core current. The start-up branch is a stack of 27 long pfets on `bias_n` that pulls `startup` high while the core is off. MSD then holds it low once the core runs, and MSK pulls `bias_p` down while `startup` is high. The sizing refuses a stack that leaks more than 0.1 uA once released.
 
-`scripts/bias_startup.sh` ramps vdd of the bias cell alone from 0 V in 1 ms at the six corners of the specification and reads the cell 2 ms after the ramp. It runs outside CI. Its run of 2026-12-20 was made on the bias cell of the sizing before step 5b, whose mirror MB3 was 0.51 by 1 um (now 3.635 by 4 um) and whose stack held 17 pfets, and gives the figures below. The core started at every corner, and the stack leaked at most 66 nA once released. The script has not been run on the resized cell yet. The front end's own start-up row waits for the start-up bench of step 5.
+`scripts/bias_startup.sh` ramps vdd of the bias cell alone from 0 V in 1 ms at the six corners of the specification and reads the cell 2 ms after the ramp. It runs outside CI. Its run of 2026-12-21 on the resized bias cell (the netlists of commit 063e6cd, 27 pfets in the stack) gives the figures below. The core starts at every corner, and the stack leaks at most 43 nA once released. The run of 2026-12-20 on the cell before step 5b, whose mirror MB3 was 0.51 by 1 um and whose stack held 17 pfets, leaked at most 66 nA. The front end's own start-up row waits for the start-up bench of step 5.
 
 | corner | `bias_n` passes 0.3 V (ms) | `bias_n` (V) | `bias_p` (V) | `startup` (mV) | supply (uA) | stack leak (nA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_cold | 0.33 | 0.670 | 0.588 | 0.09 | 3.41 | 5.6 |
-| tt_hot | 0.32 | 0.594 | 0.771 | 0.44 | 5.05 | 29.4 |
-| ss_cold | 0.36 | 0.680 | 0.403 | 0.004 | 2.86 | 0.2 |
-| ss_hot | 0.36 | 0.601 | 0.585 | 0.17 | 4.28 | 9.4 |
-| ff_cold | 0.31 | 0.662 | 0.769 | 0.41 | 4.22 | 30.1 |
-| ff_hot | 0.30 | 0.590 | 0.947 | 0.82 | 6.16 | 65.6 |
+| tt_cold | 0.27 | 0.663 | 0.538 | 0.06 | 3.30 | 3.8 |
+| tt_hot | 0.38 | 0.584 | 0.722 | 0.29 | 4.89 | 19.3 |
+| ss_cold | 0.30 | 0.673 | 0.359 | 0.00 | 2.79 | 0.2 |
+| ss_hot | 0.42 | 0.592 | 0.548 | 0.11 | 4.20 | 6.3 |
+| ff_cold | 0.25 | 0.654 | 0.714 | 0.28 | 4.04 | 19.8 |
+| ff_hot | 0.35 | 0.579 | 0.891 | 0.54 | 5.90 | 42.6 |
 
 ## Loop bench
 
@@ -117,7 +117,7 @@ The planted patch `tests/faults/cmfb_on_first_stage.patch` moves the SC CMFB ont
 
 - The sizing reads low against the bench at every corner: the unity-gain frequency by 8.5 to 14.1 % and the input noise by 11.0 to 18.0 %. Both lie within the 25 % rule, but on the same side at every corner.
 - The sinks' 1/f density at fs lies above their thermal density at every corner, and only the pair is held by a refusal (above).
-- The hand calculations have not been redone in full for the resized first stage, and `scripts/bias_startup.sh` has not been run on the resized bias cell.
+- The hand calculations have not been redone in full for the resized first stage.
 - The gm/ID tables hold five finger widths, and every device is read at its own. In an ngspice operating point of the loop bench on 2026-12-21, `bias_p` and `bias_n` lie within 1.3 mV of the sizing at tt_27, ss_cold and ff_hot, where the 5 um tables left them 4 to 10 mV off (`doc/sizing.md`). The cascode lines are still 12.0 and -10.6 mV off at ff_hot, from the drops across RCN and RCP.
 - The latch and the CMFB's inverters and refresh switches use fixed minimum sizes rather than sized roles.
 - The bench's DC paths and the CMFB's DC equivalent are ideal. The switched refresh is simulated only in the transient benches of step 5.
