@@ -80,7 +80,20 @@ The committed drive now reads 0.29 % below the frozen chopper and 0.38 % below t
 | 125 C | 1e-4 (committed) | 250 ns | -99.686 | 1.9938 | 0.0056 | 58 |
 | 125 C | 1e-5 | 20 ns | -99.681 | 1.9937 | 0.0093 | 156 |
 
-The committed settings lie 44 uV and 5 uV from the reference at full scale and within 0.005 % FS of its nonlinearity, so on that sizing the bench resolves nonlinearity to about 0.005 % FS. Against the 0.1 % FS row that is a fiftieth. Reltol 1e-3 is as close to the reference here at two thirds of the time. An earlier run at reltol 1e-3, whose deck was not kept, read V_o1 at full scale 0.65 mV off and a false 0.13 % nonlinearity. This study does not reproduce it, so reltol 1e-3 is a candidate for the faster offset bench of step 5c once it is run at ss and ff too.
+The committed settings lie 44 uV and 5 uV from the reference at full scale and within 0.005 % FS of its nonlinearity, so on that sizing the bench resolves nonlinearity to about 0.005 % FS. Against the 0.1 % FS row that is a fiftieth. Reltol 1e-3 is as close to the reference here at two thirds of the time. An earlier run at reltol 1e-3, whose deck was not kept, read V_o1 at full scale 0.65 mV off and a false 0.13 % nonlinearity. This study does not reproduce it, so reltol 1e-3 was then a candidate for the faster offset bench of step 5c.
+
+Its run of 2026-12-21 on the resized stage (the netlists of commit 063e6cd, six runs at a time on six cores while CI ran on two others) gave:
+
+| temperature | reltol | step | V_o1 at +100 fF (mV) | gain (mV/fF) | nonlinearity (% FS) | run time (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| -40 C | 1e-3 | 250 ns | -99.414 | 1.9882 | 0.0054 | 47 |
+| -40 C | 1e-4 (committed) | 250 ns | -99.321 | 1.9864 | 0.0021 | 82 |
+| -40 C | 1e-5 | 20 ns | -99.325 | 1.9865 | 0.0008 | 219 |
+| 125 C | 1e-3 | 250 ns | -99.444 | 1.9890 | 0.0139 | 42 |
+| 125 C | 1e-4 (committed) | 250 ns | -99.289 | 1.9859 | 0.0091 | 76 |
+| 125 C | 1e-5 | 20 ns | -99.296 | 1.9860 | 0.0073 | 215 |
+
+The committed settings lie within 7 uV of the reference at full scale and within 0.002 % FS of its nonlinearity. The reference itself reads 0.0073 % FS at 125 C, so the larger nonlinearity of the resized stage at 125 C is no artefact of the tolerance. Reltol 1e-3 lies 89 and 148 uV off at full scale here and nearly doubles the nonlinearity at 125 C, so it is a weaker candidate for step 5c than the first run made it look.
 
 The transfer bench runs seven points from -100 to +100 fF of C_S1 - C_S2 and prints `gain_mv_per_ff` (minus the slope of the least-squares line, so the correct sense reads +2), `nonlinearity_pct` (the largest deviation from that line over 100 mV, in per cent), `drift_pct` and `vo1_plus_full_scale_mv` (V_o1 at +100 fF). The supply bench runs dC = 0 and full scale and prints the larger average vdd current as `current_ua`, with its own `drift_pct`.
 
@@ -99,7 +112,7 @@ The `signoff run` of 2026-12-21 at commit 063e6cd gives the figures below on the
 | ff_cold | 2.258 | 0.0017 | -112.89 | +0.0104 | 38.64 | -0.0104 |
 | ff_hot | 2.257 | 0.0136 | -112.84 | +0.0058 | 55.76 | -0.0058 |
 
-The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 0.3 to 14.1 mV below V_AGND. At -40 C the nonlinearity lies within the 0.005 % FS that the bench resolved in the tolerance study of the sizing before step 5b. At 125 C it is 0.0065 to 0.0136 % FS, above that resolution and at most a seventh of the row. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
+The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 0.3 to 14.1 mV below V_AGND. At -40 C the nonlinearity lies within the 0.005 % FS that the bench resolved in the tolerance study of the sizing before step 5b. At 125 C it is 0.0065 to 0.0136 % FS, at most a seventh of the row, and the tolerance study on the resized stage reads 0.0073 % FS at tt and 125 C with reltol 1e-5 and 20 ns steps, so it is the circuit's. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
 
 The schematic is symmetric, so the drift at -100 fF and at +100 fF is equal and opposite. The transfer bench keeps the first of its points with the largest drift, the -100 fF end, and the supply bench, which runs 0 and +100 fF, prints the other end. The two drift columns therefore carry one figure with both signs.
 
