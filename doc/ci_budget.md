@@ -37,7 +37,20 @@ It ended with SIGNOFF OPEN and 249 cargo tests passed.
 
 ## Step 5b
 
-Step 5b added the noise bench, about 3 s a corner, and took the gm/ID tables at five finger widths. On two cores the sweep of the tables grew from 114 s to 458 s (a measurement on 2026-12-21 on cores 6 and 7, before the tables were kept compressed). The tables are kept as gzip files of about 1 GB, because at 2.5 GB of text they and the build took the project past 3 GB, and signoff then copies the project for each planted fault without its built files over 1 MB. Five of the six fault entries then stopped on a missing table in the `signoff run` of 2026-12-21 at commit 063e6cd. The dev profile also builds without debug information, which keeps `target` near 360 MB after `cargo test` instead of 2.7 GB. In the `signoff run` of 2026-12-21 at commit 11a858a on six cores of this machine the six faults took 561 s, most of it the cargo build of each copy and the six transfer runs of `cfb_half` on one core. The whole `.ci/run` after step 5b had not been timed on two cores when this note was written.
+Step 5b added the noise bench, about 3 s a corner, and took the gm/ID tables at five finger widths. On two cores the sweep of the tables grew from 114 s to 458 s (a measurement on 2026-12-21 on cores 6 and 7, before the tables were kept compressed). The tables are kept as gzip files of about 1 GB, because at 2.5 GB of text they and the build took the project past 3 GB, and signoff then copies the project for each planted fault without its built files over 1 MB. Five of the six fault entries then stopped on a missing table in the `signoff run` of 2026-12-21 at commit 063e6cd. The dev profile also builds without debug information, which keeps `target` near 360 MB after `cargo test` instead of 2.7 GB. In the `signoff run` of 2026-12-21 at commit 11a858a on six cores of this machine the six faults took 561 s, most of it the cargo build of each copy and the six transfer runs of `cfb_half` on one core.
+
+`.ci/run` on a clean clone of commit 7921b5d, held to cores 0 and 1 with `taskset`, on 2026-12-21, ended green in 34.8 minutes:
+
+| part | minutes |
+| --- | --- |
+| cargo build | 2.1 |
+| gm/ID tables (12 decks in 563 s) | 9.4 |
+| sizing, netlists, layout, benches and cargo test | about 5 |
+| signoff: benches at six corners (loop, transfer, supply, noise) | 4.0 |
+| signoff: six faults | 14.0 |
+| total | 34.8 |
+
+The tables and the faults have grown by about 7 and 2.5 minutes since step 5a, so the 186 offset runs of step 5c (about 21 minutes on two cores at the rates above) would take CI past 55 minutes unless the offset bench is made faster.
 
 ## Step 5c
 
