@@ -5,15 +5,13 @@ use super::capacitors::{self, Capacitors, OUTPUTS};
 use super::loop_bench::{NOISE_HARMONICS, harmonic_figure};
 use super::noise_deck;
 use crate::gmid::deck::SPICEINIT;
-use crate::gmid::run::{NGSPICE, error_lines};
+use crate::gmid::run::ngspice;
 use crate::gmid::{PASSIVE_CORNERS, PassiveCorner, Passives};
 use crate::noise::corners::{opamp_noise, spec_inputs};
 use crate::noise::{Budget, NoiseInputs, budget};
 use crate::spec::Spec;
 use anyhow::{Context, Result, bail};
-use std::fs::File;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 
 pub const DECK: &str = "benches/noise.sp";
 /// The deck and log that the bench leaves in its run folder
@@ -101,33 +99,7 @@ fn simulate(corner: &Corner, deck: &Path) -> Result<PathBuf> {
     }
 
     let log = corner.dir.join(RUN_LOG);
-    let stdout = File::create(&log).with_context(|| format!("creating {}", log.display()))?;
-    let stderr = stdout
-        .try_clone()
-        .with_context(|| format!("opening {}", log.display()))?;
-    let status = Command::new(NGSPICE)
-        .arg("-b")
-        .arg(RUN_DECK)
-        .current_dir(&corner.dir)
-        .stdin(Stdio::null())
-        .stdout(stdout)
-        .stderr(stderr)
-        .status()
-        .with_context(|| format!("starting {NGSPICE}"))?;
-    let text = std::fs::read_to_string(&log).with_context(|| format!("reading {}", log.display()))?;
-    let first_error = error_lines(&text).into_iter().next();
-    if !status.success() {
-        bail!(
-            "ngspice exited with {status}, see {}{}",
-            log.display(),
-            first_error
-                .map(|(number, line)| format!(":{number}: {line}"))
-                .unwrap_or_default()
-        );
-    }
-    if let Some((number, line)) = first_error {
-        bail!("ngspice: {}:{number}: {line}", log.display());
-    }
+    ngspice(&corner.dir, RUN_DECK, &log)?;
     Ok(log)
 }
 

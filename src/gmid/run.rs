@@ -268,40 +268,7 @@ fn run_deck(deck: &Deck, out: &Path) -> Result<()> {
         std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
     }
 
-    let stdout = File::create(&log).with_context(|| format!("creating {}", log.display()))?;
-    let stderr = stdout
-        .try_clone()
-        .with_context(|| format!("opening {}", log.display()))?;
-    // ngspice frees and takes back its vectors around every noise analysis, and glibc hands the top
-    // of the heap back to the kernel each time, which cost a table deck about a fifth of its time. A high
-    // trim threshold keeps that memory in the process.
-    let status = Command::new(NGSPICE)
-        .arg("-b")
-        .arg("deck.sp")
-        .env("GLIBC_TUNABLES", "glibc.malloc.trim_threshold=268435456")
-        .current_dir(&folder)
-        .stdin(Stdio::null())
-        .stdout(stdout)
-        .stderr(stderr)
-        .status()
-        .with_context(|| format!("deck {}: starting {NGSPICE}", deck.name))?;
-
-    let text =
-        std::fs::read_to_string(&log).with_context(|| format!("deck {}: reading {}", deck.name, log.display()))?;
-    let first_error = error_lines(&text).into_iter().next();
-    if !status.success() {
-        bail!(
-            "deck {}: ngspice exited with {status}, see {}{}",
-            deck.name,
-            log.display(),
-            first_error
-                .map(|(number, line)| format!(":{number}: {line}"))
-                .unwrap_or_default()
-        );
-    }
-    if let Some((number, line)) = first_error {
-        bail!("deck {}: {}:{number}: {line}", deck.name, log.display());
-    }
+    ngspice(&folder, "deck.sp", &log).with_context(|| format!("deck {}", deck.name))?;
     for name in &deck.outputs {
         let path = folder.join(name);
         let size = std::fs::metadata(&path).map(|meta| meta.len()).unwrap_or(0);
@@ -313,6 +280,44 @@ fn run_deck(deck: &Deck, out: &Path) -> Result<()> {
                 log.display()
             );
         }
+    }
+    Ok(())
+}
+
+/// Runs `ngspice -b` on a deck in its folder, single-threaded by the folder's .spiceinit, with stdout and
+/// stderr in the log; an exit status other than success or an error line in the log fails
+pub fn ngspice(folder: &Path, deck: &str, log: &Path) -> Result<()> {
+    let stdout = File::create(log).with_context(|| format!("creating {}", log.display()))?;
+    let stderr = stdout
+        .try_clone()
+        .with_context(|| format!("opening {}", log.display()))?;
+    // ngspice frees and takes back its vectors around every noise analysis, and glibc hands the top
+    // of the heap back to the kernel each time, which cost a table deck about a fifth of its time. A high
+    // trim threshold keeps that memory in the process.
+    let status = Command::new(NGSPICE)
+        .arg("-b")
+        .arg(deck)
+        .env("GLIBC_TUNABLES", "glibc.malloc.trim_threshold=268435456")
+        .current_dir(folder)
+        .stdin(Stdio::null())
+        .stdout(stdout)
+        .stderr(stderr)
+        .status()
+        .with_context(|| format!("starting {NGSPICE}"))?;
+
+    let text = std::fs::read_to_string(log).with_context(|| format!("reading {}", log.display()))?;
+    let first_error = error_lines(&text).into_iter().next();
+    if !status.success() {
+        bail!(
+            "ngspice exited with {status}, see {}{}",
+            log.display(),
+            first_error
+                .map(|(number, line)| format!(":{number}: {line}"))
+                .unwrap_or_default()
+        );
+    }
+    if let Some((number, line)) = first_error {
+        bail!("ngspice: {}:{number}: {line}", log.display());
     }
     Ok(())
 }

@@ -331,9 +331,9 @@ impl Operating {
 
     /// Input-referred thermal noise density of the op-amp, V^2/Hz differential
     pub fn input_noise(&self) -> f64 {
-        let side = self.pair.sth() + self.source.sth() + 2.0 * self.sink_half.sth();
-        let gm = self.pair.gm();
-        2.0 * side / (gm * gm) + super::opamp::chopper_noise(self.corner.temp_c as f64, self.r_input_chopper)
+        // the thermal part does not depend on the frequency asked for
+        let first_stage: f64 = self.first_stage_noise(1.0).iter().map(|(_, thermal, _)| thermal).sum();
+        first_stage + super::opamp::chopper_noise(self.corner.temp_c as f64, self.r_input_chopper)
     }
 
     /// Input-referred flicker noise density of the pair, the folding sources and the sinks at a frequency,
