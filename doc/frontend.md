@@ -120,6 +120,19 @@ The sizing before step 5b, in the `signoff run` of 2026-12-21 before the resize,
 
 The summing nodes' common mode is held only by charge. The switches inject charge into it and the cleared C_FB halves pull it back toward V_AGND, so from the `.ic` at V_AGND it settles below V_AGND. On the sizing before step 5b it settled with a time constant of about 12 periods to 13.6 mV below V_AGND at ss_cold and 17.2 mV below at tt_hot, in a copy of the supply bench's balanced point run for 200 periods on 2026-12-21, outside CI, whose deck is not kept. V_o1 moved by a few uV only while it settled. Since step 5b the sizing's headroom check of the input pair takes the summing nodes 20 mV below V_AGND, and `scripts/summing_node_cm.sh` makes the 200-period run at the six corners.
 
+Its run of 2026-12-21 on the resized stage (the netlists of commit 063e6cd, run at commit 75d9520, six runs at a time on six cores while CI ran on two others) gives the averages over the 200th period:
+
+| corner | summing nodes from V_AGND (mV) | change over the last period (uV) | outputs from V_AGND (mV) |
+| --- | --- | --- | --- |
+| tt_cold | -3.07 | +0.9 | -2.16 |
+| tt_hot | -0.19 | +0.6 | +1.49 |
+| ss_cold | -3.10 | -1.3 | -2.36 |
+| ss_hot | -0.48 | -3.7 | +0.93 |
+| ff_cold | -2.82 | +5.9 | -1.66 |
+| ff_hot | +0.05 | +1.3 | +2.11 |
+
+The summing nodes settle within 3.1 mV of V_AGND at every corner, inside the 20 mV that the headroom check takes. At a change of at most 6 uV per period and the time constant of about 12 periods seen before the resize, less than 0.1 mV of the settling is left after 200 periods. Why the shift is smaller than the 13.6 and 17.2 mV of the sizing before step 5b has not been studied.
+
 ## Checks of the figures
 
 `brusize charge-check`, run by `make test` after `signoff run`, compares the transfer bench at tt_hot with the charge model of `src/charge.rs` run with the sized capacitors (C_f 1000.39 fF, C_FB 1000.46 fF, C_c 100.11 fF). On the run above the bench reads 1.9859 mV/fF against 1.9991 mV/fF (-0.66 %), V_o1 at +100 fF is -99.29 mV against -99.96 mV, the largest difference is 0.67 mV at either end, and the model's nonlinearity is below 0.0001 %. On the sizing before step 5b the bench read 1.9938 mV/fF (-0.27 %). The check fails when the gains differ by more than 3 %, when any point lies more than 3 mV from the model, or when V_o1 at +100 fF is not negative in both. It runs at tt only, because the model takes the capacitors at their typical values.
