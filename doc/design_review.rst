@@ -374,9 +374,10 @@ layout and its layout check.
        it there; ``the_switch_pole_rule_holds_at_the_crossing_and_fails_just_past_it``
        holds the plate switches at ss, -40 C and 1.98 V and refuses them at
        a quarter less width. With the rule at the crossings, V_AGND = 1.05 V
-       needs 30.2 um plate switches where 1.10 V needs 12.0 um (noise
-       study of 2026-12-21 at commit cc8d591), and the 1.05 V candidate of ``scripts/noise_study.sh`` reads a nonlinearity
-       of 0.044 % FS at ff_hot against 0.014 % at 1.10 V. The loop bench
+       needs 34.0 um plate switches where 1.10 V needs 12.6 um (noise
+       study of 2026-12-21 at commit 5d93826), and the 1.05 V candidate of
+       ``scripts/noise_study.sh`` reads a nonlinearity of 0.048 % FS at
+       ff_hot against 0.014 % at 1.10 V. The loop bench
        meets the ``phase_margin`` row at ss_cold with 97.2 degrees.
    * - 18
      - The chopper state is held by a NOR latch, whose two outputs are both

@@ -50,7 +50,20 @@ Step 5b added the noise bench, about 3 s a corner, and took the gm/ID tables at 
 | signoff: six faults | 14.0 |
 | total | 34.8 |
 
-The tables and the faults have grown by about 7 and 2.5 minutes since step 5a, so the 186 offset runs of step 5c (about 21 minutes on two cores at the rates above) would take CI past 55 minutes unless the offset bench is made faster.
+A second clean clone, of commit 75d9520, held to cores 0 and 1 on 2026-12-21 while six other cores ran the noise study and the summing-node run, ended green in 21.3 minutes:
+
+| part | minutes |
+| --- | --- |
+| cargo build | 1.3 |
+| gm/ID tables (12 decks in 293 s) | 4.9 |
+| sizing, netlists, layout, benches and cargo test | about 3 |
+| signoff: benches at six corners (loop, transfer, supply, noise) | 3.0 |
+| signoff: six faults | 9.1 |
+| total | 21.3 |
+
+The first run was made on the machine of an earlier session and the second on a new machine of the same kind, both on cores 0 and 1, and we have not found why the first took 13.5 minutes longer. Every part was slower in it, the tables by a factor of 1.9. The budget below keeps the slower run.
+
+In the slower run the tables and the faults had grown by about 7 and 2.5 minutes since step 5a, so the 186 offset runs of step 5c (about 21 minutes on two cores at the rates above) would take CI past 55 minutes unless the offset bench is made faster.
 
 ## Step 5c
 

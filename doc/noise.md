@@ -69,21 +69,22 @@ Every candidate of the script shares what the resize needed apart from the noise
 - The drivers carry at least the pair's current. With a narrow loop the least current that meets the phase margin falls to about 1 uA, which slews the outputs slowly. In a trial on a scratch copy on 2026-12-21 (V_AGND 1.05 V, deck not kept) that second stage gave 0.045 % FS of nonlinearity at ff_hot against 0.031 % with the drivers at the pair's current.
 - The switch-pole rule holds at the crossings as well as at the corners (design review 17).
 
-| candidate | pair per device | pair current (uA) | Miller C (pF) | V_AGND (V) | f_cl at tt_hot (kHz) | op-amp floor / excess at tt_hot (aF) | total (aF) | DR (dB) | worst offset term behind the choppers (uV) | least PM (deg) | gain (mV/fF) | greatest nonlinearity (% FS) | greatest supply (uA) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| first front end, before this step (`signoff run` and `brusize noise` of 2026-12-21) | 4 x 1.9 / 0.5 um | 5.5 | 3.53 | 1.05 | 599 | 84.2 / 87.7 | 118.6 to 134.0 | 54.4 to 55.5 | 232 (M4, refused by today's sizing) | 87.7 | 1.762 to 2.265 | 0.0056 | 55.5 |
-| `short_pair`: the 0.5 um pair at gm/ID 20, 3 um pfet cascodes, a 5 MHz loop and a 30 nV/rtHz target | 4 x 1.82 / 0.5 um | 5.5 | 3.39 | 1.10 | 625 | 83.0 / 84.8 | 114.0 to 131.9 | 54.6 to 55.9 | 14.8 | 79.1 | 1.764 to 2.264 | 0.0078 | 55.2 |
-| `wide_loop`: the 3 um pair with a 5 MHz loop and a 30 nV/rtHz target | 16 x 3.68 / 3 um | 5.0 | 3.36 | 1.10 | 585 | 61.2 / 16.6 | 63.7 to 83.1 | 58.6 to 60.9 | 17.2 | 86.8 | 1.764 to 2.264 | 0.027 | 48.9 |
-| `agnd_1v05`: `chosen` at V_AGND 1.05 V and V_R 1.55 V | 24 x 3.53 / 3 um | 7.0 | 9.67 | 1.05 | 276 | 38.6 / 13.7 | 52.2 to 67.6 | 60.4 to 62.6 | 15.0 | 91.6 | 1.764 to 2.265 | 0.044 | 57.7 |
-| `chosen`: the 3 um pair with a 2.5 MHz loop and a 25 nV/rtHz target | 24 x 3.53 / 3 um | 7.0 | 9.67 | 1.10 | 279 | 39.0 / 13.6 | 52.2 to 67.8 | 60.4 to 62.6 | 14.9 | 91.7 | 1.761 to 2.260 | 0.014 | 57.6 |
+| candidate | run | pair per device | pair current (uA) | Miller C (pF) | V_AGND (V) | f_cl at tt_hot (kHz) | op-amp floor / excess at tt_hot (aF) | total (aF) | DR (dB) | worst offset term behind the choppers (uV) | least PM (deg) | gain (mV/fF) | greatest nonlinearity (% FS) | greatest supply (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| first front end, before this step | `signoff run` and `brusize noise` of 2026-12-21 before step 5b | 4 x 1.9 / 0.5 um | 5.5 | 3.53 | 1.05 | 599 | 84.2 / 87.7 | 118.6 to 134.0 | 54.4 to 55.5 | 232 (M4, refused by today's sizing) | 87.7 | 1.762 to 2.265 | 0.0056 | 55.5 |
+| `short_pair`: the 0.5 um pair at gm/ID 20, 3 um pfet cascodes, a 5 MHz loop and a 30 nV/rtHz target | study at cc8d591, tables with 5 um fingers | 4 x 1.82 / 0.5 um | 5.5 | 3.39 | 1.10 | 625 | 83.0 / 84.8 | 114.0 to 131.9 | 54.6 to 55.9 | 14.8 | 79.1 | 1.764 to 2.264 | 0.0078 | 55.2 |
+| `short_pair` | study at 5d93826 | refused by the sizing: its 1/f density at fs is 100.1 to 114.7 nV/rtHz at the input against a thermal floor of 16.4 to 28.8 nV/rtHz | | | | | | | | | | | | |
+| `wide_loop`: the 3 um pair with a 5 MHz loop and a 30 nV/rtHz target | study at 5d93826 | 16 x 3.83 / 3 um | 5.0 | 3.35 | 1.10 | 580 | 61.4 / 16.5 | 63.6 to 83.2 | 58.58 to 60.92 | 19.4 | 88.1 | 1.763 to 2.263 | 0.028 | 47.1 |
+| `agnd_1v05`: `chosen` at V_AGND 1.05 V and V_R 1.55 V | study at 5d93826 | 24 x 3.7 / 3 um | 7.0 | 9.64 | 1.05 | 273 | 38.7 / 13.5 | 52.1 to 67.6 | 60.40 to 62.66 | 17.3 | 92.3 | 1.763 to 2.265 | 0.048 | 56.0 |
+| `chosen`: the 3 um pair with a 2.5 MHz loop and a 25 nV/rtHz target | study at 5d93826 | 24 x 3.7 / 3 um | 7.0 | 9.64 | 1.10 | 276 | 39.0 / 13.4 | 52.1 to 67.7 | 60.37 to 62.65 | 17.1 | 92.4 | 1.761 to 2.258 | 0.014 | 55.8 |
 
-The candidates' figures come from the run of `scripts/noise_study.sh` on 2026-12-21 at commit cc8d591, six simulations at a time. That commit still read every device from tables taken with 5 um fingers. The gm/ID tables at five finger widths came after it and move the committed sizing a little (the pair's fingers from 3.53 to 3.7 um, the Miller capacitor from 9.67 to 9.64 pF); the figures of the committed design are those of the next section, and the study has not been run again on it. Noise and dynamic range are the model on the loop bench at the six corners, and the offset term is the sizing's largest over the corners and crossings, which is the pfet cascode at ss, -40 C with low passives for every candidate of the script. The gain, nonlinearity and supply current come from the transfer and supply benches.
+"Study at 5d93826" is the run of `scripts/noise_study.sh` on 2026-12-21 at commit 5d93826, on the gm/ID tables at five finger widths, six simulations at a time on six cores while CI ran on two others. "Study at cc8d591" is its earlier run of 2026-12-21 at commit cc8d591, which still read every device from tables taken with 5 um fingers and came before the sizing refused a pair whose 1/f density at fs lies above its thermal floor. For `wide_loop`, `agnd_1v05` and `chosen` (the last two then with a pair of 3.53 um fingers and a 9.67 pF Miller capacitor) that run gave the noise within 0.1 aF and the dynamic range within 0.1 dB of the run at 5d93826. The offset term has since risen by 2.2 to 2.3 uV, the least phase margin moved by up to 1.3 degrees and the greatest supply current fell by up to 1.8 uA. Its `short_pair` row is the only bench run of the 0.5 um candidate. Noise and dynamic range are the model on the loop bench at the six corners with nominal capacitors, so they differ from the noise bench at ss and ff (next section) by up to 0.2 aF. The offset term is the sizing's largest over the corners and crossings, which is the pfet cascode at ss, -40 C with low passives for every candidate. The gain, nonlinearity and supply current come from the transfer and supply benches.
 
 We chose `chosen` for these reasons:
 
-- The long pair removes the folded 1/f noise. With the 0.5 um pair the excess at the odd harmonics of fs is as large as the sampled floor (84.8 against 83.0 aF at tt_hot), and with the 3 um pair it falls to 13.6 aF. The sizing's prediction (`first_stage_at_fs_nv_per_rthz` in `build/predictions.json`) puts the committed pair's 1/f density at fs at 12.4 to 15.7 nV/rtHz against 14.0 to 24.2 nV/rtHz of its thermal noise over the six corners, differential and at the input, and `brusize size` now refuses a pair whose 1/f density at fs lies above its thermal floor at any corner or crossing.
-- The loop at 2.5 MHz samples half the bandwidth of the 5 MHz loop (279 against 585 kHz at tt_hot), so the sampled floor falls from 61.2 to 39.0 aF. It still settles a small step to 0.01 % in about 9 time constants of 0.65 us at ss_cold, inside the 7.7 us between the edges. The 25 nV/rtHz target raises the pair current from 5.0 to 7.0 uA, and the sizing's current at tt and 27 C stays under its 40 uA budget (38.1 uA in the committed sizing).
-- V_AGND at 1.10 V instead of 1.05 V gives the same noise with plate switches of 12.0 um instead of 30.2 um. The larger switches of the 1.05 V candidate triple the nonlinearity at 125 C (0.044 against 0.014 % FS).
+- The long pair removes the folded 1/f noise. With the 0.5 um pair the excess at the odd harmonics of fs is as large as the sampled floor (84.8 against 83.0 aF at tt_hot in the study at cc8d591), and with the 3 um pair it falls to 13.4 aF. The sizing's prediction (`first_stage_at_fs_nv_per_rthz` in `build/predictions.json`) puts the committed pair's 1/f density at fs at 12.4 to 15.7 nV/rtHz against 14.0 to 24.2 nV/rtHz of its thermal noise over the six corners, differential and at the input, and `brusize size` now refuses a pair whose 1/f density at fs lies above its thermal floor at any corner or crossing, as it refuses `short_pair`.
+- The loop at 2.5 MHz samples half the bandwidth of the 5 MHz loop (276 against 580 kHz at tt_hot), so the sampled floor falls from 61.4 to 39.0 aF. It still settles a small step to 0.01 % in about 9 time constants of 0.65 us at ss_cold, inside the 7.7 us between the edges. The 25 nV/rtHz target raises the pair current from 5.0 to 7.0 uA, and the sizing's current at tt and 27 C stays under its 40 uA budget (38.1 uA in the committed sizing).
+- V_AGND at 1.10 V instead of 1.05 V gives the same noise with plate-steering switches of 12.6 um instead of 34.0 um. The larger switches of the 1.05 V candidate triple the nonlinearity at 125 C (0.048 against 0.014 % FS).
 
 Only `chosen` and `agnd_1v05` meet the 60 dB stretch row at every corner. The least margin is about 0.4 dB at 125 C, where the plates' kT/C alone (52.7 aF) gives 62.6 dB, and the op-amp may add only about 47 aF. What limits the op-amp's share is its sampled white floor, 39 aF at 125 C, which falls only with the square root of the closed-loop bandwidth or of the current. A loop of half the width would need about 12 us to settle a step to 0.01 % at ss_cold, more than the 7.7 us between the edges, and the current at tt and 27 C has 1.9 uA left under its 40 uA budget. The folded excess that remains (about 14 aF) comes mostly from the sinks, whose 1/f density at fs is 12.7 to 14.5 nV/rtHz against 7.1 to 11.8 nV/rtHz of their thermal noise in the same prediction. Longer sinks need tables beyond their 4 um.
 
