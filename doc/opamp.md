@@ -67,9 +67,24 @@ The sizing before step 5b (a 0.5 um pair at gm/ID 20 and a 3.53 pF Miller capaci
 
 ## Hand calculations
 
-The figures that the bench reports but signoff does not re-simulate are the unity-gain frequency and the common-mode phase margin. We compare each with a hand calculation from the sizing file at tt and 27 C, where the sizing is made, against the loop bench run at the same point. For the resized first stage only the one-pole figure and the zero have been redone.
+The figures that the bench reports but signoff does not re-simulate are the unity-gain frequency and the common-mode phase margin. We compare each with a hand calculation at tt and 27 C, where the sizing is made, against the loop bench run at the same point.
 
-On the resized stage, gm1 = 22 x 7.0 uA = 154 uS and C_M = 9.641 pF give a one-pole unity-gain frequency of 2.54 MHz. The nulling zero, with gm6 = 8 x 7.0 uA = 56 uS and R_Z = 21.27 kOhm, lies at 4.84 MHz. The sizing's loop model gives 3.02 MHz at tt and 27 C, and 2.95 MHz at tt_hot against 3.38 MHz on the bench. The second pole and the common-mode loop need the capacitance that the 3 um pair adds to the summing nodes, which we have not estimated by hand yet.
+The comparison run for the resized stage was the tt_hot deck that `signoff run` wrote in the clean-clone CI run of commit 75d9520, with `.temp 27`, run with ngspice on 2026-12-21, and a copy of it whose control block prints the operating point of M1, M3 to M8 alone. The bench gives a UGBW of 3.42 MHz, common-mode crossovers of 77.8 kHz (plates connected) and 80.4 kHz (plates open) and common-mode margins of 104.1 and 102.3 degrees. The hand figures take gm, g_ds and the gate capacitances from that operating point.
+
+Unity-gain frequency. M1 carries 6.87 uA at 153.5 uS (the sizing: 7.0 uA at gm/ID 22, 154 uS), and C_M = 9.641 pF. M6 carries 7.11 uA at 64.2 uS, a gm/ID of 9.0, and not the 8 of its choice. The sinks, whose V_GS the drivers share and whose density they copy, are sized at gm/ID 8 for half the cascode current of the design, 0.5 x 7.0 uA = 3.5 uA. The folding sources are then drawn in whole fingers of MB3's 1.0 uA, 10 fingers for 10.5 uA, so the cascodes and sinks carry 3.0 uA, and the sinks' 1.5 uA per half runs at gm/ID 9.0 (ngspice, a lone 1.175 x 4 um nfet at their V_GS). The sizing's own operating point carries the lower current (its zero lies at 2.89 MHz). R_Z = 21.27 kOhm. The load of each output with the plates connected is C_f and the C_FB half (1.50 pF) in series with the summing node (10.1 pF of plate, 0.10 pF of C_c and 1.22 pF of pair gate), 1.33 pF, plus C_S (0.15 pF) and about 30 fF of drains, 1.51 pF in all. The first-stage output carries about 0.18 pF (the gate of M6, 0.12 pF, two sink gates, 52 fF, and drains).
+
+- one pole: gm1 / (2 pi C_M) = 2.53 MHz,
+- zero: 1 / (2 pi C_M (R_Z - 1/gm6)) = 2.90 MHz,
+- second pole: gm6 / (2 pi (C_L + C_1 (1 + C_L / C_M))) = 5.95 MHz,
+- unity of (2.53 MHz / f) |1 + j f / 2.90 MHz| / |1 + j f / 5.95 MHz|: 3.39 MHz.
+
+The bench gives 3.42 MHz, 1 % above the hand figure. The one-pole figure alone is 26 % low, because the zero lies below the unity-gain frequency. With gm6 at the choice's 8 x 7.0 uA = 56 uS the zero would lie at 4.84 MHz and the hand figure at 2.57 MHz. The sizing's loop model gives 3.02 MHz at tt and 27 C, 12 % below the bench.
+
+Common-mode loop. The two sense capacitors C_S (0.145 pF each) pass 2 C_S / (2 C_S + C_G) = 0.22 of the output common mode to `load_gate`, where C_G = 1.01 pF is the gates of both loads (7 fingers of 3.635 x 4 um each, 0.50 pF in ngspice). The loads have gm7 = 70.8 uS, the drivers gm6 = 64.2 uS, and the split sinks give the first stage a common-mode conductance of 2 gm8 = 27.0 uS per side. g_o = g_ds6 + g_ds7 = 0.30 uS. The output's common-mode load is 1.47 pF with the plates connected and about 0.27 pF with them open (C_f in series with the 0.15 pF left on the summing node, C_S against the moving `load_gate`, and drains). The half-circuit loop gain
+
+T(f) = 0.22 gm7 / (g_o + j omega C_L + Y_M + (gm6 - Y_M) Y_M / (2 gm8 + j omega C_1 + Y_M)), with Y_M = j omega C_M / (1 + j omega R_Z C_M),
+
+crosses unity at 76.4 kHz with 70.3 degrees of lag (a margin of 109.7 degrees) with the plates connected, and at 79.4 kHz with 69.4 degrees of lag (110.6 degrees) with them open. The bench gives 77.8 and 80.4 kHz and 104.1 and 102.3 degrees: the crossovers lie within 2 % and the margins 5.6 and 8.3 degrees below the hand figures. Against the sizing before step 5b the crossover has fallen by a factor of 12, because the loads' gates grew from about 40 fF to 1.01 pF and now take most of the sensed signal.
 
 The rest of this section is of the sizing before step 5b, both the hand figures and the ngspice figures that they are compared with. The comparison run was the tt_hot deck that `signoff run` wrote, with `.temp 27` and a print of the operating point of M1, M6 and M7 added, run with ngspice on 2026-12-20. It gives a UGBW of 4.33 MHz, a common-mode crossover of 955 kHz and a common-mode margin of 132.9 degrees. M1 there carries 5.51 uA at 110.5 uS, against 5.50 uA and 110.0 uS in the sizing.
 
@@ -117,7 +132,7 @@ The planted patch `tests/faults/cmfb_on_first_stage.patch` moves the SC CMFB ont
 
 - The sizing reads low against the bench at every corner: the unity-gain frequency by 8.5 to 14.1 % and the input noise by 11.0 to 18.0 %. Both lie within the 25 % rule, but on the same side at every corner.
 - The sinks' 1/f density at fs lies above their thermal density at every corner, and only the pair is held by a refusal (above).
-- The hand calculations have not been redone in full for the resized first stage.
+- The folding sources are drawn in whole fingers of the bias mirror, 10.0 uA for the 10.5 uA of the design, so the cascodes and sinks carry 3.0 uA instead of half the pair's 7.0 uA, and the sinks and drivers run at gm/ID 9.0 instead of the 8 of their choice (above). The sizing's operating point carries the currents that the circuit runs at, but `build/sizing.json` still gives the sinks and drivers the choice's gm/ID and the fold ratio of 0.5.
 - The gm/ID tables hold five finger widths, and every device is read at its own. In an ngspice operating point of the loop bench on 2026-12-21, `bias_p` and `bias_n` lie within 1.3 mV of the sizing at tt_27, ss_cold and ff_hot, where the 5 um tables left them 4 to 10 mV off (`doc/sizing.md`). The cascode lines are still 12.0 and -10.6 mV off at ff_hot, from the drops across RCN and RCP.
 - The latch and the CMFB's inverters and refresh switches use fixed minimum sizes rather than sized roles.
 - The bench's DC paths and the CMFB's DC equivalent are ideal. The switched refresh is simulated only in the transient benches of step 5.
