@@ -3,8 +3,8 @@ use super::deck::{
 };
 use super::stamp;
 use super::{
-    Axis, BiasGrid, CGD, CGG, DC_QUANTITIES, Device, EXPONENT, Finger, GDS, GM, GMB, Grid, ID, MIM_SIDES_UM, Mim,
-    Mos, NOISE_FREQUENCIES_HZ, NOISE_QUANTITIES, PASSIVE_CORNERS, PassiveSet, Passives, Process, RES_LENGTHS_UM,
+    BiasGrid, CGD, CGG, DC_QUANTITIES, Device, EXPONENT, Finger, GDS, GM, GMB, Grid, ID, MIM_SIDES_UM, Mim, Mos,
+    NOISE_FREQUENCIES_HZ, NOISE_QUANTITIES, PASSIVE_CORNERS, PassiveSet, Passives, Process, RES_LENGTHS_UM,
     RES_WIDTHS_UM, Resistor, SFL, STH, TEMPERATURES, Table, VDSAT, VTH, decimal, passives_name, table_name,
 };
 use anyhow::{Context, Result, bail};
@@ -212,13 +212,7 @@ fn dc_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, Finger, BiasGrid<DC_
             point[VDSAT] = raw(vdsat);
             values.push(point);
         }
-        let table = BiasGrid {
-            vgs: Axis(axes[0].clone()),
-            vds: Axis(axes[1].clone()),
-            vsb: Axis(axes[2].clone()),
-            values,
-        };
-        out.push((mos, finger, table));
+        out.push((mos, finger, BiasGrid::on(&axes, values)));
     }
     Ok(out)
 }
@@ -277,13 +271,7 @@ fn noise_grids(data: &WrData, grid: &Grid) -> Result<Vec<(Mos, Finger, BiasGrid<
             point[EXPONENT] = exponent;
             values.push(point);
         }
-        let table = BiasGrid {
-            vgs: Axis(axes[0].clone()),
-            vds: Axis(axes[1].clone()),
-            vsb: Axis(axes[2].clone()),
-            values,
-        };
-        out.push((mos, finger, table));
+        out.push((mos, finger, BiasGrid::on(&axes, values)));
     }
     Ok(out)
 }

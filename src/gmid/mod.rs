@@ -326,6 +326,16 @@ pub(crate) struct BiasGrid<const N: usize> {
 }
 
 impl<const N: usize> BiasGrid<N> {
+    /// A grid on its V_GS, V_DS and V_SB axes, with the values in the order of `index`
+    pub(crate) fn on(axes: &[Vec<f64>; 3], values: Vec<[f64; N]>) -> BiasGrid<N> {
+        BiasGrid {
+            vgs: Axis(axes[0].clone()),
+            vds: Axis(axes[1].clone()),
+            vsb: Axis(axes[2].clone()),
+            values,
+        }
+    }
+
     fn index(&self, vgs: usize, vds: usize, vsb: usize) -> usize {
         (vsb * self.vds.0.len() + vds) * self.vgs.0.len() + vgs
     }
