@@ -443,7 +443,7 @@ layout and its layout check.
        mismatch (``scripts/mismatch_study.sh``: 8.13 and 8.20 mV um for an
        nfet and a pfet pair), and ``brusize size`` refuses any above
        0.02 mV. Its tests hold 5 mV on each gate against a DC ngspice run
-       within 2 %. The sizing of step 5b gives at most 17.1 uV
+       of the sizing before step 5b within 2 %. The sizing of step 5b gives at most 17.1 uV
        (the pfet cascode at ss, -40 C with low passives), with each pfet
        cascode one 2 um finger of about 50 um^2, the pair at 3 um and the folding sources at
        4 um. The offset row with its Monte Carlo and the cascode run come in

@@ -204,7 +204,8 @@ mod tests {
         }
     }
 
-    /// The committed op-amp netlist at tt and 27 C, from ngspice's operating point
+    /// The op-amp netlist of the sizing before step 5b (a 0.5 um pair) at tt and 27 C, from ngspice's operating
+    /// point; the figures are kept as a fixed case of the formulas
     fn branch() -> Branch {
         Branch {
             gm1: 110.48e-6,
@@ -243,8 +244,9 @@ mod tests {
 
     #[test]
     fn five_millivolts_on_a_gate_agree_with_ngspice() {
-        // A 5 mV source in series with the gate of M4A, M5A, M6A or M7A moved the input offset of the
-        // DC op-amp in unity feedback by 78.2, 22.3, 0.909 and 0.812 uV, the same in both chopper states
+        // On that netlist, a 5 mV source in series with the gate of M4A, M5A, M6A or M7A moved the input
+        // offset of the DC op-amp in unity feedback by 78.2, 22.3, 0.909 and 0.812 uV, the same in both
+        // chopper states
         let sigma = |area: f64| 5.0 * area.sqrt();
         let pmos = [(Mos::N, 1.0), (Mos::P, sigma(1.905 * 0.5))];
         let nmos = [(Mos::N, sigma(0.665 * 1.0)), (Mos::P, 1.0)];

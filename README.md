@@ -38,7 +38,7 @@ The binary has one subcommand per step:
 | `brusize layout --cell input_pair --out FILE` | writes the GDS from `build/sizing.json` |
 | `brusize check-layout GDS CELL` | reads the GDS back and fails unless the two gate centroids agree within 5 nm in x and y, every row of the pair has a dummy at both ends, and a closed p+ ring surrounds the pair's diffusion |
 
-Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um) and finger width (0.42, 1, 2, 5 and 100 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. The sizing reads every device at its own finger width, interpolated in ln W between the swept widths, and refuses a width outside them. The kit's models are binned at 0.42, 0.55, 1, 3, 5 and 7 um of width, and a 0.42 um pfet finger needs up to 170 mV less V_SG than a 5 um one for the same current per um. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the 5 um decks of that day, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. On 2026-12-21, at commit 5a6fe94, two clean clones ran side by side, each held to 2 cores with `taskset`. `make` with an empty `HOME` took 7 min 15 s in all: 2 min 2 s to fetch and build the crates, 103.1 s for the sweeps, and signoff's run with 183 s of planted faults. `.ci/run` took 8 min 56 s, with 98.8 s for the sweeps. With the front end's benches and the `cfb_half` fault, `.ci/run` on a clean clone of commit 8eccd96, held to 2 cores, took 23.7 minutes (`doc/ci_budget.md`). The five finger widths make each deck five times larger. On 2026-12-21, held to 2 cores, `brusize tables` took 458.0 s with them, against 114.0 s for the decks of commit cc8d591 run just before it, and `brusize size` took 29 to 30 s against 9 to 10 s, most of it reading the tables. A slice of one length and three finger widths at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made. Every deck folder holds a stamp of the grid it was swept on (`grid.txt`), and the table reader refuses a folder whose stamps differ or are missing, naming `brusize tables` as the mend.
+Each transistor table is one ngspice deck with one device per channel length (0.15 to 4 um) and finger width (0.42, 1, 2, 5 and 100 um), a nested sweep of V_GS and V_DS at five V_SB, and a noise run that gives the thermal and flicker drain-current noise of every device. The sizing reads every device at its own finger width, interpolated in ln W between the swept widths, and refuses a width outside them. The kit's models are binned at 0.42, 0.55, 1, 3, 5 and 7 um of width. In the tt, 27 C table made on 2026-12-21 at commit 75d9520, at V_SD = 0.9 V without body bias, a 0.42 um pfet finger needs 3 to 139 mV less V_SG than a 5 um finger for the current per um that the 5 um finger carries at gm/ID 5 to 20, least at L = 0.15 um and most at 4 um. One single-threaded ngspice process runs per deck, in its own folder, and the decks run in parallel over the cores. Three runs of `brusize tables` on an 8-core machine on 2026-12-20, with the 5 um decks of that day, took 45.6 s, 57.2 s and 54.0 s for all twelve decks, inside the 2-minute target. On 2026-12-21, at commit 5a6fe94, two clean clones ran side by side, each held to 2 cores with `taskset`. `make` with an empty `HOME` took 7 min 15 s in all: 2 min 2 s to fetch and build the crates, 103.1 s for the sweeps, and signoff's run with 183 s of planted faults. `.ci/run` took 8 min 56 s, with 98.8 s for the sweeps. With the front end's benches and the `cfb_half` fault, `.ci/run` on a clean clone of commit 8eccd96, held to 2 cores, took 23.7 minutes (`doc/ci_budget.md`). The five finger widths make each deck five times larger. On 2026-12-21, held to 2 cores, `brusize tables` took 458.0 s with them, against 114.0 s for the decks of commit cc8d591 run just before it, and `brusize size` took 29 to 30 s against 9 to 10 s, most of it reading the tables. A slice of one length and three finger widths at tt and 27 C is committed in `tests/cases/gmid_slice/`, where its note says how it was made. Every deck folder holds a stamp of the grid it was swept on (`grid.txt`), and the table reader refuses a folder whose stamps differ or are missing, naming `brusize tables` as the mend.
 
 `cargo test` on its own needs the full tables in `build/gmid/`, so run `make tables` first (`make test` does both).
 

@@ -130,7 +130,7 @@ Each pfet cascode is now one finger of 24.815 x 2 um (49.6 um^2), so dV_T4 has a
 
 ## What the model leaves out
 
-- The tables hold five finger widths (0.42, 1, 2, 5 and 100 um), and a finger between two of them is interpolated in ln W. For analog fingers of 1 to 4 um this keeps V_GS at a given current density within 5.4 mV of ngspice sweeps of single fingers at tt, ss and ff, and switch conductance within 4 % above 1 um. Between 0.42 and 1 um the kit's bin edge at 0.55 um leaves up to 27 mV, and no analog finger of this sizing lies there. The loop bench's operating point against the sizing is in the table below.
+- The tables hold five finger widths (0.42, 1, 2, 5 and 100 um), and a finger between two of them is interpolated in ln W. Single-finger ngspice sweeps run on 2026-12-21 while the tables took their five widths, whose decks were not kept, put V_GS at a given current density within 5.4 mV of the tables for analog fingers of 1 to 4 um at tt, ss and ff, and switch conductance within 4 % above 1 um. Between 0.42 and 1 um the kit's bin edge at 0.55 um left up to 27 mV, and no analog finger of this sizing lies there. Two checks that are kept: `a_looked_up_point_matches_ngspice` in `tests/gmid.rs` holds the committed slice against single fingers in ngspice at tt and 27 C in every CI run, and in its run of 2026-12-21 at commit a52bba1 it read I_D within 3.0 % and gm within 2.9 % at the swept widths and between them. At the sinks' finger (1.175 x 4 um, gm/ID 8, V_DS = 0.25 V, tt and 27 C) the full tables of 2026-12-21 at commit 75d9520, read at 1 and 2 um and interpolated in ln W by hand, give 1.480 uA/um against 1.478 uA/um from an ngspice sweep of the single finger on the same day (`doc/opamp.md`). The loop bench's operating point against the sizing is in the table below.
 - Junction capacitance is estimated at 0.9 fF per um of width, because the tables are taken without diffusion areas. The extract of the pair of the sizing before step 5b (`doc/input_pair.md`) gave each inner source or drain region 0.145 um2 of area and 1.15 um of perimeter per um of width. The estimate has not been compared with the kit's junction model yet.
 - Both chopper states are taken as equal, because each state's switches are the same size at the same node.
 - The SC CMFB is taken as ideal: its capacitors load the outputs, and its refresh holds the control node at the bias line plus the output error.
