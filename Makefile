@@ -6,7 +6,7 @@ SPEC := specs/frontend.toml
 CONFIG := signoff/frontend.toml
 CELLS := input_pair
 SCHEMATICS := input_pair opamp bias frontend
-BENCHES := loop transfer supply noise
+BENCHES := loop transfer supply noise offset startup
 
 TABLES := build/gmid/summary.txt
 KIT_STAMP := build/kit.txt

@@ -226,6 +226,8 @@ fn run(cli: Cli) -> Result<()> {
             let dut = bench::transient::DUT;
             let transfer = bench::transfer::deck(&sizing, &spec, dut)?;
             let supply = bench::supply::deck(&sizing, &spec, dut)?;
+            let offset = bench::offset::deck(&sizing, &spec, dut)?;
+            let startup = bench::startup::deck(&sizing, &spec, dut, &bench::startup::inner_nets(&sizing)?)?;
             let loop_deck = bench::loop_bench::deck(&sizing, &spec)?;
             let noise_deck = bench::noise_deck::deck(&sizing, &spec)?;
             brusize::write_all_atomic(&[
@@ -233,6 +235,8 @@ fn run(cli: Cli) -> Result<()> {
                 (&out.join("noise.sp"), noise_deck.as_bytes()),
                 (&out.join("transfer.sp"), transfer.as_bytes()),
                 (&out.join("supply.sp"), supply.as_bytes()),
+                (&out.join("offset.sp"), offset.as_bytes()),
+                (&out.join("startup.sp"), startup.as_bytes()),
             ])
         }
         Command::CheckLayout { gds, cell } => {

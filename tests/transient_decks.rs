@@ -2,12 +2,9 @@
 
 mod common;
 
-use brusize::bench::{supply, transfer, transient};
-use brusize::sizing::file::SizingFile;
-use brusize::spec::{self, Spec};
-use common::Scratch;
-use std::path::Path;
-use std::process::Command;
+use brusize::bench::{supply, transfer};
+use brusize::spec::Spec;
+use common::stand_in::{Behaviour, OUTPUT_TAU_S, full_scale_v, period_s, run, sizing, spec};
 
 const TRANSFER_FIGURES: [&str; 4] = [
     "gain_mv_per_ff",
@@ -17,118 +14,11 @@ const TRANSFER_FIGURES: [&str; 4] = [
 ];
 const SUPPLY_FIGURES: [&str; 2] = ["current_ua", "drift_pct"];
 
-/// Output RC of the stand-in, 1 kohm into 1 nF
-const OUTPUT_TAU_S: f64 = 1e-6;
-
 // INPUTS
-fn spec() -> Spec {
-    spec::load(Path::new("specs/frontend.toml")).unwrap()
-}
-
-fn sizing() -> SizingFile {
-    SizingFile::read(Path::new("tests/cases/sizing/sizing.json")).unwrap()
-}
-
-/// The ideal full-scale output, 4 (V_R - V_AGND) dC / C_FB at the peak dC
-fn full_scale_v(spec: &Spec) -> f64 {
-    let peak_f = spec.sensor.full_scale_ff / 2.0 * 1e-15;
-    4.0 * (spec.references.v_r - spec.references.v_agnd) * peak_f / (spec.integrator.c_fb_pf * 1e-12)
-}
-
-fn period_s(spec: &Spec) -> f64 {
-    1.0 / (spec.clock.fs_khz * 1e3)
-}
-
 /// dC of the seven transfer points, -50 to 50 fF
 fn transfer_points(spec: &Spec) -> Vec<f64> {
     let peak = spec.sensor.full_scale_ff / 2.0;
     (0..7).map(|k| peak * (k as f64 - 3.0) / 3.0).collect()
-}
-
-// STAND-IN FRONT END
-/// What the stand-in does, with dC in fF as the variable of every polynomial
-#[derive(Clone, Copy)]
-struct Behaviour {
-    vo1: [f64; 4],      // settled V_o1, V
-    ramp: [f64; 3],     // slope of V_o1 in time, V/s
-    common_mode_v: f64, // settled output common mode less V_AGND
-    supply: [f64; 2],   // vdd current, constant and per fF of |dC|, A
-    bias_net: &'static str,
-    tau_s: f64, // output RC
-}
-
-impl Behaviour {
-    fn line() -> Behaviour {
-        Behaviour {
-            vo1: [0.0, -2e-3, 0.0, 0.0],
-            ramp: [0.0; 3],
-            common_mode_v: 0.0,
-            supply: [50e-6, 0.0],
-            bias_net: "bias_p",
-            tau_s: OUTPUT_TAU_S,
-        }
-    }
-
-    fn vo1_at(&self, dc_ff: f64) -> f64 {
-        self.vo1.iter().rev().fold(0.0, |sum, c| sum * dc_ff + c)
-    }
-
-    fn ramp_at(&self, dc_ff: f64) -> f64 {
-        self.ramp.iter().rev().fold(0.0, |sum, c| sum * dc_ff + c)
-    }
-
-    /// The cell definition and the benches' instance line, as the `dut` of a deck
-    fn dut(&self) -> String {
-        let vo1 = polynomial(&self.vo1);
-        let ramp = polynomial(&self.ramp);
-        let cm = self.common_mode_v;
-        let [idle, per_ff] = self.supply;
-        let bias = self.bias_net;
-        let c_out = self.tau_s / 1e3;
-        format!(
-            ".param vdd=1.8\n\
-             .subckt frontend sense_a sense_b exc outp outn v_agnd v_r phi1 phi1d phi2 phi2d rst vdd vss\n\
-             Rsense_a sense_a vss 1g\n\
-             Rsense_b sense_b vss 1g\n\
-             Rexc exc vss 1g\n\
-             * summing nodes rest at vss, so only an honoured .ic puts them at V_AGND\n\
-             Rsum_n sum_n vss 1meg\n\
-             Csum_n sum_n vss 1p\n\
-             Rsum_p sum_p vss 1meg\n\
-             Csum_p sum_p vss 1p\n\
-             V{bias} {bias} vss 0.8\n\
-             Rcmfb cmfb {bias} 1meg\n\
-             Ccmfb cmfb vss 1p\n\
-             Bdrive_p drive_p vss V = v(v_agnd) + {{{cm:e}}} + 0.5 * ({vo1} + {ramp} * time)\n\
-             Bdrive_n drive_n vss V = v(v_agnd) + {{{cm:e}}} - 0.5 * ({vo1} + {ramp} * time)\n\
-             Rout_p drive_p outp 1k\n\
-             Cout_p outp vss {c_out:e}\n\
-             Rout_n drive_n outn 1k\n\
-             Cout_n outn vss {c_out:e}\n\
-             Bload vdd vss I = {{{idle:e} + ({per_ff:e}) * abs(dc_ff)}}\n\
-             .ends\n\
-             {}",
-            transient::DUT
-        )
-    }
-}
-
-/// A polynomial in dC as a bracketed expression; ngspice pastes the braces of a B line in as they
-/// stand, without brackets of its own, so the outer brackets keep its terms together
-fn polynomial(coefficients: &[f64]) -> String {
-    let terms = coefficients
-        .iter()
-        .enumerate()
-        .map(|(power, c)| {
-            let mut term = format!("({c:.12e})");
-            for _ in 0..power {
-                term.push_str(" * dc_ff");
-            }
-            term
-        })
-        .collect::<Vec<_>>()
-        .join(" + ");
-    format!("({{{terms}}})")
 }
 
 fn transfer_deck(behaviour: &Behaviour) -> String {
@@ -137,80 +27,6 @@ fn transfer_deck(behaviour: &Behaviour) -> String {
 
 fn supply_deck(behaviour: &Behaviour) -> String {
     supply::deck(&sizing(), &spec(), &behaviour.dut()).unwrap()
-}
-
-// RUNS
-struct Run {
-    log: String,
-    success: bool,
-}
-
-impl Run {
-    /// Every `name = value` line of a figure, parsed or not
-    fn figure_lines(&self, names: &[&str]) -> Vec<String> {
-        self.log
-            .lines()
-            .filter(|line| line.split_once('=').is_some_and(|(key, _)| names.contains(&key.trim())))
-            .map(str::to_string)
-            .collect()
-    }
-
-    fn figure(&self, name: &str) -> Option<f64> {
-        self.log.lines().find_map(|line| {
-            let (key, value) = line.split_once('=')?;
-            (key.trim() == name).then(|| value.trim().parse().ok()).flatten()
-        })
-    }
-
-    fn expect(&self, name: &str) -> f64 {
-        self.figure(name)
-            .unwrap_or_else(|| panic!("no {name} figure in the log:\n{}", self.log))
-    }
-
-    /// Every value of a `meas` result line
-    fn measured(&self, name: &str) -> Vec<f64> {
-        self.log
-            .lines()
-            .filter_map(|line| {
-                let (key, value) = line.split_once('=')?;
-                (key.trim() == name).then(|| value.split_whitespace().next()?.parse().ok())?
-            })
-            .collect()
-    }
-
-    fn voids(&self) -> Vec<&str> {
-        self.log.lines().filter(|line| line.starts_with("void:")).collect()
-    }
-
-    fn errors(&self) -> Vec<&str> {
-        self.log
-            .lines()
-            .filter(|line| line.to_lowercase().contains("error"))
-            .collect()
-    }
-
-    /// A run that ngspice finished without an error, and that no rule voided
-    fn assert_clean(&self) {
-        assert!(self.success, "ngspice failed:\n{}", self.log);
-        assert!(self.errors().is_empty(), "ngspice errors {:?}", self.errors());
-        assert!(self.voids().is_empty(), "voided {:?}", self.voids());
-    }
-}
-
-fn run(name: &str, deck: &str) -> Run {
-    let scratch = Scratch::new(&format!("transient-{name}"));
-    std::fs::write(scratch.path(".spiceinit"), "set num_threads=1\n").unwrap();
-    std::fs::write(scratch.path("bench.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg("bench.sp")
-        .current_dir(&scratch.0)
-        .output()
-        .expect("ngspice must be installed for the transient deck tests");
-    Run {
-        log: String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr),
-        success: output.status.success(),
-    }
 }
 
 // DECK EDITS

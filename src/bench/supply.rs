@@ -1,7 +1,7 @@
 // The supply bench: the vdd current of the whole front end over whole clocked periods, with the
 // sensor balanced and at full scale.
 
-use super::transient::{self, Point};
+use super::transient::{self, POINT_PERIODS, Point, Start};
 use crate::sizing::file::SizingFile;
 use crate::spec::Spec;
 use anyhow::Result;
@@ -10,12 +10,19 @@ use std::fmt::Write;
 pub const TITLE: &str = "Supply current of the front end over whole clock periods, balanced and at full scale";
 
 pub fn deck(sizing: &SizingFile, spec: &Spec, dut: &str) -> Result<String> {
-    let mut out = transient::circuit(spec, TITLE, dut)?;
+    let mut out = transient::circuit(spec, TITLE, dut, Start::Equation7)?;
     let points = [0.0, spec.sensor.full_scale_ff / 2.0];
     writeln!(out, "\n.control")?;
-    out.push_str(&transient::control_start());
+    out.push_str(&transient::control_start(Start::Equation7));
     for (index, dc) in points.iter().enumerate() {
-        out.push_str(&transient::point_block(spec, index + 1, &Point::at(spec, sizing, *dc)?));
+        let point = Point::at(spec, sizing, *dc)?;
+        out.push_str(&transient::point_block(
+            spec,
+            index + 1,
+            &point,
+            Start::Equation7,
+            POINT_PERIODS,
+        ));
     }
     out.push_str(&transient::drift_figure(spec, points.len()));
     out.push_str(

@@ -1,7 +1,7 @@
 // The transfer bench: V_o1 at seven sensor imbalances in one run, its least-squares gain and its
 // largest deviation from that line.
 
-use super::transient::{self, Point};
+use super::transient::{self, POINT_PERIODS, Point, Start};
 use crate::sizing::file::SizingFile;
 use crate::spec::Spec;
 use anyhow::Result;
@@ -50,12 +50,19 @@ let nonlinearity_pct = vecmax(deviation) / {full_scale} * 100
 }
 
 pub fn deck(sizing: &SizingFile, spec: &Spec, dut: &str) -> Result<String> {
-    let mut out = transient::circuit(spec, TITLE, dut)?;
+    let mut out = transient::circuit(spec, TITLE, dut, Start::Equation7)?;
     let points = imbalances(spec);
     writeln!(out, "\n.control")?;
-    out.push_str(&transient::control_start());
+    out.push_str(&transient::control_start(Start::Equation7));
     for (index, dc) in points.iter().enumerate() {
-        out.push_str(&transient::point_block(spec, index + 1, &Point::at(spec, sizing, *dc)?));
+        let point = Point::at(spec, sizing, *dc)?;
+        out.push_str(&transient::point_block(
+            spec,
+            index + 1,
+            &point,
+            Start::Equation7,
+            POINT_PERIODS,
+        ));
     }
     out.push_str(&fit(spec, &points));
     out.push_str(&transient::drift_figure(spec, points.len()));

@@ -1,5 +1,7 @@
 #![allow(dead_code)]
 
+pub mod stand_in;
+
 use std::path::{Path, PathBuf};
 
 /// A folder of its own for every test, removed when the test ends

@@ -6,7 +6,7 @@ This release sizes the op-amp of the front end, its constant-gm bias and every s
 
 The crate also holds the arithmetic of the front end. `src/equations.rs` carries equations (1) to (7) of the reference paper (Section III.B) and reproduces its approximation errors and ideal output (use case 3). `src/charge.rs` steps the switched network of the front end through whole clock periods with an ideal op-amp, for the gain, the connection and the offset. `src/noise/` holds the z-domain noise model, which `brusize noise` evaluates at the six corners from the loop bench's `.noise` figures. `doc/equations.md` and `doc/noise.md` describe them and give their results.
 
-The op-amp (`opamp`), its bias (`bias`) and the whole front end (`frontend`) exist as schematics, written from the sizing into `netlists/`, and are not laid out yet. The loop bench `benches/loop.sp` measures the op-amp's differential and common-mode phase margins, DC gain, unity-gain frequency and input noise under the integrator load at every corner of the specification, and `signoff run` holds its rows to the schematic until the layout exists. `doc/opamp.md` describes both cells and gives the results. The transfer bench `benches/transfer.sp` and the supply bench `benches/supply.sp` measure the gain, linearity and supply current of the front end at every corner, each point started from the state of equation (7) and averaged over whole clock periods. `doc/frontend.md` describes the cell, its benches and their results, and `doc/ci_budget.md` the time that CI spends on them. The noise bench is a command of signoff, `brusize noise-bench`, run once per corner. It runs `benches/noise.sp`, the loop bench's set-up with only the input noise and the closed-loop bandwidth, reads C_f, C_FB and C_c from the netlist that signoff simulates, and prints the input-referred noise and dynamic range of the noise model (`doc/noise.md`).
+The op-amp (`opamp`), its bias (`bias`) and the whole front end (`frontend`) exist as schematics, written from the sizing into `netlists/`, and are not laid out yet. The loop bench `benches/loop.sp` measures the op-amp's differential and common-mode phase margins, DC gain, unity-gain frequency and input noise under the integrator load at every corner of the specification, and `signoff run` holds its rows to the schematic until the layout exists. `doc/opamp.md` describes both cells and gives the results. The transfer bench `benches/transfer.sp` and the supply bench `benches/supply.sp` measure the gain, linearity and supply current of the front end at every corner, each point started from the state of equation (7) and averaged over whole clock periods. The offset bench `benches/offset.sp` measures V_o1 at C_S1 = C_S2 from each mismatch sample's own balance (30 fixed-seed samples at each of the six corners, and once per corner without mismatch), and the start-up bench `benches/startup.sp` starts the front end from 0 V through a 1 ms ramp of vdd and the references, holds `rst` until 4 periods after all of them and the bias are valid, and reads the output common mode and V_o1 50 periods later. `doc/frontend.md` describes the cell, its benches and their results, and `doc/ci_budget.md` the time that CI spends on them. The noise bench is a command of signoff, `brusize noise-bench`, run once per corner. It runs `benches/noise.sp`, the loop bench's set-up with only the input noise and the closed-loop bandwidth, reads C_f, C_FB and C_c from the netlist that signoff simulates, and prints the input-referred noise and dynamic range of the noise model (`doc/noise.md`).
 
 | port | function |
 | --- | --- |
@@ -30,7 +30,7 @@ The binary has one subcommand per step:
 | `brusize kit-stamp` | writes `build/kit.txt`, the kit's name and folder, only when they change, so that `make` sweeps the tables again only when the kit changes |
 | `brusize size specs/frontend.toml` | sizes the op-amp, bias, switches and capacitors, checks every corner and crossing, and writes `build/sizing.json` and `build/predictions.json` together or not at all; it refuses a design that breaks a limit, naming the corner and device, and where `references.v_agnd` or `references.v_r` leaves the input pair without headroom or a switch body outside the tables, it names the key and the millivolts missing |
 | `brusize netlist --cell input_pair\|opamp\|bias\|frontend --out FILE` | writes a cell's schematic netlist from `build/sizing.json` |
-| `brusize benches --out DIR` | writes the benches (`loop.sp`, `transfer.sp`, `supply.sp`, `noise.sp`) from `build/sizing.json` |
+| `brusize benches --out DIR` | writes the benches (`loop.sp`, `transfer.sp`, `supply.sp`, `offset.sp`, `startup.sp`, `noise.sp`) from `build/sizing.json` |
 | `brusize charge-check` | compares the transfer bench of the last `signoff run` at tt_hot with the charge model run with the sized capacitors, and fails when the gains differ by more than 3 %, a point by more than 3 % of full scale, or the sign of V_o1 at full scale is not negative in both |
 | `brusize predict` | compares the predicted current, unity-gain frequency and input noise with the loop bench of the last `signoff run` at the six corners, and fails unless every figure more than 25 % off stands in `signoff/pending` with both figures |
 | `brusize noise` | evaluates the noise model at the six corners from the loop bench of the last `signoff run`, prints each term, the input-referred noise in 100 Hz and the dynamic range, and writes `build/noise.json`; it fails when a figure is missing or garbled; with `--bench-runs DIR` (`make noise` gives the noise bench of the last `signoff run`) it also fails when the noise bench's total at tt_hot lies more than 5 % from the model's |
@@ -42,7 +42,7 @@ Each transistor table is one ngspice deck with one device per channel length (0.
 
 `cargo test` on its own needs the full tables in `build/gmid/`, so run `make tables` first (`make test` does both).
 
-`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range and at the sized array, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners, and `scripts/chopper_drive.sh` runs the transfer bench with three drives of the input chopper. `scripts/noise_study.sh` runs the first-stage candidates of `scripts/noise_study/` and the committed sizing on the loop, transfer and supply benches and the noise model, `scripts/mismatch_study.sh` measures the kit's threshold mismatch of single-finger pairs, and `scripts/summing_node_cm.sh` runs the supply bench's balanced point for 200 periods for the settled common mode of the summing nodes. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst`, `doc/opamp.md`, `doc/frontend.md`, `doc/noise.md` and `doc/sizing.md` record their last runs.
+`scripts/sweep_input_pair.sh` runs DRC, LVS and the layout check on the input pair at the corners of the generator's size range and at the sized array, `scripts/reference_before_vdd.sh` probes one pfet switch with V_R up before vdd, `scripts/bias_startup.sh` ramps the supply of the bias cell at the six corners, and `scripts/chopper_drive.sh` runs the transfer bench with three drives of the input chopper. `scripts/noise_study.sh` runs the first-stage candidates of `scripts/noise_study/` and the committed sizing on the loop, transfer and supply benches and the noise model, `scripts/mismatch_study.sh` measures the kit's threshold mismatch of single-finger pairs, `scripts/summing_node_cm.sh` runs the supply bench's balanced point for 200 periods for the settled common mode of the summing nodes, and `scripts/offset_characterisation.sh` runs the offset bench with one disturbance at a time (a sink 1 % off, a cascode gate 5 mV off, 1 mV behind and ahead of the input chopper, 10 pF against 11 pF of wiring). `scripts/startup_crossings.sh` runs the start-up bench at the crossings of the specification's ranges. They run outside CI. `doc/input_pair.md`, `doc/design_review.rst`, `doc/opamp.md`, `doc/frontend.md`, `doc/noise.md` and `doc/sizing.md` record their last runs.
 
 `make netlists` and `make benches` copy the netlists and benches just built over the committed ones in `netlists/` and `benches/`. They are generated files, and signoff's `rebuilt` check holds them equal to a fresh build. `make test` runs `brusize charge-check`, `brusize predict` and `brusize noise` after `signoff run`.
 
@@ -77,3 +77,4 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | `cmfb_on_first_stage.patch` | `spec:cm_phase_margin` (the SC CMFB on the folding sources makes the common-mode loop positive) |
 | `equation7.patch` | the use case 3 test, `cargo test --test usecase3` (equation (7) divided by C_f instead of C_FB) |
 | `cfb_half.patch` | `spec:gain` (both C_FB halves sized at half their value, so the gain doubles) |
+| `chopper_open_offset.patch` | `spec:offset_systematic` (the state-1 clock branch of one input-chopper switch opened, so that one half of the op-amp's input loses its state-1 path) |

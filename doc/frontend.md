@@ -140,3 +140,87 @@ The summing nodes settle within 3.1 mV of V_AGND at every corner, inside the 20 
 ## C_FB fault
 
 `tests/faults/cfb_half.patch` sizes each C_FB half at a quarter of C_FB, so the netlist carries C_FB at half size. Its entry rebuilds the netlists and benches and expects the gain row to fail. On the schematic of the sizing before step 5b the gain read 3.517 to 4.551 mV/fF at the six corners. The integrator's pole moves from 0.5 to 2/3 a period, and the drift reached 0.10 % at ff_hot, which lies past the drift row's 0.05 % too but voids nothing. The `signoff run` of 2026-12-21 on that sizing reported the fault caught by the gain row. On the resized stage, in the `signoff run` of 2026-12-21 at commit 11a858a, the patched schematic reads 3.516 to 4.544 mV/fF and the gain row catches it, with a drift of up to 0.098 % FS at ff_hot. An earlier run at commit 063e6cd could not judge it, because the project then exceeded the 3 GB that signoff copies whole for a fault and the copy lacked the gm/ID tables (`doc/ci_budget.md`).
+
+## Characterisation
+
+`scripts/offset_characterisation.sh` runs the offset bench with one disturbance at a time, in copies of `netlists/opamp.spice`, `netlists/frontend.spice` and `benches/offset.sp` made in its work folder, without mismatch. The committed cells are not changed. The second argument names the corner (tt_hot unless given), and further arguments pick cases. The script prints `offset_mv` and `drift_pct` of each run and fails when a run voids or prints no offset, or when an edit finds nothing to change.
+
+The charge model multiplies an unchopped offset at the op-amp's input by (4 (C_S0 + C_W) + C_FB) / C_FB, which is 41.4 with the typical capacitors of `specs/frontend.toml` (the formula of `unchopped_offset_is_multiplied_and_chopped_offset_cancels`). The script compares the chopper runs (b) and (c) below with it and fails when either lies more than 5 % off. At a corner with high or low passives it makes no comparison and fails, because the MIM corner moves C_FB. Note that the model's `sum_p` is the netlist's `sum_n` (the summing node whose C_f returns to `outp`), so an offset that lifts `sum_p` above `sum_n` gives a negative V_o1.
+
+The runs of 2026-12-21 were made at commit 6305379. The working tree held uncommitted bench work. `benches/offset.sp` (4 settling and 8 measured periods) was not yet committed and `src/bench/` had uncommitted changes. The netlists were the committed ones. Each run took 10 to 14 s on one core, three at a time on a shared 8-core machine. The script took 48 s for its 12 runs at tt_hot and 25 s for the 6 runs at ss_cold and at ff_hot. No run voided, and every drift lies within 0.0053 % FS.
+
+The probe runs quoted below are copies of the script's tt_hot decks with measures added, and the DC figures come from the operating point of `benches/loop.sp` at tt_hot (chopper state 1) with the script's op-amp copies. The corner values of the MIM capacitors come from an ngspice AC run of single capacitors. All were run by hand on 2026-12-21 and their decks are not kept.
+
+### Reference
+
+| run | corner | V_o1 (mV) | expected (mV) |
+| --- | --- | --- | --- |
+| reference | tt_hot | -0.000 | 0 |
+
+The symmetric schematic reads -6.9e-9 mV, so every other figure is the disturbance's own.
+
+### Source mismatch
+
+XM8A1 and XM8A2, which feed `sink_a`, are drawn at 1.01 times their width. To bypass the lower demodulator, the gates of XCL1 and XCL2 are tied to `vdd` and those of XCL3 and XCL4 to `vss`, so `sink_a` stays on `cascode_source_na` and `sink_b` on `cascode_source_nb`. The input chopper and the upper demodulator keep running.
+
+| run | edit | V_o1 at tt_hot (mV) | expected (mV) |
+| --- | --- | --- | --- |
+| `source_mismatch_bypassed` | both devices, lower demodulator bypassed | +10.951 | about 11.6 |
+| `source_mismatch_bypassed_half` | XM8A1 only, lower demodulator bypassed | +5.490 | about 5.8 |
+| `source_mismatch_chopped` | both devices, every chopper running | -0.017 | a small fraction of 11.6 |
+
+With both demodulators the sink mismatch leaves 0.16 % of the bypassed figure. The bypassed runs read 5.6 % and 5.3 % below the figures of design review 23. In the DC operating point the two edits move the op-amp's input difference by -281.1 and -140.9 uV, which at the 41.58 of the frozen runs below gives 11.69 and 5.86 mV. The shortfall therefore lies in the multiplier with the input chopper running, 38.96 here, for which the chopper case gives a likely cause.
+
+### Cascode mismatch
+
+A 5 mV source holds the gate of XM4A above `cascode_p`, which weakens it as a threshold 5 mV further from zero would. Every chopper runs, and a second run freezes them all in state 1.
+
+| run | V_o1 at tt_hot (mV) | expected (mV) |
+| --- | --- | --- |
+| `cascode_mismatch` | +1.641 | 1.353 |
+| `cascode_mismatch_frozen` | +1.374 | none |
+
+The expected figure is the sizing's M4 term at tt_hot in `build/predictions.json` (written by `make views` on 2026-12-21 with the sizing code of commit 6305379), 0.00761 mV at the input for a threshold sigma of 1.164 mV. Scaled to 5 mV that is 0.0327 mV, or 1.353 mV at 41.4 times. The sizing gives a sigma without sign.
+
+The run reads 21 % above the sizing's figure. The DC operating point moves the input by -33.05 uV, within 1 % of the sizing, and the frozen run gives 41.58 times that. The running choppers raise it to 49.6 times. The gate-capacitance effect of the chopper case predicts a fall to 1.29 mV instead, and the cause of the excess has not been found. The sizing's 0.02 mV limit takes 41.4 times, so at this ratio the cascode term reaches the output about a fifth larger than budgeted.
+
+### Chopper
+
+Each 1 mV source has its positive end toward the summing node. Runs (a) and (b) place it between the input chopper's `gate_a` and the gate of XM1A, and runs (c) and (d) between `sum_p` and the op-amp's `inp`. Frozen means every chopper held in state 1, as `scripts/chopper_drive.sh` does it. Acting unchopped, each source holds `sum_p` 1 mV above `sum_n`, so V_o1 goes negative.
+
+| run | source | choppers | tt_hot (mV) | ss_cold (mV) | ff_hot (mV) |
+| --- | --- | --- | --- | --- | --- |
+| `chopper_gate` (a) | gate of XM1A | running | +0.066 | +0.050 | +0.071 |
+| `chopper_gate_frozen` (b) | gate of XM1A | frozen | -41.580 | -36.896 | -47.147 |
+| `chopper_pin` (c) | input pin | running | -33.741 | -30.167 | -38.071 |
+| `chopper_pin_frozen` (d) | input pin | frozen | -41.583 | -36.896 | -47.152 |
+| charge model | | | -41.400 | -36.785 | -46.923 |
+
+Run (a) is expected at about 0 and the others at the model's row. At ss_cold and ff_hot the model row takes the corner's C_FB (1128.95 and 879.74 fF), a hand figure that the script does not compare.
+
+At tt_hot the script passes run (b) at +0.43 % and fails run (c) at -18.50 %. The frozen runs lie within 0.5 % of the model at all three corners, and the running chopper takes the source behind it to at most 0.16 % of its frozen figure. A source at the pin gives the model's figure only with the chopper frozen. With it running, the pin source reads 17.99 to 18.86 % below the model at the three corners.
+
+The probe runs show where the chopper enters. The plates join the summing nodes at `phi1` or `phi2` still carrying the other node's charge. Thus 2 ns before the `phi1d` or `phi2d` edge, the op-amp's inputs stand 1.49 mV apart, opposite in sign to the 0.99 mV that the summing nodes keep at the end of each phase, whether the chopper runs or not. At that edge the running chopper connects each pair gate to the other input and carries its charge across. A differential gate capacitance of 0.65 pF would account for the whole shortfall. For an offset behind the demodulators the inputs stand at -0.5 times the settled difference at the edge (measured in the cascode run), where the same 0.65 pF predicts 38.97 times the DC input term against the 38.96 of the sink runs. No run that changes the gate capacitance has been made to test this. The charge model's ideal op-amp has no input capacitance and cannot show it.
+
+### Wiring
+
+The bench copy carries 11 pF on `sense_b` (`CW_sense_b`) against 10 pF on `sense_a`. For run (b) the front-end copy has no C_c. XCCP and XCCN are removed, and their drive switches stay and drive only their own drains.
+
+| run | C_c | tt_hot (mV) | ss_cold (mV) | ff_hot (mV) | charge model (mV) |
+| --- | --- | --- | --- | --- | --- |
+| `wiring` (a) | as built | -0.301 | +0.784 | -1.687 | 0.0000 |
+| `wiring_no_cc` (b) | removed | -8.500 | -7.425 | -9.882 | -8.44 |
+
+Without C_c the run lies 0.7 % beyond the model at tt_hot. At the other corners V_o1 follows C_FB, for which -8.44 mV scales to -7.48 and -9.59 mV.
+
+With C_c the tt_hot run reads -0.30 mV where the model gives 0. In the probe runs the summing nodes' common mode at the end of phase 2 lies 195 uV below its level at the end of phase 1, against 4.27 mV without C_c. The SC CMFB's refresh steps the output common mode by 1.96 mV between the ends of the phases, and by the capacitor ratio C_f with the C_FB half carries about 0.23 mV of that onto the summing nodes. The model holds the outputs at 2 V_AGND and cannot show it. Scaled from run (b), 195 uV gives -0.39 mV, of the sign and size found.
+
+At ss_cold and ff_hot C_c is a MIM capacitor against the bench's ideal 100 fF sensor. It measures 114.64 and 86.72 fF there, so it over- or under-compensates the mass step, by +1.09 and -1.31 mV when scaled from run (b) of the same corner. The remainder, -0.30 and -0.37 mV, is the tt_hot figure again. With a sensor that does not follow the MIM corner, 1 pF of wiring mismatch costs 1.7 mV at ff_hot.
+
+### Misses
+
+- `chopper_pin` reads 17.99 to 18.86 % below the charge model with the chopper running, so the script fails at tt_hot.
+- The cascode run reads 21 % above the sizing's term times 41.4, and the part above the gate-capacitance estimate is not explained.
+- The bypassed sink runs read 5.6 % and 5.3 % below the review's 11.6 and 5.8 mV.
+- With C_c as built the wiring case reads -0.30, +0.78 and -1.69 mV at tt_hot, ss_cold and ff_hot against the model's 0.0000 mV.
+- The script makes no comparison at a corner with high or low passives and fails there, so its runs at ss_cold and ff_hot exit 1.
