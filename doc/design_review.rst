@@ -8,7 +8,11 @@ was found by the op-amp's loop bench in step 3, and rows 17 to 19 by a third
 reading that re-ran the loop bench and the noise model after steps 2 to 4.
 Rows 20 to 24 were found in the work orders of step 5 before they were
 issued. Row 25 was found while the front-end schematic was simulated in
-step 5a. The figures are the reviews' own, from hand calculation and
+step 5a. Row 31 was found by a scratch run of the offset bench's set-up
+under mismatch before step 5c was started, and rows 32 to 34 while the
+offset bench, the chopper fault and the characterisation runs of step 5c
+were built. Rows 26 to 30 belong to the layouts of step 6 and are kept in
+the plan's review until that step. The figures are the reviews' own, from hand calculation and
 single-device ngspice runs, except where a row names a run of ours.
 
 Row 4 is covered by the use case 3 test and its fault entry. Rows 2, 7, 9,
@@ -20,8 +24,10 @@ schematic (step 5a), their tests and ``brusize charge-check``, and rows 6
 and 24 in part by the CI budget note. Rows 16, 17, 20 and 25 are covered in
 part by the resize of step 5b: the noise bench, the sizing's offset terms,
 the pole rule at the crossings and the headroom check at the settled
-summing-node level, with their tests. Rows 10, 11, 13 to 15, 19, 21 and 23
-are covered by no test yet. The bench and fault figures come from the
+summing-node level, with their tests. Rows 10, 11, 13 to 15, 19,
+21, 23, 24 and 31 to 34 are covered in part by the offset and start-up
+benches of step 5c, their tests, the chopper fault and the characterisation
+runs. The bench and fault figures come from the
 ``signoff run`` of 2026-12-21 at commit 063e6cd on the schematic, apart from the chopper runs
 of row 18 and the study runs that a row names. The front end has no layout yet, so no row is judged
 after extraction. Later work that changes the architecture gets the same
@@ -238,10 +244,14 @@ layout and its layout check.
      - The front-end schematic carries the ``rst`` switches on both summing
        nodes, both outputs and both sensor plates. The binding ``startup``
        row of ``signoff/frontend.toml`` needs a bench from 0 V at every
-       corner and crossing, with the rules of row 21. The bench comes in
-       step 5c and its crossing runs in step 8, and neither exists yet. The
-       transfer and supply benches hold ``rst`` low and start from ``.ic``,
-       so they cannot show the latch.
+       corner and crossing, with the rules of row 21. The start-up bench
+       (``benches/startup.sp``, step 5c) starts from 0 V at the six corners
+       in ``signoff run`` and reads V_o1 at +100 fF after 50 periods under
+       the ``startup_output`` row, so a loop latched differentially fails.
+       Its runs of 2026-12-21 start at every corner (``doc/frontend.md``),
+       and ``scripts/startup_crossings.sh`` runs it at the six crossings.
+       The transfer and supply benches hold ``rst`` low and start from
+       ``.ic``, so they cannot show the latch.
    * - 11
      - If a chopper state is a transmission gate whose complement is made
        locally, opening one clock net leaves that state conducting through
@@ -252,9 +262,12 @@ layout and its layout check.
        the state never conducts. With pfet-only switches in the loop this is
        the natural cut. The schematic must show the offset moving well past
        5 mV before the entry is added.
-     - The two chopper fault entries, ``spec:offset_systematic`` on the
-       schematic in step 5c (row 24) and ``lvs`` with the front-end layout
-       in step 7. Neither exists yet.
+     - Row 33: on the pfet-only schematic a cut ahead of the local inverter
+       stops both switches of the state and keeps the two halves alike, so
+       the offset without mismatch stays at zero. The fault entry
+       ``chopper_open_offset`` (step 5c) opens the branch to one switch
+       instead and reads 179 to 296 mV. The ``lvs`` entry comes with the
+       front-end layout in step 7.
    * - 12
      - ``.noise`` on the whole extracted front end runs at a DC point where
        gmin holds the CMFB node, the summing nodes and the plates near
@@ -294,9 +307,13 @@ layout and its layout check.
        cascodes and the second stage) is budgeted at 40 times its
        input-referred offset.
      - The sizing step sizes both halves (``doc/sizing.md``). The offset row
-       with its Monte Carlo, and a schematic run with one current source
-       1 % off, once with both halves and once with one, come with the front
-       end in step 5. Neither exists yet (``signoff/pending``).
+       runs its 180 samples in ``signoff run`` (step 5c): mean -/+ 3 sigma
+       -2.70 to +2.13 mV at worst, at ss_cold, in the ``signoff sim`` of the offset bench of 2026-12-21 on the decks and netlists of commit 687806c.
+       ``scripts/offset_characterisation.sh`` (2026-12-21, tt_hot) puts one
+       sink 1 % off: 10.95 mV with the lower demodulator bypassed (5.49 mV
+       for one sink half) and -0.005 mV with both, against the 11.6 and
+       5.8 mV expected. The 5.6 % shortfall is the running chopper's, row
+       34.
    * - 14
      - ``rst`` was held for 4 periods counted from the start of the supply
        ramp. A 1 ms ramp then releases it at a vdd of about 0.11 V, before
@@ -307,9 +324,11 @@ layout and its layout check.
        V_R and the bias are valid. The start-up row ramps the supply over
        1 ms under that rule, and the next release's power-on reset follows
        it.
-     - The start-up row of ``signoff/frontend.toml`` states the rule. Its
-       bench comes with the front end in step 5 and its crossing runs in
-       step 8. Neither exists yet (``signoff/pending``).
+     - The start-up bench holds ``rst`` until 4 periods after a t_valid
+       100 us after the 1 ms ramp, and voids when a bias line still moves
+       5 mV after t_valid. ``signoff run`` judges it at the six corners, and
+       ``scripts/startup_crossings.sh`` runs it at the crossings
+       (``doc/frontend.md``).
    * - 15
      - V_R and V_AGND come from outside and do not follow vdd, but reach p+
        diffusions in n-wells at vdd. If they rise first the junctions
@@ -323,9 +342,12 @@ layout and its layout check.
        all times, ramps included. The start-up bench ramps the references no
        earlier than vdd and prints the current into ``v_r`` and ``v_agnd``
        during the ramp.
-     - The start-up row of ``signoff/frontend.toml`` states the sequence.
-       The bench's reference-pin currents and the datasheet do not exist
-       yet (``signoff/pending``).
+     - The start-up bench ramps V_R and V_AGND with vdd, voids if either
+       lies more than 0.3 V above vdd, and prints the current into each pin
+       during the ramp: switching spikes of at most 75 uA from V_R and
+       -101 uA from V_AGND, and 0.17 and 3.2 uA on average (runs of
+       2026-12-21, ``doc/frontend.md``). The datasheet does not exist yet
+       (``signoff/pending``).
    * - 16
      - The noise budget takes the chopped op-amp noise at low frequency as
        below 1 aF, as if the chopper cleared the input pair's 1/f noise.
@@ -414,10 +436,9 @@ layout and its layout check.
        corners, 180 runs in all, as row 6 now states. The CI budget is
        closed by the speed of the offset bench and never by fewer samples or
        corners.
-     - The offset row in ``signoff run``. Its bench and the 180 runs come in
-       step 5c and do not exist yet (``signoff/pending``). The CI budget
-       note (``doc/ci_budget.md``) gives the rate per simulated period on
-       which their CI time depends.
+     - The offset row in ``signoff run`` with its 180 runs (step 5c), and
+       the CI budget note (``doc/ci_budget.md``), which gives the time of an
+       offset run at each corner and the split of a CI run on two cores.
    * - 20
      - The pfet cascodes lie behind the upper demodulating chopper. A
        threshold mismatch between them moves the cascode-source node that
@@ -446,8 +467,12 @@ layout and its layout check.
        of the sizing before step 5b within 2 %. The sizing of step 5b gives at most 17.1 uV
        (the pfet cascode at ss, -40 C with low passives), with each pfet
        cascode one 2 um finger of about 50 um^2, the pair at 3 um and the folding sources at
-       4 um. The offset row with its Monte Carlo and the cascode run come in
-       step 5c.
+       4 um. In step 5c the cascode run (5 mV on the gate of XM4A, tt_hot,
+       2026-12-21) reads 1.64 mV at the output against the sizing's
+       0.0327 mV at the input times 41.4, 1.35 mV. A DC run of the op-amp
+       moves the input by 33.05 uV, within 1 % of the sizing, so the
+       excess is in the multiplier with the choppers running, 49.6 (row
+       34).
    * - 21
      - The start-up bench had been given the transient rules of the other
        benches, a start from the ``.ic`` of equation (7) and a void when the
@@ -459,8 +484,11 @@ layout and its layout check.
      - The start-up bench starts from 0 V without any ``.ic`` and voids when
        a node is above 10 mV at t = 0. It keeps the drift check and prints
        V_o1 at dC = +50 fF after its 50 periods.
-     - The ``startup`` row of ``signoff/frontend.toml``. Its bench comes in
-       step 5c and does not exist yet (``signoff/pending``).
+     - The start-up bench of step 5c and its tests
+       (``tests/startup_deck.rs``: a net at 9 and 11 mV at t = 0, a missing
+       net, a reference 0.29 and 0.31 V above vdd, a bias line moving 4 and
+       6 mV after t_valid). The ``startup``, ``startup_output`` and
+       ``startup_drift`` rows judge it at the six corners.
    * - 22
      - Because ``.ic`` pins the named outputs at V_AGND in the DC point, a
        check of the output common mode at t = 0 can never fire, and an
@@ -501,8 +529,12 @@ layout and its layout check.
        1 % off with the lower chopper bypassed, which gives about 11.6 mV
        (5.8 mV for one sink half) and a small fraction of that with both
        choppers.
-     - The characterisation runs of step 5c, which do not exist yet
-       (``signoff/pending``).
+     - ``scripts/offset_characterisation.sh`` (step 5c). At tt_hot on
+       2026-12-21 the source behind the chopper reads +0.023 mV running and
+       -41.58 mV frozen, within 0.44 % of the charge model's -41.40 mV. The
+       source at the pin reads -41.58 mV frozen but -33.75 mV running, 18.5 %
+       short of the 41.4 times that this row expected (row 34), and the
+       characterisation row stays in ``signoff/pending``.
    * - 24
      - A fault entry with ``fails = "spec:offset"`` repeats the whole
        Monte Carlo of 180 runs. With the transfer, supply, start-up and
@@ -517,9 +549,10 @@ layout and its layout check.
        of the Monte Carlo row, so past 5 mV it fails that row too. The rate
        per period is measured on the schematic in step 5a.
      - The CI budget note (``doc/ci_budget.md``) gives the rate per
-       simulated period measured on the front-end schematic in step 5a. The
-       chopper fault against ``offset_systematic`` comes in step 5c and its
-       layout half in step 7. Neither exists yet.
+       simulated period on the front-end schematic and the split of the CI
+       run of step 5c. The chopper fault against ``offset_systematic``
+       exists since step 5c, with the cut of row 33, and its layout half
+       comes in step 7.
 
    * - 25
      - Nothing holds the summing nodes' common mode but charge. The switches
@@ -540,6 +573,85 @@ layout and its layout check.
        netlists of commit 063e6cd). The refusal of a short V_AGND names the 20 mV, and
        ``a_v_agnd_without_headroom_for_the_pair_is_refused_by_name`` checks
        that the printed need holds it.
+
+   * - 31
+     - A scratch offset deck (the supply bench's balanced point, V_o1 over
+       periods 11 and 12) under mismatch with signoff's fixed seeds, on the
+       schematic of commit 6305379. The first period's output common mode
+       spreads with a sigma of 26 to 36 mV, because each sample's CMFB
+       balance differs from its ``bias_p``, where the bench starts the CMFB
+       node. The 50 mV first-period rule then voids 5 of 30 samples at
+       tt_hot, and the offset row is not measured.
+     - High
+     - The offset bench starts the CMFB node and the outputs' common mode
+       from each sample's own balance: a settling run in the same ngspice
+       run, whose end state becomes the ``.ic`` of the measured run. The
+       rule stays at 50 mV and must void no sample of the fixed seeds.
+     - The offset bench of step 5c (``doc/frontend.md``). A first version
+       with a settling run of 4 periods still voided 2 of 180 samples (a
+       first-period common mode of -52.6 and -50.8 mV at ff_cold and ff_hot,
+       whose balance lay near -25 mV). With 10 settling periods the
+       ``signoff sim`` of the offset bench of 2026-12-21 on the decks and netlists of commit 687806c voids none, and the first-period common mode lies within
+       -30.1 and +29.5 mV. ``tests/offset_deck.rs`` keeps a settled common
+       mode of 55 mV as a void and 45 mV as a pass, and a CMFB balance 30 mV
+       off ``bias_p`` that voids the supply deck and passes the offset deck.
+   * - 32
+     - Under mismatch, an operating point that holds both outputs and both
+       summing nodes drives the op-amp's first-stage outputs to a rail,
+       because the held input difference is not the sample's offset. The
+       Miller capacitors then carry the wrong charge, and the first period of
+       V_o1 lay 0.2 to 0.4 V off (tt_hot samples, 2026-12-21). A measured
+       run carried on by the five nets of the plan began with this error
+       again, drifted by up to 1.4 % FS after 8 periods, and two samples
+       settled 0.34 and 2.45 mV from where 200 periods from a gentle start
+       settle. Separately, ngspice's ``meas avg`` ends a window at the last
+       time point inside it and divides by that shorter span, which on the
+       chopper's ripple read single periods up to 0.12 mV off.
+     - Medium
+     - The offset bench also names both first-stage outputs in its ``.ic``:
+       their mean in the opening ``op`` for the settling run, and the
+       settling run's end state for the measured run. Every clocked bench
+       integrates each window (``meas integ``) and divides by its length.
+     - The ``signoff sim`` of the offset bench of 2026-12-21 on the decks and netlists of commit 687806c gives drifts of -0.0079 to +0.0091 % FS over all
+       180 samples, where the first full run with ``meas avg`` gave up to
+       0.12 %. ``a_ripple_at_the_clock_rate_averages_out`` in
+       ``tests/offset_deck.rs`` reads a 10 mV square wave at the clock rate
+       within 5 uV of its mean, where ``meas avg`` read it 0.16 mV off.
+   * - 33
+     - On the schematic without mismatch, a chopper cut that stops a whole
+       state leaves both halves of the op-amp alike. ``phi1d`` tied low at
+       the op-amp (every chopper frozen in state 2) reads -2.5e-8 mV, and
+       the input of XIS1 tied low (both state-1 input switches off) reads
+       6.5e-5 mV, at tt_hot on 2026-12-21. Such a fault fails the offset
+       row only through the 180 runs of its Monte Carlo, not
+       ``offset_systematic``.
+     - Medium
+     - ``tests/faults/chopper_open_offset.patch`` opens the state-1 branch
+       from XIS1 to XCI1 alone and holds the cut gate at vdd, so that one
+       half of the input loses its state-1 path.
+     - The fault entry ``chopper_open_offset`` with ``fails =
+       "spec:offset_systematic"``. The patched schematic reads 179 to
+       296 mV at the six corners (``signoff sim`` of 2026-12-21).
+   * - 34
+     - With the choppers running, a source ahead of the input chopper or
+       behind the demodulators does not reach V_o1 at the charge model's
+       41.4 times. A 1 mV source at the op-amp's input pin reads -33.75 mV
+       running and -41.58 mV frozen, the sink runs of row 13 reach 38.96
+       times, and the cascode run of row 20 49.6 times (tt_hot, 2026-12-21).
+       At each state change the chopper carries the charge of the pair's
+       gates, about 1 pF each, from one input to the other while the inputs
+       stand 1.49 mV apart, which a differential gate capacitance of 0.65 pF
+       fits. The charge model's op-amp has no input capacitance.
+     - Low
+     - None yet. The offset row is judged on the front end itself, so its
+       figure carries the effect. The sizing's 0.02 mV limit behind the
+       choppers assumes 41.4 times, and at 49.6 times the largest term
+       (17.1 uV) reaches the output as 20.5 uV would at 41.4.
+     - ``scripts/offset_characterisation.sh`` and its record in
+       ``doc/frontend.md``. The chopper characterisation row stays in
+       ``signoff/pending`` with the pin figure. The gate-capacitance
+       explanation has not been tested by a run that changes that
+       capacitance.
 
 No requirement is eased to close these findings. The narrowing of the
 Monte Carlo to tt and 125 C in the first fix of row 6 eased the offset row

@@ -147,19 +147,27 @@ fn a_common_mode_inside_its_limit_passes() {
 }
 
 // VOIDS
-#[test]
-fn misnamed_summing_node_on_the_ic_line_voids() {
-    // The settling run reads its .ic back too, so that a dropped .ic is never carried as if settled
-    let deck = offset_deck(&offset_of(1e-3));
+/// The deck with `from` replaced by `to` on the `.ic` line alone
+fn with_ic_edited(deck: &str, from: &str, to: &str) -> String {
     let edited: String = deck
         .lines()
         .map(|line| match line.starts_with(".ic ") {
-            true => line.replace("v(xfe.sum_n)", "v(xfe.sum_x)"),
+            true => line.replace(from, to),
             false => line.to_string(),
         })
         .collect::<Vec<_>>()
         .join("\n");
-    assert!(edited.contains("xfe.sum_x"));
+    assert!(
+        edited != deck.trim_end() && edited.contains(to),
+        "no {from} on the .ic line"
+    );
+    edited
+}
+
+#[test]
+fn misnamed_summing_node_on_the_ic_line_voids() {
+    // The settling run reads its .ic back too, so that a dropped .ic is never carried as if settled
+    let edited = with_ic_edited(&offset_deck(&offset_of(1e-3)), "v(xfe.sum_n)", "v(xfe.sum_x)");
     let result = run("offset-ic-misnamed", &edited);
     // ngspice refuses the parametrised .ic of a missing net outright, which voids the run as well
     assert!(
@@ -173,15 +181,7 @@ fn misnamed_summing_node_on_the_ic_line_voids() {
 #[test]
 fn an_ic_moved_to_another_net_voids_the_settling_run() {
     // The summing node's .ic lands on a plate instead, so the node rests at vss and reads back 1.1 V off
-    let deck = offset_deck(&offset_of(1e-3));
-    let edited: String = deck
-        .lines()
-        .map(|line| match line.starts_with(".ic ") {
-            true => line.replace("v(xfe.sum_n)", "v(sense_a)"),
-            false => line.to_string(),
-        })
-        .collect::<Vec<_>>()
-        .join("\n");
+    let edited = with_ic_edited(&offset_deck(&offset_of(1e-3)), "v(xfe.sum_n)", "v(sense_a)");
     let result = run("offset-ic-moved", &edited);
     assert!(
         result.voids().iter().any(|line| line.contains("settling run")),

@@ -31,16 +31,7 @@ pub fn deck(sizing: &SizingFile, spec: &Spec, dut: &str) -> Result<String> {
         MEASURED_PERIODS,
     ));
     out.push_str(&transient::drift_figure(spec, 1));
-    out.push_str(
-        r#"
-let offset_mv = $vo1_1 * 1e3
-if $voids = 0
-  echo "offset_mv = $&offset_mv"
-  echo "drift_pct = $&drift_pct"
-end
-.endc
-.end
-"#,
-    );
+    out.push_str("let offset_mv = $vo1_1 * 1e3\n");
+    out.push_str(&transient::figures_end(&["offset_mv", "drift_pct"]));
     Ok(out)
 }

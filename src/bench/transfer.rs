@@ -1,7 +1,7 @@
 // The transfer bench: V_o1 at seven sensor imbalances in one run, its least-squares gain and its
 // largest deviation from that line.
 
-use super::transient::{self, POINT_PERIODS, Point, Start};
+use super::transient::{self, Start};
 use crate::sizing::file::SizingFile;
 use crate::spec::Spec;
 use anyhow::Result;
@@ -52,18 +52,7 @@ let nonlinearity_pct = vecmax(deviation) / {full_scale} * 100
 pub fn deck(sizing: &SizingFile, spec: &Spec, dut: &str) -> Result<String> {
     let mut out = transient::circuit(spec, TITLE, dut, Start::Equation7)?;
     let points = imbalances(spec);
-    writeln!(out, "\n.control")?;
-    out.push_str(&transient::control_start(Start::Equation7));
-    for (index, dc) in points.iter().enumerate() {
-        let point = Point::at(spec, sizing, *dc)?;
-        out.push_str(&transient::point_block(
-            spec,
-            index + 1,
-            &point,
-            Start::Equation7,
-            POINT_PERIODS,
-        ));
-    }
+    out.push_str(&transient::points_control(spec, sizing, &points)?);
     out.push_str(&fit(spec, &points));
     out.push_str(&transient::drift_figure(spec, points.len()));
     let plus = points.len();

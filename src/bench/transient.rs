@@ -456,6 +456,27 @@ end
     )
 }
 
+/// The `.control` section of a deck of points started at equation (7), up to its figures
+pub fn points_control(spec: &Spec, sizing: &SizingFile, imbalances_ff: &[f64]) -> Result<String> {
+    let mut out = String::from("\n.control\n");
+    out.push_str(&control_start(Start::Equation7));
+    for (index, dc) in imbalances_ff.iter().enumerate() {
+        let point = Point::at(spec, sizing, *dc)?;
+        out.push_str(&point_block(spec, index + 1, &point, Start::Equation7, POINT_PERIODS));
+    }
+    Ok(out)
+}
+
+/// The end of a deck: its figures, printed only when no run voided
+pub fn figures_end(figures: &[&str]) -> String {
+    let mut out = String::from("if $voids = 0\n");
+    for name in figures {
+        out.push_str(&format!("  echo \"{name} = $&{name}\"\n"));
+    }
+    out.push_str("end\n.endc\n.end\n");
+    out
+}
+
 /// The largest drift of the points, with its sign, in per cent of full scale
 pub fn drift_figure(spec: &Spec, bench_points: usize) -> String {
     let mut out = String::from("let drift_worst = 0\n");

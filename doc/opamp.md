@@ -136,4 +136,4 @@ The planted patch `tests/faults/cmfb_on_first_stage.patch` moves the SC CMFB ont
 - The gm/ID tables hold five finger widths, and every device is read at its own. In an ngspice operating point of the loop bench on 2026-12-21, `bias_p` and `bias_n` lie within 1.3 mV of the sizing at tt_27, ss_cold and ff_hot, where the 5 um tables left them 4 to 10 mV off (`doc/sizing.md`). The cascode lines are still 12.0 and -10.6 mV off at ff_hot, from the drops across RCN and RCP.
 - The latch and the CMFB's inverters and refresh switches use fixed minimum sizes rather than sized roles.
 - The bench's DC paths and the CMFB's DC equivalent are ideal. The switched refresh is simulated only in the transient benches of step 5.
-- The one-sided first-stage current-source mismatch of design review 13 has not been run on this schematic yet.
+- The one-sided first-stage current-source mismatch of design review 13 was run in step 5c on the front end (`doc/frontend.md`, Characterisation): one sink 1 % off gives 10.95 mV with the lower demodulator bypassed and -0.005 mV with both running, at tt_hot. With the choppers running, an offset behind them reaches V_o1 at 39 to 50 times instead of the 41.4 that the sizing's 0.02 mV limit takes (design review 34).
