@@ -342,6 +342,16 @@ fn readback_checks(levels: &[(String, String)]) -> String {
     out
 }
 
+/// A transient from the `.ic` of the parameters just altered. `reset` drops the options, so the
+/// tolerance is set again for every run
+fn transient_run(reltol: &str, stop_s: f64) -> String {
+    format!(
+        "reset\noption reltol={reltol}\ntran {step} {stop} 0 {step}\n",
+        step = seconds(MAX_STEP_S),
+        stop = seconds(stop_s)
+    )
+}
+
 /// One point's run of `periods` periods: the nets that its `.ic` names are read back at t = 0,
 /// the first period's output common mode is judged, and V_o1 and the vdd current are averaged
 /// over the two last periods, each on its own, so that their difference is the drift
@@ -360,11 +370,7 @@ pub fn point_block(spec: &Spec, index: usize, point: &Point, start: Start, perio
         r#"
 * POINT {index}: C_S1 - C_S2 = {span} fF
 alterparam dc_ff = {dc}
-{alter}reset
-* reset drops the options, so reltol is set again for every point
-option reltol={reltol}
-tran {step} {stop} 0 {step}
-{checks}let vo1 = v(outp) - v(outn)
+{alter}{run}{checks}let vo1 = v(outp) - v(outn)
 let cm_error = (v(outp) + v(outn)) / 2 - v(v_agnd)
 let supply = -i(vdd)
 {means}let t_stop = time[length(time) - 1]
@@ -390,8 +396,7 @@ echo "point {index}: dC = {dc} fF, V_o1 = $&vo1_{index} V, drift $&drift_{index}
 "#,
         span = format!("{:.4}", 2.0 * point.delta_c_ff),
         dc = format!("{:.4}", point.delta_c_ff),
-        step = seconds(MAX_STEP_S),
-        stop = seconds(periods as f64 * t),
+        run = transient_run(RELTOL, periods as f64 * t),
         means = [
             window_mean("cm_first", "cm_error", 0.0, t),
             window_mean("vo1_prev", "vo1", (periods - 2) as f64 * t, (periods - 1) as f64 * t),
@@ -407,7 +412,6 @@ echo "point {index}: dC = {dc} fF, V_o1 = $&vo1_{index} V, drift $&drift_{index}
         .concat(),
         t_short = seconds(periods as f64 * t - EDGE_S),
         readback_limit = READBACK_LIMIT_V,
-        reltol = RELTOL,
         cm_limit = START_CM_LIMIT_V,
     )
 }
@@ -430,10 +434,7 @@ pub fn settling_block(spec: &Spec, point: &Point, periods: usize) -> String {
         r#"
 * SETTLING RUN: C_S1 - C_S2 = {span} fF from the state of equation (7); its end state starts the next run
 alterparam dc_ff = {dc}
-{alter}reset
-option reltol={reltol}
-tran {step} {stop} 0 {step}
-{checks}if ic_miss > {readback_limit}
+{alter}{run}{checks}if ic_miss > {readback_limit}
   echo "void: the settling run: a net that the .ic names reads $&ic_miss V away from its value at t = 0"
   set voids = 1
 end
@@ -447,9 +448,7 @@ end
 "#,
         span = format!("{:.4}", 2.0 * point.delta_c_ff),
         dc = format!("{:.4}", point.delta_c_ff),
-        reltol = SETTLING_RELTOL,
-        step = seconds(MAX_STEP_S),
-        stop = seconds(periods as f64 * t),
+        run = transient_run(SETTLING_RELTOL, periods as f64 * t),
         t_short = seconds(periods as f64 * t - EDGE_S),
         checks = readback_checks(&starts),
         readback_limit = READBACK_LIMIT_V,
