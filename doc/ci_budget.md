@@ -67,4 +67,35 @@ In the slower run the tables and the faults had grown by about 7 and 2.5 minutes
 
 ## Step 5c
 
-The offset row runs 30 fixed-seed samples at each of the six corners, 180 runs of one point each, and the systematic offset row 6 more. At the rates above one offset run costs its fixed cost and one point, 11.7 s at ff_cold to 17.6 s at tt_cold, so the 186 runs take about 43 minutes of one core, 21 minutes on two. With the start-up bench (about 5 minutes on two cores) and the chopper fault against `offset_systematic` (a cargo build and six runs, about 6 minutes), CI would end near 55 minutes before the layouts of steps 6 and 7 add their checks and the extracted netlist slows every bench. The offset bench must therefore be made faster in step 5c, never given fewer samples or corners. Three places to look are the fixed cost of a run (up to 9.9 s at tt_cold), the settling periods, since the drift after 10 periods is at most 0.0054 % of full scale here, a tenth of its row, and the tolerance. Reltol 1e-3 took two thirds of the time in the tolerance study and stayed as close to its reference at tt, but it is not yet run at ss and ff (`doc/frontend.md`).
+The offset row runs 30 fixed-seed samples at each of the six corners, 180 runs, and the systematic offset row 6 more. Each offset run is an `op`, a settling run of 10 periods at reltol 1e-3, a `reset` and a measured run of 6 periods at reltol 1e-4 (`doc/frontend.md`). The start-up bench adds one run of 125 periods at each corner, and the chopper fault a cargo build, a sizing and 6 offset runs.
+
+One offset run without mismatch at each corner, run alone through `signoff sim` on one core held with `taskset`, two corners at a time on two cores, on 2026-12-21 (the decks of commit 687806c):
+
+| corner | offset run (s) |
+| --- | --- |
+| tt_cold | 9.2 |
+| tt_hot | 15.0 |
+| ss_cold | 11.4 |
+| ss_hot | 13.5 |
+| ff_cold | 14.6 |
+| ff_hot | 10.9 |
+
+The same decks run straight in ngspice in the same way took 10.7 to 13.6 s, so these times scatter by about 30 % from run to run on this machine. In the same day's settling-tolerance trial on a mismatch sample at ff_cold, 12 periods took 5.3 s at reltol 1e-3 and 8.5 s at 1e-4. An offset run therefore costs about 2 s of `op` and model loading, 4 s of settling and 4 s of measuring. The 186 runs of a CI run came to about 10.3 s each.
+
+`.ci/run` on a clean clone of commit 687806c, held to cores 0 and 1 with `taskset`, on 2026-12-21, ended green in 54.5 minutes (SIGNOFF OPEN, faults 7 of 7, lock 3 of 3, cargo 325 passed, 0 failed). Characterisation and timing runs held to cores 2 to 7 shared the machine with it during about 5 of those minutes. The split is taken from the times of the files that each step wrote and from signoff's own times:
+
+| part | minutes |
+| --- | --- |
+| cargo build | 1.9 |
+| gm/ID tables | 8.9 |
+| sizing, netlists, layout and benches | 0.9 |
+| cargo test | 5.3 |
+| signoff: lock, rebuilt, extraction, LVS and DRC of the input pair | 0.2 |
+| signoff: benches at six corners (loop, transfer, supply, noise, offset with 186 runs, start-up) | 23.1 |
+| signoff: seven faults, two at a time | 14.3 |
+| charge check, predictions and noise model | 0.0 |
+| total | 54.5 |
+
+Of the 23.1 minutes of benches, the offset bench takes about 16 (186 runs on two cores) and the start-up bench about 3.3 (six runs of about 65 s). Among the faults, `cfb_half` with its six transfer runs on one core is the longest at about 9.5 minutes, and `chopper_open_offset` took 3.5 minutes (2.3 for its build and sizing, 1.2 for its six offset runs) beside it.
+
+CI fits the 60 minutes with 5.5 to spare on this machine, which is little against the 13.5 minutes by which two runs of the same project differed in step 5b. Step 6 brings the extracted bias and op-amp into every front-end bench, and each finger then becomes a device of its own (design review 28), so the budget must be closed again there. We tried a measured run of 4 periods instead of 6 on the 186 runs: the offsets moved by at most 35 uV, but the largest drift grew from 0.009 to 0.034 % FS against the 0.05 % row, and the saving did not show above the scatter of the run times, so the bench keeps 6. The places left to look are the `op` at the start of every offset run, the cost of a period at reltol 1e-4, and the transfer bench's six runs in the `cfb_half` fault.

@@ -101,18 +101,18 @@ The transfer bench runs seven points from -100 to +100 fF of C_S1 - C_S2 and pri
 
 ## Results on the schematic
 
-The `signoff run` of 2026-12-21 at commit 063e6cd gives the figures below on the schematic, without mismatch.
+The `signoff run` of `.ci/run` on a clean clone of commit 687806c (2026-12-21, two cores) gives the figures below on the schematic, without mismatch.
 
 | corner | gain (mV/fF) | nonlinearity (% FS) | V_o1 at +100 fF (mV) | transfer drift (% FS) | supply (uA) | supply drift (% FS) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_cold | 1.986 | 0.0021 | -99.32 | +0.0092 | 31.88 | -0.0092 |
-| tt_hot | 1.986 | 0.0091 | -99.29 | +0.0047 | 46.34 | -0.0047 |
-| ss_cold | 1.762 | 0.0015 | -88.10 | +0.0049 | 27.12 | -0.0049 |
-| ss_hot | 1.761 | 0.0065 | -88.04 | +0.0044 | 39.99 | -0.0044 |
-| ff_cold | 2.258 | 0.0017 | -112.89 | +0.0104 | 38.64 | -0.0104 |
-| ff_hot | 2.257 | 0.0136 | -112.84 | +0.0058 | 55.76 | -0.0058 |
+| tt_cold | 1.987 | 0.0018 | -99.33 | -0.0011 | 31.94 | +0.0002 |
+| tt_hot | 1.986 | 0.0096 | -99.29 | +0.0002 | 46.35 | -0.0001 |
+| ss_cold | 1.762 | 0.0017 | -88.11 | -0.0016 | 27.15 | +0.0016 |
+| ss_hot | 1.761 | 0.0069 | -88.04 | -0.0010 | 39.99 | +0.0010 |
+| ff_cold | 2.258 | 0.0018 | -112.90 | +0.0035 | 38.65 | -0.0035 |
+| ff_hot | 2.257 | 0.0133 | -112.85 | +0.0017 | 55.77 | -0.0017 |
 
-The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 0.3 to 14.1 mV below V_AGND. At -40 C the nonlinearity lies within the 0.005 % FS that the bench resolved in the tolerance study of the sizing before step 5b. At 125 C it is 0.0065 to 0.0136 % FS, at most a seventh of the row, and the tolerance study on the resized stage reads 0.0073 % FS at tt and 125 C with reltol 1e-5 and 20 ns steps, so it is the circuit's. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
+The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. Before step 5c, with `meas avg`, the `signoff run` at commit 063e6cd read the gain within 0.001 mV/fF and the supply within 0.06 uA of these, 0.0015 to 0.0136 % FS of nonlinearity, and drifts of +0.0044 to +0.0104 % FS, which were mostly the error of `meas avg`. The drifts now come in steps of 0.000064 % FS, the resolution of the window integrals at full scale. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 0.3 to 14.1 mV below V_AGND. At -40 C the nonlinearity lies within the 0.005 % FS that the bench resolved in the tolerance study of the sizing before step 5b. At 125 C it is 0.0069 to 0.0133 % FS, at most a seventh of the row, and the tolerance study on the resized stage reads 0.0073 % FS at tt and 125 C with reltol 1e-5 and 20 ns steps, so it is the circuit's. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
 
 The schematic is symmetric, so the drift at -100 fF and at +100 fF is equal and opposite. The transfer bench keeps the first of its points with the largest drift, the -100 fF end, and the supply bench, which runs 0 and +100 fF, prints the other end. The two drift columns therefore carry one figure with both signs.
 
@@ -149,7 +149,7 @@ The output common mode under mismatch settles at about 0.76 of its error a perio
 
 `tests/offset_deck.rs` runs the deck on the behavioural stand-in: offsets of both signs, a drift of both signs, a square wave of 10 mV at the clock rate that must average out to 5 uV, a CMFB balance 30 mV off `bias_p` with 3 V of output common mode per volt (which voids the supply deck's start and must pass here), a settled common mode 45 mV off (passes) and 55 mV off (voids), a summing node's `.ic` misnamed or moved to another net (the settling run voids), a missing bias line, and runs cut inside the last period of either part.
 
-The runs of `signoff sim signoff/frontend.toml offset --schematic` of 2026-12-21 on the decks and netlists of commit 687806c (seven runs at a time on eight cores) give:
+The `signoff run` of `.ci/run` on a clean clone of commit 687806c (2026-12-21, two cores) gives the figures below. A `signoff sim` of the bench on the same decks and netlists, seven runs at a time on eight cores, gave every figure of the table to the last digit.
 
 | corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | least and greatest sample (mV) | drift (% FS) | first-period common mode (mV) | without mismatch (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -160,7 +160,7 @@ The runs of `signoff sim signoff/frontend.toml offset --schematic` of 2026-12-21
 | ff_cold | -0.255 | 0.726 | -2.432 | +1.922 | -2.242, +0.824 | -0.0078 to +0.0061 | -30.1 to +24.3 | -2.5e-8 |
 | ff_hot | -0.203 | 0.585 | -1.959 | +1.553 | -1.333, +0.950 | -0.0079 to +0.0052 | -29.7 to +29.5 | -2.9e-9 |
 
-The offset row holds at every corner, widest at ss_cold (-2.70 to +2.13 mV against +/- 5 mV), and no sample voids. The worst first-period common mode lies 20 mV inside the rule, and every drift lies inside a fifth of its row. Referred to the op-amp's input by the plate steering's 41.4, a sigma of 0.80 mV is 19 uV. The mean of about -0.2 mV at every corner, with the same seeds at every corner, comes from the seeds and not from the circuit, whose offset without mismatch is 1e-8 mV. The least sample at ss_cold lies beyond mean - 3 sigma, so the spread has a tail.
+The offset row holds at every corner, widest at ss_cold (-2.70 to +2.13 mV against +/- 5 mV), and no sample voids. One sample (tt_cold, sample 23) reached its opening `op` only through ngspice's transient fallback, which signoff notes. That `op` gives only the start of the settling run, and the sample's figures lie inside the spread of the others. The worst first-period common mode lies 20 mV inside the rule, and every drift lies inside a fifth of its row. Referred to the op-amp's input by the plate steering's 41.4, a sigma of 0.80 mV is 19 uV. The mean of about -0.2 mV at every corner, with the same seeds at every corner, comes from the seeds and not from the circuit, whose offset without mismatch is 1e-8 mV. The least sample at ss_cold lies beyond mean - 3 sigma, so the spread has a tail.
 
 The six rows stay in `signoff/pending` until they are judged after extraction (step 7).
 
@@ -171,22 +171,22 @@ The six rows stay in `signoff/pending` until they are judged after extraction (s
 - vdd, V_R and V_AGND ramp together from 0 V to their levels over 1 ms. The run voids if either reference ever lies more than 0.3 V above vdd.
 - The phases keep the timing of the other benches from t = 0, and their level follows vdd. `rst` is held at vdd until 4 periods after t_valid, the first period boundary 100 us after the ramp, then released. The run voids when `bias_n`, `bias_p`, `cascode_n` or `cascode_p` at t_valid lies more than 5 mV from its value at the end of the run. The bias cell alone passes 0.3 V on `bias_n` 0.25 to 0.42 ms into the ramp (`doc/opamp.md`), so 100 us leaves only its settling after the ramp.
 - 50 periods follow the release, 125 periods in all, at C_S1 - C_S2 = +100 fF. The bench prints `cm_error_mv`, the output common mode less V_AGND over the last period (the project's `startup` row, +/- 50 mV), `vo1_mv`, V_o1 over the last two periods (the project's `startup_output` row, -120 to -80 mV, the window that the gain row allows at full scale, so that a loop latched differentially fails), `drift_pct` (the `startup_drift` row, 0.05 % FS), and the current from each reference into its pin during the ramp, its average and its peak with sign.
-- The run takes reltol 1e-4 with a step ceiling of 5 us, because the clock edges set the steps. At tt_hot and ss_cold this moved `cm_error_mv` and `vo1_mv` by at most 0.015 mV from the 250 ns ceiling of the other benches and by at most 0.017 mV from reltol 1e-5 with 100 ns steps. Reltol 1e-3 moved `vo1_mv` by 0.15 mV.
+- The run takes reltol 1e-4 with a step ceiling of 5 us, because the clock edges set the steps. In runs at tt_hot and ss_cold on 2026-12-21 (before the window means became integrals) this moved `cm_error_mv` and `vo1_mv` by at most 0.010 mV from the 250 ns ceiling of the other benches and by at most 0.016 mV from reltol 1e-5 with 100 ns steps. Reltol 1e-3 moved `vo1_mv` by 0.15 mV.
 
 `tests/startup_deck.rs` runs the deck on a behavioural stand-in: its figures read back, reference pulses of either sign largest in either order (and a larger one after the ramp left out), an inner and a top-level net at 9 and 11 mV at t = 0, a missing net and a missing bias line, each bias line moving 4 and 6 mV after t_valid, a reference edited to 0.29 and 0.31 V above vdd, and runs cut short.
 
-Runs of the deck on the schematic of commit 6305379 on 2026-12-21, made outside `signoff run` before the window means were changed to integrals, gave:
+The `signoff run` of `.ci/run` on a clean clone of commit 687806c (2026-12-21) gives:
 
 | corner | `cm_error_mv` | `vo1_mv` | `drift_pct` | V_R peak (uA) | V_R average (uA) | V_AGND peak (uA) | V_AGND average (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_cold | -2.13 | -99.32 | +0.00007 | +55.5 | +0.113 | -60.5 | +1.371 |
-| tt_hot | +1.51 | -99.29 | +0.00016 | +64.0 | +0.162 | -90.9 | +2.789 |
-| ss_cold | -2.35 | -88.11 | +0.00024 | +46.8 | +0.107 | -50.4 | +0.811 |
-| ss_hot | +0.93 | -88.04 | -0.00019 | +53.8 | +0.157 | -78.4 | +2.708 |
-| ff_cold | -1.64 | -112.89 | +0.00010 | +66.7 | +0.120 | -70.9 | +1.849 |
-| ff_hot | +2.15 | -112.85 | +0.00030 | +74.9 | +0.166 | -101.2 | +3.181 |
+| tt_cold | -2.13 | -99.32 | +0.00006 | +55.5 | +0.113 | -60.5 | +1.371 |
+| tt_hot | +1.51 | -99.29 | 0 | +64.0 | +0.162 | -90.9 | +2.789 |
+| ss_cold | -2.35 | -88.11 | +0.00026 | +46.8 | +0.107 | -50.4 | +0.811 |
+| ss_hot | +0.93 | -88.04 | 0 | +53.8 | +0.157 | -78.4 | +2.708 |
+| ff_cold | -1.64 | -112.89 | 0 | +66.7 | +0.120 | -70.9 | +1.849 |
+| ff_hot | +2.15 | -112.85 | -0.00006 | +74.9 | +0.166 | -101.2 | +3.181 |
 
-The front end starts at every corner. The output common mode settles within 2.4 mV of V_AGND, and V_o1 agrees with the transfer bench's full-scale reading at each corner to 0.01 mV, so no corner latches. The reference pins draw only switching spikes during the ramp, up to 75 uA from V_R and -101 uA from V_AGND, and on average 0.17 uA and 3.2 uA. No pin is driven above vdd, because the references ramp with vdd. The peaks depend on the time step, and at tt_hot reltol 1e-5 with 100 ns steps read +64.2 and -90.4 uA.
+The front end starts at every corner. The output common mode settles within 2.4 mV of V_AGND, and V_o1 agrees with the transfer bench's full-scale reading at each corner to 0.02 mV, so no corner latches. The reference pins draw only switching spikes during the ramp, up to 75 uA from V_R and -101 uA from V_AGND, and on average 0.17 uA and 3.2 uA. No pin is driven above vdd, because the references ramp with vdd. The peaks depend on the time step, and at tt_hot reltol 1e-5 with 100 ns steps read +64.2 and -90.4 uA.
 
 ### Start-up at the crossings
 
