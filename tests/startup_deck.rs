@@ -3,7 +3,7 @@
 mod common;
 
 use brusize::bench::{startup, transient};
-use common::stand_in::{Run, full_scale_v, period_s, run, sizing, spec};
+use common::stand_in::{CELL_HEAD, Run, full_scale_v, period_s, run, sizing, spec};
 
 const FIGURES: [&str; 7] = [
     "cm_error_mv",
@@ -173,11 +173,7 @@ impl StandIn {
         let vo1 = format!("({:e} + ({:e}) * (time - {middle:e}))", self.vo1_v, self.drift_v_per_s);
         let cm = self.common_mode_v;
         format!(
-            ".param vdd=1.8\n\
-             .subckt frontend sense_a sense_b exc outp outn v_agnd v_r phi1 phi1d phi2 phi2d rst vdd vss\n\
-             Rsense_a sense_a vss 1g\n\
-             Rsense_b sense_b vss 1g\n\
-             Rexc exc vss 1g\n\
+            "{CELL_HEAD}\
              {bias}\
              Vleak leak vss {leak:e}\n\
              Rleak leak vss 1meg\n\

@@ -30,6 +30,13 @@ pub fn period_s(spec: &Spec) -> f64 {
 }
 
 // STAND-IN FRONT END
+/// The head of every stand-in cell: its ports, and the sensor's nodes held at vss by 1 Gohm
+pub const CELL_HEAD: &str = ".param vdd=1.8\n\
+    .subckt frontend sense_a sense_b exc outp outn v_agnd v_r phi1 phi1d phi2 phi2d rst vdd vss\n\
+    Rsense_a sense_a vss 1g\n\
+    Rsense_b sense_b vss 1g\n\
+    Rexc exc vss 1g\n";
+
 /// What the stand-in does, with dC in fF as the variable of every polynomial
 #[derive(Clone, Copy)]
 pub struct Behaviour {
@@ -83,11 +90,7 @@ impl Behaviour {
         let period = 1.0 / 64e3;
         let (ripple_delay, ripple_high) = (period / 4.0, period / 2.0 - 1e-9);
         format!(
-            ".param vdd=1.8\n\
-             .subckt frontend sense_a sense_b exc outp outn v_agnd v_r phi1 phi1d phi2 phi2d rst vdd vss\n\
-             Rsense_a sense_a vss 1g\n\
-             Rsense_b sense_b vss 1g\n\
-             Rexc exc vss 1g\n\
+            "{CELL_HEAD}\
              * summing nodes rest at vss, so only an honoured .ic puts them at V_AGND\n\
              Rsum_n sum_n vss 1meg\n\
              Csum_n sum_n vss 1p\n\
