@@ -98,4 +98,16 @@ The same decks run straight in ngspice in the same way took 10.7 to 13.6 s, so t
 
 Of the 23.1 minutes of benches, the offset bench takes about 16 (186 runs on two cores) and the start-up bench about 3.3 (six runs of about 65 s). Among the faults, `cfb_half` with its six transfer runs on one core is the longest at about 9.5 minutes, and `chopper_open_offset` took 3.5 minutes (2.3 for its build and sizing, 1.2 for its six offset runs) beside it.
 
-CI fits the 60 minutes with 5.5 to spare on this machine, which is little against the 13.5 minutes by which two runs of the same project differed in step 5b. Step 6 brings the extracted bias and op-amp into every front-end bench, and each finger then becomes a device of its own (design review 28), so the budget must be closed again there. We tried a measured run of 4 periods instead of 6 on the 186 runs: the offsets moved by at most 35 uV, but the largest drift grew from 0.009 to 0.034 % FS against the 0.05 % row, and the saving did not show above the scatter of the run times, so the bench keeps 6. The places left to look are the `op` at the start of every offset run, the cost of a period at reltol 1e-4, and the transfer bench's six runs in the `cfb_half` fault.
+Two more clean clones, of commits 3c1f22d and 0d5636f (which differ from 687806c only in the deck's comment lines, the docs and the deck tests), ran side by side on cores 0 and 1 and on cores 2 and 3 on the same day, and both ended green in 62.9 minutes with the same figures. Beside each other every part ran slower: the tables took 9.6 minutes, the benches 27.7 and the faults 17.4. Two CI runs on one machine therefore overrun the 60 minutes, and one alone fits them.
+
+| part | 687806c alone (min) | 0d5636f beside another run (min) |
+| --- | --- | --- |
+| cargo build | 1.9 | 1.9 |
+| gm/ID tables | 8.9 | 9.6 |
+| sizing, netlists, layout and benches | 0.9 | 0.9 |
+| cargo test | 5.3 | 5.3 |
+| signoff: benches | 23.1 | 27.8 |
+| signoff: faults | 14.3 | 17.5 |
+| total | 54.5 | 62.9 |
+
+CI fits the 60 minutes with 5.5 to spare on this machine when it runs alone, which is little against the 13.5 minutes by which two runs of the same project differed in step 5b. Step 6 brings the extracted bias and op-amp into every front-end bench, and each finger then becomes a device of its own (design review 28), so the budget must be closed again there. We tried a measured run of 4 periods instead of 6 on the 186 runs: the offsets moved by at most 35 uV, but the largest drift grew from 0.009 to 0.034 % FS against the 0.05 % row, and the saving did not show above the scatter of the run times, so the bench keeps 6. The places left to look are the `op` at the start of every offset run, the cost of a period at reltol 1e-4, the transfer bench's six runs in the `cfb_half` fault, and the sizing tests, which read the full tables several times (`tests/sizing.rs` and `tests/size_command.rs` took 96 and 81 s of the 5.3 minutes of cargo test).
