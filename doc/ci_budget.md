@@ -100,14 +100,16 @@ Of the 23.1 minutes of benches, the offset bench takes about 16 (186 runs on two
 
 Two more clean clones, of commits 3c1f22d and 0d5636f (which differ from 687806c only in the deck's comment lines, the docs and the deck tests), ran side by side on cores 0 and 1 and on cores 2 and 3 on the same day, and both ended green in 62.9 minutes with the same figures. Beside each other every part ran slower: the tables took 9.6 minutes, the benches 27.7 and the faults 17.4. Two CI runs on one machine therefore overrun the 60 minutes, and one alone fits them.
 
-| part | 687806c alone (min) | 0d5636f beside another run (min) |
-| --- | --- | --- |
-| cargo build | 1.9 | 1.9 |
-| gm/ID tables | 8.9 | 9.6 |
-| sizing, netlists, layout and benches | 0.9 | 0.9 |
-| cargo test | 5.3 | 5.3 |
-| signoff: benches | 23.1 | 27.8 |
-| signoff: faults | 14.3 | 17.5 |
-| total | 54.5 | 62.9 |
+| part | 687806c alone (min) | 0d5636f beside another run (min) | 04b6875 alone, later (min) |
+| --- | --- | --- | --- |
+| cargo build | 1.9 | 1.9 | 2.0 |
+| gm/ID tables | 8.9 | 9.6 | 10.9 |
+| sizing, netlists, layout and benches | 0.9 | 0.9 | 1.0 |
+| cargo test | 5.3 | 5.3 | 5.8 |
+| signoff: benches | 23.1 | 27.8 | 30.2 |
+| signoff: faults | 14.3 | 17.5 | 16.7 |
+| total | 54.5 | 62.9 | 66.7 |
 
-CI fits the 60 minutes with 5.5 to spare on this machine when it runs alone, which is little against the 13.5 minutes by which two runs of the same project differed in step 5b. Step 6 brings the extracted bias and op-amp into every front-end bench, and each finger then becomes a device of its own (design review 28), so the budget must be closed again there. We tried a measured run of 4 periods instead of 6 on the 186 runs: the offsets moved by at most 35 uV, but the largest drift grew from 0.009 to 0.034 % FS against the 0.05 % row, and the saving did not show above the scatter of the run times, so the bench keeps 6. The places left to look are the `op` at the start of every offset run, the cost of a period at reltol 1e-4, the transfer bench's six runs in the `cfb_half` fault, and the sizing tests, which read the full tables several times (`tests/sizing.rs` and `tests/size_command.rs` took 96 and 81 s of the 5.3 minutes of cargo test).
+A fourth clean clone, of commit 04b6875 (a reason text of `signoff/pending` after 0d5636f), ran alone on cores 0 and 1 later the same day and ended green in 66.7 minutes with the same figures as the first, to the last digit of `spec/values.csv`. Every part ran slower than in the first run alone: the tables took 10.9 minutes, cargo test 5.8, the benches 30.2 and the faults 16.7. Nothing else ran on the machine then, so its speed varies by about a fifth from hour to hour.
+
+CI therefore does not hold the 60 minutes on two cores with a margin: it took 54.5 and 66.7 minutes alone. The 60 minutes fit with 5.5 to spare in the faster run alone, which is little against the 13.5 minutes by which two runs of the same project differed in step 5b. Step 6 brings the extracted bias and op-amp into every front-end bench, and each finger then becomes a device of its own (design review 28), so the budget must be closed again there. We tried a measured run of 4 periods instead of 6 on the 186 runs: the offsets moved by at most 35 uV, but the largest drift grew from 0.009 to 0.034 % FS against the 0.05 % row, and the saving did not show above the scatter of the run times, so the bench keeps 6. The places left to look are the `op` at the start of every offset run, the cost of a period at reltol 1e-4, the transfer bench's six runs in the `cfb_half` fault, and the sizing tests, which read the full tables several times (`tests/sizing.rs` and `tests/size_command.rs` took 96 and 81 s of the 5.3 minutes of cargo test).
