@@ -299,8 +299,7 @@ fn settled_stand_in_reads_its_figures() {
     assert_figures(&result);
     assert_near(&result, "cm_error_mv", 12.5, 0.01);
     assert_near(&result, "vo1_mv", -95.0, 0.01);
-    // the window integrals read this ramp's 30 uV a period 48 nV short
-    assert_near(&result, "drift_pct", drift_pct, 1e-4);
+    assert_near(&result, "drift_pct", drift_pct, 1e-5);
     assert_references(&result, &stand_in);
 }
 

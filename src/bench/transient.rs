@@ -213,13 +213,18 @@ pub(crate) fn sensor(spec: &Spec) -> String {
 /// The mean of `vector` over one window, as `name`. ngspice's `meas avg` ends a window at the last
 /// time point inside it and divides by that shorter span, which read a square wave of 10 mV at the
 /// clock rate 0.16 mV off, so the window is integrated, which interpolates at both ends, and divided
-/// by its length
+/// by its length. The integral is taken about the window's first value, because a measure keeps
+/// about seven figures, which on 0.1 V of V_o1 left steps of 64 nV
 pub(crate) fn window_mean(name: &str, vector: &str, from_s: f64, to_s: f64) -> String {
     format!(
-        "meas tran {name}_integral integ {vector} from={} to={}\nlet {name} = {name}_integral / {:e}\necho \"{name} = $&{name}\"\n",
-        seconds(from_s),
-        seconds(to_s),
-        to_s - from_s
+        "meas tran {name}_start find {vector} at={from}\n\
+         let {name}_about = {vector} - {name}_start\n\
+         meas tran {name}_integral integ {name}_about from={from} to={to}\n\
+         let {name} = {name}_start + {name}_integral / {span:e}\n\
+         echo \"{name} = $&{name}\"\n",
+        from = seconds(from_s),
+        to = seconds(to_s),
+        span = to_s - from_s
     )
 }
 

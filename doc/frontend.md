@@ -112,7 +112,7 @@ The `signoff run` of `.ci/run` on a clean clone of commit 687806c (2026-12-21, t
 | ff_cold | 2.258 | 0.0018 | -112.90 | +0.0035 | 38.65 | -0.0035 |
 | ff_hot | 2.257 | 0.0133 | -112.85 | +0.0017 | 55.77 | -0.0017 |
 
-The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. Before step 5c, with `meas avg`, the `signoff run` at commit 063e6cd read the gain within 0.001 mV/fF and the supply within 0.06 uA of these, 0.0015 to 0.0136 % FS of nonlinearity, and drifts of +0.0044 to +0.0104 % FS, which were mostly the error of `meas avg`. The drifts now come in steps of 0.000064 % FS, the resolution of the window integrals at full scale. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 0.3 to 14.1 mV below V_AGND. At -40 C the nonlinearity lies within the 0.005 % FS that the bench resolved in the tolerance study of the sizing before step 5b. At 125 C it is 0.0069 to 0.0133 % FS, at most a seventh of the row, and the tolerance study on the resized stage reads 0.0073 % FS at tt and 125 C with reltol 1e-5 and 20 ns steps, so it is the circuit's. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
+The gain, linearity and supply rows (1.6 to 2.4 mV/fF, 0.1 % FS, 80 uA) are met at every corner. Before step 5c, with `meas avg`, the `signoff run` at commit 063e6cd read the gain within 0.001 mV/fF and the supply within 0.06 uA of these, 0.0015 to 0.0136 % FS of nonlinearity, and drifts of +0.0044 to +0.0104 % FS, which were mostly the error of `meas avg`. In that run the drifts came in steps of 0.000064 % FS, because a measure keeps about seven figures. Since the stop review each window is integrated about its first value. A `signoff sim` of the transfer, supply and start-up benches on 2026-12-21 after that change (the schematic, six corners) reads the same gain, linearity and supply to the last printed digit, transfer drifts of -0.0017 to +0.0035 % FS and start-up drifts of -0.00004 to +0.00022 % FS, no longer in steps. The gain follows the MIM corner, which moves C_FB by +12.8 % at ss and -12.1 % at ff, so 2/1.128 = 1.77 and 2/0.879 = 2.28 mV/fF are expected. The first period's output common mode lies 0.3 to 14.1 mV below V_AGND. At -40 C the nonlinearity lies within the 0.005 % FS that the bench resolved in the tolerance study of the sizing before step 5b. At 125 C it is 0.0069 to 0.0133 % FS, at most a seventh of the row, and the tolerance study on the resized stage reads 0.0073 % FS at tt and 125 C with reltol 1e-5 and 20 ns steps, so it is the circuit's. The rows stay in `signoff/pending` until they are judged after extraction (step 7).
 
 The schematic is symmetric, so the drift at -100 fF and at +100 fF is equal and opposite. The transfer bench keeps the first of its points with the largest drift, the -100 fF end, and the supply bench, which runs 0 and +100 fF, prints the other end. The two drift columns therefore carry one figure with both signs.
 
