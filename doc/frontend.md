@@ -37,7 +37,7 @@ The op-amp's `cmfb` and `load_gate` are joined, and its phase inputs come straig
 | `rst` | input | holds the summing nodes, plates and outputs at V_AGND and shorts C_f |
 | `vdd`, `vss` | supply | 1.8 V +/- 10 % and ground |
 
-`rst` is meant for power-up. While it is high, the reset switches hold both outputs at V_AGND against the op-amp, so once the supply and the bias are up the front end draws more than the 80 uA of the supply row and V_AGND sinks most of that current. The supply row holds with `rst` low, as the supply bench runs it. The reference currents of the start-up bench below are those of the 1 ms ramp and do not apply while `rst` is held high after it.
+`rst` is meant for power-up. While it is high, the reset switches hold both outputs at V_AGND against the op-amp, so once the supply and the bias are up the front end draws more than the 80 uA of the supply row and V_AGND sinks most of that current. This was found in schematic runs outside CI with the clocks running after the ramp, whose decks are not kept. The supply row holds with `rst` low, as the supply bench runs it. The reference currents of the start-up bench below are those of the 1 ms ramp and do not apply while `rst` is held high after it.
 
 ## Chopper drive
 
@@ -139,7 +139,7 @@ The summing nodes settle within 3.1 mV of V_AGND at every corner, inside the 20 
 
 `benches/offset.sp` measures V_o1 at C_S1 = C_S2 and prints `offset_mv` and `drift_pct`. signoff runs it for the `offset` row, 30 fixed-seed mismatch samples at each of the six corners (180 runs, judged on mean -/+ 3 sigma), for the `offset_systematic` row once per corner without mismatch, and for the project row `offset_drift`, which holds the drift of every sample at 0.05 % FS.
 
-The offset row holds for V_o1 averaged over whole clock periods, as a continuous-time next stage sees it, and the bench reads it that way. Under mismatch V_o1 also steps between the two phases by the chopped op-amp offset. Read at the end of one phase alone, as a stage that samples once per period would take it, V_o1 fails the 5 mV row at every corner. The bench does not measure such a reading.
+The offset row holds for V_o1 averaged over whole clock periods, as a continuous-time next stage sees it, and the bench reads it that way. Under mismatch V_o1 also steps between the two phases by the chopped op-amp offset. Read at the end of one phase alone, as a stage that samples once per period would take it, V_o1 fails the 5 mV row at every corner. This was found in schematic runs outside CI with the kit's mismatch (30 fixed-seed samples at each of the six corners), whose decks are not kept, and the bench does not measure such a reading.
 
 Under mismatch each sample balances somewhere else. Its CMFB node settles away from `bias_p`, its output common mode up to about 30 mV from V_AGND, and its summing nodes' common mode up to about 25 mV. A start at the other benches' state therefore carries a common-mode error into the first period, which voided 2 of 180 samples against the 50 mV first-period rule in our first full run (design review 31). The bench therefore runs in two parts in one ngspice run, and the sample's mismatch holds across both:
 
